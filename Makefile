@@ -1,0 +1,32 @@
+# Udsel: CML selection and line-driving cells for IHP SG13G2.
+# Two commands for a fresh machine: `make library` and `make test`.
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PYTHONHASHSEED := 0
+PY312 ?= $(shell for p in /root/.pyenv/versions/3.12*/bin/python3.12 $$(command -v python3.12); do $$p -V >/dev/null 2>&1 && { echo $$p; break; }; done)
+VENV := .venv
+UV := $(VENV)/.uv/bin/uv
+PY := $(VENV)/bin/python
+
+.PHONY: library test venv clean
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	@echo "[venv] creating $(VENV) with Python 3.12 and uv"
+	$(PY312) -m venv $(VENV)
+	$(PY312) -m venv $(VENV)/.uv && $(VENV)/.uv/bin/pip install -q uv
+	$(UV) pip install --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf
+	$(UV) pip install --python $(PY) --no-deps ihp-gdsfactory==2.0.1
+	$(UV) pip install --python $(PY) ortools z3-solver klayout klayout-pex pytest
+	$(UV) pip install --python $(PY) --no-deps -e .
+	touch $@
+
+library: venv
+	$(VENV)/bin/udsel build --all --views
+
+test: venv
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Cells: each cell is a small declarative spec read from its hand-written netlist."""

@@ -1,0 +1,150 @@
+"""A cell spec: devices, nets, pairs and matched groups, read from netlists/<cell>.cdl.
+
+The netlist is written from the circuit (never extracted); its structured comments declare what
+layout must respect:  `*.pair Q1 Q2` (a differential pair, mirrored), `*.match R1 R2` (matched
+loads), `*.tail Q5` (a tail device, on the axis when alone).
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+NETLIST_DIR = Path(__file__).resolve().parents[2] / "netlists"
+
+MODELS = {
+    "npn13G2": ("C", "B", "E"),
+    "rppd": ("A", "B"),
+    "sg13_hv_nmos": ("D", "G", "S", "BULK"),
+    "sg13_hv_pmos": ("D", "G", "S", "BULK"),
+}
+
+
+class SpecError(ValueError):
+    """A malformed cell spec: the message names the cell, the line and what is wrong."""
+
+
+@dataclass
+class DeviceSpec:
+    name: str
+    model: str
+    nets: dict[str, str]  # terminal -> net
+    params: dict[str, float]
+
+
+@dataclass
+class CellSpec:
+    name: str
+    ports: list[str]
+    devices: dict[str, DeviceSpec] = field(default_factory=dict)
+    pairs: list[tuple[str, str]] = field(default_factory=list)
+    matches: list[list[str]] = field(default_factory=list)
+    tails: list[str] = field(default_factory=list)
+
+    def nets(self) -> dict[str, list[tuple[str, str]]]:
+        out: dict[str, list[tuple[str, str]]] = {}
+        for d in self.devices.values():
+            for t, n in d.nets.items():
+                out.setdefault(n, []).append((d.name, t))
+        return out
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def parse_value(s: str) -> float:
+    """SPICE number in SI units ('0.9u' -> 9e-07)."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", s.strip().lower())
+    if not m:
+        raise ValueError(s)
+    return float(m.group(1)) * _SI.get(m.group(2) or "", 1.0)
+
+
+def _lines(text: str):
+    buf: list[tuple[int, str]] = []
+    for no, raw in enumerate(text.splitlines(), 1):
+        line = raw.rstrip()
+        if line.startswith("+") and buf:
+            buf[-1] = (buf[-1][0], buf[-1][1] + " " + line[1:])
+        else:
+            buf.append((no, line))
+    return buf
+
+
+def parse_cdl(path: Path, cell: str | None = None) -> CellSpec:
+    text = path.read_text()
+    spec: CellSpec | None = None
+    for no, line in _lines(text):
+        s = line.strip()
+        if not s:
+            continue
+        low = s.lower()
+        where = f"{path}:{no}"
+        if low.startswith(".subckt"):
+            tok = s.split()
+            if cell is None or tok[1] == cell:
+                spec = CellSpec(tok[1], [t for t in tok[2:] if "=" not in t])
+            continue
+        if spec is None:
+            continue
+        if low.startswith(".ends"):
+            break
+        if s.startswith("*."):
+            key, *names = s[2:].split()
+            if key in ("pair", "match", "tail"):
+                for n in names:
+                    if n not in spec.devices:
+                        raise SpecError(f"{spec.name}: {where}: *.{key} names unknown device {n!r}")
+                if key == "pair":
+                    if len(names) != 2:
+                        raise SpecError(f"{spec.name}: {where}: *.pair needs two devices, got {names}")
+                    a, b = (spec.devices[n] for n in names)
+                    if a.model != b.model or a.params != b.params:
+                        raise SpecError(
+                            f"{spec.name}: {where}: pair {names[0]}/{names[1]} halves differ "
+                            f"({a.model} {a.params} vs {b.model} {b.params})")
+                    spec.pairs.append((names[0], names[1]))
+                elif key == "match":
+                    ref = spec.devices[names[0]]
+                    for n in names[1:]:
+                        d = spec.devices[n]
+                        if d.model != ref.model or d.params != ref.params:
+                            raise SpecError(f"{spec.name}: {where}: matched {names[0]}/{n} differ")
+                    spec.matches.append(names)
+                else:
+                    spec.tails.extend(names)
+            continue
+        if s.startswith("*"):
+            continue
+        tok = s.split()
+        name = tok[0]
+        words = [t for t in tok[1:] if "=" not in t]
+        params = {}
+        for t in tok[1:]:
+            if "=" in t:
+                k, v = t.split("=", 1)
+                try:
+                    params[k.lower()] = parse_value(v)
+                except ValueError:
+                    raise SpecError(f"{spec.name}: {where}: bad value {t!r} for device {name}") from None
+        model = next((w for w in words if w in MODELS), None)
+        if model is None:
+            raise SpecError(f"{spec.name}: {where}: unknown device model on line {s!r} "
+                            f"(known: {', '.join(MODELS)})")
+        nodes = words[: words.index(model)]
+        terms = MODELS[model]
+        if len(nodes) < len(terms) - (1 if model.startswith("sg13_hv") else 0) and model != "npn13G2":
+            raise SpecError(f"{spec.name}: {where}: {name} has {len(nodes)} nodes, expected {terms}")
+        if model == "npn13G2" and len(nodes) < 3:
+            raise SpecError(f"{spec.name}: {where}: {name} has {len(nodes)} nodes, expected C B E [sub]")
+        spec.devices[name] = DeviceSpec(name, model, dict(zip(terms, nodes)), params)
+    if spec is None:
+        raise SpecError(f"{cell or path.stem}: no .SUBCKT {cell or ''} in {path}")
+    return spec
+
+
+def load_spec(cell: str) -> CellSpec:
+    p = NETLIST_DIR / f"{cell}.cdl"
+    if not p.exists():
+        raise SpecError(f"{cell}: no netlist {p}")
+    return parse_cdl(p, cell)

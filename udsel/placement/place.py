@@ -1,0 +1,177 @@
+"""Device placement as a CP-SAT model (OR-Tools).
+
+Why a model and not a fixed order: pairs must mirror about the cell axis, matched loads must sit
+symmetrically, and the width must be minimal; an ILP states these as constraints and proves the
+width it finds is the least the constraints allow.
+
+Geometry: npn13G2 instances are full-height (their pSD spans the row, y fixed); every other
+device lives in the interior band and may stack vertically. Units inside the model are the kit's
+5 nm grid.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from ..technology.template import GRID, SITE_W, Template
+
+
+class PlacementError(RuntimeError):
+    """Placement is infeasible or the input is inconsistent; names the constraint group."""
+
+
+@dataclass
+class Item:
+    name: str
+    w: float
+    h: float
+    full_height: bool  # npn13G2: spans the row, its ring is the cell ring
+    flippable: bool = False  # may be mirrored about x (MX)
+    top_nets: tuple[str, ...] = ()  # nets reached upwards in R0 (npn collector)
+    bottom_nets: tuple[str, ...] = ()  # nets reached downwards in R0 (npn base)
+    nets: tuple[str, ...] = ()
+
+
+@dataclass
+class Placement:
+    width: float
+    x: dict[str, float]
+    y: dict[str, float]
+    flipped: dict[str, bool]
+    solve_s: float
+    status: str
+    stats: dict = field(default_factory=dict)
+
+
+def _u(v: float) -> int:
+    return int(round(v / GRID))
+
+
+def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(),
+          weights: dict[str, int] | None = None, time_limit: float = 20.0, cell: str = "?") -> Placement:
+    names = [i.name for i in items]
+    by = {i.name: i for i in items}
+    for group in list(pairs) + list(matches) + [[t] for t in tails]:
+        for n in group:
+            if n not in by:
+                raise PlacementError(f"{cell}: placement: constraint names unknown instance {n!r}")
+    y_lo, y_hi = (_u(v) for v in tpl.interior)
+    ring = _u(tpl.ring_bot[1] + tpl.psd_ext)  # an interior device's distance to the cell edge ring
+    full_h = _u(tpl.ring_top[1] + tpl.psd_ext)
+    for i in items:
+        if not i.full_height and _u(i.h) > y_hi - y_lo:
+            raise PlacementError(
+                f"{cell}: placement infeasible: device {i.name} is {i.h:.3f} um tall, the template's "
+                f"interior band is {(y_hi - y_lo) * GRID:.3f} um (ring rules pSD/Activ)")
+        if i.full_height and _u(i.h) > _u(tpl.height):
+            raise PlacementError(f"{cell}: placement infeasible: {i.name} is taller than the row")
+    total = sum(_u(i.w) for i in items) + 2 * ring
+    m = cp_model.CpModel()
+    half = m.NewIntVar(0, total, "half")
+    wc = m.NewIntVar(0, 2 * total, "wc")
+    m.Add(wc == 2 * half)
+    X, Y, F, xi, yi = {}, {}, {}, [], []
+    for i in items:
+        w, h = _u(i.w), _u(i.h)
+        lo = 0 if i.full_height else ring
+        x = m.NewIntVar(lo, 2 * total, f"x_{i.name}")
+        m.Add(x + w + lo <= wc)
+        if i.full_height:
+            y = m.NewConstant(0)
+        else:
+            y = m.NewIntVar(y_lo, y_hi - h, f"y_{i.name}")
+        X[i.name], Y[i.name] = x, y
+        xi.append(m.NewIntervalVar(x, w, x + w, f"ix_{i.name}"))
+        yi.append(m.NewFixedSizeIntervalVar(y, h if not i.full_height else full_h, f"iy_{i.name}"))
+        F[i.name] = m.NewBoolVar(f"f_{i.name}") if i.flippable else m.NewConstant(0)
+    m.AddNoOverlap2D(xi, yi)
+    for a, b in pairs:
+        ia, ib = by[a], by[b]
+        m.Add(X[a] + X[b] + _u(ia.w) == wc)  # mirror about the axis
+        m.Add(X[a] <= X[b])
+        m.Add(Y[a] == Y[b])
+        m.Add(F[a] == F[b])
+    for grp in matches:
+        g = list(grp)
+        for n in g[1:]:
+            m.Add(Y[n] == Y[g[0]])
+            m.Add(F[n] == F[g[0]])
+        if len(g) == 2:
+            m.Add(X[g[0]] + X[g[1]] + _u(by[g[0]].w) == wc)
+    if len(tails) == 1:
+        t = tails[0]
+        m.Add(2 * X[t] + _u(by[t].w) == wc)
+    # orientation: a net reached both from above and from below needs more tracks; penalise it
+    side_pen = []
+    nets = sorted({n for i in items for n in i.nets})
+    for n in nets:
+        up, down = [], []
+        for i in items:
+            if n in i.top_nets:
+                up.append(F[i.name].Not() if i.flippable else None)
+                down.append(F[i.name] if i.flippable else None)
+            if n in i.bottom_nets:
+                down.append(F[i.name].Not() if i.flippable else None)
+                up.append(F[i.name] if i.flippable else None)
+        if not up or not down:
+            continue
+
+        def any_of(lits, tag):
+            v = m.NewBoolVar(f"{tag}_{n}")
+            real = [lt for lt in lits if lt is not None]
+            if any(lt is None for lt in lits):
+                m.Add(v == 1)
+            elif real:
+                m.AddMaxEquality(v, real)
+            return v
+
+        hu, hd = any_of(up, "up"), any_of(down, "dn")
+        both = m.NewBoolVar(f"both_{n}")
+        m.AddBoolAnd([hu, hd]).OnlyEnforceIf(both)
+        m.AddBoolOr([hu.Not(), hd.Not()]).OnlyEnforceIf(both.Not())
+        side_pen.append(both)
+    # wirelength: half-perimeter in x of device centres, differential nets weighted
+    wl = []
+    weights = weights or {}
+    for n in nets:
+        pins = [i for i in items if n in i.nets]
+        if len(pins) < 2:
+            continue
+        cs = []
+        for i in pins:
+            c = m.NewIntVar(0, 4 * total, f"c_{n}_{i.name}")
+            m.Add(c == 2 * X[i.name] + _u(i.w))
+            cs.append(c)
+        hi = m.NewIntVar(0, 4 * total, f"hi_{n}")
+        lo = m.NewIntVar(0, 4 * total, f"lo_{n}")
+        m.AddMaxEquality(hi, cs)
+        m.AddMinEquality(lo, cs)
+        wl.append(weights.get(n, 1) * (hi - lo))
+    m.Minimize(wc * 1000 + sum(wl) + 2000 * sum(side_pen))
+    solver = cp_model.CpSolver()
+    solver.parameters.max_time_in_seconds = time_limit
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = 1
+    t0 = time.perf_counter()
+    st = solver.Solve(m)
+    dt = time.perf_counter() - t0
+    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        what = "no solution within the time limit" if st == cp_model.UNKNOWN else "infeasible"
+        raise PlacementError(
+            f"{cell}: placement {what}: row height / interior band {tpl.interior} um with pairs "
+            f"{list(pairs)} and matches {list(matches)} (no-overlap + mirror constraints)")
+    wc_v = solver.Value(wc)
+    site = _u(SITE_W)
+    W = -(-wc_v // site) * site
+    off = (W - wc_v) // 2
+    return Placement(
+        width=W * GRID,
+        x={n: (solver.Value(X[n]) + off) * GRID for n in names},
+        y={n: solver.Value(Y[n]) * GRID for n in names},
+        flipped={n: bool(solver.Value(F[n])) for n in names},
+        solve_s=dt,
+        status="optimal" if st == cp_model.OPTIMAL else "feasible",
+        stats={"content": wc_v * GRID, "offset": off * GRID},
+    )

@@ -1,0 +1,211 @@
+"""Metal2/Metal3 routing inside a cell as an SMT model (z3).
+
+The template gives 18 Metal3 tracks at 0.42 um; each signal net takes one track for its trunk
+(and that trunk is the cell's pin for a port). Every device pin reaches its net's trunk with one
+Metal2 vertical, from a Via1 on the pin's Metal1 pad (or from the pin's own Metal2 pad) to a Via2
+on the trunk; supply pins run their vertical to the VSS or VCC rail and land with a Via1.
+
+The model chooses, per pin, which access column to use, and per net, its track. Constraints are
+the kit's rules, stated once per pair of objects that could meet: Metal2 verticals of different
+nets closer than Mn.a+Mn.b in x must be Mn.b apart in y; trunks sharing a track must be Mn.b
+apart; verticals keep Mn.b from any device Metal2 of another net (the npn13G2 emitter pad);
+every Metal2 and Metal3 piece meets the minimum area Mn.d. So the result is rule-clean by
+construction, and the DRC then checks it independently.
+"""
+from __future__ import annotations
+
+import math
+import time
+from dataclasses import dataclass, field
+
+import z3
+
+from ..technology.template import GRID, N_TRACKS, TRACK, Template
+
+
+class RoutingError(RuntimeError):
+    """Routing is unsatisfiable or timed out; names the cell and the rule group."""
+
+
+@dataclass
+class PinReq:
+    inst: str
+    term: str
+    net: str
+    # candidate access points in cell coordinates: (x, y_via, layer, up, down, pad_y0, pad_y1)
+    access: list[tuple[float, float, str, bool, bool, float, float]]
+
+
+@dataclass
+class Route:
+    m2: list[tuple[float, float, float, float, str]] = field(default_factory=list)  # x0 y0 x1 y1 net
+    m3: list[tuple[float, float, float, float, str]] = field(default_factory=list)
+    via1: list[tuple[float, float, str]] = field(default_factory=list)
+    via2: list[tuple[float, float, str]] = field(default_factory=list)
+    tracks: dict[str, int] = field(default_factory=dict)
+    solve_s: float = 0.0
+    stats: dict = field(default_factory=dict)
+
+
+def _u(v: float) -> int:
+    return int(round(v / GRID))
+
+
+def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=("VSS", "VCC"),
+          fixed: dict[str, int] | None = None, mirror_pins=(), mirror_nets=(), timeout_s: float = 60,
+          cell: str = "?") -> Route:
+    r = tpl.rules
+    w2 = _u(r["Mn.a"])  # Metal2/3 width
+    sp = _u(r["Mn.b"])  # Metal2/3 space
+    v = _u(r["Vn.a"])  # via size (Via1 V1.a is the same 0.19)
+    enc_end = _u(max(r["V1.c1"], r["Vn.c1"]))
+    e = v // 2 + enc_end + (v % 2)  # metal beyond a via centre at a line end
+    min_len = math.ceil(r["Mn.d"] / r["Mn.a"] / GRID)  # Mn.d area at width Mn.a
+    W = _u(width)
+    edge = _u(r["Mn.b"] / 2)
+    fixed = fixed or {}
+    vss_y = _u(tpl.rail_via_y("VSS"))
+    vcc_y = _u(tpl.rail_via_y("VCC"))
+    bad = tpl.check()
+    if bad:
+        raise RoutingError(f"{cell}: routing infeasible for this rule table: {'; '.join(bad)}")
+    if w2 + sp > _u(TRACK):
+        raise RoutingError(f"{cell}: routing infeasible: Metal3 pitch {TRACK} < Mn.a+Mn.b")
+
+    s = z3.Solver()
+    s.set("timeout", int(timeout_s * 1000))
+    s.set("random_seed", 1)
+    nets = sorted({p.net for p in pins} | set(fixed))
+    signal = [n for n in nets if n not in rails]
+    K = {n: z3.Int(f"k_{n}") for n in signal}
+    LO = {n: z3.Int(f"lo_{n}") for n in signal}
+    HI = {n: z3.Int(f"hi_{n}") for n in signal}
+    free_tracks = [k for k in range(N_TRACKS) if k not in fixed.values()]
+    for n in signal:
+        if n in fixed:
+            s.add(K[n] == fixed[n], LO[n] == 0, HI[n] == W)
+        else:
+            s.add(z3.Or([K[n] == k for k in free_tracks]))
+            s.add(LO[n] >= edge, HI[n] <= W - edge, HI[n] - LO[n] >= min_len)
+
+    def track_y(n):
+        if n == "VSS":
+            return z3.IntVal(vss_y)
+        if n == "VCC":
+            return z3.IntVal(vcc_y)
+        return _u(TRACK / 2) + _u(TRACK) * K[n]
+
+    S, SPAN = {}, {}
+    for pi, p in enumerate(pins):
+        if not p.access:
+            raise RoutingError(f"{cell}: routing: pin {p.inst}.{p.term} ({p.net}) has no access column")
+        sel = [z3.Bool(f"s_{pi}_{i}") for i in range(len(p.access))]
+        s.add(z3.PbEq([(b, 1) for b in sel], 1))
+        ty = track_y(p.net)
+        for i, (x, yv, layer, up, down, py0, py1) in enumerate(p.access):
+            xu, yu = _u(x), _u(yv)
+            if not up:
+                s.add(z3.Implies(sel[i], ty <= yu))
+            if not down:
+                s.add(z3.Implies(sel[i], ty >= yu))
+            lo0 = z3.If(ty < yu, ty, yu) - e
+            hi0 = z3.If(ty > yu, ty, yu) + e
+            if layer == "Metal2":
+                # the pad itself is Metal2: the vertical only has to reach the track
+                lo, hi = lo0, hi0
+            else:
+                short = (hi0 - lo0) < min_len
+                ext = (min_len - (hi0 - lo0) + 1) / 2
+                lo = z3.If(short, lo0 - ext, lo0)
+                hi = z3.If(short, hi0 + ext, hi0)
+            SPAN[(pi, i)] = (xu, lo, hi)
+            if p.net in signal:
+                s.add(z3.Implies(sel[i], z3.And(LO[p.net] <= xu - e, HI[p.net] >= xu + e)))
+        S[pi] = sel
+    # Metal2 verticals: different nets (or same net, different column) closer than Mn.a+Mn.b
+    pairs = 0
+    for a in range(len(pins)):
+        for b in range(a + 1, len(pins)):
+            for i in range(len(pins[a].access)):
+                xa, la, ha = SPAN[(a, i)]
+                for j in range(len(pins[b].access)):
+                    xb, lb, hb = SPAN[(b, j)]
+                    if abs(xa - xb) >= w2 + sp:
+                        continue
+                    if pins[a].net == pins[b].net and xa == xb:
+                        continue
+                    pairs += 1
+                    s.add(z3.Implies(z3.And(S[a][i], S[b][j]), z3.Or(ha + sp <= lb, hb + sp <= la)))
+    # device Metal2 of another net (npn13G2 emitter pads)
+    for (ox0, oy0, ox1, oy1, onet) in obstacles:
+        for pi, p in enumerate(pins):
+            if p.net == onet:
+                continue
+            for i in range(len(p.access)):
+                x, lo, hi = SPAN[(pi, i)]
+                if x + w2 // 2 + sp <= _u(ox0) or x - w2 // 2 - sp >= _u(ox1):
+                    continue
+                s.add(z3.Implies(S[pi][i], z3.Or(hi + sp <= _u(oy0), lo >= _u(oy1) + sp)))
+    # trunks sharing a track
+    for i, n in enumerate(signal):
+        for m in signal[i + 1:]:
+            s.add(z3.Implies(K[n] == K[m], z3.Or(HI[n] + sp <= LO[m], HI[m] + sp <= LO[n])))
+    # mirror images: mirrored pins choose mirrored columns; mirrored nets share a track
+    for (a, b) in mirror_pins:
+        ia, ib = pins[a], pins[b]
+        for i, acc in enumerate(ia.access):
+            xm = W - _u(acc[0])
+            j = next((j for j, bb in enumerate(ib.access) if _u(bb[0]) == xm and _u(bb[1]) == _u(acc[1])), None)
+            if j is None:
+                s.add(z3.Not(S[a][i]))
+            else:
+                s.add(S[a][i] == S[b][j])
+    for (na, nb) in mirror_nets:
+        if na in K and nb in K and na not in fixed and nb not in fixed:
+            s.add(K[na] == K[nb])
+            s.add(LO[na] + HI[nb] == W, LO[nb] + HI[na] == W)
+    t0 = time.perf_counter()
+    res = s.check()
+    dt = time.perf_counter() - t0
+    if res != z3.sat:
+        why = "timed out" if res == z3.unknown else "unsatisfiable"
+        raise RoutingError(
+            f"{cell}: routing {why} after {dt:.1f} s: {len(signal)} signal nets on "
+            f"{len(free_tracks)} Metal3 tracks (Mn.a {r['Mn.a']}, Mn.b {r['Mn.b']}, pitch {TRACK})")
+    md = s.model()
+    out = Route(solve_s=dt, stats={"pairs": pairs, "nets": len(signal)})
+    ev = lambda ex: md.eval(ex, model_completion=True).as_long()  # noqa: E731
+    need: dict[str, list[int]] = {}
+    for pi, p in enumerate(pins):
+        i = next(i for i, b in enumerate(S[pi]) if z3.is_true(md.eval(b, model_completion=True)))
+        x, lo, hi = SPAN[(pi, i)]
+        x, lo, hi = x, ev(lo), ev(hi)
+        acc = p.access[i]
+        ty = ev(track_y(p.net))
+        out.m2.append(((x - w2 // 2) * GRID, lo * GRID, (x + w2 // 2 + w2 % 2) * GRID, hi * GRID, p.net))
+        if acc[2] == "Metal1":
+            out.via1.append((x * GRID, acc[1], p.net))
+        if p.net in rails:
+            out.via1.append((x * GRID, ty * GRID, p.net))
+        else:
+            out.via2.append((x * GRID, ty * GRID, p.net))
+            need.setdefault(p.net, []).append(x)
+    for n in signal:
+        k = ev(K[n])
+        out.tracks[n] = k
+        lo, hi = ev(LO[n]), ev(HI[n])
+        if n in fixed:
+            a, b = 0, W
+        else:
+            xs = need.get(n, [])
+            a, b = (min(xs) - e, max(xs) + e) if xs else (lo, lo + min_len)
+            if b - a < min_len:  # grow inside the solved extent, which is long enough
+                grow = min_len - (b - a)
+                a2 = max(lo, a - (grow + 1) // 2)
+                b2 = a2 + max(min_len, b - a2)
+                if b2 > hi:
+                    b2, a2 = hi, hi - max(min_len, hi - a)
+                a, b = a2, b2
+        y = _u(TRACK / 2) + _u(TRACK) * k
+        out.m3.append((a * GRID, (y - w2 // 2) * GRID, b * GRID, (y + w2 // 2 + w2 % 2) * GRID, n))
+    return out

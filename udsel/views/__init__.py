@@ -1,0 +1,1 @@
+"""Views written from a built cell: LEF (abstract), and the shared writers for reports."""

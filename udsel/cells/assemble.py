@@ -110,7 +110,7 @@ def frame(ly: db.Layout, cell: db.Cell, tpl: Template, W: float, left_edge: floa
     for net, (y0, y1) in (("VSS", tpl.vss_rail), ("VCC", tpl.vcc_rail)):
         shape(ly, cell, "Metal1.pin", 0, y0, W, y1)
         label(ly, cell, "Metal1.text", net, W / 2, (y0 + y1) / 2)
-    shape(ly, cell, "prBoundary", 0, 0, W, H)
+    shape(ly, cell, "prBoundary.boundary", 0, 0, W, H)
 
 
 def _xform(dev: Device, x: float, y: float, flip: bool) -> db.DTrans:
@@ -234,7 +234,7 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
         shape(ly, top, "Via1", snap(x - v / 2), snap(y - v / 2), snap(x + v / 2), snap(y + v / 2))
     for x, y, n in rt.via2:
         shape(ly, top, "Via2", snap(x - v / 2), snap(y - v / 2), snap(x + v / 2), snap(y + v / 2))
-    top.flatten(True)
+
     stats = {"width": W, "place_s": pl.solve_s, "route_s": rt.solve_s, "devices": len(devices),
              "tracks": rt.tracks, "place_status": pl.status}
     return Built(ly, top, W, stats)

@@ -1,0 +1,2 @@
+* Not a netlist the deck can compare against: no .SUBCKT.
+R1 A B sub rppd w=1u l=2u

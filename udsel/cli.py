@@ -1,0 +1,90 @@
+"""udsel: build the library, check a cell, print the rule table.
+
+  udsel build [CELL ...] [--all] [--views] [--rules FILE]
+  udsel drc CELL        kit DRC (--no_density) between taps and in an abutment array
+  udsel lvs CELL        kit LVS against netlists/<cell>.cdl
+  udsel rules [--rules FILE]   the rule table in use, name -> um, as JSON
+  udsel list
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+
+
+def _env():
+    os.environ["PDK"] = "ihp-sg13g2"
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    os.environ["PYTHONHASHSEED"] = "0"
+
+
+def main(argv=None) -> int:
+    _env()
+    ap = argparse.ArgumentParser(prog="udsel", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="build cells (GDS in build/gds) and, with --views, the views")
+    b.add_argument("cells", nargs="*")
+    b.add_argument("--all", action="store_true")
+    b.add_argument("--views", action="store_true", help="also write lef/udsel.lef")
+    b.add_argument("--rules", help="JSON rule table (name -> um) to use instead of the kit's")
+    d = sub.add_parser("drc", help="kit DRC of a cell in context")
+    d.add_argument("cell")
+    lv = sub.add_parser("lvs", help="kit LVS of a cell")
+    lv.add_argument("cell")
+    r = sub.add_parser("rules", help="print the rule table in use")
+    r.add_argument("--rules")
+    sub.add_parser("list", help="list the library's cells")
+    a = ap.parse_args(argv)
+
+    from .cells import library
+    from .cells.library import CellError
+    from .cells.spec import SpecError
+    from .devices import DeviceError
+    from .placement import PlacementError
+    from .routing import RoutingError
+    from .technology.kit import KitError
+    from .technology.rules import RuleError
+
+    try:
+        if a.cmd == "list":
+            print("\n".join(library.ALL))
+            return 0
+        if a.cmd == "rules":
+            from .technology.rules import load_rules
+
+            print(json.dumps(dict(sorted(load_rules(a.rules).items())), indent=1))
+            return 0
+        if a.cmd == "build":
+            from .flow.build import build_cells, write_lef
+
+            names = library.ALL if (a.all or not a.cells) else a.cells
+            built = build_cells(names, a.rules)
+            if a.views:
+                if a.rules:
+                    raise RuleError("--views writes the committed views: only with the kit's rule table")
+                if set(names) != set(library.ALL):
+                    raise CellError("--views needs every cell (use --all)")
+                from .flow.views import write_views
+
+                write_lef(built)
+                write_views(built)
+            return 0
+        if a.cmd == "drc":
+            from .flow.checks import drc_cell
+
+            return 0 if drc_cell(a.cell) else 1
+        if a.cmd == "lvs":
+            from .flow.checks import lvs_cell
+
+            return 0 if lvs_cell(a.cell) else 1
+    except (CellError, SpecError, DeviceError, PlacementError, RoutingError, KitError, RuleError) as e:
+        print(f"udsel: error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Flow: building the library (every cell, every view) and the demonstrator block."""

@@ -1,0 +1,48 @@
+# Udsel
+
+High-speed selection and line-driving cells for IHP SG13G2: CML multiplexers, switchable line
+drivers, bias and termination cells on npn13G2 and rppd, each with a power-down pin that removes
+every static path. Open source, built with open tools only.
+
+## Two commands
+
+```
+make library   # creates .venv if missing, builds every cell (build/gds/) and every view
+make test      # the test suite (the CI gate, .ci/run, calls this)
+```
+
+A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP SG13G2 kit in
+`$PDK_ROOT/ihp-sg13g2` and the tools KLayout, ngspice, Icarus Verilog, Verilator, OpenROAD on PATH.
+The Makefile installs uv into `.venv/.uv` and with it 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0'
+pdk-schema scikit-rf, then ihp-gdsfactory==2.0.1 with --no-deps, ortools, z3-solver, klayout,
+klayout-pex and pytest. Every package named in the project's brief is served; none was replaced.
+The Makefile and the `udsel` CLI set `PDK=ihp-sg13g2` (the machine's default names another kit).
+
+## The `udsel` command (`.venv/bin/udsel`)
+
+```
+udsel build [CELL ...] [--all] [--views] [--rules FILE]
+udsel drc CELL      # kit DRC, --no_density, between tap cells and in an abutment array
+udsel lvs CELL      # kit LVS against netlists/<cell>.cdl (verdict read from the log)
+udsel rules         # the rule table in use, name -> um, as JSON (from the kit's DRC deck)
+udsel list
+```
+
+## Where things are (spec to silicon)
+
+| folder | concern |
+|---|---|
+| `udsel/technology` | the kit's files, rule table, layers, the 7.56 um template |
+| `udsel/devices` | npn13G2, rppd, HV MOS, taps, corrected |
+| `udsel/placement` | CP-SAT device placement |
+| `udsel/routing` | z3 Metal2/Metal3 routing |
+| `udsel/cells` | the cell spec (from `netlists/`), assembly, physical-only cells |
+| `udsel/views` | LEF (`lef/udsel.lef`) |
+| `udsel/characterisation` | ngspice benches, corners, SOA |
+| `udsel/verification` | kit DRC/LVS harness, contexts, measured symmetry |
+| `udsel/flow` | build, checks |
+| `netlists/` | hand-written cell netlists (never extracted) |
+| `verilog/` | behavioural models (Z in power-down) |
+| `docs/` | template, supply, cells |
+
+Cells and pins: docs/cells.md. The template: docs/template.md. Supply and SOA: docs/supply.md.

@@ -5,15 +5,32 @@ They are drawn directly on the template: their whole content is ring, ties and o
 from __future__ import annotations
 
 from ..technology.template import Template, snap
-from .assemble import Built, contact_col, contact_row, frame, new_layout, shape
+from .assemble import Built, contact_col, frame, label, new_layout, shape
+
+# Tie devices as the LVS deck recognises them (Substrate marker + 'sub!' text for ptap1, an NWell
+# labelled 'well' for ntap1); their sizes are design values, written in netlists/ by hand.
+NTAP_W, NTAP_L = 1.0, 2.5  # ntap1 tie in the tap cell, um
 
 
-def build_guard(tpl: Template, name="udsel_guard", sites=4) -> Built:
+def ring_tie(ly, c, tpl: Template, W: float) -> None:
+    """Make the cell's ptap ring one ptap1 tie device (VSS to the substrate 'sub!').
+
+    The deck extracts ptap1 only where its Substrate marker covers the whole tie (a partly marked
+    ring would short the device through the unmarked part), so the marker covers the cell.
+    The tie is then the ring's P+ Activ: A = (W-0.4) + 5.71 um2, P = 2(W-0.4+6.71) + 2(W-1.4+5.71)
+    um for the template's 0.5 um ring (netlists/ states the numbers per cell).
+    """
+    shape(ly, c, "Substrate", 0, 0, W, tpl.ring_top[1] + tpl.psd_ext)
+    label(ly, c, "TEXT", "sub!", snap(W / 2), snap(sum(tpl.ring_bot) / 2))
+
+
+def build_guard(tpl: Template, name="udsel_guard", sites=8) -> Built:
     """A spacer that is nothing but the closed, contacted ptap ring: it isolates neighbours."""
     W = snap(sites * tpl.site_w)
     ly = new_layout()
     c = ly.create_cell(name)
     frame(ly, c, tpl, W)
+    ring_tie(ly, c, tpl, W)
     return Built(ly, c, W, {"width": W})
 
 
@@ -28,17 +45,19 @@ def build_tap(tpl: Template, name="udsel_tap", sites=8) -> Built:
     ly = new_layout()
     c = ly.create_cell(name)
     frame(ly, c, tpl, W)
-    y_lo, y_hi = tpl.interior
+    ring_tie(ly, c, tpl, W)
     ring_in = tpl.psd_ext + tpl.ring_w  # ring Activ inner edge from the cell edge
     nw_space = r["NW.f"]  # NWell space to a substrate tie in P+ Activ
     nw_enc = r["NW.e"]  # NWell enclosure of an NWell tie in N+ Activ
-    # NWell: stay nw_space from the ring Activ on every side
-    nx0, nx1 = snap(ring_in + nw_space), snap(W - ring_in - nw_space)
-    ny0 = snap(tpl.ring_bot[1] + nw_space)
-    ny1 = snap(tpl.ring_top[0] - nw_space)
+    ax0, ax1 = snap(W / 2 - NTAP_W / 2), snap(W / 2 + NTAP_W / 2)
+    yc = snap(tpl.height / 2 + 0.5)
+    ay0, ay1 = snap(yc - NTAP_L / 2), snap(yc + NTAP_L / 2)
+    nx0, nx1, ny0, ny1 = ax0 - nw_enc, ax1 + nw_enc, ay0 - nw_enc, ay1 + nw_enc
+    if nx0 < ring_in + nw_space or ny0 < tpl.ring_bot[1] + nw_space or ny1 > tpl.ring_top[0] - nw_space:
+        raise ValueError(f"{name}: ntap1 {NTAP_W}x{NTAP_L} um with NW.e {nw_enc} does not fit "
+                         f"{W} um at NW.f {nw_space} from the ring")
     shape(ly, c, "NWell", nx0, ny0, nx1, ny1)
-    ax0, ax1 = snap(nx0 + nw_enc), snap(nx1 - nw_enc)
-    ay0, ay1 = snap(ny0 + nw_enc), snap(ny1 - nw_enc)
+    label(ly, c, "TEXT", "well", snap(W / 2), snap(yc))
     shape(ly, c, "Activ", ax0, ay0, ax1, ay1)
     xc = snap((ax0 + ax1) / 2)
     ce = r["Cnt.c"]

@@ -74,6 +74,7 @@ def _lines(text: str):
 def parse_cdl(path: Path, cell: str | None = None) -> CellSpec:
     text = path.read_text()
     spec: CellSpec | None = None
+    notes: list[tuple[str, list[str], str]] = []
     for no, line in _lines(text):
         s = line.strip()
         if not s:
@@ -92,27 +93,7 @@ def parse_cdl(path: Path, cell: str | None = None) -> CellSpec:
         if s.startswith("*."):
             key, *names = s[2:].split()
             if key in ("pair", "match", "tail"):
-                for n in names:
-                    if n not in spec.devices:
-                        raise SpecError(f"{spec.name}: {where}: *.{key} names unknown device {n!r}")
-                if key == "pair":
-                    if len(names) != 2:
-                        raise SpecError(f"{spec.name}: {where}: *.pair needs two devices, got {names}")
-                    a, b = (spec.devices[n] for n in names)
-                    if a.model != b.model or a.params != b.params:
-                        raise SpecError(
-                            f"{spec.name}: {where}: pair {names[0]}/{names[1]} halves differ "
-                            f"({a.model} {a.params} vs {b.model} {b.params})")
-                    spec.pairs.append((names[0], names[1]))
-                elif key == "match":
-                    ref = spec.devices[names[0]]
-                    for n in names[1:]:
-                        d = spec.devices[n]
-                        if d.model != ref.model or d.params != ref.params:
-                            raise SpecError(f"{spec.name}: {where}: matched {names[0]}/{n} differ")
-                    spec.matches.append(names)
-                else:
-                    spec.tails.extend(names)
+                notes.append((key, names, where))
             continue
         if s.startswith("*"):
             continue
@@ -140,7 +121,34 @@ def parse_cdl(path: Path, cell: str | None = None) -> CellSpec:
         spec.devices[name] = DeviceSpec(name, model, dict(zip(terms, nodes)), params)
     if spec is None:
         raise SpecError(f"{cell or path.stem}: no .SUBCKT {cell or ''} in {path}")
+    for key, names, where in notes:
+        _annotate(spec, key, names, where)
     return spec
+
+
+def _annotate(spec: CellSpec, key: str, names: list[str], where: str) -> None:
+    """Apply one structured comment; the halves of a pair or a matched group must be identical."""
+    for n in names:
+        if n not in spec.devices:
+            raise SpecError(f"{spec.name}: {where}: *.{key} names unknown device {n!r}")
+    if key == "pair":
+        if len(names) != 2:
+            raise SpecError(f"{spec.name}: {where}: *.pair needs two devices, got {names}")
+        a, b = (spec.devices[n] for n in names)
+        if a.model != b.model or a.params != b.params:
+            raise SpecError(
+                f"{spec.name}: {where}: pair {names[0]}/{names[1]} halves differ "
+                f"({a.model} {a.params} vs {b.model} {b.params})")
+        spec.pairs.append((names[0], names[1]))
+    elif key == "match":
+        ref = spec.devices[names[0]]
+        for n in names[1:]:
+            d = spec.devices[n]
+            if d.model != ref.model or d.params != ref.params:
+                raise SpecError(f"{spec.name}: {where}: matched {names[0]}/{n} differ")
+        spec.matches.append(names)
+    else:
+        spec.tails.extend(names)
 
 
 def load_spec(cell: str) -> CellSpec:

@@ -71,7 +71,7 @@ def test_lvs_catches_removed_contacts(tmp_path):
         nw = db.Region(c.begin_shapes_rec(ly.layer(*L("NWell"))))
         cont = ly.layer(*L("Cont"))
         for s in list(c.shapes(cont).each()):
-            if not nw.interacting(db.Region(s.bbox)).is_empty():
+            if not nw.interacting(db.Region(s.bbox())).is_empty():
                 c.shapes(cont).erase(s)
 
     gds = _damaged(tmp_path, "udsel_tap", strip)

@@ -5,7 +5,7 @@ Why these numbers (docs/template.md has the picture):
   pSD from y=0 puts its ring's Activ strips at y 0.2..0.7 and 6.41..6.91. The cell's own ptap ring
   uses exactly these strips, so device ring and cell ring merge: the bottom strip is contacted to
   the VSS rail, the top strip and the two side strips are contacted and strapped on Metal1 to VSS.
-- VSS rail: Metal1 y 0..0.7 over the bottom strip; VCC rail: Metal1 y 7.2..7.56. Rows flip (MX), so
+- VSS rail: Metal1 y 0..0.7 over the bottom strip; VCC rail: Metal1 y 7.16..7.56. Rows flip (MX), so
   the neighbour row's rail completes each rail to twice its width.
 - Metal3 carries the trunks of every internal net on the 18 horizontal tracks (centres 0.21 +
   0.42 k); track 0 is reserved for the tail bias VB, run through the whole cell width so that VB is
@@ -41,13 +41,19 @@ class Template:
     ring_top: tuple[float, float] = (6.41, 6.91)
     psd_ext: float = 0.2  # pSD beyond ring Activ (npn13G2 device ring)
     vss_rail: tuple[float, float] = (0.0, 0.7)
-    vcc_rail: tuple[float, float] = (7.2, 7.56)
+    vcc_rail: tuple[float, float] = (7.16, 7.56)
     vb_track: int = 0
 
     @property
     def interior(self) -> tuple[float, float]:
         """y range free for non-npn devices: inside the ring's pSD."""
         return (self.ring_bot[1] + self.psd_ext, self.ring_top[0] - self.psd_ext)
+
+    def rail_via_y(self, net: str) -> float:
+        """Via1 row on a rail, kept Mn.b/2 of Metal2 away from the row edge (rows flip and abut)."""
+        r = self.rules
+        keep = r["V1.a"] / 2 + r["V1.c1"] + r["Mn.b"] / 2
+        return snap(keep) if net == "VSS" else snap(self.height - keep)
 
     def track_y(self, k: int) -> float:
         return snap(TRACK / 2 + TRACK * k)

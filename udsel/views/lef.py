@@ -29,7 +29,7 @@ def _rects(region: db.Region, dbu: float):
 
 def macro_text(ly: db.Layout, cell: db.Cell) -> str:
     dbu = ly.dbu
-    bnd = db.Region(cell.begin_shapes_rec(ly.layer(*L("prBoundary")))).bbox()
+    bnd = db.Region(cell.begin_shapes_rec(ly.layer(*L("prBoundary.boundary")))).bbox()
     W, H = bnd.width() * dbu, bnd.height() * dbu
     pins: dict[str, tuple[str, db.Region]] = {}
     for lay in ROUTE_LAYERS:

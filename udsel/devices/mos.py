@@ -1,6 +1,7 @@
 """Thick-oxide MOS (sg13_hv_nmos, sg13_hv_pmos) from ihp-gdsfactory, completed.
 
-ihp-gdsfactory 2.0.1 (nmos_hv/pmos_hv) draws the Activ, the gate fingers, the S/D contact columns
+ihp-gdsfactory 2.0.1 (the layout engine of nmos_hv/pmos_hv, whose 10 um limit on the total W is
+applied per finger here) draws the Activ, the gate fingers, the S/D contact columns
 with their Metal1, HeatTrans, ThickGateOx (and pSD/NWell for the pmos). It has no gate contact, the
 fingers are not strapped, and the pmos NWell has no tie. Kept from it: Activ, GatPoly, Cont,
 Metal1, HeatTrans. Added here (all dimensions from the kit's rule table):
@@ -52,11 +53,19 @@ def _mos(kind: str, w: float, l: float, ng: int, rules: Rules | None) -> Device:
         raise DeviceError(f"{kind}: l={l} um must be >= {lmin} um and on the {g.GRID} um grid")
     from ._ihp import ihp_cells
 
-    cells = ihp_cells()
-    try:
-        comp = (cells.pmos_hv if pmos else cells.nmos_hv)(width=w, length=l, nf=ng)
-    except ValueError as e:
-        raise DeviceError(f"{kind}: w={w}, l={l}, ng={ng}: {e}") from None
+    ihp_cells()
+    from ihp.cells import fet_transistors as fet
+    from ihp.tech import TECH
+
+    # ihp-gdsfactory's nmos_hv/pmos_hv refuse a total W above 10 um (their range check on the
+    # PCell's per-device W); the layout engine behind them draws any ng: its range checks are
+    # applied here to the finger width, and the engine is called directly.
+    pre = "pmos_hv" if pmos else "nmos_hv"
+    if not (getattr(TECH, f"{pre}_min_width") - 1e-9 <= wf <= getattr(TECH, f"{pre}_max_width") + 1e-9):
+        raise DeviceError(f"{kind}: w/ng={wf} um outside the ihp range")
+    if ng > getattr(TECH, f"{pre}_max_nf") or l > getattr(TECH, f"{pre}_max_length") + 1e-9:
+        raise DeviceError(f"{kind}: ng={ng} or l={l} outside the ihp range")
+    comp = fet._mos_core(w, l, ng, is_pmos=pmos, is_hv=True)
     name = f"{'p' if pmos else 'n'}moshv_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
     ly, cell = g.new_cell(name)
     g.import_component(comp, ly, cell)

@@ -126,16 +126,20 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
     items = []
     for name, dev in devices.items():
         top, bot = [], []
+        yc = dev.footprint.center().y
         for t, pin in dev.pins.items():
             net = nets_of[name].get(t)
             if net is None or not pin.access:
                 continue
-            if all(not a.down for a in pin.access):
+            # which side of the device the pin's pads are on (in R0); flipping swaps sides
+            ys = [(a.y0 + a.y1) / 2 for a in pin.access]
+            if all(not a.down for a in pin.access) or (all(a.up and a.down for a in pin.access)
+                                                       and sum(ys) / len(ys) > yc):
                 top.append(net)
-            if all(not a.up for a in pin.access):
+            else:
                 bot.append(net)
         items.append(Item(name, dev.footprint.width(), dev.footprint.height(), dev.own_ring,
-                          flippable=dev.own_ring, top_nets=tuple(top), bottom_nets=tuple(bot),
+                          flippable=True, top_nets=tuple(top), bottom_nets=tuple(bot),
                           nets=tuple(n for t, n in nets_of[name].items() if n not in ("VSS", "VCC"))))
     weights = {n: (4 if n.endswith(("_P", "_N")) else 1) for n in spec.nets()}
     pl = place(items, tpl, pairs=spec.pairs, matches=spec.matches, tails=spec.tails,

@@ -82,11 +82,14 @@ def _mos(kind: str, w: float, l: float, ng: int, rules: Rules | None) -> Device:
 
     m1b = r["M1.b"]
     bus_h = g.up(r["V1.a"] + 2 * r["V1.c1"])  # a bus takes a Via1 with the endcap all round
+    # the S and D buses run three Metal2 column pitches past the left Activ edge: a vertical from
+    # S or D there clears every gate column, so each pin can leave up or down past the others
+    bus_x0 = g.snap(cols[0].left - 3 * g.column_pitch(r))
     cont = r["Cnt.a"]
     # ---- S bus below, its columns dropping to it
     s_y1 = g.snap(act.bottom - m1b)
     s_y0 = g.snap(s_y1 - bus_h)
-    g.rect(ly, cell, "Metal1", cols[0].left, s_y0, cols[-1].right, s_y1)
+    g.rect(ly, cell, "Metal1", bus_x0, s_y0, cols[-1].right, s_y1)
     for c in s_cols:
         g.rect(ly, cell, "Metal1", c.left, s_y1, c.right, c.bottom)
     # ---- gate bar: from the gate end caps up, tall enough for a Cont with Cnt.d
@@ -119,7 +122,7 @@ def _mos(kind: str, w: float, l: float, ng: int, rules: Rules | None) -> Device:
     # ---- D bus above the gate bar, drain columns rising to it
     d_y0 = g.snap(bar_y1 + m1b)
     d_y1 = g.snap(d_y0 + bus_h)
-    g.rect(ly, cell, "Metal1", cols[0].left, d_y0, cols[-1].right, d_y1)
+    g.rect(ly, cell, "Metal1", bus_x0, d_y0, cols[-1].right, d_y1)
     for c in d_cols:
         g.rect(ly, cell, "Metal1", c.left, c.top, c.right, d_y0)
     # ---- thick gate oxide around the Activ
@@ -168,9 +171,9 @@ def _mos(kind: str, w: float, l: float, ng: int, rules: Rules | None) -> Device:
         return out
 
     pins = {
-        "D": Pin("D", pads([(cols[0].left, d_y0, cols[-1].right, d_y1)])),
+        "D": Pin("D", pads([(bus_x0, d_y0, cols[-1].right, d_y1)])),
         "G": Pin("G", pads([(x0, bar_y0, x1, bar_y1) for x0, x1 in islands])),
-        "S": Pin("S", pads([(cols[0].left, s_y0, cols[-1].right, s_y1)])),
+        "S": Pin("S", pads([(bus_x0, s_y0, cols[-1].right, s_y1)])),
     }
     if pmos:
         pins["B"] = Pin("B", pads([pins_extra["B"]]))

@@ -107,6 +107,8 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(),
     side_pen = []
     nets = sorted({n for i in items for n in i.nets})
     for n in nets:
+        if n in ("VCC", "VSS"):
+            continue
         up, down = [], []
         for i in items:
             if n in i.top_nets:
@@ -149,6 +151,15 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(),
         m.AddMaxEquality(hi, cs)
         m.AddMinEquality(lo, cs)
         wl.append(weights.get(n, 1) * (hi - lo))
+    # supplies: a VCC pin wants the top (the VCC rail), a VSS pin the bottom
+    for i in items:
+        if not i.flippable:
+            continue
+        for net, bad_if_flipped in (("VCC", "top"), ("VSS", "bottom")):
+            if net in i.top_nets:
+                side_pen.append(F[i.name] if bad_if_flipped == "top" else F[i.name].Not())
+            if net in i.bottom_nets:
+                side_pen.append(F[i.name].Not() if bad_if_flipped == "top" else F[i.name])
     m.Minimize(wc * 1000 + sum(wl) + 2000 * sum(side_pen))
     solver = cp_model.CpSolver()
     solver.parameters.max_time_in_seconds = time_limit

@@ -75,18 +75,33 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
     s = z3.Solver()
     s.set("timeout", int(timeout_s * 1000))
     s.set("random_seed", 1)
+    s.set("unsat_core", True)
+    groups: dict[str, list] = {}
+
+    def track(group: str, *cons):
+        """Constraints are added under a named group, so an unsat core names the rule group."""
+        groups.setdefault(group, []).extend(cons)
     nets = sorted({p.net for p in pins} | set(fixed))
     signal = [n for n in nets if n not in rails]
     K = {n: z3.Int(f"k_{n}") for n in signal}
     LO = {n: z3.Int(f"lo_{n}") for n in signal}
     HI = {n: z3.Int(f"hi_{n}") for n in signal}
-    free_tracks = [k for k in range(N_TRACKS) if k not in fixed.values()]
+    # a Via2 on a track needs Metal2 beyond it; rows flip and abut, so that Metal2 must stay
+    # Mn.b/2 inside the row: the outermost tracks cannot take a via
+    H = _u(tpl.height)
+    landable = [k for k in range(N_TRACKS)
+                if _u(TRACK / 2) + _u(TRACK) * k - e >= edge and _u(TRACK / 2) + _u(TRACK) * k + e <= H - edge]
+    free_tracks = [k for k in landable if k not in fixed.values()]
+    for n, k in fixed.items():
+        if k not in landable:
+            raise RoutingError(f"{cell}: routing: fixed track {k} of {n} cannot take a Via2 (Mn.b at the row edge)")
     for n in signal:
         if n in fixed:
             s.add(K[n] == fixed[n], LO[n] == 0, HI[n] == W)
         else:
             s.add(z3.Or([K[n] == k for k in free_tracks]))
-            s.add(LO[n] >= edge, HI[n] <= W - edge, HI[n] - LO[n] >= min_len)
+            s.add(LO[n] >= edge, HI[n] <= W - edge)
+            track(f"Mn.d min area of trunk {n}", HI[n] - LO[n] >= min_len)
 
     def track_y(n):
         if n == "VSS":
@@ -105,19 +120,21 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
         for i, (x, yv, layer, up, down, py0, py1) in enumerate(p.access):
             xu, yu = _u(x), _u(yv)
             if not up:
-                s.add(z3.Implies(sel[i], ty <= yu))
+                track(f"pin {p.inst}.{p.term} leaves downwards only", z3.Implies(sel[i], ty <= yu))
             if not down:
-                s.add(z3.Implies(sel[i], ty >= yu))
+                track(f"pin {p.inst}.{p.term} leaves upwards only", z3.Implies(sel[i], ty >= yu))
             lo0 = z3.If(ty < yu, ty, yu) - e
             hi0 = z3.If(ty > yu, ty, yu) + e
             if layer == "Metal2":
                 # the pad itself is Metal2: the vertical only has to reach the track
                 lo, hi = lo0, hi0
             else:
+                # Mn.d: a short vertical grows beyond the track, away from the device pad
                 short = (hi0 - lo0) < min_len
-                ext = (min_len - (hi0 - lo0) + 1) / 2
-                lo = z3.If(short, lo0 - ext, lo0)
-                hi = z3.If(short, hi0 + ext, hi0)
+                deficit = min_len - (hi0 - lo0)
+                below = ty <= yu
+                lo = z3.If(z3.And(short, below), lo0 - deficit, lo0)
+                hi = z3.If(z3.And(short, z3.Not(below)), hi0 + deficit, hi0)
             SPAN[(pi, i)] = (xu, lo, hi)
             if p.net in signal:
                 s.add(z3.Implies(sel[i], z3.And(LO[p.net] <= xu - e, HI[p.net] >= xu + e)))
@@ -135,7 +152,8 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
                     if pins[a].net == pins[b].net and xa == xb:
                         continue
                     pairs += 1
-                    s.add(z3.Implies(z3.And(S[a][i], S[b][j]), z3.Or(ha + sp <= lb, hb + sp <= la)))
+                    track(f"Mn.b Metal2 verticals {pins[a].inst}.{pins[a].term}/{pins[b].inst}.{pins[b].term}",
+                          z3.Implies(z3.And(S[a][i], S[b][j]), z3.Or(ha + sp <= lb, hb + sp <= la)))
     # device Metal2 of another net (npn13G2 emitter pads)
     for (ox0, oy0, ox1, oy1, onet) in obstacles:
         for pi, p in enumerate(pins):
@@ -145,11 +163,13 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
                 x, lo, hi = SPAN[(pi, i)]
                 if x + w2 // 2 + sp <= _u(ox0) or x - w2 // 2 - sp >= _u(ox1):
                     continue
-                s.add(z3.Implies(S[pi][i], z3.Or(hi + sp <= _u(oy0), lo >= _u(oy1) + sp)))
+                track(f"Mn.b to device Metal2 ({onet}) of pin {p.inst}.{p.term}",
+                      z3.Implies(S[pi][i], z3.Or(hi + sp <= _u(oy0), lo >= _u(oy1) + sp)))
     # trunks sharing a track
     for i, n in enumerate(signal):
         for m in signal[i + 1:]:
-            s.add(z3.Implies(K[n] == K[m], z3.Or(HI[n] + sp <= LO[m], HI[m] + sp <= LO[n])))
+            track("Mn.b Metal3 trunks sharing a track",
+                  z3.Implies(K[n] == K[m], z3.Or(HI[n] + sp <= LO[m], HI[m] + sp <= LO[n])))
     # mirror images: mirrored pins choose mirrored columns; mirrored nets share a track
     for (a, b) in mirror_pins:
         ia, ib = pins[a], pins[b]
@@ -157,21 +177,27 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
             xm = W - _u(acc[0])
             j = next((j for j, bb in enumerate(ib.access) if _u(bb[0]) == xm and _u(bb[1]) == _u(acc[1])), None)
             if j is None:
-                s.add(z3.Not(S[a][i]))
+                track(f"mirror {ia.inst}/{ib.inst}.{ia.term}", z3.Not(S[a][i]))
             else:
-                s.add(S[a][i] == S[b][j])
+                track(f"mirror {ia.inst}/{ib.inst}.{ia.term}", S[a][i] == S[b][j])
     for (na, nb) in mirror_nets:
         if na in K and nb in K and na not in fixed and nb not in fixed:
-            s.add(K[na] == K[nb])
-            s.add(LO[na] + HI[nb] == W, LO[nb] + HI[na] == W)
+            track(f"mirror nets {na}/{nb}", K[na] == K[nb], LO[na] + HI[nb] == W, LO[nb] + HI[na] == W)
+    names = {}
+    for gi, (g, cons) in enumerate(sorted(groups.items())):
+        lit = z3.Bool(f"g{gi}")
+        names[str(lit)] = g
+        s.assert_and_track(z3.And(cons), lit)
     t0 = time.perf_counter()
     res = s.check()
     dt = time.perf_counter() - t0
     if res != z3.sat:
         why = "timed out" if res == z3.unknown else "unsatisfiable"
+        core = sorted(names[str(c)] for c in s.unsat_core()) if res == z3.unsat else []
         raise RoutingError(
             f"{cell}: routing {why} after {dt:.1f} s: {len(signal)} signal nets on "
-            f"{len(free_tracks)} Metal3 tracks (Mn.a {r['Mn.a']}, Mn.b {r['Mn.b']}, pitch {TRACK})")
+            f"{len(free_tracks)} Metal3 tracks (Mn.a {r['Mn.a']}, Mn.b {r['Mn.b']}, pitch {TRACK})"
+            + (f"; conflicting groups: {'; '.join(core[:12])}" if core else ""))
     md = s.model()
     out = Route(solve_s=dt, stats={"pairs": pairs, "nets": len(signal)})
     ev = lambda ex: md.eval(ex, model_completion=True).as_long()  # noqa: E731

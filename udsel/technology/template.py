@@ -7,9 +7,10 @@ Why these numbers (docs/template.md has the picture):
   the VSS rail, the top strip and the two side strips are contacted and strapped on Metal1 to VSS.
 - VSS rail: Metal1 y 0..0.7 over the bottom strip; VCC rail: Metal1 y 7.16..7.56. Rows flip (MX), so
   the neighbour row's rail completes each rail to twice its width.
-- Metal3 carries the trunks of every internal net on the 18 horizontal tracks (centres 0.21 +
-  0.42 k); track 0 is reserved for the tail bias VB, run through the whole cell width so that VB is
-  continuous along a row of abutting cells.
+- Metal3 carries the trunks of every internal net on the horizontal tracks (centres 0.21 +
+  0.42 k); tracks 0 and 17 take no via (the Metal2 below a Via2 there would come within Mn.b of
+  the flipped neighbour row), so trunks use tracks 1..16. Track 1 is reserved for the tail bias
+  VB, run through the whole cell width so that VB is continuous along a row of abutting cells.
 - Metal2 carries verticals from device pins to trunks and rails.
 """
 from __future__ import annotations
@@ -42,7 +43,7 @@ class Template:
     psd_ext: float = 0.2  # pSD beyond ring Activ (npn13G2 device ring)
     vss_rail: tuple[float, float] = (0.0, 0.7)
     vcc_rail: tuple[float, float] = (7.16, 7.56)
-    vb_track: int = 0
+    vb_track: int = 1
 
     @property
     def interior(self) -> tuple[float, float]:

@@ -14,7 +14,7 @@ Built picture: `make library` writes `build/docs/udsel_tap.png` and `build/docs/
 | ptap ring | Activ 0.5 um: y 0.20..0.70 and 6.41..6.91, sides at x 0.20..0.70 and W-0.70..W-0.20 | the npn13G2's own contactless P+ ring has exactly this outline |
 | pSD | 0.20 um beyond the ring Activ: y 0..0.90, 6.21..7.11 | as the npn13G2 ring; adjacent rows' pSD merge at the VSS edge |
 | interior band | y 0.90 .. 6.21 (5.31 um) | rppd, HV MOS and NWell islands live here, inside the ring |
-| Metal3 tracks | centres 0.21 + 0.42 k, k = 0..17, width Mn.a | track 0 is **VB**, run through the whole cell so the bias is continuous along a row |
+| Metal3 tracks | centres 0.21 + 0.42 k, k = 0..17, width Mn.a | tracks 0 and 17 take no Via2 (its Metal2 would come within Mn.b of the flipped row); track 1 is **VB**, run through the whole cell so the bias is continuous along a row |
 | NWell | only inside the interior band, NW.f from the ring's P+ | PMOS bulks and ntap ties |
 
 ## How the cell ring and the device ring merge

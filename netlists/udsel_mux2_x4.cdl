@@ -20,7 +20,7 @@ R3 VCC Z_P VSS rppd w=4u l=1.115u ps=0.18u b=0 m=1
 R4 VCC Z_N VSS rppd w=4u l=1.115u ps=0.18u b=0 m=1
 MPI1 PDB PD VCC VCC sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 MNI1 PDB PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-MPI2 PDS PD VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+MPI2 PDS PD VCC VCC sg13_hv_pmos w=8u l=0.4u ng=4 m=1
 MNI2 PDS PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 MNP VB PDS TB VSS sg13_hv_nmos w=8u l=0.45u ng=4 m=1
 MPS1 TB PDB TC VCC sg13_hv_pmos w=4u l=0.4u ng=2 m=1

@@ -20,7 +20,7 @@ R8 EA NA VSS rppd w=0.5u l=3.85u ps=0.18u b=0 m=1
 R9 VCC Y VSS rppd w=0.5u l=2.8u ps=0.18u b=0 m=1
 MPI1 PDB PD VCC VCC sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 MNI1 PDB PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-MPI2 PDS PD VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+MPI2 PDS PD VCC VCC sg13_hv_pmos w=4u l=0.4u ng=2 m=1
 MNI2 PDS PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1
 MNP VB PDS TBR VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 MPS1 TBR PDB VBI VCC sg13_hv_pmos w=4u l=0.4u ng=2 m=1

@@ -37,7 +37,7 @@ class CellSpec:
     expect: list[int] = field(default_factory=list)   # expected output bit per pattern
     out: tuple[str, str] = ("Z_P", "Z_N")
     swing: float = SWING                          # expected |V(out_P) - V(out_N)|
-    standby_limit: float = 1e-6                   # A, at 125 C, every corner
+    standby_limit: float = 100e-9                 # A, at 125 C, every corner (docs/supply.md)
     terms: int = 1                                # drivers: udsel_term50 cells on the line
 
 
@@ -86,7 +86,7 @@ def _specs() -> dict[str, CellSpec]:
                                 [dict(A=1), dict(A=0)], [1, 0])
     s["udsel_bias"] = CellSpec("udsel_bias", "bias")
     s["udsel_replica"] = CellSpec("udsel_replica", "bias")
-    s["udsel_term50"] = CellSpec("udsel_term50", "term50", swing=0.2)
+    s["udsel_term50"] = CellSpec("udsel_term50", "term50", swing=0.2, expect=[0, 1])
     s["udsel_term100"] = CellSpec("udsel_term100", "term100", swing=0.2)
     return s
 
@@ -181,24 +181,27 @@ def _vs_pwl(steps: list[tuple[float, int]], edge: float = 0.1) -> str:
     return " ".join(f"{t:g}n {v}" for t, v in pts)
 
 
-def _vp_pwl(npat: int, windows: list[tuple[float, float]], period: float = 2.0,
-            edge: float = 0.2) -> str:
-    """Step through the patterns (0..npat-1) inside each active window."""
-    pts: list[tuple[float, float]] = [(0.0, 0.0)]
-    cur = 0
+def _pattern_times(npat: int, windows: list[tuple[float, float]],
+                   period: float = 2.0) -> list[tuple[float, int]]:
+    """(time ns, pattern) changes: step through the patterns inside each active
+    window, back to pattern 0 shortly before the window ends."""
+    out: list[tuple[float, int]] = []
     for t0, t1 in windows:
-        t = t0 + period
-        k = 1
+        t, k = t0 + period, 1
         while t < t1 - 1.0:
-            nxt = k % npat
-            pts.append((t, cur))
-            pts.append((t + edge, nxt))
-            cur = nxt
+            out.append((t, k % npat))
             k += 1
             t += period
-        pts.append((t1 - 0.5, cur))
-        pts.append((t1 - 0.5 + edge, 0))
-        cur = 0
+        out.append((t1 - 0.5, 0))
+    return out
+
+
+def _vp_pwl(npat: int, windows: list[tuple[float, float]], edge: float = 0.2) -> str:
+    """VP follows the pattern index in the transient (a label for waveforms)."""
+    pts: list[tuple[float, float]] = [(0.0, 0.0)]
+    for t, k in _pattern_times(npat, windows):
+        pts.append((t, pts[-1][1]))
+        pts.append((t + edge, k))
     return " ".join(f"{t:g}n {v:g}" for t, v in pts)
 
 
@@ -214,12 +217,25 @@ def _controls(sched: Schedule) -> str:
                      for name, pts in sched.signals.items())
 
 
-def _bit_sources(spec: CellSpec) -> str:
+def _bit_sources(spec: CellSpec, sched: "Schedule", edge: float = 0.2) -> str:
+    """One PWL source per input bit: pattern 0 as DC value, the pattern sequence of
+    the transient (all bits switch together at the pattern boundaries)."""
+    seq = _pattern_times(len(spec.patterns), _active_windows(sched))
     lines = []
     for base in spec.inputs:
         vals = [float(p.get(base, 0)) for p in spec.patterns]
-        lines.append(f"Bbit_{base} bit_{base.lower()} 0 V={_pwl_of('vp', vals)}")
+        pts = [(0.0, vals[0])]
+        for t, k in seq:
+            pts.append((t, pts[-1][1]))
+            pts.append((t + edge, vals[k]))
+        pwl = " ".join(f"{t:g}n {v:g}" for t, v in pts)
+        lines.append(f"Vbit_{base} bit_{base.lower()} 0 DC {vals[0]:g} PWL({pwl})")
     return "\n".join(lines)
+
+
+def _bit_alters(spec: CellSpec, k: int) -> list[str]:
+    return [f"alter vbit_{base.lower()} dc = {float(spec.patterns[k].get(base, 0)):g}"
+            for base in spec.inputs]
 
 
 def _input_stimulus(spec: CellSpec, up: str = "up", prefix: str = "",
@@ -252,6 +268,8 @@ def _input_stimulus(spec: CellSpec, up: str = "up", prefix: str = "",
             # the sink fades out below 0.2 V (no pathological states for the solver)
             lines.append(f"BI{prefix}{base}_P {p} 0 I={SEL_I}*v({up})*min(max(5*v({p}), 0), 1)")
             lines.append(f"BI{prefix}{base}_N {n} 0 I={SEL_I}*v({up})*min(max(5*v({n}), 0), 1)")
+            # wiring capacitance of the select lines
+            lines.append(f"C{prefix}{base}_P {p} 0 50f\nC{prefix}{base}_N {n} 0 50f")
         else:
             raise ValueError(kind)
         conn[f"{base}_P"], conn[f"{base}_N"] = p, n
@@ -300,7 +318,7 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
     if spec.kind in ("logic", "driver"):
         use("udsel_bias")
         sched = _logic_schedule() if spec.kind == "logic" else _driver_schedule()
-        stim.append(_bit_sources(spec))
+        stim.append(_bit_sources(spec, sched))
         s_in, conn = _input_stimulus(spec)
         stim += [s_in, "XBIAS vb pdbias vccb 0 udsel_bias"]
         if spec.kind == "logic":
@@ -321,6 +339,8 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
             stim.append(_inst(sub, "XOTH", oconn))
             for k in range(spec.terms):
                 stim.append(f"XTERM{k} line_p line_n pdterm vccb 0 udsel_term50")
+            # a short on-chip line: 0.5 pF per side
+            stim.append("CLP line_p 0 0.5p\nCLN line_n 0 0.5p")
             probes += [(sub, dconn, "xdut", ""), (sub, oconn, "xoth", "o_")]
             o = ["line_p", "line_n"]
     elif spec.kind == "bias":
@@ -328,7 +348,7 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
         mux = use("udsel_mux2_x1")
         mspec = SPECS["udsel_mux2_x1"]
         spec = CellSpec(sub.name, "bias", mspec.inputs, mspec.patterns, mspec.expect)
-        stim.append(_bit_sources(spec))
+        stim.append(_bit_sources(spec, sched))
         s_in, conn = _input_stimulus(spec)
         stim.append(s_in)
         dconn = {"VB": "vb", "PD": "pd", "VCC": "vcc", "VSS": "0"}
@@ -351,7 +371,7 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
             stim.append(f"VCMP cmp 0 {VCC - 0.2}\nVCMN cmn 0 {VCC - 0.4}")
             # 2 mA pushed through the termination, P -> N (pattern 0) or N -> P
             stim.append("BID z_n z_p I=2m*v(up)*(1-2*v(vp))")
-        spec = CellSpec(sub.name, spec.kind, {}, [{}, {}], [1, 0], swing=spec.swing)
+        spec = CellSpec(sub.name, spec.kind, {}, [{}, {}], spec.expect or [1, 0], swing=spec.swing)
         o = ["z_p", "z_n"]
     else:
         raise ValueError(spec.kind)
@@ -381,6 +401,7 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
     tables = []
     for k in range(npat):
         dc.append(f"alter vp dc = {k}")
+        dc += _bit_alters(spec, k)
         for name, stop, step in ((f"dc_up{k}.txt", max(states), STATE_STEP),
                                  (f"dc_dn{k}.txt", min(states), -STATE_STEP)):
             if stop == 0:
@@ -390,6 +411,7 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
             dc.append(f"wrdata {name} {wr}")
             tables.append(name)
     dc.append("alter vp dc = 0")
+    dc += _bit_alters(spec, 0) if spec.inputs else []
     vce_tr = "\n".join(vce_probe_lines(s, c, inst, prefix=f"tr:{pre}") for s, c, inst, pre in probes)
     tstop = sched.tran[-1][0]
     values = dict(
@@ -577,3 +599,62 @@ if __name__ == "__main__":   # python -m udsel.characterisation.benches CELL [co
               f"vd={r.raw[f'vstate:{st}']:+.3f} top Vce {[(k, round(x, 3)) for k, x in top]}")
     print("vce max dc %.3f tran %.3f worst %s, max reverse Veb %.3f" % (
         r.vce_max_in("dc"), r.vce_max_in("tr"), r.worst_device(), r.veb_max))
+
+
+# --------------------------------------------------------------------------
+# CMOS input levels (PD of a logic cell, A of udsel_cmos2cml)
+
+def build_level_bench(cell: str, pin: str, corner: str = "typ", temp: float = 27.0,
+                      options: str = "gmin=1e-14") -> Bench:
+    """Sweep one CMOS input (PD, or A of the converter) up and down, record the
+    differential output and the supply current."""
+    sub = load_cell(cell)
+    spec = SPECS[cell]
+    files = {f"{cell}.sp": to_ngspice(sub, SELFT),
+             "udsel_bias.sp": to_ngspice(load_cell("udsel_bias"), SELFT)}
+    sched = _logic_schedule()
+    stim = [_bit_sources(spec, sched)]
+    s_in, conn = _input_stimulus(spec)
+    stim += [s_in, "XBIAS vb pdbias vccb 0 udsel_bias"]
+    o = [x.lower() for x in spec.out]
+    conn = dict(conn)
+    pd = "vin" if pin == "PD" else "0"
+    if pin != "PD":
+        conn[pin] = "vin"
+        stim = [x.replace(f"B{pin} {pin.lower()} 0 V=", f"* {pin} swept: ") for x in stim]
+    dconn = _dut_conn(sub, conn, dict(zip(spec.out, o)), pd, "vcc")
+    stim.append(_inst(sub, "XDUT", dconn))
+    values = dict(title=f"{cell} {pin}", corner=corner, temp=f"{temp:g}",
+                  corner_libs=CORNERS[corner].libs().strip(), options=options,
+                  includes="\n".join(f".include {f}" for f in files), vcc=VCC,
+                  stimulus="\n".join(stim), vdiff=f"v({o[0]}) - v({o[1]})")
+    return Bench(fill(load_template("levels"), values), files,
+                 dict(cell=cell, pin=pin, corner=corner, temp=temp))
+
+
+def input_levels(cell: str, pin: str, corner: str = "typ", temp: float = 27.0) -> dict[str, float]:
+    """Measured CMOS levels of one input.
+
+    PD: ``vil`` = highest PD at which the cell still draws >= 95 % of its active
+    current, ``vih`` = lowest PD at which it draws <= 1 % of it (both sweep
+    directions).  A: ``vil``/``vih`` = the input levels beyond which the output
+    is >= 90 % of its value at A = 0 / A = VCC.
+    """
+    b = build_level_bench(cell, pin, corner, temp)
+    tabs: dict = {}
+    run_deck(b.deck, b.files, collect=("levels_up.txt", "levels_dn.txt"), tables=tabs)
+    up, dn = tabs["levels_up.txt"], tabs["levels_dn.txt"]
+    out: dict[str, float] = {}
+    if pin == "PD":
+        i0 = up["icc"][0]
+        # the first PD level (from 0) where the current is no more the active one
+        out["vil"] = min(v for v, i in zip(up["vinv"], up["icc"]) if i < 0.95 * i0) - 0.01
+        out["vih"] = max(v for v, i in zip(dn["vinv"], dn["icc"]) if i > 0.01 * i0) + 0.01
+        out["iactive"] = i0
+    else:
+        lo_ref, hi_ref = up["vd"][0], up["vd"][-1]      # outputs at A = 0 and A = VCC
+        lo = [v for t in (up, dn) for v, d in zip(t["vinv"], t["vd"]) if d > 0.9 * lo_ref]
+        hi = [v for t in (up, dn) for v, d in zip(t["vinv"], t["vd"]) if d < 0.9 * hi_ref]
+        out["vil"] = min(lo) - 0.01
+        out["vih"] = max(hi) + 0.01
+    return out

@@ -52,7 +52,7 @@ def ngspice_env() -> dict[str, str]:
     env = dict(os.environ)
     env["PDK_ROOT"] = PDK_ROOT
     env["PDK"] = PDK
-    env.setdefault("OMP_NUM_THREADS", "1")
+    env["OMP_NUM_THREADS"] = "1"
     return env
 
 

@@ -113,10 +113,16 @@ def frame(ly: db.Layout, cell: db.Cell, tpl: Template, W: float, left_edge: floa
     shape(ly, cell, "prBoundary.boundary", 0, 0, W, H)
 
 
-def _xform(dev: Device, x: float, y: float, flip: bool) -> db.DTrans:
-    h = dev.footprint.height()
+def _xform(dev: Device, x: float, y: float, flip: bool, mirror: bool = False) -> db.DTrans:
+    """flip: MX (about the device's horizontal centre line); mirror: MY, for the right half of a
+    pair, so that the two halves are exact mirror images about the cell axis."""
+    h, w = dev.footprint.height(), dev.footprint.width()
+    if flip and mirror:
+        return db.DTrans(db.DTrans.R180, db.DVector(x + w, y + h))
     if flip:
         return db.DTrans(db.DTrans.M0, db.DVector(x, y + h))
+    if mirror:
+        return db.DTrans(db.DTrans.M90, db.DVector(x + w, y))
     return db.DTrans(db.DVector(x, y))
 
 
@@ -152,8 +158,12 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
     pins: list[PinReq] = []
     obstacles = []
     index = {}
+    right_half = set()
+    for grp in list(spec.pairs) + [tuple(m) for m in spec.matches if len(m) == 2]:
+        a, b = grp
+        right_half.add(b if pl.x[b] > pl.x[a] else a)
     for name, dev in devices.items():
-        tr = _xform(dev, pl.x[name], pl.y[name], pl.flipped[name])
+        tr = _xform(dev, pl.x[name], pl.y[name], pl.flipped[name], name in right_half)
         sub = ly.create_cell(f"{spec.name}_{name}")
         sub.copy_shapes(dev.cell)
         top.insert(db.DCellInstArray(sub.cell_index(), tr))
@@ -209,6 +219,35 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
             if nb > na and set(qlist) == img:
                 mirror_nets.append((na, nb))
     fixed = {"VB": tpl.vb_track} if "VB" in spec.ports else {}
+    # a net reached only upwards from one pin and only downwards from another gets two trunks,
+    # joined by a Metal2 bridge where the router finds room
+    mid = tpl.height / 2
+    by_net: dict[str, list[int]] = {}
+    for k, p in enumerate(pins):
+        by_net.setdefault(p.net, []).append(k)
+    for net, ks in sorted(by_net.items()):
+        if net in ("VSS", "VCC") or net in fixed:
+            continue
+        ups = [k for k in ks if all(a[3] and not a[4] for a in pins[k].access)]
+        downs = [k for k in ks if all(a[4] and not a[3] for a in pins[k].access)]
+        if not ups or not downs:
+            continue
+        lo_net = f"{net}~lo"
+        for k in ks:
+            acc = pins[k].access
+            if k in downs or (k not in ups and sum(a[1] for a in acc) / len(acc) < mid):
+                pins[k].net = lo_net
+        xs = [a[0] for k in ks for a in pins[k].access]
+        pitch = snap(tpl.rules["Mn.a"] + tpl.rules["Mn.b"])
+        x0, x1 = max(0.6, min(xs) - 3.0), min(W - 0.6, max(xs) + 3.0)
+        cols = [snap(x0 + i * pitch) for i in range(int((x1 - x0) / pitch) + 1)]
+        pins.append(PinReq("bridge", net, net, [(c, 0.0, "Metal2", True, True, 0.0, 0.0) for c in cols],
+                           bridge_to=lo_net))
+    axis = W / 2
+    def one_side(n):
+        xs = [a[0] for p in pins if p.net == n for a in p.access]
+        return bool(xs) and (max(xs) < axis or min(xs) > axis)
+    mirror_nets = [(a, b) for a, b in mirror_nets if one_side(a) and one_side(b)]
     rt = route(pins, W, tpl, obstacles=obstacles, fixed=fixed, mirror_pins=mirror_pins,
                mirror_nets=mirror_nets, cell=spec.name)
     log(f"  {spec.name}: routed {rt.stats['nets']} nets ({rt.solve_s:.2f} s)")

@@ -75,9 +75,20 @@ def npn13G2(nx: int = 1, emitter_width: float = 0.07, emitter_length: float = 0.
         return [Access(x, g.snap(b.bottom), g.snap(b.top), layer, up, down)
                 for x in g.columns(b.left, b.right, b.bottom, b.top, rules, layer)]
 
+    # The emitter's Metal2 pad sits between the strips, so a base vertical can only leave
+    # downwards and a collector vertical only upwards. One Metal1 tab per strip, past the pad's
+    # end by Mn.e + half a Metal2 width (base to the left, collector to the right), gives each pin
+    # a column that may leave either way: a net joining a collector and a base needs no bridge.
+    r = g.rules_or_default(rules)
+    v, c1 = r["V1.a"], r["V1.c1"]
+    # the emitter pad is wide Metal2 (over Mn.e_w): a vertical running beside it keeps Mn.e
+    xb = g.down(m2.left - r["Mn.e"] - r["Mn.a"] / 2 - g.GRID)
+    xc = g.up(m2.right + r["Mn.e"] + r["Mn.a"] / 2 + g.GRID)
+    g.rect(ly, cell, "Metal1", g.down(xb - v / 2 - c1), bb.bottom, bb.left, bb.top)
+    g.rect(ly, cell, "Metal1", cb.right, cb.bottom, g.up(xc + v / 2 + c1), cb.top)
     pins = {
-        "C": Pin("C", acc(cb, "Metal1", True, False)),
-        "B": Pin("B", acc(bb, "Metal1", False, True)),
+        "C": Pin("C", acc(cb, "Metal1", True, False) + [Access(xc, g.snap(cb.bottom), g.snap(cb.top), "Metal1", True, True)]),
+        "B": Pin("B", acc(bb, "Metal1", False, True) + [Access(xb, g.snap(bb.bottom), g.snap(bb.top), "Metal1", True, True)]),
         "E": Pin("E", acc(m2, "Metal2", True, True)),
     }
     for p in pins.values():

@@ -50,7 +50,7 @@ def _u(v: float) -> int:
 
 
 def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(),
-          weights: dict[str, int] | None = None, time_limit: float = 20.0, cell: str = "?") -> Placement:
+          weights: dict[str, int] | None = None, time_limit: float | None = None, cell: str = "?") -> Placement:
     names = [i.name for i in items]
     by = {i.name: i for i in items}
     for group in list(pairs) + list(matches) + [[t] for t in tails]:
@@ -161,8 +161,13 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(),
             if net in i.bottom_nets:
                 side_pen.append(F[i.name].Not() if bad_if_flipped == "top" else F[i.name])
     m.Minimize(wc * 1000 + sum(wl) + 2000 * sum(side_pen))
+    if time_limit is None:
+        time_limit = 1.0 + 0.25 * len(items)  # deterministic seconds, grows with the device count
     solver = cp_model.CpSolver()
-    solver.parameters.max_time_in_seconds = time_limit
+    # deterministic time, not wall time: the same input gives the same placement on any machine,
+    # so the committed LEF regenerates to the same bytes; the wall limit is only a backstop
+    solver.parameters.max_deterministic_time = time_limit
+    solver.parameters.max_time_in_seconds = 20 * time_limit
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = 1
     t0 = time.perf_counter()

@@ -34,6 +34,14 @@ class PinReq:
     net: str
     # candidate access points in cell coordinates: (x, y_via, layer, up, down, pad_y0, pad_y1)
     access: list[tuple[float, float, str, bool, bool, float, float]]
+    # a bridge: a Metal2 vertical joining the trunk of `net` to the trunk of `bridge_to` (the same
+    # electrical net split into an upper and a lower trunk), Via2 at both ends
+    bridge_to: str | None = None
+
+
+def base_net(n: str) -> str:
+    """'Z_P~lo' -> 'Z_P': the lower trunk of a split net is the same electrical net."""
+    return n.split("~")[0]
 
 
 @dataclass
@@ -117,8 +125,17 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
         sel = [z3.Bool(f"s_{pi}_{i}") for i in range(len(p.access))]
         s.add(z3.PbEq([(b, 1) for b in sel], 1))
         ty = track_y(p.net)
+        if p.bridge_to is not None:
+            ty2 = track_y(p.bridge_to)
+            s.add(ty - ty2 >= 2 * _u(TRACK))  # upper trunk at least two tracks above: Mn.d holds
         for i, (x, yv, layer, up, down, py0, py1) in enumerate(p.access):
             xu, yu = _u(x), _u(yv)
+            if p.bridge_to is not None:
+                SPAN[(pi, i)] = (xu, ty2 - e, ty + e)
+                track(f"bridge {p.net}", z3.Implies(sel[i], z3.And(
+                    LO[p.net] <= xu - e, HI[p.net] >= xu + e,
+                    LO[p.bridge_to] <= xu - e, HI[p.bridge_to] >= xu + e)))
+                continue
             if not up:
                 track(f"pin {p.inst}.{p.term} leaves downwards only", z3.Implies(sel[i], ty <= yu))
             if not down:
@@ -149,22 +166,25 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
                     xb, lb, hb = SPAN[(b, j)]
                     if abs(xa - xb) >= w2 + sp:
                         continue
-                    if pins[a].net == pins[b].net and xa == xb:
+                    if base_net(pins[a].net) == base_net(pins[b].net) and xa == xb:
                         continue
                     pairs += 1
                     track(f"Mn.b Metal2 verticals {pins[a].inst}.{pins[a].term}/{pins[b].inst}.{pins[b].term}",
                           z3.Implies(z3.And(S[a][i], S[b][j]), z3.Or(ha + sp <= lb, hb + sp <= la)))
     # device Metal2 of another net (npn13G2 emitter pads)
     for (ox0, oy0, ox1, oy1, onet) in obstacles:
+        # wide Metal2 (wider than Mn.e_w, the npn13G2 emitter pad) keeps Mn.e from lines beside it
+        wide = min(ox1 - ox0, oy1 - oy0) > r["Mn.e_w"]
+        spx = _u(r["Mn.e"]) if wide else sp
         for pi, p in enumerate(pins):
-            if p.net == onet:
+            if base_net(p.net) == onet:
                 continue
             for i in range(len(p.access)):
                 x, lo, hi = SPAN[(pi, i)]
-                if x + w2 // 2 + sp <= _u(ox0) or x - w2 // 2 - sp >= _u(ox1):
+                if x + w2 // 2 + spx <= _u(ox0) or x - w2 // 2 - spx >= _u(ox1):
                     continue
                 track(f"Mn.b to device Metal2 ({onet}) of pin {p.inst}.{p.term}",
-                      z3.Implies(S[pi][i], z3.Or(hi + sp <= _u(oy0), lo >= _u(oy1) + sp)))
+                      z3.Implies(S[pi][i], z3.Or(hi + spx <= _u(oy0), lo >= _u(oy1) + spx)))
     # trunks sharing a track
     for i, n in enumerate(signal):
         for m in signal[i + 1:]:
@@ -208,6 +228,14 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
         x, lo, hi = x, ev(lo), ev(hi)
         acc = p.access[i]
         ty = ev(track_y(p.net))
+        if p.bridge_to is not None:
+            ty2 = ev(track_y(p.bridge_to))
+            out.m2.append(((x - w2 // 2) * GRID, lo * GRID, (x + w2 // 2 + w2 % 2) * GRID, hi * GRID, p.net))
+            out.via2.append((x * GRID, ty * GRID, p.net))
+            out.via2.append((x * GRID, ty2 * GRID, p.bridge_to))
+            need.setdefault(p.net, []).append(x)
+            need.setdefault(p.bridge_to, []).append(x)
+            continue
         out.m2.append(((x - w2 // 2) * GRID, lo * GRID, (x + w2 // 2 + w2 % 2) * GRID, hi * GRID, p.net))
         if acc[2] == "Metal1":
             out.via1.append((x * GRID, acc[1], p.net))

@@ -160,18 +160,35 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(),
                 side_pen.append(F[i.name] if bad_if_flipped == "top" else F[i.name].Not())
             if net in i.bottom_nets:
                 side_pen.append(F[i.name].Not() if bad_if_flipped == "top" else F[i.name])
-    m.Minimize(wc * 1000 + sum(wl) + 2000 * sum(side_pen))
     if time_limit is None:
         time_limit = 1.0 + 0.25 * len(items)  # deterministic seconds, grows with the device count
-    solver = cp_model.CpSolver()
-    # deterministic time, not wall time: the same input gives the same placement on any machine,
-    # so the committed LEF regenerates to the same bytes; the wall limit is only a backstop
-    solver.parameters.max_deterministic_time = time_limit
-    solver.parameters.max_time_in_seconds = 20 * time_limit
-    solver.parameters.num_workers = 1
-    solver.parameters.random_seed = 1
+
+    def solve(limit):
+        solver = cp_model.CpSolver()
+        # deterministic time, not wall time: the same input gives the same placement on any
+        # machine, so the committed LEF regenerates to the same bytes; wall time is a backstop
+        solver.parameters.max_deterministic_time = limit
+        solver.parameters.max_time_in_seconds = 20 * limit
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = 1
+        return solver, solver.Solve(m)
+
     t0 = time.perf_counter()
-    st = solver.Solve(m)
+    # phase 1: the narrowest cell the constraints allow; phase 2: within that width, wirelength
+    # and orientation, starting from phase 1's solution
+    m.Minimize(wc)
+    solver, st = solve(time_limit / 2)
+    if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        best = solver.Value(wc)
+        m.ClearHints()
+        for v in list(X.values()) + [y for y in Y.values()]:
+            if not isinstance(v, int) and v.Index() >= 0:
+                m.AddHint(v, solver.Value(v))
+        m.Add(wc <= best)
+        m.Minimize(sum(wl) + 2000 * sum(side_pen))
+        solver2, st2 = solve(time_limit / 2)
+        if st2 in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            solver, st = solver2, (cp_model.FEASIBLE if st == cp_model.FEASIBLE else st2)
     dt = time.perf_counter() - t0
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         what = "no solution within the time limit" if st == cp_model.UNKNOWN else "infeasible"

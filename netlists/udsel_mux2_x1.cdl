@@ -1,9 +1,11 @@
 * udsel_mux2_x1 -- 2:1 CML mux, npn13G2 Nx=1, tail 2 mA, 180 ohm rppd loads
 * Z = S ? D1 : D0.  Data at VCC-0.18 V, select one emitter-follower level lower.
-* PD (active high, CMOS 0/VCC): PDB = NOT PD (thick-oxide inverter MP1/MN1);
-*   MN3 opens the tail emitter path (no current), MN2 isolates the tail base from VB,
-*   MP2 ties the tail base to its collector, so every npn floats with Vce ~ one
-*   leakage Vbe (SOA: docs/supply.md).
+* PD (active high, CMOS 0/VCC) -- the tail unit of every Udsel logic cell:
+*   MPI1/MNI1: PDB = NOT PD (fast), MPI2/MNI2: PDS = NOT PD (slow fall, fast rise).
+*   MNSW (gate PDS, 16 x 2 um fingers per tail Nx) opens the tail emitter path and
+*   is the tail degeneration when on; MNP (gate PDS) isolates the tail base from VB;
+*   MPS1 (gate PDB) ties the tail base to its collector first.  In PD every npn
+*   floats with Vce ~ one leakage Vbe, no static path (SOA: docs/supply.md).
 .SUBCKT udsel_mux2_x1 D0_P D0_N D1_P D1_N S_P S_N Z_P Z_N VB PD VCC VSS
 *.pair Q1 Q2
 *.pair Q3 Q4

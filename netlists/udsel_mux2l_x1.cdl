@@ -1,6 +1,7 @@
 * udsel_mux2l_x1 -- 2:1 CML mux (Q1-Q7) followed by a retiming D latch (Q8-Q14)
 * Y = S ? D1 : D0 (internal, data level); Z follows Y while CK is high, holds
-* while CK is low.  Two Nx=1 tails (2 mA each) share TB and switch MN3.
+* while CK is low.  Two Nx=1 tails (2 mA each) share TB, MNP and the switch
+* MNSW; MPS1/MPS2 tie TB to each tail collector in PD (see udsel_mux2_x1).
 .SUBCKT udsel_mux2l_x1 D0_P D0_N D1_P D1_N S_P S_N CK_P CK_N Z_P Z_N VB PD VCC VSS
 *.pair Q1 Q2
 *.pair Q3 Q4

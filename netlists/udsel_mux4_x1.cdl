@@ -1,8 +1,9 @@
 * udsel_mux4_x1 -- 4:1 CML mux as a tree of three Nx=1 mux2 cores (2 mA each)
 * YA = S0 ? D1 : D0,  YB = S0 ? D3 : D2,  Z = S1 ? YB : YA.
 * Internal YA/YB are at data level (180 ohm loads to VCC), so the output core
-* sees them exactly like D inputs.  The three tails share TB and the emitter
-* switch MN3; MP2/MP3/MP4 tie TB to each tail collector in PD (docs/supply.md).
+* sees them exactly like D inputs.  The three tails share TB, the base pass MNP
+* and the emitter switch MNSW; MPS1/MPS2/MPS3 tie TB to each tail collector in PD
+* (tail unit as in udsel_mux2_x1, docs/supply.md).
 .SUBCKT udsel_mux4_x1 D0_P D0_N D1_P D1_N D2_P D2_N D3_P D3_N S0_P S0_N S1_P S1_N Z_P Z_N VB PD VCC VSS
 *.pair Q1 Q2
 *.pair Q3 Q4

@@ -606,7 +606,7 @@ if __name__ == "__main__":   # python -m udsel.characterisation.benches CELL [co
 
 def build_level_bench(cell: str, pin: str, corner: str = "typ", temp: float = 27.0,
                       options: str = "gmin=1e-14") -> Bench:
-    """Sweep one CMOS input (PD, or A of the converter) up and down, record the
+    """Sweep one CMOS input (PD, or A of the converter) from 0 to VCC, record the
     differential output and the supply current."""
     sub = load_cell(cell)
     spec = SPECS[cell]
@@ -636,14 +636,14 @@ def input_levels(cell: str, pin: str, corner: str = "typ", temp: float = 27.0) -
     """Measured CMOS levels of one input.
 
     PD: ``vil`` = highest PD at which the cell still draws >= 95 % of its active
-    current, ``vih`` = lowest PD at which it draws <= 1 % of it (both sweep
-    directions).  A: ``vil``/``vih`` = the input levels beyond which the output
+    current, ``vih`` = lowest PD at which it draws <= 1 % of it (rising sweep from the
+    active state; the input stages have no feedback, so no hysteresis).  A: ``vil``/``vih`` = the input levels beyond which the output
     is >= 90 % of its value at A = 0 / A = VCC.
     """
     b = build_level_bench(cell, pin, corner, temp)
     tabs: dict = {}
-    run_deck(b.deck, b.files, collect=("levels_up.txt", "levels_dn.txt"), tables=tabs)
-    up, dn = tabs["levels_up.txt"], tabs["levels_dn.txt"]
+    run_deck(b.deck, b.files, collect=("levels_up.txt",), tables=tabs)
+    up = dn = tabs["levels_up.txt"]     # one rising sweep (starting from the on state)
     out: dict[str, float] = {}
     if pin == "PD":
         i0 = up["icc"][0]

@@ -100,7 +100,10 @@ def tables(res: dict, cells: list[str], levels: dict) -> tuple[str, dict]:
             if st is None:
                 row.append("-")
                 continue
-            row.append(_fmt_v(max(max(r.vce_state(st).values()) for _, r in rs)))
+            # the cell under test only (the second driver of a driver bench is in
+            # its own active state there; that is the "active" column)
+            row.append(_fmt_v(max(max(v for d, v in r.vce_state(st).items()
+                                      if not d.startswith("o_")) for _, r in rs)))
         tr = max(r.vce_max_in("tr") for _, r in rs)
         allmax = max(r.vce_max for _, r in rs)
         (wc, wr) = max(rs, key=lambda kv: kv[1].vce_max)
@@ -200,7 +203,7 @@ def tables(res: dict, cells: list[str], levels: dict) -> tuple[str, dict]:
     if levels:
         lines.append("### CMOS input levels (measured switching points)\n")
         lines.append("PD: `vil` = highest PD with the cell still at >= 95 % of its active current, "
-                     "`vih` = lowest PD with <= 1 % of it (both sweep directions). A (udsel_cmos2cml): "
+                     "`vih` = lowest PD with <= 1 % of it (rising sweep). A (udsel_cmos2cml): "
                      "levels beyond which Z is >= 90 % of its final value.\n")
         head = ["input"] + [f"{c} {t:.0f} C" for c, t in CONDITIONS]
         lines.append("| " + " | ".join(head) + " |")

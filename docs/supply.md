@@ -1,0 +1,266 @@
+# Udsel supply, levels and safe operating area
+
+Everything in this file is **measured pre-layout**: ngspice 45 on the hand-written
+netlists (`netlists/<cell>.cdl`, no layout parasitics) with the IHP SG13G2 models
+(`PDK=ihp-sg13g2`).  The tables at the end are written by
+`python -m udsel.characterisation.soa`.  `tests/test_circuits.py` runs a reduced
+corner set (typ 27 C, slow 125 C, fast 125 C).
+
+## Supply
+
+| | |
+|---|---|
+| VCC | 2.5 V (only nominal VCC was simulated) |
+| VSS | 0 V; every npn13G2 and rppd substrate terminal is VSS |
+| Corners | typ = hbt_typ, mos_tt, res_typ; slow = hbt_wcs, mos_ss, res_wcs; fast = hbt_bcs, mos_ff, res_bcs; each at 27 C and 125 C |
+
+Per-cell supply currents (typ 27 C): one tail unit is 2 mA per Nx. That gives
+mux2_x1 2 mA, mux2_x2 4 mA, mux2_x4 8 mA, mux4_x1 6 mA, mux2l_x1 4 mA, latch_x1 2 mA,
+ef_x1 4 mA, cmos2cml 2 mA, bias 2 mA, and replica 3.2 mA. The drivers
+take their 4 mA (x2) or 8 mA (x4) from the line through udsel_term50.  The tables
+below list the measured values.
+
+## Signal levels
+
+| signal | level |
+|---|---|
+| CML data (D, A of drv/ef, CK_P/CK_N are *not* data) | high VCC, low VCC - 0.36 V (common mode VCC - 0.18 V) |
+| CML select (S, S0, S1, CK of latch and mux2l) | one emitter-follower level below data: data level - Vbe(2 mA) (about 1.25 V / 1.61 V at typ 27 C); udsel_ef_x1 or udsel_cmos2cml make it |
+| Outputs of mux/latch/mux2l | data level (180 ohm, or 90 / 45 ohm for x2 / x4, to VCC) |
+| udsel_ef_x1 Z | select level |
+| udsel_cmos2cml Z | select level: loads hang from VL = VCC - 2 mA x 435 ohm, so Z = about 1.64 V / 1.28 V |
+| Driver line (udsel_term50) | about 0.2 V single-ended swing below VT. VT is VCC minus the common-mode drop in the term50 PMOS: 0.14 V (typ 27 C) to 0.21 V (slow 125 C) at 4 mA |
+| VB | made by udsel_bias or udsel_replica: 1.02 to 1.08 V measured over corners. In PD VB is pulled to VSS |
+
+### CMOS inputs: PD (every cell) and A (udsel_cmos2cml)
+
+Both are thick-oxide CMOS inputs, levels 0 / VCC, gate load only (no DC current).
+PD is active high.
+
+* **Specified:** VIL <= 0.8 V, VIH >= 1.9 V, for both PD and A.
+* **Measured switching points** (table below): PD stops the cell between
+  1.2 and 1.75 V. A switches between 1.1 and 1.25 V.
+* PD must be driven in every case: every PD gate inside the cells is driven, and
+  nothing inside the cell holds PD.
+
+## The SOA problem and its solution
+
+npn13G2 has BVceo = 1.6 V (the model's `vce_max`). At VCC = 2.5 V, a three-level
+CML stack is data pair, select/clock pair, then tail. The classic power-down pulls
+only the tail base low, and then the tail collector floats up towards the select
+inputs while its emitter stays at VSS. That is the known trap: Vce of the tail
+reaches 1.35 to 2.3 V. `tests/test_circuits.py::test_vce_check_catches_base_only_pulled_low`
+rebuilds that circuit and measures 2.1 V on the tail.
+
+Udsel removes the current **at the bottom**. In PD it lets every npn float up
+with its base, instead of forcing any node low. Every logic cell has the same
+tail unit:
+
+1. **Emitter switch MNSW** (sg13_hv_nmos, gate PDS, 16 fingers x 2 um per Nx of tail)
+   between the tail emitter and VSS. In PD it opens the only path from the stack to
+   VSS: no tail, load or bias-reference current remains. When it is on, its Ron
+   (about 0.12 V at 2 mA, typ 27 C) is the tail degeneration. udsel_bias holds an
+   identical switch (gate tied to VCC), so VB already contains that drop.
+2. **Base pass MNP** (sg13_hv_nmos, gate PDS) connects the tail base TB to the shared
+   VB line. It is off in PD, so one cell in PD never disturbs VB for the others.
+3. **Base-collector tie MPS** (sg13_hv_pmos, gate PDB) is on in PD. The tail becomes a
+   diode whose emitter is open. Its collector (the select pair's emitters) floats up
+   to about one leakage-Vbe below the select inputs, its emitter follows, and
+   **Vce(tail) is one leakage Vbe (0.2 to 0.3 V)**. The pairs above float the same way:
+   data emitters sit below the data inputs and collectors sit at VCC through the loads,
+   so every Vce stays small. Nothing is driven against a forward junction, so there
+   is no static current (standby is junction leakage: pA at 27 C, nA at 125 C).
+4. **Sequencing.** PD drives two thick-oxide inverters:
+   * a fast one, PDB, which drives the tie MPS;
+   * a slow one, PDS, with a weak pull-down and a strong pull-up, which drives MNP and
+     MNSW.
+   On assert, the tail is tied as a diode before its emitter opens, so it never sits
+   with an open base over a grounded emitter. On release, the switch closes and the
+   pass reconnects VB quickly.
+5. **Two-level cells** (drivers, emitter followers) have a small rppd. It sits between
+   the pair emitters or the follower output and the tail collector: 75 ohm per 4 mA in
+   the drivers, 150 ohm in ef_x1. It drops about 0.3 V, so in the active state the tail
+   sits well below 1.5 V.
+6. **udsel_bias** switches its reference (PMOS MP1) off and pulls VB to VSS. It does
+   this through a delayed signal (PDL, a few ns), so cells powered down together with
+   the bias open their tails first. Q1 stays a diode to VSS, so VB can never exceed one
+   Vbe. **udsel_replica** keeps its internal nodes floating like the logic cells. It
+   isolates VB with MNO (gate PDS) and pulls VB to VSS weakly.
+
+### Drivers, Hi-Z and the terminated line
+
+* udsel_drv_x2 and udsel_drv_x4 are open-collector switching pairs: the pair bases
+  are A and the collectors are Z. In PD they are Hi-Z by the same tail unit. The
+  disabled driver's pair floats below its own A inputs, so while the other driver
+  swings the line its Vce stays at or below 0.36 V (measured). The measured Hi-Z
+  current between the line and the disabled driver is listed below.
+* udsel_term50: the two 50 ohm legs meet at VT, and **one** PMOS (gate PD) connects
+  VT to VCC. The differential (odd-mode) termination is the rppd alone. The PMOS
+  carries only the constant line current. It is wide (80 fingers) so that its
+  common-mode drop stays small (0.14 V at 4 mA, typ). The on-side pair device, with
+  its base at VCC, then stays out of saturation, and the Hi-Z leakage stays in the
+  nA range.
+* drv_x2 is used with one term50 on the line, which gives 4 mA x 50 ohm = 0.2 V swing.
+  **drv_x4 is used with term50 at both line ends** (25 ohm per side), which also
+  gives 0.2 V. With only one term50, drv_x4 would drive the line 0.4 V plus the
+  common-mode drop below VCC. The pair would then saturate, because its base is at
+  VCC and its collector more than 0.5 V lower.
+* The disabled driver is Hi-Z for the differential line, not an open circuit to the
+  line's DC level. Its collector-base junctions see about 0.35 V forward
+  (A high = VCC, line low). The table gives that leakage: tens of nA at 125 C.
+
+### System rules (not enforced by the cells)
+
+* **Power down udsel_bias / udsel_replica only together with, or after, every cell on
+  its VB line.** A cell that is active while VB is at VSS has no tail current but a
+  closed emitter switch. That is the trap described above.
+* The select / clock inputs must come from select-level sources
+  (udsel_ef_x1, udsel_cmos2cml). Data-level signals on S or CK leave the 3-level
+  stacks without headroom.
+* udsel_term50 and udsel_term100 only open their resistors. A line left without
+  termination floats.
+
+## How it was measured
+
+* Bench (`udsel/characterisation/benches/cell.sp`, generated by `benches.py`):
+  * VB comes from a real udsel_bias (or from the cell under test itself).
+  * Data inputs are ideal sources at VCC / VCC - 0.36 V.
+  * Select inputs are data-level sources followed by a bench emitter follower
+    (2 mA, 50 fF).
+  * CMOS inputs are 0 / VCC.
+  * Drivers share a line with a second, identical driver and udsel_term50
+    (drv_x4: two term50), with 0.5 pF per line side.
+  * udsel_bias and udsel_replica feed a udsel_mux2_x1, whose swing is reported.
+* Power states are DC operating points reached by continuation from the state where
+  everything is on, for every input pattern:
+  * active;
+  * PD with the inputs still driven;
+  * PD with the upstream cells also in PD (data at VCC, select followers without
+    current, floating up);
+  * PD with the bias also in PD.
+  * Drivers add: both drivers on, Hi-Z with the other driver on, and Hi-Z with its
+    own inputs' upstream in PD.
+* Transitions: a transient that toggles the patterns and asserts and releases PD in
+  several orders, with 0.1 ns edges. It includes PD of the cell, the upstream and the
+  bias all at once, and their release all at once.
+* Vce is the terminal collector-emitter voltage of every npn13G2, at every state and
+  over the whole transient. Standby current is the cell's VCC pin current in its PD
+  states.
+* **Self-heating is off** (`selft=0` on npn13G2). With the model's thermal node on,
+  ngspice does not converge on most power-down operating points at 125 C. Where it
+  does converge (mux2_x1, ef_x1, drv_x2 at typ 27 C; mux4_x1 and drv_x4 at several
+  corners), Vce with self-heating is 0.00 to 0.02 V lower and the swing is within
+  2 %. The numbers here are on the high side.
+* Not covered: VCC tolerance, mismatch / Monte Carlo, layout parasitics, ESD,
+  substrate coupling.
+
+## Measured results
+
+Limits:
+* Vce <= 1.6 V everywhere (aim <= 1.5 V).
+* Standby current <= 100 nA per cell at 125 C, every corner.
+* Active swing >= 80 % of nominal with the right sign for every input pattern.
+
+<!-- measured:begin -->
+_Measured pre-layout (schematic netlists, no parasitics) with ngspice and the ihp-sg13g2 models, `python -m udsel.characterisation.soa`._
+
+### Max Vce per cell and state (V), max over typ/slow/fast x 27/125 C
+
+DC operating points of each power state (every input pattern), and the transient with every PD assert/release. Limit 1.6 V (BVceo), aim <= 1.5 V.
+
+| cell | npn | active | PD, inputs driven | PD, upstream PD | PD + bias PD (all off) | Hi-Z, other driver on | Hi-Z, other on, own inputs' upstream PD | transitions | max | worst device @ condition |
+|---|---|---|---|---|---|---|---|---|---|---|
+| udsel_mux2_x1 | 7 | 1.32 | 1.06 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
+| udsel_mux2_x2 | 7 | 1.32 | 1.07 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
+| udsel_mux2_x4 | 7 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
+| udsel_mux4_x1 | 21 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
+| udsel_mux2l_x1 | 14 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
+| udsel_latch_x1 | 7 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.32 | **1.32** | tr:q6 @ slow 27 C |
+| udsel_drv_x2 | 3 | 1.23 | 0.36 | - | 0.36 | 0.36 | 0.36 | 1.45 | **1.45** | tr:q3 @ slow 125 C |
+| udsel_drv_x4 | 3 | 1.23 | 0.36 | - | 0.36 | 0.36 | 0.36 | 1.43 | **1.43** | tr:q3 @ slow 125 C |
+| udsel_cmos2cml | 1 | 0.59 | 0.36 | 0.36 | 0.36 | - | - | 1.14 | **1.14** | tr:q1 @ slow 27 C |
+| udsel_ef_x1 | 4 | 1.31 | 0.38 | 0.36 | 0.36 | - | - | 1.35 | **1.35** | tr:q2 @ slow 27 C |
+| udsel_bias | 1 | 0.96 | 0.00 | - | - | - | - | 1.09 | **1.09** | tr:q1 @ slow 27 C |
+| udsel_replica | 4 | 1.20 | 0.37 | - | - | - | - | 1.33 | **1.33** | tr:q4 @ typ 27 C |
+
+### Max Vce per cell and corner (V), max over all states and transitions
+
+| cell | typ 27 C | typ 125 C | slow 27 C | slow 125 C | fast 27 C | fast 125 C | max reverse Veb |
+|---|---|---|---|---|---|---|---|
+| udsel_mux2_x1 | 1.39 | 1.31 | 1.41 | 1.32 | 1.37 | 1.31 | 0.78 |
+| udsel_mux2_x2 | 1.39 | 1.30 | 1.41 | 1.32 | 1.37 | 1.28 | 0.51 |
+| udsel_mux2_x4 | 1.39 | 1.30 | 1.41 | 1.32 | 1.37 | 1.28 | 0.29 |
+| udsel_mux4_x1 | 1.39 | 1.30 | 1.41 | 1.32 | 1.37 | 1.30 | 0.47 |
+| udsel_mux2l_x1 | 1.39 | 1.30 | 1.41 | 1.32 | 1.37 | 1.30 | 0.60 |
+| udsel_latch_x1 | 1.30 | 1.26 | 1.32 | 1.28 | 1.30 | 1.24 | 0.78 |
+| udsel_drv_x2 | 1.27 | 1.33 | 1.37 | 1.45 | 1.26 | 1.32 | 0.32 |
+| udsel_drv_x4 | 1.26 | 1.31 | 1.36 | 1.43 | 1.24 | 1.30 | 0.16 |
+| udsel_cmos2cml | 1.07 | 0.99 | 1.14 | 1.08 | 1.01 | 0.92 | -0.22 |
+| udsel_ef_x1 | 1.34 | 1.31 | 1.35 | 1.32 | 1.33 | 1.30 | 0.32 |
+| udsel_bias | 1.05 | 0.94 | 1.09 | 0.97 | 1.00 | 0.92 | 0.09 |
+| udsel_replica | 1.33 | 1.24 | 1.33 | 1.19 | 1.31 | 1.25 | 0.16 |
+
+### Standby supply current (VCC pin of the cell, PD = VCC), 125 C
+
+Largest of the cell's power-down states (inputs driven, upstream powered down, bias powered down; drivers also in Hi-Z on a driven line). Limit per cell below; 27 C values for reference.
+
+| cell | typ 125 C | slow 125 C | fast 125 C | typ 27 C | limit | active (typ 27 C) | pass |
+|---|---|---|---|---|---|---|---|
+| udsel_mux2_x1 | 1.5 nA | 824 pA | 4.2 nA | 2 pA | 100.0 nA | 1.99 mA | yes |
+| udsel_mux2_x2 | 2.7 nA | 1.4 nA | 8.0 nA | 4 pA | 100.0 nA | 3.97 mA | yes |
+| udsel_mux2_x4 | 5.0 nA | 2.5 nA | 15.4 nA | 8 pA | 100.0 nA | 7.92 mA | yes |
+| udsel_mux4_x1 | 4.4 nA | 2.4 nA | 12.3 nA | 7 pA | 100.0 nA | 5.95 mA | yes |
+| udsel_mux2l_x1 | 2.9 nA | 1.6 nA | 8.3 nA | 4 pA | 100.0 nA | 3.97 mA | yes |
+| udsel_latch_x1 | 1.5 nA | 826 pA | 4.2 nA | 2 pA | 100.0 nA | 1.99 mA | yes |
+| udsel_drv_x2 | 261 pA | 100 pA | 830 pA | 0 pA | 100.0 nA | 0 pA | yes |
+| udsel_drv_x4 | 465 pA | 181 pA | 1.5 nA | 1 pA | 100.0 nA | 0 pA | yes |
+| udsel_cmos2cml | 1.1 nA | 346 pA | 4.0 nA | 3 pA | 100.0 nA | 2.00 mA | yes |
+| udsel_ef_x1 | 2.2 nA | 825 pA | 7.7 nA | 5 pA | 100.0 nA | 3.98 mA | yes |
+| udsel_bias | 1.7 nA | 610 pA | 5.4 nA | 3 pA | 100.0 nA | 2.00 mA | yes |
+| udsel_replica | 2.1 nA | 793 pA | 7.3 nA | 5 pA | 100.0 nA | 3.15 mA | yes |
+| udsel_term50 | 5.2 nA | 1.7 nA | 17.4 nA | 9 pA | 100.0 nA | 4.01 mA | yes |
+| udsel_term100 | 332 pA | 310 pA | 359 pA | 0 pA | 100.0 nA | 0 pA | yes |
+
+### Active state: output swing |V(Z_P) - V(Z_N)| (V)
+
+Logic cells: 2 mA x 180 ohm = 0.36 V nominal; drivers: line swing with udsel_term50 (drv_x2: one, drv_x4: one at each line end), 0.2 V nominal; bias/replica: a udsel_mux2_x1 fed from the VB they make; term50: 4 mA into one leg (V = 4 mA x R_leg), term100: 2 mA through it (V = 2 mA x R).
+
+| cell | typ 27 C | typ 125 C | slow 27 C | slow 125 C | fast 27 C | fast 125 C | nominal | all patterns right |
+|---|---|---|---|---|---|---|---|---|
+| udsel_mux2_x1 | 0.356 | 0.336 | 0.335 | 0.315 | 0.373 | 0.353 | 0.36 | yes |
+| udsel_mux2_x2 | 0.356 | 0.336 | 0.335 | 0.314 | 0.374 | 0.354 | 0.36 | yes |
+| udsel_mux2_x4 | 0.355 | 0.335 | 0.334 | 0.312 | 0.373 | 0.353 | 0.36 | yes |
+| udsel_mux4_x1 | 0.355 | 0.334 | 0.334 | 0.312 | 0.373 | 0.352 | 0.36 | yes |
+| udsel_mux2l_x1 | 0.356 | 0.336 | 0.335 | 0.313 | 0.373 | 0.353 | 0.36 | yes |
+| udsel_latch_x1 | 0.356 | 0.337 | 0.335 | 0.315 | 0.373 | 0.353 | 0.36 | yes |
+| udsel_drv_x2 | 0.198 | 0.189 | 0.188 | 0.178 | 0.206 | 0.197 | 0.20 | yes |
+| udsel_drv_x4 | 0.198 | 0.188 | 0.187 | 0.176 | 0.206 | 0.196 | 0.20 | yes |
+| udsel_cmos2cml | 0.357 | 0.338 | 0.338 | 0.318 | 0.374 | 0.354 | 0.36 | yes |
+| udsel_ef_x1 | 0.360 | 0.360 | 0.360 | 0.360 | 0.360 | 0.360 | 0.36 | yes |
+| udsel_bias | 0.356 | 0.336 | 0.335 | 0.315 | 0.373 | 0.353 | 0.36 | yes |
+| udsel_replica | 0.370 | 0.371 | 0.362 | 0.357 | 0.377 | 0.381 | 0.36 | yes |
+| udsel_term50 | 0.198 | 0.199 | 0.215 | 0.216 | 0.181 | 0.182 | 0.20 | yes |
+| udsel_term100 | 0.200 | 0.215 | 0.226 | 0.243 | 0.178 | 0.191 | 0.20 | yes |
+
+### Drivers in Hi-Z: current between the line and the disabled driver's outputs
+
+| cell | typ 27 C | typ 125 C | slow 27 C | slow 125 C | fast 27 C | fast 125 C |
+|---|---|---|---|---|---|---|
+| udsel_drv_x2 | 18 pA | 17.3 nA | 16 pA | 12.8 nA | 26 pA | 22.8 nA |
+| udsel_drv_x4 | 34 pA | 32.8 nA | 31 pA | 23.4 nA | 52 pA | 44.3 nA |
+
+### CMOS input levels (measured switching points)
+
+PD: `vil` = highest PD with the cell still at >= 95 % of its active current, `vih` = lowest PD with <= 1 % of it (rising sweep). A (udsel_cmos2cml): levels beyond which Z is >= 90 % of its final value.
+
+| input | typ 27 C | typ 125 C | slow 27 C | slow 125 C | fast 27 C | fast 125 C |
+|---|---|---|---|---|---|---|
+| udsel_mux2_x1 PD | 1.26 / 1.54 | 1.28 / 1.61 | 1.23 / 1.49 | 1.25 / 1.56 | 1.27 / 1.60 | 1.30 / 1.66 |
+| udsel_mux2_x4 PD | 1.49 / 1.54 | 1.56 / 1.68 | 1.45 / 1.50 | 1.51 / 1.60 | 1.53 / 1.58 | 1.59 / 1.73 |
+| udsel_mux4_x1 PD | 1.44 / 1.50 | 1.50 / 1.63 | 1.41 / 1.46 | 1.46 / 1.58 | 1.47 / 1.57 | 1.52 / 1.69 |
+| udsel_latch_x1 PD | 1.26 / 1.54 | 1.28 / 1.61 | 1.23 / 1.49 | 1.25 / 1.56 | 1.27 / 1.60 | 1.30 / 1.66 |
+| udsel_ef_x1 PD | 1.42 / 1.50 | 1.51 / 1.58 | 1.37 / 1.45 | 1.47 / 1.53 | 1.45 / 1.56 | 1.54 / 1.64 |
+| udsel_cmos2cml PD | 1.26 / 1.54 | 1.28 / 1.61 | 1.23 / 1.49 | 1.25 / 1.56 | 1.27 / 1.60 | 1.31 / 1.66 |
+| udsel_cmos2cml A | 1.14 / 1.18 | 1.13 / 1.22 | 1.15 / 1.19 | 1.15 / 1.22 | 1.13 / 1.18 | 1.12 / 1.22 |
+
+<!-- measured:end -->

@@ -60,7 +60,7 @@ def _u(v: float) -> int:
 
 
 def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=("VSS", "VCC"),
-          fixed: dict[str, int] | None = None, mirror_pins=(), mirror_nets=(), timeout_s: float = 60,
+          fixed: dict[str, int] | None = None, mirror_pins=(), mirror_nets=(), timeout_s: float = 300,
           cell: str = "?") -> Route:
     r = tpl.rules
     w2 = _u(r["Mn.a"])  # Metal2/3 width

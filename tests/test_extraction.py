@@ -1,0 +1,66 @@
+"""Extraction (kpex 2.5D, CC) of udsel_mux2_x1 and udsel_ef_x1 against the hand-written CDL.
+
+* device count and parameters equal the CDL's once MOS fingers are merged like the LVS does,
+  and the connectivity (Weisfeiler-Lehman colouring seeded by pin names) is the same;
+* kpex found parasitic capacitors, and the simulatable netlist carries them;
+* the extracted netlist without parasitics has the CDL's DC operating point (active and PD)
+  to 1e-6 relative, like for like (fingers merged, AS/AD/PS/PD dropped in both);
+* a damaged copy (one MOS finger 5 % wider) fails both comparisons.
+"""
+import copy
+
+import pytest
+
+from udsel.extraction import compare_to_cdl, extract, parse_pex, sim_netlist
+from udsel.extraction.compare import REL, compare_cell
+
+CELLS = ["udsel_mux2_x1", "udsel_ef_x1"]
+
+
+@pytest.fixture(scope="module", params=CELLS)
+def extracted(request):
+    cell = request.param
+    res = extract(cell)
+    return cell, res, parse_pex(res.spice)
+
+
+def test_devices_match_cdl(extracted):
+    cell, res, ext = extracted
+    cmp = compare_to_cdl(cell, ext)
+    print(f"{cell}: kpex {res.seconds:.1f} s (cached {res.cached}), kpex-LVS match "
+          f"{res.lvs_match}, devices raw {cmp.ext_raw_counts} merged {cmp.ext_counts}")
+    assert cmp.cdl_counts == cmp.ext_counts
+    assert cmp.params_equal, (cmp.only_cdl, cmp.only_ext)
+    assert cmp.topology_equal
+    assert cmp.ok
+
+
+def test_parasitic_caps_present(extracted):
+    cell, _, ext = extracted
+    assert len(ext.caps) > 20
+    assert ext.total_cap() > 10e-15
+    nets = {c.a for c in ext.caps} | {c.b for c in ext.caps}
+    assert {"Z_P", "Z_N", "VCC"} <= nets
+    text = sim_netlist(cell).read_text()
+    assert text.count("\nCext_") == len([c for c in ext.caps if c.a != c.b])
+    assert "$" not in text and "\\" not in text
+    assert " npn13G2 " in text and " sg13_hv_nmos " in text and " rppd " in text
+
+
+def test_extracted_simulates_like_cdl(extracted):
+    cell, _, ext = extracted
+    for pd, op in compare_cell(cell, ext=ext, merged=True).items():
+        assert op.ok, (pd, op.failures)
+        assert len(op.a) >= 7
+
+
+def test_damaged_copy_fails(extracted):
+    cell, _, ext = extracted
+    bad = copy.deepcopy(ext)
+    dev = next(d for d in bad.devices if d.kind == "mos")
+    dev.params["w"] = f"{float(dev.params['w']) * 1.05:g}"
+    cmp = compare_to_cdl(cell, bad)
+    assert not cmp.params_equal and not cmp.ok
+    ops = compare_cell(cell, ext=bad, merged=True, pd_states=(0.0,))
+    op = ops[0.0]
+    assert not op.ok and op.worst_rel > 100 * REL

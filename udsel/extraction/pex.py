@@ -1,0 +1,399 @@
+"""Parasitic extraction of the Udsel cells with klayout-pex (kpex), 2.5D engine, CC mode.
+
+``extract(cell)`` runs ``kpex extract --pdk ihp-sg13g2 --2.5D --mode CC`` on
+``build/gds/CELL.gds`` (LVS connectivity against ``netlists/CELL.cdl``) into
+``build/pex/CELL/``.  kpex exits 0 even when its LVS step reports "Netlists don't
+match", so the verdict is read from its log and returned (``PexResult.lvs_match``).
+Note that the LVS run inside kpex keeps every MOS finger as its own device, so a
+multi-finger cell reports a mismatch there; the device comparison that counts is
+``compare_to_cdl`` (fingers merged the way the kit LVS combines them).
+
+``sim_netlist(cell)`` returns the path of an ngspice-ready netlist of the
+extracted cell: kit device subcircuits (npn13G2 c b e bn, rppd 1 2 bn,
+sg13_hv_nmos/pmos d g s b), names without ``$``/``\\``, every MOS finger with the
+layout's AS/AD/PS/PD, and the coupling capacitors kpex found (``parasitics=False``
+leaves them out).
+
+Mode CC extracts capacitance only (no wire resistance): ``--mode RC`` refuses the
+npn13G2 emitter-window layer (EmWind 33/0).
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import subprocess
+import time
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..characterisation.netlist import Device, Subckt, load_cell, parse_value
+
+ROOT = Path(__file__).resolve().parents[2]
+GDS_DIR = ROOT / "build" / "gds"
+PEX_DIR = ROOT / "build" / "pex"
+NETLIST_DIR = ROOT / "netlists"
+KPEX = ROOT / ".venv" / "bin" / "kpex"
+PDK = "ihp-sg13g2"
+STAMP_VERSION = 1
+
+
+class ExtractionError(RuntimeError):
+    pass
+
+
+@dataclass
+class Cap:
+    name: str
+    a: str
+    b: str
+    value: float        # F
+
+
+@dataclass
+class Extracted:
+    name: str
+    pins: list[str]
+    devices: list[Device] = field(default_factory=list)
+    caps: list[Cap] = field(default_factory=list)
+
+    def counts(self) -> dict[str, int]:
+        c = {"npn": 0, "res": 0, "mos": 0}
+        for d in self.devices:
+            c[d.kind] += 1
+        return c
+
+    def total_cap(self) -> float:
+        return sum(c.value for c in self.caps)
+
+
+@dataclass
+class PexResult:
+    cell: str
+    run_dir: Path
+    spice: Path            # kpex 2.5D netlist (devices + Cext)
+    log: Path
+    lvs_match: bool | None
+    seconds: float
+    cached: bool
+
+
+def _env() -> dict[str, str]:
+    env = dict(os.environ)
+    env["PDK"] = PDK
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def _digest(*paths: Path) -> str:
+    h = hashlib.sha256()
+    h.update(str(STAMP_VERSION).encode())
+    for p in paths:
+        h.update(p.read_bytes())
+    return h.hexdigest()
+
+
+def ensure_built(cell: str) -> Path:
+    """build/gds/CELL.gds, built with ``udsel build CELL`` when missing."""
+    gds = GDS_DIR / f"{cell}.gds"
+    if not gds.exists():
+        udsel = ROOT / ".venv" / "bin" / "udsel"
+        subprocess.run([str(udsel), "build", cell], cwd=ROOT, env=_env(), check=True,
+                       capture_output=True, text=True)
+        if not gds.exists():
+            raise ExtractionError(f"udsel build {cell} wrote no {gds}")
+    return gds
+
+
+def extract(cell: str, gds: Path | None = None, cdl: Path | None = None,
+            out_dir: Path | None = None, force: bool = False, threads: int = 2,
+            timeout: float = 1800) -> PexResult:
+    """Run kpex (2.5D, CC) on the cell; reuse the previous run while GDS and CDL are unchanged."""
+    gds = Path(gds) if gds else ensure_built(cell)
+    cdl = Path(cdl) if cdl else NETLIST_DIR / f"{cell}.cdl"
+    out = Path(out_dir) if out_dir else PEX_DIR / cell
+    out.mkdir(parents=True, exist_ok=True)
+    stamp = out / "stamp.json"
+    digest = _digest(gds, cdl)
+    run_dir = out / f"{cell}__{cell}"
+    spice = run_dir / f"{cell}_k25d_pex_netlist.spice"
+    log = out / "kpex.out"
+    if not force and stamp.exists() and spice.exists():
+        info = json.loads(stamp.read_text())
+        if info.get("digest") == digest:
+            return PexResult(cell, run_dir, spice, log, info.get("lvs_match"),
+                             info.get("seconds", 0.0), True)
+    if spice.exists():
+        spice.unlink()
+    cmd = [str(KPEX), "extract", "--pdk", PDK, "--2.5D", "--mode", "CC",
+           "--gds", str(gds.resolve()), "--schematic", str(cdl.resolve()), "--cell", cell,
+           "--out-dir", str(out.resolve()), "--threads", str(threads)]
+    t0 = time.monotonic()
+    proc = subprocess.run(cmd, cwd=out, env=_env(), capture_output=True, text=True,
+                          timeout=timeout)
+    seconds = time.monotonic() - t0
+    text = proc.stdout + "\n" + proc.stderr
+    log.write_text(" ".join(cmd) + "\n" + text)
+    if proc.returncode != 0 or not spice.exists():
+        raise ExtractionError(f"kpex failed for {cell} (exit {proc.returncode}), see {log}:\n"
+                              + "\n".join(text.splitlines()[-30:]))
+    lvs_match = lvs_verdict(run_dir, cell)
+    stamp.write_text(json.dumps({"digest": digest, "lvs_match": lvs_match,
+                                 "seconds": round(seconds, 1)}))
+    return PexResult(cell, run_dir, spice, log, lvs_match, seconds, False)
+
+
+def lvs_verdict(run_dir: Path, cell: str) -> bool | None:
+    """The verdict of kpex's LVS step from its log (kpex itself exits 0 either way)."""
+    lvs_log = run_dir / f"{cell}_lvs.log"
+    if not lvs_log.exists():
+        return None
+    text = lvs_log.read_text(errors="replace")
+    if "Netlists don't match" in text:
+        return False
+    if "Netlists match" in text or "Congratulations" in text:
+        return True
+    return None
+
+
+# --------------------------------------------------------------------------
+# parsing the kpex netlist
+
+_KINDS = {"npn13g2": ("npn", 4), "rppd": ("res", 3),
+          "sg13_hv_nmos": ("mos", 4), "sg13_hv_pmos": ("mos", 4)}
+
+
+def _clean(name: str) -> str:
+    """ngspice-safe node/instance name: drop '\\', '$' -> 'n'."""
+    return name.replace("\\", "").replace("$", "n")
+
+
+def _lines(text: str) -> list[str]:
+    out: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        elif s:
+            out.append(s)
+    return out
+
+
+def parse_pex(path: Path) -> Extracted:
+    ext: Extracted | None = None
+    for s in _lines(Path(path).read_text()):
+        if s.startswith("*"):
+            continue
+        low = s.lower()
+        if low.startswith(".subckt"):
+            tok = s.split()
+            ext = Extracted(tok[1], tok[2:])
+            continue
+        if low.startswith(".ends") or low.startswith(".") or ext is None:
+            continue
+        tok = s.split()
+        head = tok[0][0].upper()
+        if head == "C":
+            ext.caps.append(Cap(_clean(tok[0]), _clean(tok[1]), _clean(tok[2]),
+                                parse_value(tok[3])))
+        elif head == "X":
+            pos = [t for t in tok[1:] if "=" not in t]
+            params = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
+            model = pos[-1]
+            if model.lower() not in _KINDS:
+                raise ExtractionError(f"unknown device model in {path}: {s}")
+            kind, nn = _KINDS[model.lower()]
+            nodes = [_clean(n) for n in pos[:-1]]
+            if len(nodes) != nn:
+                raise ExtractionError(f"{tok[0]}: {len(nodes)} nodes, expected {nn}")
+            ext.devices.append(Device(_clean(tok[0]), kind, model, nodes, params))
+        else:
+            raise ExtractionError(f"unexpected element in {path}: {s}")
+    if ext is None:
+        raise ExtractionError(f"no .SUBCKT in {path}")
+    return ext
+
+
+# --------------------------------------------------------------------------
+# ngspice view
+
+_MOS_KEEP = ("w", "l", "ng", "m", "as", "ad", "ps", "pd")
+
+
+def _par(d: Device, keys: tuple[str, ...]) -> str:
+    low = {k.lower(): v for k, v in d.params.items()}
+    return " ".join(f"{k}={low[k]}" for k in keys if k in low)
+
+
+def device_line(d: Device, junctions: bool = True, selft: int | None = 0) -> str:
+    """One X line for the kit's ngspice device subcircuits.
+
+    ``selft`` sets the npn13G2 self-heating switch (0 = off, as in every Udsel bench,
+    docs/supply.md; None = the kit default)."""
+    if d.kind == "npn":
+        if d.p("m", 1) != 1:
+            raise ExtractionError(f"{d.name}: npn13G2 with m != 1")
+        par = _par(d, ("nx", "le", "we"))
+        par = re.sub(r"\bnx=", "Nx=", par)
+        if selft is not None:
+            par += f" selft={selft}"
+        model = "npn13G2"
+    elif d.kind == "res":
+        par = _par(d, ("w", "l", "ps", "b", "m"))
+        model = "rppd"
+    else:
+        keys = _MOS_KEEP if junctions else ("w", "l", "ng", "m")
+        par = _par(d, keys)
+        model = d.model
+    name = d.name if d.name.upper().startswith("X") else "X" + d.name
+    return f"{name} {' '.join(d.nodes)} {model} {par}".rstrip()
+
+
+def to_ngspice(ext: Extracted, parasitics: bool = True, junctions: bool = True,
+               pins: list[str] | None = None, selft: int | None = 0) -> str:
+    """ngspice .subckt of the extracted cell; ``pins`` reorders the ports (e.g. the CDL order)."""
+    order = pins or ext.pins
+    if sorted(order) != sorted(ext.pins):
+        raise ExtractionError(f"{ext.name}: pin sets differ: {order} vs {ext.pins}")
+    out = [f"* {ext.name}: extracted by kpex 2.5D (CC), udsel.extraction "
+           f"({'with' if parasitics else 'without'} parasitic capacitors)",
+           f".subckt {ext.name} {' '.join(order)}"]
+    out += [device_line(d, junctions, selft) for d in ext.devices]
+    if parasitics:
+        for c in ext.caps:
+            if c.a != c.b:
+                out.append(f"{c.name} {c.a} {c.b} {c.value:.6g}")
+    out.append(f".ends {ext.name}")
+    return "\n".join(out) + "\n"
+
+
+def cdl_pins(cell: str) -> list[str]:
+    return load_cell(cell).pins
+
+
+def sim_netlist(cell: str, parasitics: bool = True, force: bool = False) -> Path:
+    """Path of an ngspice-ready extracted netlist of the cell (ports in the CDL order)."""
+    res = extract(cell, force=force)
+    ext = parse_pex(res.spice)
+    dst = PEX_DIR / cell / f"{cell}{'_pex' if parasitics else '_nopar'}.sp"
+    text = to_ngspice(ext, parasitics=parasitics, pins=cdl_pins(cell))
+    if not dst.exists() or dst.read_text() != text:
+        dst.write_text(text)
+    return dst
+
+
+# --------------------------------------------------------------------------
+# LVS-style merging and comparison with the hand-written netlist
+
+def _num(d: Device, key: str, default: float | None = None) -> float:
+    return d.p(key, default)
+
+
+def merge_mos(devices: list[Device]) -> list[Device]:
+    """Combine parallel MOS fingers the way the LVS does: same model, L, gate, bulk and
+    source/drain pair (either orientation) -> one device, W and AS/AD/PS/PD summed,
+    ng = sum of the fingers' ng.  npn13G2 and rppd are left as they are."""
+    groups: dict[tuple, list[Device]] = defaultdict(list)
+    out: list[Device] = []
+    for d in devices:
+        if d.kind != "mos":
+            out.append(d)
+            continue
+        dn, g, s, b = d.nodes
+        key = (d.model.lower(), round(_num(d, "l") * 1e9), g, b, frozenset((dn, s)))
+        groups[key].append(d)
+    for key, ds in groups.items():
+        first = ds[0]
+        w = sum(_num(d, "w") for d in ds)
+        ng = sum(int(_num(d, "ng", 1)) for d in ds)
+        params = {"w": f"{w:.6g}", "l": f"{_num(first, 'l'):.6g}", "ng": str(ng), "m": "1"}
+        for k in ("as", "ad", "ps", "pd"):
+            if any(kk.lower() == k for kk in first.params):
+                params[k] = f"{sum(_num(d, k, 0.0) for d in ds):.6g}"
+        out.append(Device(first.name, "mos", first.model, list(first.nodes), params))
+    return out
+
+
+def _signature(d: Device) -> tuple:
+    """Model and the parameters the LVS compares, rounded to 1e-4 um."""
+    def um(k: str, default: float | None = None) -> int:
+        return round(_num(d, k, default) * 1e10)
+    if d.kind == "npn":
+        return ("npn13g2", um("we"), um("le"), int(_num(d, "nx", 1)), int(_num(d, "m", 1)))
+    if d.kind == "res":
+        b = int(_num(d, "b", 0))
+        # ps (the bend spacing) enters the rppd model only through b > 0 (leff); with
+        # b = 0 it has no electrical meaning and the LVS extracts ps = 0.
+        ps = um("ps", 0.0) if b else None
+        return ("rppd", um("w"), um("l"), b, ps, int(_num(d, "m", 1)))
+    return (d.model.lower(), um("w"), um("l"), int(_num(d, "ng", 1)), int(_num(d, "m", 1)))
+
+
+def _terminal_classes(d: Device) -> list[tuple[str, str]]:
+    """(terminal class, net); MOS source/drain share one class (they are symmetric)."""
+    if d.kind == "npn":
+        return list(zip(("c", "b", "e", "sub"), d.nodes))
+    if d.kind == "res":
+        return list(zip(("t", "t", "sub"), d.nodes))
+    return list(zip(("sd", "g", "sd", "bulk"), d.nodes))
+
+
+def _refine(devices: list[Device], pins: list[str], rounds: int = 12) -> tuple[Counter, Counter]:
+    """Weisfeiler-Lehman colouring of the device/net graph, pins seeded by name.
+    Returns the multisets of device colours and net colours."""
+    net_col: dict[str, str] = {}
+    for d in devices:
+        for _, n in _terminal_classes(d):
+            net_col[n] = f"pin:{n.upper()}" if n.upper() in {p.upper() for p in pins} else "net"
+    dev_col = {i: repr(_signature(d)) for i, d in enumerate(devices)}
+    for _ in range(rounds):
+        new_dev = {}
+        for i, d in enumerate(devices):
+            terms = sorted(f"{t}={net_col[n]}" for t, n in _terminal_classes(d))
+            new_dev[i] = hashlib.sha1((dev_col[i] + "|" + ",".join(terms)).encode()).hexdigest()
+        inc: dict[str, list[str]] = defaultdict(list)
+        for i, d in enumerate(devices):
+            for t, n in _terminal_classes(d):
+                inc[n].append(f"{t}:{new_dev[i]}")
+        new_net = {n: (c if c.startswith("pin:") else
+                       hashlib.sha1((c + "|" + ",".join(sorted(inc[n]))).encode()).hexdigest())
+                   for n, c in net_col.items()}
+        dev_col, net_col = new_dev, new_net
+    return Counter(dev_col.values()), Counter(net_col.values())
+
+
+@dataclass
+class Comparison:
+    cell: str
+    cdl_counts: dict[str, int]
+    ext_counts: dict[str, int]          # after merging
+    ext_raw_counts: dict[str, int]      # before merging (every finger)
+    params_equal: bool
+    topology_equal: bool
+    only_cdl: list[tuple] = field(default_factory=list)
+    only_ext: list[tuple] = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return self.cdl_counts == self.ext_counts and self.params_equal and self.topology_equal
+
+
+def compare_to_cdl(cell: str, ext: Extracted, cdl: Subckt | None = None) -> Comparison:
+    """Devices, their parameters and connectivity of the extracted cell vs the CDL."""
+    cdl = cdl or load_cell(cell)
+    merged = merge_mos(ext.devices)
+    a = Counter(_signature(d) for d in cdl.devices)
+    b = Counter(_signature(d) for d in merged)
+    ca, na = _refine(cdl.devices, cdl.pins)
+    cb, nb = _refine(merged, ext.pins)
+    return Comparison(cell, cdl.counts(), Extracted(cell, ext.pins, merged).counts(),
+                      ext.counts(), a == b, ca == cb and na == nb,
+                      sorted((a - b).elements()), sorted((b - a).elements()))
+
+
+def merged_subckt(ext: Extracted) -> Subckt:
+    """The extracted devices, fingers merged, as a characterisation Subckt (no parasitics)."""
+    return Subckt(ext.name, list(ext.pins), merge_mos(ext.devices))

@@ -10,7 +10,10 @@
 .SUBCKT udsel_bias VB PD VCC VSS
 *.tail Q1
 Q1 VB TB TE VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-R1 RT VB VSS rppd w=2u l=3.77u ps=0.18u b=0 m=1
+* R1 (525 ohm) is two series units that fit the 5.31 um interior band:
+* 2 x (260 ohm/sq * 1.75/2 + 35 ohm*um/2 um) = 2 x 262.5 ohm
+R1A RT RTM VSS rppd w=2u l=1.75u ps=0 b=0 m=1
+R1B RTM VB VSS rppd w=2u l=1.75u ps=0 b=0 m=1
 MP1 RT PDL VCC VCC sg13_hv_pmos w=32u l=0.4u ng=16 m=1
 MNP VB VCC TB VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 MNSW TE VCC VSS VSS sg13_hv_nmos w=32u l=0.45u ng=16 m=1

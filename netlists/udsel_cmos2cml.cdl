@@ -9,9 +9,9 @@
 *.match R1 R2
 *.tail Q1
 Q1 TC TB TE VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-R1 VL Z_P VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R2 VL Z_N VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R3 VCC VL VSS rppd w=2u l=3.08u ps=0.18u b=0 m=1
+R1 VL Z_P VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R2 VL Z_N VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R3 VCC VL VSS rppd w=2u l=3.08u ps=0 b=0 m=1
 MP4 AB A VCC VCC sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 MN4 AB A VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 MP5 AA AB VCC VCC sg13_hv_pmos w=1u l=0.4u ng=1 m=1

@@ -12,8 +12,8 @@
 Q1 Z_N A_P EP VSS npn13G2 we=0.07u le=0.9u Nx=4 m=1
 Q2 Z_P A_N EP VSS npn13G2 we=0.07u le=0.9u Nx=4 m=1
 Q3 TC TB TE VSS npn13G2 we=0.07u le=0.9u Nx=4 m=1
-R1 EP TC VSS rppd w=4u l=0.885u ps=0.18u b=0 m=1
-R2 EP TC VSS rppd w=4u l=0.885u ps=0.18u b=0 m=1
+R1 EP TC VSS rppd w=4u l=0.885u ps=0 b=0 m=1
+R2 EP TC VSS rppd w=4u l=0.885u ps=0 b=0 m=1
 MPI1 PDB PD VCC VCC sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 MNI1 PDB PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 MPI2 PDS PD VCC VCC sg13_hv_pmos w=8u l=0.4u ng=4 m=1

@@ -10,8 +10,8 @@ Q1 VCC A_P Z_P VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q2 VCC A_N Z_N VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q3 G_P TB TE VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q4 G_N TB TE VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-R1 Z_P G_P VSS rppd w=2u l=0.885u ps=0.18u b=0 m=1
-R2 Z_N G_N VSS rppd w=2u l=0.885u ps=0.18u b=0 m=1
+R1 Z_P G_P VSS rppd w=2u l=0.885u ps=0 b=0 m=1
+R2 Z_N G_N VSS rppd w=2u l=0.885u ps=0 b=0 m=1
 MPI1 PDB PD VCC VCC sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 MNI1 PDB PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 MPI2 PDS PD VCC VCC sg13_hv_pmos w=4u l=0.4u ng=2 m=1

@@ -19,8 +19,8 @@ Q4 Z_P D1_N E1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q5 E1 S_P TC VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q6 E0 S_N TC VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q7 TC TB TE VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-R1 VCC Z_P VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R2 VCC Z_N VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
+R1 VCC Z_P VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R2 VCC Z_N VSS rppd w=2u l=1.115u ps=0 b=0 m=1
 MPI1 PDB PD VCC VCC sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 MNI1 PDB PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 MPI2 PDS PD VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 m=1

@@ -27,10 +27,10 @@ Q11 Z_P Z_N EH VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q12 ED CK_P TCL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q13 EH CK_N TCL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q14 TCL TB TE VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-R1 VCC Y_P VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R2 VCC Y_N VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R3 VCC Z_P VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R4 VCC Z_N VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
+R1 VCC Y_P VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R2 VCC Y_N VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R3 VCC Z_P VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R4 VCC Z_N VSS rppd w=2u l=1.115u ps=0 b=0 m=1
 MPI1 PDB PD VCC VCC sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 MNI1 PDB PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 MPI2 PDS PD VCC VCC sg13_hv_pmos w=4u l=0.4u ng=2 m=1

@@ -41,12 +41,12 @@ Q18 Z_P YB_N EZ1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q19 EZ1 S1_P TCZ VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q20 EZ0 S1_N TCZ VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q21 TCZ TB TE VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-R1 VCC YA_P VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R2 VCC YA_N VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R3 VCC YB_P VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R4 VCC YB_N VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R5 VCC Z_P VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R6 VCC Z_N VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
+R1 VCC YA_P VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R2 VCC YA_N VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R3 VCC YB_P VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R4 VCC YB_N VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R5 VCC Z_P VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R6 VCC Z_N VSS rppd w=2u l=1.115u ps=0 b=0 m=1
 MPI1 PDB PD VCC VCC sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 MNI1 PDB PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 MPI2 PDS PD VCC VCC sg13_hv_pmos w=6u l=0.4u ng=3 m=1

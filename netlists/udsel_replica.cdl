@@ -12,12 +12,17 @@ Q1 VBI TBR TE VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q2 VCC X EA VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q3 Y VREF EA VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q4 X Y VBI VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-R1 VCC X VSS rppd w=2u l=1.115u ps=0.18u b=0 m=1
-R5 VCC VREF VSS rppd w=1u l=2.67u ps=0.18u b=0 m=1
-R6 VREF N1 VSS rppd w=0.5u l=3.85u ps=0.18u b=0 m=1
-R7 N1 NA VSS rppd w=0.5u l=3.85u ps=0.18u b=0 m=1
-R8 EA NA VSS rppd w=0.5u l=3.85u ps=0.18u b=0 m=1
-R9 VCC Y VSS rppd w=0.5u l=2.8u ps=0.18u b=0 m=1
+R1 VCC X VSS rppd w=2u l=1.115u ps=0 b=0 m=1
+R5 VCC VREF VSS rppd w=1u l=2.67u ps=0 b=0 m=1
+* R6..R8 (2072 ohm each) are two series units that fit the 5.31 um interior band:
+* 2 x (260 * 1.855/0.5 + 35/0.5) = 2069 ohm (-0.15 %)
+R6A VREF R6M VSS rppd w=0.5u l=1.855u ps=0 b=0 m=1
+R6B R6M N1 VSS rppd w=0.5u l=1.855u ps=0 b=0 m=1
+R7A N1 R7M VSS rppd w=0.5u l=1.855u ps=0 b=0 m=1
+R7B R7M NA VSS rppd w=0.5u l=1.855u ps=0 b=0 m=1
+R8A EA R8M VSS rppd w=0.5u l=1.855u ps=0 b=0 m=1
+R8B R8M NA VSS rppd w=0.5u l=1.855u ps=0 b=0 m=1
+R9 VCC Y VSS rppd w=0.5u l=2.8u ps=0 b=0 m=1
 MPI1 PDB PD VCC VCC sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 MNI1 PDB PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 MPI2 PDS PD VCC VCC sg13_hv_pmos w=4u l=0.4u ng=2 m=1

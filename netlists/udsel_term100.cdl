@@ -5,9 +5,9 @@
 * moves with corner and temperature (measured values in docs/supply.md).
 .SUBCKT udsel_term100 Z_P Z_N PD VCC VSS
 *.match R1 R2 R3 R4
-R1 Z_P M1 VSS rppd w=5u l=0.885u ps=0.18u b=0 m=1
-R3 Z_P M1 VSS rppd w=5u l=0.885u ps=0.18u b=0 m=1
-R2 Z_N M2 VSS rppd w=5u l=0.885u ps=0.18u b=0 m=1
-R4 Z_N M2 VSS rppd w=5u l=0.885u ps=0.18u b=0 m=1
+R1 Z_P M1 VSS rppd w=5u l=0.885u ps=0 b=0 m=1
+R3 Z_P M1 VSS rppd w=5u l=0.885u ps=0 b=0 m=1
+R2 Z_N M2 VSS rppd w=5u l=0.885u ps=0 b=0 m=1
+R4 Z_N M2 VSS rppd w=5u l=0.885u ps=0 b=0 m=1
 MP1 M1 PD M2 VCC sg13_hv_pmos w=160u l=0.4u ng=80 m=1
 .ENDS udsel_term100

@@ -5,9 +5,9 @@
 * constant line current and lowers the line common mode (docs/supply.md).
 .SUBCKT udsel_term50 Z_P Z_N PD VCC VSS
 *.match R1 R2 R3 R4
-R1 VT Z_P VSS rppd w=5u l=1.65u ps=0.18u b=0 m=1
-R2 VT Z_N VSS rppd w=5u l=1.65u ps=0.18u b=0 m=1
-R3 VT Z_P VSS rppd w=5u l=1.65u ps=0.18u b=0 m=1
-R4 VT Z_N VSS rppd w=5u l=1.65u ps=0.18u b=0 m=1
+R1 VT Z_P VSS rppd w=5u l=1.65u ps=0 b=0 m=1
+R2 VT Z_N VSS rppd w=5u l=1.65u ps=0 b=0 m=1
+R3 VT Z_P VSS rppd w=5u l=1.65u ps=0 b=0 m=1
+R4 VT Z_N VSS rppd w=5u l=1.65u ps=0 b=0 m=1
 MP1 VT PD VCC VCC sg13_hv_pmos w=160u l=0.4u ng=80 m=1
 .ENDS udsel_term50

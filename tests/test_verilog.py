@@ -146,6 +146,7 @@ CELLS = {
         Cell("udsel_drv_x4", ["A", "PD"], ["Z_P", "Z_N"], _buf),
         Cell("udsel_cmos2cml", ["A", "PD"], ["Z_P", "Z_N"], _cmos2cml),
         Cell("udsel_ef_x1", ["A", "PD"], ["Z_P", "Z_N"], _buf),
+        Cell("udsel_ef_x2", ["A", "PD"], ["Z_P", "Z_N"], _buf),
         Cell("udsel_bias", ["PD"], ["VB"], _bias),
         Cell("udsel_replica", ["PD"], ["VB"], _bias),
         Cell("udsel_term50", ["PD"], [], _term, inouts=["Z_P", "Z_N"]),
@@ -413,7 +414,7 @@ def module_ports(src: str, powered: bool) -> dict[str, list[tuple[str, str]]]:
 
 def test_pins_match_contract():
     want = contract()
-    assert len(want) == 17  # rows of the table in docs/cells.md
+    assert len(want) == 18  # rows of the table in docs/cells.md
     src = MODEL.read_text()
     for powered in (False, True):
         got = module_ports(src, powered)

@@ -331,6 +331,22 @@ module udsel_ef_x1 (
     assign Z_P = `UDSEL_OUTP(PD, a);
     assign Z_N = `UDSEL_OUTN(PD, a);
 endmodule
+
+// udsel_ef_x2: the emitter-follower pair at Nx=2 (twice the current); same logic.
+module udsel_ef_x2 (
+`ifdef USE_POWER_PINS
+    inout  VCC,
+    inout  VSS,
+`endif
+    input  A_P, input A_N,
+    output Z_P, output Z_N,
+    input  VB,
+    input  PD
+);
+    wire a = `UDSEL_DEC(A_P, A_N);
+    assign Z_P = `UDSEL_OUTP(PD, a);
+    assign Z_N = `UDSEL_OUTN(PD, a);
+endmodule
 `endcelldefine
 
 `celldefine

@@ -82,8 +82,9 @@ def _specs() -> dict[str, CellSpec]:
                                         swing=i * 50.0 / nt, terms=nt)
     s["udsel_cmos2cml"] = CellSpec("udsel_cmos2cml", "logic", dict(A="cmos"),
                                    [dict(A=1), dict(A=0)], [1, 0])
-    s["udsel_ef_x1"] = CellSpec("udsel_ef_x1", "logic", dict(A="data"),
-                                [dict(A=1), dict(A=0)], [1, 0])
+    for x in (1, 2):
+        s[f"udsel_ef_x{x}"] = CellSpec(f"udsel_ef_x{x}", "logic", dict(A="data"),
+                                       [dict(A=1), dict(A=0)], [1, 0])
     s["udsel_bias"] = CellSpec("udsel_bias", "bias")
     s["udsel_replica"] = CellSpec("udsel_replica", "bias")
     s["udsel_term50"] = CellSpec("udsel_term50", "term50", swing=0.2, expect=[0, 1])

@@ -226,7 +226,7 @@ def tables(res: dict, cells: list[str], levels: dict) -> tuple[str, dict]:
 
 
 LEVEL_INPUTS = [("udsel_mux2_x1", "PD"), ("udsel_mux2_x4", "PD"), ("udsel_mux4_x1", "PD"),
-                ("udsel_latch_x1", "PD"), ("udsel_ef_x1", "PD"), ("udsel_cmos2cml", "PD"),
+                ("udsel_latch_x1", "PD"), ("udsel_ef_x1", "PD"), ("udsel_ef_x2", "PD"), ("udsel_cmos2cml", "PD"),
                 ("udsel_cmos2cml", "A")]
 
 

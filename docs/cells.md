@@ -21,6 +21,7 @@ through thick-oxide sg13_hv_* MOS. `VB` is the tail-bias line, on a fixed Metal3
 | udsel_bias | switchable tail-current bias | VB PD |
 | udsel_replica | replica bias setting the swing | VB PD |
 | udsel_ef_x1 | emitter-follower pair (level shift) | A_P A_N Z_P Z_N VB PD |
+| udsel_ef_x2 | emitter-follower pair, Nx=2, twice the current | A_P A_N Z_P Z_N VB PD |
 | udsel_term50 | 2 x 50 ohm rppd to VCC, open in PD | Z_P Z_N PD |
 | udsel_term100 | 100 ohm rppd across the line, open in PD | Z_P Z_N PD |
 

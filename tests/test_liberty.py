@@ -1,0 +1,142 @@
+"""Liberty views lib/udsel_typ.lib and lib/udsel_slow.lib.
+
+* OpenSTA reads both files and reports a timed path through a two-cell Verilog netlist
+  (udsel_mux2_x1 -> udsel_drv_x2, differential nets);
+* regenerating the files is not cheap (about 10^2 ngspice transients), so instead one arc
+  per characterised cell is re-simulated on the extracted netlist (typ, middle slew and
+  load) and must lie within 10 % of its table entry (cell_rise and cell_fall);
+* a Liberty copy with that delay halved fails the same check.
+The files are written by `python -m udsel.views.liberty`.
+"""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from udsel.views.liberty import LIB_DIR, read_arc
+
+TYP = LIB_DIR / "udsel_typ.lib"
+SLOW = LIB_DIR / "udsel_slow.lib"
+TOL = 0.10
+
+VERILOG = """
+module top (input d0_p, input d0_n, input d1_p, input d1_n, input s_p, input s_n,
+            input pd, inout vb, output z_p, output z_n);
+  wire m_p, m_n;
+  udsel_mux2_x1 u1 (.D0_P(d0_p), .D0_N(d0_n), .D1_P(d1_p), .D1_N(d1_n), .S_P(s_p), .S_N(s_n),
+                    .Z_P(m_p), .Z_N(m_n), .VB(vb), .PD(pd));
+  udsel_drv_x2 u2 (.A_P(m_p), .A_N(m_n), .Z_P(z_p), .Z_N(z_n), .VB(vb), .PD(pd));
+endmodule
+"""
+
+
+def _cells_with_arcs(text: str) -> list[str]:
+    cells = re.findall(r"^  cell \((\w+)\) \{", text, re.M)
+    out = []
+    for c in cells:
+        body = text[text.index(f"cell ({c}) {{"):]
+        nxt = body.find("\n  cell (", 1)
+        if "timing ()" in (body if nxt < 0 else body[:nxt]):
+            out.append(c)
+    return out
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
+@pytest.mark.parametrize("lib", [TYP, SLOW], ids=["typ", "slow"])
+def test_opensta_reports_path(lib, tmp_path):
+    (tmp_path / "top.v").write_text(VERILOG)
+    (tmp_path / "run.tcl").write_text(f"""
+read_liberty {lib}
+read_verilog {tmp_path / 'top.v'}
+link_design top
+create_clock -name vclk -period 0.1
+set_input_delay 0 -clock vclk [get_ports {{d0_p d0_n d1_p d1_n s_p s_n}}]
+set_input_transition 0.04 [get_ports {{d0_p d0_n d1_p d1_n s_p s_n}}]
+set_output_delay 0 -clock vclk [get_ports {{z_p z_n}}]
+set_load 0.2 [get_ports {{z_p z_n}}]
+report_checks -path_delay max -fields {{slew cap input_pins}} -digits 4
+exit
+""")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")],
+                       capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    print(out)
+    assert p.returncode == 0
+    assert "Error" not in out
+    assert "u1/Z_P" in out or "u1/Z_N" in out
+    assert "u2/Z_P" in out or "u2/Z_N" in out
+    m = re.search(r"(-?\d+\.\d+)\s+data arrival time", out)
+    assert m and float(m.group(1)) > 0
+
+
+def check_point(text: str, cell: str, measured: dict[str, float], arc_pin: str,
+                out_pin: str, i: int, j: int, tol: float = TOL) -> list[str]:
+    fails = []
+    for table in ("cell_rise", "cell_fall"):
+        v = read_arc(text, cell, out_pin, arc_pin, table)[i][j]
+        m = measured[table]
+        if abs(v - m) > tol * abs(m):
+            fails.append(f"{cell} {arc_pin}->{out_pin} {table}: table {v:.5g} ns, "
+                         f"ngspice {m:.5g} ns")
+    return fails
+
+
+def _first_arc(cell: str):
+    from udsel.extraction.timing import TIMING
+    t = TIMING[cell]
+    arc = t.arcs[0]
+    pin = arc if t.inputs[arc] == "cmos" else f"{arc}_P"
+    return t, arc, pin, f"{t.out}_P"
+
+
+def _resim(cell: str, text: str):
+    from udsel.extraction.timing import resimulate_point
+    t, arc, pin, out = _first_arc(cell)
+    block = text[text.index(f"cell ({cell}) {{"):]
+    tmpl = re.search(rf'related_pin : "{pin}";\s*(?:timing_\w+ : \w+;\s*)+cell_rise \((\w+)\)',
+                     block).group(1)
+    tb = text[text.index(f"lu_table_template ({tmpl})"):]
+    slews = tuple(float(x) for x in re.search(r'index_1 \("([^"]*)"\)', tb).group(1).split(","))
+    loads = tuple(float(x) for x in re.search(r'index_2 \("([^"]*)"\)', tb).group(1).split(","))
+    return arc, pin, out, resimulate_point(cell, "typ", arc, 1, 1, slews, loads)
+
+
+@pytest.fixture(scope="module")
+def resimulated():
+    text = TYP.read_text()
+    cells = _cells_with_arcs(text)
+    assert {"udsel_mux2_x1", "udsel_drv_x2", "udsel_ef_x1", "udsel_cmos2cml"} <= set(cells)
+    return text, {c: _resim(c, text) for c in cells}
+
+
+def test_tables_match_resimulation(resimulated):
+    text, res = resimulated
+    fails = []
+    for cell, (arc, pin, out, meas) in res.items():
+        print(cell, pin, out, meas)
+        fails += check_point(text, cell, meas, pin, out, 1, 1)
+    assert not fails, fails
+
+
+def test_halved_delay_fails_check(resimulated):
+    text, res = resimulated
+    cell = "udsel_mux2_x1"
+    arc, pin, out, meas = res[cell]
+    # halve the middle cell_rise entry of that arc in a copy of the Liberty text
+    start = text.index(f"cell ({cell}) {{")
+    start = text.index(f"pin ({out}) {{", start)
+    start = text.index(f'related_pin : "{pin}";', start)
+    start = text.index("cell_rise (", start)
+    end = text.index(");", start)
+    rows = re.findall(r'"([^"]*)"', text[start:end])
+    vals = [float(x) for x in rows[1].split(",")]
+    vals[1] /= 2
+    new_row = ", ".join(f"{v:.6g}" for v in vals)
+    seg = text[start:end].replace(f'"{rows[1]}"', f'"{new_row}"', 1)
+    bad = text[:start] + seg + text[end:]
+    assert bad != text
+    assert read_arc(bad, cell, out, pin, "cell_rise")[1][1] == pytest.approx(vals[1])
+    assert not check_point(text, cell, meas, pin, out, 1, 1)
+    assert check_point(bad, cell, meas, pin, out, 1, 1)

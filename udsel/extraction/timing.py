@@ -1,0 +1,644 @@
+"""Transient benches on EXTRACTED cells: NLDM delay/transition, swing, tail current,
+toggle rate, standby current and wake-up time.
+
+Bench (one ngspice run per input slew x load point):
+
+* the cell under test is the kpex netlist with its parasitic capacitors
+  (``udsel.extraction.sim_netlist``), npn13G2 self-heating off (as every Udsel bench);
+* VCC = 2.5 V feeds the cell alone (``vccd``); its VSS pin goes through a 0 V source
+  (``vssd``) whose current is the cell's tail current; bench helpers use ``vccb``;
+* VB comes from a udsel_bias (its hand-written netlist: udsel_bias has no layout yet,
+  or its extracted netlist when build/gds/udsel_bias.gds exists);
+* data inputs (and CK of nothing) are ideal differential ramps VCC / VCC - 0.36 V;
+  select-level inputs (S, S0, S1, CK) are the same ramps shifted down by Vbe of a
+  reference npn13G2 Nx=1 at 2 mA (the level udsel_ef_x1 makes), by ideal VCVS;
+  CMOS inputs (A of udsel_cmos2cml) ramp 0 <-> VCC.  Every input goes through a
+  0 V source whose current gives the pin capacitance;
+* outputs: a capacitor ``load`` from each of Z_P and Z_N to VSS; drivers drive a
+  line terminated by udsel_term50 (extracted; drv_x4: one at each end) plus ``load``.
+
+Conventions (written into the Liberty header too):
+
+* input transition = 20-80 % of the differential swing (CMOS: of 0..VCC); an ideal
+  ramp of full length ``slew / 0.6``;
+* delay = differential input zero crossing (CMOS: VCC/2) to differential output
+  zero crossing;
+* output transition = 20-80 % of the differential output step, between the steady
+  levels before and after the edge;
+* rise/fall refer to the _P pin (Z_P rising = differential output going positive).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..characterisation import benches
+from ..characterisation.netlist import load_cell, to_ngspice as cdl_to_ngspice
+from ..characterisation.spice import CORNERS, VCC, run_deck
+from .pex import GDS_DIR, extract, parse_pex, to_ngspice
+
+SWING = 0.36
+DATA_HI, DATA_LO = VCC, VCC - SWING
+FRACTION = 0.6                     # 20-80 %
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str                      # typ, slow
+    corner: str                    # key of CORNERS
+    temp: float
+
+
+CONDITIONS = {"typ": Condition("typ", "typ", 27.0), "slow": Condition("slow", "slow", 125.0)}
+
+
+# --------------------------------------------------------------------------
+# cells: inputs, outputs, experiments
+
+@dataclass
+class Toggle:
+    base: str                      # input base name (D0, S, A, CK)
+    bit: int
+    measure: str | None = None     # arc name (related input base) or None (setup step)
+
+
+@dataclass
+class CellTiming:
+    cell: str
+    inputs: dict[str, str]                       # base -> data | sel | cmos
+    out: str = "Z"                               # output base (Z, Q)
+    initial: dict[str, int] = field(default_factory=dict)
+    toggles: list[Toggle] = field(default_factory=list)
+    kind: str = "logic"                          # logic | driver
+    terms: int = 1                               # drivers: term50 cells on the line
+    latch: tuple[str, str] | None = None         # (data base, enable base) for latches
+    edge_arcs: tuple[str, ...] = ()              # arcs that are enable -> output (rising edge)
+    settle: float = 0.8                          # ns after each input ramp
+
+    @property
+    def arcs(self) -> list[str]:
+        seen: list[str] = []
+        for t in self.toggles:
+            if t.measure and t.measure not in seen:
+                seen.append(t.measure)
+        return seen
+
+
+def _tog(base: str, *bits: int) -> list[Toggle]:
+    return [Toggle(base, b, base) for b in bits]
+
+
+def _mux2(cell: str) -> CellTiming:
+    t = CellTiming(cell, dict(D0="data", D1="data", S="sel"),
+                   initial=dict(D0=0, D1=0, S=0))
+    t.toggles = (_tog("D0", 1, 0)
+                 + [Toggle("S", 1)] + _tog("D1", 1, 0)
+                 + [Toggle("S", 0), Toggle("D1", 1)] + _tog("S", 1, 0)      # D0=0, D1=1
+                 + [Toggle("D0", 1), Toggle("D1", 0)] + _tog("S", 1, 0))    # D0=1, D1=0
+    return t
+
+
+def _mux4() -> CellTiming:
+    t = CellTiming("udsel_mux4_x1", dict(D0="data", D1="data", D2="data", D3="data",
+                                         S0="sel", S1="sel"),
+                   initial=dict(D0=0, D1=0, D2=0, D3=0, S0=0, S1=0))
+    seq = _tog("D0", 1, 0) + [Toggle("S0", 1)] + _tog("D1", 1, 0)
+    seq += [Toggle("S1", 1)] + _tog("D3", 1, 0) + [Toggle("S0", 0)] + _tog("D2", 1, 0)
+    # S0 with S1 = 1: D2 = 0, D3 = 1 -> Z follows S0; then inverted data
+    seq += [Toggle("D3", 1)] + _tog("S0", 1, 0) + [Toggle("D2", 1), Toggle("D3", 0)]
+    seq += _tog("S0", 1, 0)
+    # S1 with S0 = 0: D0 = 0, D2 = 1 -> Z follows S1; then inverted
+    seq += [Toggle("D2", 1), Toggle("D0", 0), Toggle("S1", 0)] + _tog("S1", 1, 0)
+    seq += [Toggle("D0", 1), Toggle("D2", 0)] + _tog("S1", 1, 0)
+    t.toggles = seq
+    return t
+
+
+def _latch(cell: str, data: dict[str, str], dbase: str, out: str,
+           setup: dict[str, int]) -> CellTiming:
+    inputs = dict(data, CK="sel")
+    t = CellTiming(cell, inputs, out=out, initial=dict(setup, CK=1), latch=(dbase, "CK"),
+                   edge_arcs=("CK",))
+    t.toggles = (_tog(dbase, 1, 0)                                      # transparent
+                 + [Toggle("CK", 0), Toggle(dbase, 1), Toggle("CK", 1, "CK"),   # Q rises
+                    Toggle("CK", 0), Toggle(dbase, 0), Toggle("CK", 1, "CK")])  # Q falls
+    return t
+
+
+def _mux2l() -> CellTiming:
+    t = _latch("udsel_mux2l_x1", dict(D0="data", D1="data", S="sel"), "D0", "Z",
+               dict(D0=0, D1=0, S=0))
+    t.toggles += [Toggle("S", 1)] + _tog("D1", 1, 0) + [Toggle("S", 0), Toggle("D1", 1)]
+    t.toggles += _tog("S", 1, 0) + [Toggle("D0", 1), Toggle("D1", 0)] + _tog("S", 1, 0)
+    return t
+
+
+def timing_specs() -> dict[str, CellTiming]:
+    s = {f"udsel_mux2_x{x}": _mux2(f"udsel_mux2_x{x}") for x in (1, 2, 4)}
+    s["udsel_mux4_x1"] = _mux4()
+    s["udsel_mux2l_x1"] = _mux2l()
+    s["udsel_latch_x1"] = _latch("udsel_latch_x1", dict(D="data"), "D", "Q", dict(D=0))
+    for x, nt in ((2, 1), (4, 2)):
+        s[f"udsel_drv_x{x}"] = CellTiming(f"udsel_drv_x{x}", dict(A="data"), initial=dict(A=0),
+                                          toggles=_tog("A", 1, 0), kind="driver", terms=nt)
+    s["udsel_ef_x1"] = CellTiming("udsel_ef_x1", dict(A="data"), initial=dict(A=0),
+                                  toggles=_tog("A", 1, 0))
+    # the CMOS inverters switch the steering MOS slowly: 4 ns to settle
+    s["udsel_cmos2cml"] = CellTiming("udsel_cmos2cml", dict(A="cmos"), initial=dict(A=0),
+                                     toggles=_tog("A", 1, 0), settle=4.0)
+    return s
+
+
+TIMING = timing_specs()
+
+# table indices (ns, pF)
+SLEWS = {"cml": (0.01, 0.04, 0.16), "cmos": (0.05, 0.2, 0.8)}
+LOADS = {"logic": (0.005, 0.02, 0.08), "driver": (0.05, 0.2, 0.8)}
+
+
+def slews_for(t: CellTiming, arc: str) -> tuple[float, ...]:
+    return SLEWS["cmos" if t.inputs[arc] == "cmos" else "cml"]
+
+
+def loads_for(t: CellTiming) -> tuple[float, ...]:
+    return LOADS[t.kind]
+
+
+# --------------------------------------------------------------------------
+# netlists
+
+def dut_netlist(cell: str) -> str:
+    """ngspice text of the extracted cell (with parasitic capacitors), ports in CDL order."""
+    ext = parse_pex(extract(cell).spice)
+    return to_ngspice(ext, parasitics=True, pins=load_cell(cell).pins)
+
+
+def helper_netlists(cells: list[str]) -> str:
+    """Bench helpers: extracted when their layout exists, hand-written otherwise."""
+    out = []
+    for c in cells:
+        if (GDS_DIR / f"{c}.gds").exists():
+            out.append(dut_netlist(c))
+        else:
+            out.append(cdl_to_ngspice(load_cell(c), selft=0))
+    return "\n".join(out)
+
+
+def helper_source(cell: str) -> str:
+    return "extracted" if (GDS_DIR / f"{cell}.gds").exists() else "hand-written netlist"
+
+
+# --------------------------------------------------------------------------
+# deck
+
+def _level(kind: str, bit: int, pol: int) -> float:
+    """Voltage of the _P (pol=1) or _N (pol=0) wire before any level shift."""
+    v = bit if pol else 1 - bit
+    if kind == "cmos":
+        return VCC if v else 0.0
+    return DATA_HI if v else DATA_LO
+
+
+@dataclass
+class Schedule:
+    slot: float                         # ns per toggle
+    events: list[tuple[float, Toggle]]  # (start time ns, toggle)
+    tstop: float
+
+
+def schedule(t: CellTiming, ramp: float, slot: float | None = None) -> Schedule:
+    slot = slot or (t.settle + 3 * ramp)
+    ev = [(slot * (i + 1), tg) for i, tg in enumerate(t.toggles)]
+    return Schedule(slot, ev, slot * (len(t.toggles) + 1))
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{tt:.6g}n {v:.6g}" for tt, v in points)
+
+
+def input_sources(t: CellTiming, sch: Schedule, ramps: dict[str, float],
+                  pd_pwl: str | None = None) -> list[str]:
+    lines = []
+    for base, kind in t.inputs.items():
+        bit = t.initial.get(base, 0)
+        pts_p = [(0.0, _level(kind, bit, 1))]
+        pts_n = [(0.0, _level(kind, bit, 0))]
+        for t0, tg in sch.events:
+            if tg.base != base or tg.bit == bit:
+                continue
+            r = ramps[base]
+            pts_p += [(t0, _level(kind, bit, 1)), (t0 + r, _level(kind, tg.bit, 1))]
+            pts_n += [(t0, _level(kind, bit, 0)), (t0 + r, _level(kind, tg.bit, 0))]
+            bit = tg.bit
+        if kind == "cmos":
+            lines.append(f"Vsrc_{base} s_{base} 0 PWL({_pwl(pts_p)})")
+            lines.append(f"Vm_{base} s_{base} {base.lower()} 0")
+            continue
+        for pol, pts in (("P", pts_p), ("N", pts_n)):
+            pin = f"{base}_{pol}".lower()
+            lines.append(f"Vsrc_{base}_{pol} s_{pin} 0 PWL({_pwl(pts)})")
+            if kind == "sel":        # shifted down by Vbe(2 mA): E in series with the ramp
+                lines.append(f"Esh_{base}_{pol} l_{pin} s_{pin} 0 vbe_ref 1")
+                lines.append(f"Vm_{base}_{pol} l_{pin} {pin} 0")
+            else:
+                lines.append(f"Vm_{base}_{pol} s_{pin} {pin} 0")
+    pd = f"PWL({pd_pwl})" if pd_pwl else "0"
+    lines.append(f"Vpd pd 0 {pd}")
+    return lines
+
+
+def _loads(t: CellTiming, load: float) -> list[str]:
+    o = t.out.lower()
+    lines = [f"Cl_p {o}_p 0 {load}p", f"Cl_n {o}_n 0 {load}p"]
+    if t.kind == "driver":
+        for k in range(t.terms):
+            lines.append(f"Xterm{k} {o}_p {o}_n 0 vccb 0 udsel_term50")
+    return lines
+
+
+def deck(t: CellTiming, cond: Condition, load: float, sources: list[str], tstop: float,
+         tstep: float, extra_ctrl: str = "", analysis: str | None = None) -> str:
+    sub = load_cell(t.cell)
+    conn = []
+    for p in sub.pins:
+        conn.append({"VCC": "vccd", "VSS": "vssd", "VB": "vb", "PD": "pd"}.get(p, p.lower()))
+    o = t.out.lower()
+    lines = [f"* udsel.extraction.timing: {t.cell} {cond.name}", CORNERS[cond.corner].libs(),
+             f".temp {cond.temp}", ".include dut.sp", ".include helpers.sp",
+             f"Vccd vccd 0 {VCC}", f"Vccb vccb 0 {VCC}", "Vssd vssd 0 0",
+             "Xbias vb 0 vccb 0 udsel_bias",
+             "Iref vccb vbe_ref 2m", "Xqref vbe_ref vbe_ref 0 0 npn13G2 Nx=1 we=0.07u le=0.9u selft=0",
+             *sources, *_loads(t, load),
+             f"Xdut {' '.join(conn)} {t.cell}",
+             f"Bdo dout 0 V=v({o}_p)-v({o}_n)"]
+    for base, kind in t.inputs.items():
+        if kind == "cmos":
+            lines.append(f"Bdi_{base} din_{base} 0 V=v({base.lower()})-{VCC / 2}")
+        else:
+            lines.append(f"Bdi_{base} din_{base} 0 V=v({base.lower()}_p)-v({base.lower()}_n)")
+    vecs = ["dout", "ivss", "ivcc", "vpd", "ipd"]
+    lets = ["let ivss = i(vssd)", "let ivcc = -i(vccd)", "let vpd = v(pd)", "let ipd = i(vpd)"]
+    for base, kind in t.inputs.items():
+        lets.append(f"let di_{base} = v(din_{base})")
+        vecs.append(f"di_{base}")
+        src = f"vm_{base}" if kind == "cmos" else f"vm_{base}_p"
+        lets.append(f"let ii_{base} = i({src})")
+        vecs.append(f"ii_{base}")
+    an = analysis or f"tran {tstep}p {tstop}n 0 {tstep}p"
+    lines += [".option method=gear", ".control", "set noaskquit", "set wr_singlescale",
+              "set wr_vecnames", an, *lets, f"wrdata wave.txt {' '.join(vecs)}",
+              extra_ctrl, "echo RESULT done 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _subckts(t: CellTiming) -> dict[str, str]:
+    helpers = ["udsel_bias"] + (["udsel_term50"] if t.kind == "driver" else [])
+    return {"dut.sp": dut_netlist(t.cell), "helpers.sp": helper_netlists(helpers)}
+
+
+def simulate(t: CellTiming, cond: Condition, slew: float, load: float,
+             subckts: dict[str, str] | None = None,
+             cmos_slew: float | None = None) -> dict[str, np.ndarray]:
+    """One transient over the cell's toggle sequence; returns the waveforms."""
+    ramps = {}
+    for base, kind in t.inputs.items():
+        s = cmos_slew if (kind == "cmos" and cmos_slew) else slew
+        ramps[base] = s / FRACTION
+    sch = schedule(t, max(ramps.values()))
+    step = max(0.2, min(2.0, 1000 * min(ramps.values()) / 20))
+    d = deck(t, cond, load, input_sources(t, sch, ramps), sch.tstop, step)
+    tables: dict = {}
+    run_deck(d, subckts or _subckts(t), collect=("wave.txt",), tables=tables, timeout=1200)
+    w = {k: np.asarray(v) for k, v in tables["wave.txt"].items()}
+    w["_events"] = sch.events
+    w["_slot"] = sch.slot
+    w["_ramps"] = ramps
+    return w
+
+
+# --------------------------------------------------------------------------
+# measurements on waveforms (times in ns)
+
+def _at(w, name: str, tns: float) -> float:
+    return float(np.interp(tns * 1e-9, w["time"], w[name]))
+
+
+def _cross(w, name: str, level: float, t0: float, t1: float, rising: bool) -> float:
+    """First crossing of ``level`` in [t0, t1] ns, linear interpolation; nan if none."""
+    tt, v = w["time"], w[name]
+    i0, i1 = np.searchsorted(tt, t0 * 1e-9), np.searchsorted(tt, t1 * 1e-9)
+    seg_t, seg_v = tt[max(i0 - 1, 0):i1 + 1], v[max(i0 - 1, 0):i1 + 1] - level
+    for k in range(len(seg_v) - 1):
+        a, b = seg_v[k], seg_v[k + 1]
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            return float((seg_t[k] + (seg_t[k + 1] - seg_t[k]) * (-a) / (b - a)) * 1e9)
+    return float("nan")
+
+
+@dataclass
+class Edge:
+    arc: str
+    in_rise: bool
+    out_rise: bool
+    delay: float        # ns
+    transition: float   # ns, 20-80 %
+    v_before: float
+    v_after: float
+    t_in: float
+
+
+def measure_edges(w) -> list[Edge]:
+    out = []
+    slot = w["_slot"]
+    for t0, tg in w["_events"]:
+        if not tg.measure:
+            continue
+        r = w["_ramps"][tg.base]
+        din = f"di_{tg.base}"
+        in_rise = tg.bit == 1
+        t_in = _cross(w, din, 0.0, t0 - 0.01, t0 + r + 0.01, in_rise)
+        vb = _at(w, "dout", t0 - 0.005)
+        va = _at(w, "dout", t0 + slot - 0.005)
+        out_rise = va > vb
+        t_out = _cross(w, "dout", 0.0, t0, t0 + slot, out_rise)
+        lo, hi = (vb, va) if out_rise else (va, vb)
+        l20, l80 = lo + 0.2 * (hi - lo), lo + 0.8 * (hi - lo)
+        a = _cross(w, "dout", l20 if out_rise else l80, t0, t0 + slot, out_rise)
+        b = _cross(w, "dout", l80 if out_rise else l20, t0, t0 + slot, out_rise)
+        out.append(Edge(tg.measure, in_rise, out_rise, t_out - t_in, b - a, vb, va, t_in))
+    return out
+
+
+def input_cap(w, base: str, kind: str) -> float:
+    """pF: charge into the _P pin (CMOS: the pin) over its first edge / its voltage step,
+    the static (base) current before and after the edge subtracted."""
+    for t0, tg in w["_events"]:
+        if tg.base != base:
+            continue
+        r = w["_ramps"][base]
+        t_a, t_b = t0 - 0.002, t0 + r + 0.2
+        tt, ii = w["time"], w[f"ii_{base}"]
+        m = (tt >= t_a * 1e-9) & (tt <= t_b * 1e-9)
+        i0 = _at(w, f"ii_{base}", t_a)
+        i1 = _at(w, f"ii_{base}", t_b)
+        base_line = i0 + (i1 - i0) * (tt[m] - t_a * 1e-9) / ((t_b - t_a) * 1e-9)
+        q = abs(float(np.trapezoid(ii[m] - base_line, tt[m])))
+        dv = VCC if kind == "cmos" else SWING
+        return q / dv * 1e12
+    return float("nan")
+
+
+# --------------------------------------------------------------------------
+# tables
+
+@dataclass
+class ArcTable:
+    arc: str
+    sense: str                          # positive_unate | negative_unate | non_unate
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    cell_rise: list[list[float]]
+    cell_fall: list[list[float]]
+    rise_transition: list[list[float]]
+    fall_transition: list[list[float]]
+    edge: bool = False                  # rising_edge of the enable (latches)
+
+
+@dataclass
+class CellResult:
+    cell: str
+    cond: str
+    arcs: dict[str, ArcTable]
+    pin_cap: dict[str, float]           # base -> pF
+    swing: float                        # V, |dout| steady, smallest load, middle slew
+    tail: float                         # A, DUT VSS current, active
+    icc: float                          # A, DUT VCC current, active
+    seconds: float = 0.0
+
+
+def _sense(edges: list[Edge]) -> str:
+    same = {e.in_rise == e.out_rise for e in edges}
+    if same == {True}:
+        return "positive_unate"
+    if same == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def characterise(t: CellTiming, cond: Condition, log=print,
+                 slews: dict[str, tuple[float, ...]] | None = None,
+                 loads: tuple[float, ...] | None = None) -> CellResult:
+    """3x3 (slew x load) tables of every arc of the cell at one condition."""
+    import time
+    t_start = time.monotonic()
+    subs = _subckts(t)
+    loads = loads or loads_for(t)
+    kinds = set(t.inputs.values())
+    cml_slews = (slews or {}).get("cml", SLEWS["cml"])
+    cmos_slews = (slews or {}).get("cmos", SLEWS["cmos"])
+    only_cmos = kinds == {"cmos"}
+    idx = cmos_slews if only_cmos else cml_slews
+    grid: dict[tuple[int, int], list[Edge]] = {}
+    caps: dict[str, float] = {}
+    swing = tail = icc = float("nan")
+    for i, s in enumerate(idx):
+        for j, c in enumerate(loads):
+            cs = cmos_slews[i]
+            w = simulate(t, cond, cml_slews[i] if not only_cmos else cs, c, subs, cmos_slew=cs)
+            grid[i, j] = measure_edges(w)
+            if i == 1 and j == 0:
+                for base, kind in t.inputs.items():
+                    caps[base] = input_cap(w, base, kind)
+                e0 = grid[i, j][0]
+                swing = abs(e0.v_after)
+                tq = e0.t_in - 0.01
+                tail = _at(w, "ivss", tq)
+                icc = _at(w, "ivcc", tq)
+            log(f"    {t.cell} {cond.name} slew {s} ns load {c} pF: "
+                + ", ".join(f"{e.arc}{'r' if e.out_rise else 'f'} {e.delay * 1e3:.1f}ps"
+                            for e in grid[i, j]))
+    arcs = {}
+    for arc in t.arcs:
+        def tab(sel_rise: bool, field_: str) -> list[list[float]]:
+            rows = []
+            for i in range(len(idx)):
+                row = []
+                for j in range(len(loads)):
+                    vals = [getattr(e, field_) for e in grid[i, j]
+                            if e.arc == arc and e.out_rise == sel_rise]
+                    if not vals or any(math.isnan(v) for v in vals):
+                        raise RuntimeError(f"{t.cell} {cond.name} {arc}: no "
+                                           f"{'rise' if sel_rise else 'fall'} edge measured "
+                                           f"at slew {idx[i]} load {loads[j]}")
+                    row.append(max(vals))
+                rows.append(row)
+            return rows
+        edges = [e for e in grid[0, 0] if e.arc == arc]
+        arcs[arc] = ArcTable(arc, "non_unate" if arc in t.edge_arcs else _sense(edges),
+                             tuple(idx), tuple(loads),
+                             tab(True, "delay"), tab(False, "delay"),
+                             tab(True, "transition"), tab(False, "transition"),
+                             edge=arc in t.edge_arcs)
+    return CellResult(t.cell, cond.name, arcs, caps, swing, tail, icc,
+                      time.monotonic() - t_start)
+
+
+def resimulate_point(cell: str, cond_name: str, arc: str, i: int, j: int,
+                     slews: tuple[float, ...], loads: tuple[float, ...]) -> dict[str, float]:
+    """Delays of one arc at one table point (for checking a Liberty table against ngspice)."""
+    t = TIMING[cell]
+    cond = CONDITIONS[cond_name]
+    only_cmos = set(t.inputs.values()) == {"cmos"}
+    cml = slews[i] if not only_cmos else SLEWS["cml"][i]
+    cmos = slews[i] if only_cmos else SLEWS["cmos"][i]
+    w = simulate(t, cond, cml, loads[j], cmos_slew=cmos)
+    edges = [e for e in measure_edges(w) if e.arc == arc]
+    return {"cell_rise": max(e.delay for e in edges if e.out_rise),
+            "cell_fall": max(e.delay for e in edges if not e.out_rise)}
+
+
+# --------------------------------------------------------------------------
+# datasheet benches: toggle rate, standby, wake-up
+
+def toggle_rate(t: CellTiming, cond: Condition, load: float, arc: str | None = None,
+                dc_swing: float | None = None, freqs: tuple[float, ...] | None = None,
+                log=print) -> dict[str, object]:
+    """Highest input toggle frequency (GHz, sine input of full swing on one arc's input)
+    at which the output peak-to-peak differential swing is still >= 70 % of its DC value.
+    Interpolated on a log-frequency sweep.  Returns the sweep too."""
+    arc = arc or t.arcs[0]
+    subs = _subckts(t)
+    kind = t.inputs[arc]
+    freqs = freqs or (1.0, 2.0, 4.0, 8.0, 12.0, 16.0, 24.0, 32.0, 48.0, 64.0)
+    # static inputs as after the arc's first measured toggle setup: replay the setup
+    # toggles before the first measured one
+    state = dict(t.initial)
+    for tg in t.toggles:
+        if tg.measure == arc:
+            break
+        state[tg.base] = tg.bit
+    ratios = []
+    for f in freqs:
+        period = 1.0 / f                         # ns
+        ncyc = 8
+        tstop = 0.5 + ncyc * period
+        lines = []
+        for base, k in t.inputs.items():
+            if base == arc:
+                continue
+            b = state.get(base, 0)
+            for pol, lv in (("P", _level(k, b, 1)), ("N", _level(k, b, 0))):
+                if k == "cmos":
+                    if pol == "N":
+                        continue
+                    lines += [f"Vsrc_{base} s_{base} 0 {lv}", f"Vm_{base} s_{base} {base.lower()} 0"]
+                    continue
+                pin = f"{base}_{pol}".lower()
+                lines.append(f"Vsrc_{base}_{pol} s_{pin} 0 {lv}")
+                if k == "sel":
+                    lines += [f"Esh_{base}_{pol} l_{pin} s_{pin} 0 vbe_ref 1",
+                              f"Vm_{base}_{pol} l_{pin} {pin} 0"]
+                else:
+                    lines.append(f"Vm_{base}_{pol} s_{pin} {pin} 0")
+        if kind == "cmos":
+            lines += [f"Vsrc_{arc} s_{arc} 0 SIN({VCC / 2} {VCC / 2} {f}g 0.5n)",
+                      f"Vm_{arc} s_{arc} {arc.lower()} 0"]
+        else:
+            mid = DATA_HI - SWING / 2
+            for pol, sgn in (("P", 1), ("N", -1)):
+                pin = f"{arc}_{pol}".lower()
+                lines.append(f"Vsrc_{arc}_{pol} s_{pin} 0 SIN({mid} {sgn * SWING / 2} {f}g 0.5n)")
+                if kind == "sel":
+                    lines += [f"Esh_{arc}_{pol} l_{pin} s_{pin} 0 vbe_ref 1",
+                              f"Vm_{arc}_{pol} l_{pin} {pin} 0"]
+                else:
+                    lines.append(f"Vm_{arc}_{pol} s_{pin} {pin} 0")
+        lines.append("Vpd pd 0 0")
+        step = max(0.1, min(2.0, 1000 * period / 200))
+        d = deck(t, cond, load, lines, tstop, step)
+        tables: dict = {}
+        run_deck(d, subs, collect=("wave.txt",), tables=tables, timeout=1200)
+        tt = np.asarray(tables["wave.txt"]["time"])
+        v = np.asarray(tables["wave.txt"]["dout"])
+        m = tt >= (0.5 + 3 * period) * 1e-9
+        pp = float(v[m].max() - v[m].min())
+        ref = 2 * dc_swing if dc_swing else None
+        ratios.append(pp / ref if ref else pp)
+        log(f"    {t.cell} {cond.name} toggle {f:g} GHz: pp {pp * 1e3:.0f} mV"
+            + (f" ({pp / ref * 100:.0f} %)" if ref else ""))
+        if ref and pp / ref < 0.5:
+            break
+    fmax = float("nan")
+    done = freqs[:len(ratios)]
+    for k in range(1, len(ratios)):
+        if ratios[k - 1] >= 0.7 > ratios[k]:
+            lf0, lf1 = math.log(done[k - 1]), math.log(done[k])
+            fmax = math.exp(lf0 + (lf1 - lf0) * (ratios[k - 1] - 0.7) / (ratios[k - 1] - ratios[k]))
+            break
+    return {"fmax_ghz": fmax, "freqs": list(done), "ratios": ratios,
+            "above": bool(ratios and min(ratios) >= 0.7), "arc": arc}
+
+
+def standby_and_wakeup(t: CellTiming, cond: Condition, log=print) -> dict[str, float]:
+    """Standby current (DUT VCC pin, PD = VCC, inputs driven) by a DC continuation
+    from the active state, and the wake-up time: PD falls (0.1 ns) after 50 ns in PD,
+    time from PD = VCC/2 to the differential output within 10 % of its active value."""
+    subs = _subckts(t)
+    state = dict(t.initial)
+    for tg in t.toggles:
+        if tg.measure:
+            break
+        state[tg.base] = tg.bit
+    static = CellTiming(t.cell, t.inputs, t.out, state, [], t.kind, t.terms, settle=t.settle)
+    sch = Schedule(1.0, [], 1.0)
+    ramps = {b: 0.1 for b in t.inputs}
+    # DC continuation: PD 0 -> VCC
+    src = input_sources(static, sch, ramps)
+    d = deck(static, cond, loads_for(t)[0], src, 1, 1,
+             analysis=f"dc vpd 0 {VCC} 0.05")
+    d = d.replace("let vpd = v(pd)", "let vpd = v(pd)").replace("wrdata wave.txt dout",
+                                                               "wrdata wave.txt dout")
+    tables: dict = {}
+    run_deck(d, subs, collect=("wave.txt",), tables=tables, timeout=1200)
+    tab = {k: np.asarray(v) for k, v in tables["wave.txt"].items()}
+    i_standby = float(abs(tab["ivcc"][-1]))
+    i_active = float(abs(tab["ivcc"][0]))
+    tail_active = float(abs(tab["ivss"][0]))
+    tail_standby = float(abs(tab["ivss"][-1]))
+    v_active = float(tab["dout"][0])
+    log(f"    {t.cell} {cond.name}: standby Ivcc {i_standby * 1e9:.3g} nA, "
+        f"I(VSS) {tail_standby * 1e9:.3g} nA (active {i_active * 1e3:.3g} / {tail_active * 1e3:.3g} mA)")
+    # wake-up: active -> PD at 1 ns -> 50 ns in PD -> release at 51 ns
+    t_rel = 51.0
+    pd_pwl = f"0n 0 1n 0 1.1n {VCC} {t_rel}n {VCC} {t_rel + 0.1}n 0"
+    src = input_sources(static, sch, ramps, pd_pwl=pd_pwl)
+    d = deck(static, cond, loads_for(t)[0], src, t_rel + 30, 5.0)
+    tables = {}
+    run_deck(d, subs, collect=("wave.txt",), tables=tables, timeout=1200)
+    w = {k: np.asarray(v) for k, v in tables["wave.txt"].items()}
+    t_half = t_rel + 0.05
+    vfin = float(w["dout"][-1])
+    vpd_end = _at(w, "dout", t_rel - 0.01)
+    tt = w["time"] * 1e9
+    ok = np.abs(w["dout"] - vfin) <= 0.1 * abs(vfin)
+    after = tt >= t_half
+    wake = float("nan")
+    idx = np.where(after)[0]
+    for k in range(len(idx) - 1, -1, -1):
+        if not ok[idx[k]]:
+            if k + 1 < len(idx):
+                wake = float(tt[idx[k + 1]] - t_half)
+            break
+    else:
+        wake = 0.0
+    # PD pin capacitance: charge of the PD source over its falling edge
+    m = (tt >= t_rel - 0.01) & (tt <= t_rel + 1.0)
+    q = abs(float(np.trapezoid(w["ipd"][m], w["time"][m])))
+    log(f"    {t.cell} {cond.name}: wake-up {wake:.3g} ns (out {vpd_end * 1e3:.0f} -> "
+        f"{vfin * 1e3:.0f} mV), PD cap {q / VCC * 1e12 * 1e3:.2f} fF")
+    return {"standby": i_standby, "standby_vss": tail_standby, "active_icc": i_active,
+            "active_tail": tail_active, "v_active": v_active, "wake_ns": wake,
+            "v_final": vfin, "pd_cap_pf": q / VCC * 1e12}

@@ -9,5 +9,9 @@ R1 Z_P M1 VSS rppd w=5u l=0.885u ps=0 b=0 m=1
 R3 Z_P M1 VSS rppd w=5u l=0.885u ps=0 b=0 m=1
 R2 Z_N M2 VSS rppd w=5u l=0.885u ps=0 b=0 m=1
 R4 Z_N M2 VSS rppd w=5u l=0.885u ps=0 b=0 m=1
-MP1 M1 PD M2 VCC sg13_hv_pmos w=160u l=0.4u ng=80 m=1
+* MP1 (160 um) is four parallel 40 um devices, each with its own NWell tie within LU.a:
+MP1A M1 PD M2 VCC sg13_hv_pmos w=40u l=0.4u ng=20 m=1
+MP1B M1 PD M2 VCC sg13_hv_pmos w=40u l=0.4u ng=20 m=1
+MP1C M1 PD M2 VCC sg13_hv_pmos w=40u l=0.4u ng=20 m=1
+MP1D M1 PD M2 VCC sg13_hv_pmos w=40u l=0.4u ng=20 m=1
 .ENDS udsel_term100

@@ -9,5 +9,9 @@ R1 VT Z_P VSS rppd w=5u l=1.65u ps=0 b=0 m=1
 R2 VT Z_N VSS rppd w=5u l=1.65u ps=0 b=0 m=1
 R3 VT Z_P VSS rppd w=5u l=1.65u ps=0 b=0 m=1
 R4 VT Z_N VSS rppd w=5u l=1.65u ps=0 b=0 m=1
-MP1 VT PD VCC VCC sg13_hv_pmos w=160u l=0.4u ng=80 m=1
+* MP1 (160 um) is four parallel 40 um devices, each with its own NWell tie within LU.a:
+MP1A VT PD VCC VCC sg13_hv_pmos w=40u l=0.4u ng=20 m=1
+MP1B VT PD VCC VCC sg13_hv_pmos w=40u l=0.4u ng=20 m=1
+MP1C VT PD VCC VCC sg13_hv_pmos w=40u l=0.4u ng=20 m=1
+MP1D VT PD VCC VCC sg13_hv_pmos w=40u l=0.4u ng=20 m=1
 .ENDS udsel_term50

@@ -5,6 +5,9 @@
 * and the emitter switch MNSW; MPS1/MPS2/MPS3 tie TB to each tail collector in PD
 * (tail unit as in udsel_mux2_x1, docs/supply.md).
 .SUBCKT udsel_mux4_x1 D0_P D0_N D1_P D1_N D2_P D2_N D3_P D3_N S0_P S0_N S1_P S1_N Z_P Z_N VB PD VCC VSS
+* Nine pairs in one row: each pair mirrors about its own centre (local symmetry), so the
+* cores' internal nets stay local instead of all crossing the cell axis.
+*.symmetry local
 *.pair Q1 Q2
 *.pair Q3 Q4
 *.pair Q5 Q6

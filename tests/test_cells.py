@@ -43,7 +43,7 @@ def test_most_cells_declare_symmetry():
 @pytest.mark.parametrize("cell", SYMMETRIC)
 def test_symmetry(built, cell):
     groups = _groups(cell)
-    res = check_symmetry(str(GDS_DIR / f"{cell}.gds"), cell, groups)
+    res = check_symmetry(str(GDS_DIR / f"{cell}.gds"), cell, groups, axis=load_spec(cell).axis)
     assert res.ok, res.failures
 
 

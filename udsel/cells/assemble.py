@@ -148,7 +148,7 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
                           flippable=True, top_nets=tuple(top), bottom_nets=tuple(bot),
                           nets=tuple(n for t, n in nets_of[name].items() if n not in ("VSS", "VCC"))))
     weights = {n: (4 if n.endswith(("_P", "_N")) else 1) for n in spec.nets()}
-    pl = place(items, tpl, pairs=spec.pairs, matches=spec.matches, tails=spec.tails,
+    pl = place(items, tpl, pairs=spec.pairs, matches=spec.matches, tails=spec.tails, axis=spec.axis,
                weights=weights, cell=spec.name)
     log(f"  {spec.name}: placed {len(items)} devices, width {pl.width:.2f} um "
         f"({pl.status}, {pl.solve_s:.2f} s)")
@@ -200,9 +200,12 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
         partner.setdefault(t, t)
     mirror_pins = []
     for a, b in spec.pairs:
+        # the mirror line: the cell axis, or the pair's own centre for local symmetry
+        two_axis = W if spec.axis == "cell" else (min(pl.x[a], pl.x[b]) + max(
+            pl.x[a] + devices[a].footprint.width(), pl.x[b] + devices[b].footprint.width()))
         for t in devices[a].pins:
             if (a, t) in index and (b, t) in index:
-                mirror_pins.append((index[(a, t)], index[(b, t)]))
+                mirror_pins.append((index[(a, t)], index[(b, t)], two_axis))
     mirror_nets = []
     net_pins = spec.nets()
     for na, plist in net_pins.items():
@@ -216,7 +219,7 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
         if not ok:
             continue
         for nb, qlist in net_pins.items():
-            if nb > na and set(qlist) == img:
+            if nb > na and set(qlist) == img and spec.axis == "cell":
                 mirror_nets.append((na, nb))
     fixed = {"VB": tpl.vb_track} if "VB" in spec.ports else {}
     # a net reached only upwards from one pin and only downwards from another gets two trunks,

@@ -40,6 +40,9 @@ class CellSpec:
     pairs: list[tuple[str, str]] = field(default_factory=list)
     matches: list[list[str]] = field(default_factory=list)
     tails: list[str] = field(default_factory=list)
+    # 'cell': pairs mirror about the cell's axis; 'local': each pair's halves abut and mirror about
+    # their own centre (for cells with many pairs, whose nets would otherwise all cross the axis)
+    axis: str = "cell"
 
     def nets(self) -> dict[str, list[tuple[str, str]]]:
         out: dict[str, list[tuple[str, str]]] = {}
@@ -94,6 +97,10 @@ def parse_cdl(path: Path, cell: str | None = None) -> CellSpec:
             key, *names = s[2:].split()
             if key in ("pair", "match", "tail"):
                 notes.append((key, names, where))
+            elif key == "symmetry":
+                if names not in (["cell"], ["local"]):
+                    raise SpecError(f"{spec.name}: {where}: *.symmetry must be 'cell' or 'local'")
+                spec.axis = names[0]
             continue
         if s.startswith("*"):
             continue

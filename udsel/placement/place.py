@@ -49,7 +49,7 @@ def _u(v: float) -> int:
     return int(round(v / GRID))
 
 
-def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(),
+def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(), axis: str = "cell",
           weights: dict[str, int] | None = None, time_limit: float | None = None, cell: str = "?") -> Placement:
     names = [i.name for i in items]
     by = {i.name: i for i in items}
@@ -89,8 +89,11 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(),
     m.AddNoOverlap2D(xi, yi)
     for a, b in pairs:
         ia, ib = by[a], by[b]
-        m.Add(X[a] + X[b] + _u(ia.w) == wc)  # mirror about the axis
-        m.Add(X[a] <= X[b])
+        if axis == "local":
+            m.Add(X[b] == X[a] + _u(ia.w))  # the halves abut and mirror about their own centre
+        else:
+            m.Add(X[a] + X[b] + _u(ia.w) == wc)  # mirror about the cell axis
+            m.Add(X[a] <= X[b])
         m.Add(Y[a] == Y[b])
         m.Add(F[a] == F[b])
     for grp in matches:
@@ -99,8 +102,11 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(),
             m.Add(Y[n] == Y[g[0]])
             m.Add(F[n] == F[g[0]])
         if len(g) == 2:
-            m.Add(X[g[0]] + X[g[1]] + _u(by[g[0]].w) == wc)
-    if len(tails) == 1:
+            if axis == "local":
+                m.Add(X[g[1]] == X[g[0]] + _u(by[g[0]].w))
+            else:
+                m.Add(X[g[0]] + X[g[1]] + _u(by[g[0]].w) == wc)
+    if len(tails) == 1 and axis == "cell":
         t = tails[0]
         m.Add(2 * X[t] + _u(by[t].w) == wc)
     # orientation: a net reached both from above and from below needs more tracks; penalise it

@@ -191,10 +191,11 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
             track("Mn.b Metal3 trunks sharing a track",
                   z3.Implies(K[n] == K[m], z3.Or(HI[n] + sp <= LO[m], HI[m] + sp <= LO[n])))
     # mirror images: mirrored pins choose mirrored columns; mirrored nets share a track
-    for (a, b) in mirror_pins:
+    for (a, b, *ax) in mirror_pins:
         ia, ib = pins[a], pins[b]
+        two_axis = _u(ax[0]) if ax else W
         for i, acc in enumerate(ia.access):
-            xm = W - _u(acc[0])
+            xm = two_axis - _u(acc[0])
             j = next((j for j, bb in enumerate(ib.access) if _u(bb[0]) == xm and _u(bb[1]) == _u(acc[1])), None)
             if j is None:
                 track(f"mirror {ia.inst}/{ib.inst}.{ia.term}", z3.Not(S[a][i]))

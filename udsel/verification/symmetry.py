@@ -38,7 +38,9 @@ def _device_regions(ly: db.Layout, top: db.Cell, inst_cell: str) -> dict[int, db
     return out
 
 
-def check_symmetry(gds: str, cell: str, groups: list[tuple[str, str]]) -> SymmetryResult:
+def check_symmetry(gds: str, cell: str, groups: list[tuple[str, str]], axis: str = "cell") -> SymmetryResult:
+    """axis 'cell': mirror about the cell's vertical centre line; 'local': about the centre of the
+    pair's own two device cells (their instances' bounding box)."""
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(cell)
@@ -57,6 +59,11 @@ def check_symmetry(gds: str, cell: str, groups: list[tuple[str, str]]) -> Symmet
             res.failures.append(f"{cell}: pair {a}/{b}: device sub-cell not found in the GDS")
             continue
         res.checked.append((a, b))
+        if axis == "local":
+            bb = db.Box()
+            for r in list(ra.values()) + list(rb.values()):
+                bb += r.bbox()
+            mirror = db.ICplxTrans(1.0, 180.0, True, bb.left + bb.right, 0)
         for li in sorted(set(ra) | set(rb)):
             ma = ra.get(li, db.Region()).transformed(mirror)
             x = ma ^ rb.get(li, db.Region())

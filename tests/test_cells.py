@@ -13,8 +13,8 @@ CML = library.CML
 
 
 @pytest.fixture(scope="module")
-def built():
-    return build_cells(library.ALL)
+def built(built_library):
+    return built_library
 
 
 @pytest.mark.parametrize("cell", library.ALL)

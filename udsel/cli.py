@@ -71,6 +71,11 @@ def main(argv=None) -> int:
 
                 write_lef(built)
                 write_views(built)
+                from .flow.build import BUILD, GDS_DIR
+                from .views.picture import png
+
+                for n in ("udsel_tap", "udsel_mux2_x1"):  # docs/template.md shows these
+                    print(f"  picture {png(GDS_DIR / f'{n}.gds', BUILD / 'docs' / f'{n}.png')}")
             return 0
         if a.cmd == "drc":
             from .flow.checks import drc_cell

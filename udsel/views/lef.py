@@ -27,6 +27,18 @@ def _rects(region: db.Region, dbu: float):
     return sorted(out)
 
 
+def pin_direction(cell: str, pin: str) -> str:
+    """Directions as docs/cells.md states them: outputs Z_*/Q_* (a termination's line pins and
+    the supplies are INOUT), VB is driven by the bias cells and received by all others."""
+    if pin in ("VCC", "VSS") or cell.startswith("udsel_term"):
+        return "INOUT"
+    if pin == "VB":
+        return "OUTPUT" if cell in ("udsel_bias", "udsel_replica") else "INPUT"
+    if pin.startswith(("Z_", "Q_")):
+        return "OUTPUT"
+    return "INPUT"
+
+
 def macro_text(ly: db.Layout, cell: db.Cell) -> str:
     dbu = ly.dbu
     bnd = db.Region(cell.begin_shapes_rec(ly.layer(*L("prBoundary.boundary")))).bbox()
@@ -51,7 +63,7 @@ def macro_text(ly: db.Layout, cell: db.Cell) -> str:
     for name in sorted(pins):
         lay, reg = pins[name]
         use = {"VCC": "POWER", "VSS": "GROUND"}.get(name, "SIGNAL")
-        direction = "INOUT"
+        direction = pin_direction(cell.name, name)
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL":
             lines.append("    SHAPE ABUTMENT ;")

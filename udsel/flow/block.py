@@ -205,6 +205,7 @@ def merge_gds(def_path: Path, lefs: list[Path], cells: list[str], gds_dir: Path,
 
 # ----------------------------------------------------------------------------- LEF
 COARSE_OBS = ("Metal1", "Metal2")
+PIN_WINDOW = 2.4  # um of each Metal3 signal pin offered to the router (5 Metal4 tracks)
 
 
 def coarse_obs(macro: str) -> str:
@@ -214,7 +215,10 @@ def coarse_obs(macro: str) -> str:
     TritonRoute's pin-access search checks each candidate against all of them and takes tens of
     minutes. The block routes over the cells on Metal3..Metal5 only, so covering the cell's
     Metal1 between the rails (y 0.70..7.16) and the bounding box of its Metal2 loses nothing:
-    pins are reached on Metal3 (Via3 from Metal4). Pins, SITE and SIZE are unchanged.
+    pins are reached on Metal3 (Via3 from Metal4). Long Metal3 pins (PD and VB run 60..180 um)
+    gave hundreds of access points each, so only a PIN_WINDOW piece at the pin's centre stays
+    PIN and the rest of the trunk is Metal3 OBS: the metal is the same, the router cannot cross
+    it, and it reaches the pin where it is offered. SITE, SIZE and pin names are unchanged.
     """
     lines = macro.splitlines()
     try:
@@ -231,6 +235,25 @@ def coarse_obs(macro: str) -> str:
             layers.setdefault(cur, [])
         elif s[0] == "RECT":
             layers[cur].append(tuple(float(v) for v in s[1:5]))
+    # signal pins: keep a PIN_WINDOW um piece around the centre, the rest becomes Metal3 OBS
+    pin_obs: list[tuple[float, ...]] = []
+    new_lines = []
+    in_signal = False
+    for ln in lines[:i0]:
+        s = ln.split()
+        if s[:1] == ["USE"]:
+            in_signal = s[1] == "SIGNAL"
+        if in_signal and s[:1] == ["RECT"]:
+            x0, y0, x1, y1 = (float(v) for v in s[1:5])
+            if x1 - x0 > PIN_WINDOW + 0.01:
+                xc = round((x0 + x1) / 2 / 0.005) * 0.005
+                a, b = xc - PIN_WINDOW / 2, xc + PIN_WINDOW / 2
+                pin_obs += [(x0, y0, a, y1), (b, y0, x1, y1)]
+                ln = ln[: ln.index("RECT")] + "RECT " + " ".join(f"{v:.3f}" for v in (a, y0, b, y1)) + " ;"
+        new_lines.append(ln)
+    lines = new_lines + lines[i0:]
+    if pin_obs:
+        layers.setdefault("Metal3", []).extend(pin_obs)
     size = next(ln for ln in lines if ln.strip().startswith("SIZE")).split()
     w, h = float(size[1]), float(size[3])
     out = ["  OBS"]

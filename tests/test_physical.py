@@ -1,11 +1,11 @@
-"""Foundation cells: tap, guard, decap: kit DRC in context and kit LVS, and checks that fail on
-damaged copies (a spacing cut below its rule; the only contacts of a node removed)."""
+"""Foundation: the template from the kit's rules, and the kit DRC/LVS checks failing on damaged
+copies (a spacing cut below its rule; the only contacts of a node removed). DRC and LVS of the
+tap, guard and decap cells themselves run with every cell in test_cells.py."""
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from udsel.flow.checks import drc_cell, lvs_cell
 from udsel.flow.build import GDS_DIR, build_cells
 from udsel.technology.layers import L
 from udsel.technology.rules import load_rules
@@ -19,16 +19,6 @@ def test_template_from_kit_rules():
     assert t.height == pytest.approx(7.56) and t.site_w == 0.48
     assert t.check() == []
     assert t.m3_w == load_rules()["Mn.a"]
-
-
-@pytest.mark.parametrize("cell", PHYS)
-def test_drc_in_context(cell):
-    assert drc_cell(cell)
-
-
-@pytest.mark.parametrize("cell", PHYS)
-def test_lvs(cell):
-    assert lvs_cell(cell)
 
 
 @pytest.mark.parametrize("cell", PHYS)

@@ -1,8 +1,9 @@
 """`udsel drc` and `udsel lvs`: the kit's decks on a cell in context, verdicts from their results.
 
-DRC runs twice: the cell between two tap cells, and an abutment array (three copies in a row and
-a second row flipped about x, sharing the rail). Zero items in the result database is the only
-pass. LVS compares against the hand-written netlists/<cell>.cdl; the verdict comes from the log.
+DRC runs once on a context that holds every neighbour a cell meets in a block: three rows of
+tap | cell | cell | cell | tap, the middle row as drawn and the rows above and below flipped
+about x, so the cell abuts itself and the tap on both sides and shares both rails with a flipped
+row. Zero items in the result database is the only pass. LVS compares against the hand-written netlists/<cell>.cdl; the verdict comes from the log.
 """
 from __future__ import annotations
 
@@ -28,19 +29,38 @@ def drc_gds(gds: Path, top: str, run_dir: Path, log=print) -> dict[str, int]:
     return errs
 
 
-def drc_cell(name: str, log=print) -> bool:
-    from ..verification.context import abutment_array, between_taps
+def context_gds(name: str, out: Path, n: int = 3) -> tuple[Path, str]:
+    """tap | cell x n | tap in three rows; the outer rows flipped (MX) share VSS and VCC."""
+    import klayout.db as db
 
+    from ..verification.context import boundary_box
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    for f in (GDS_DIR / f"{name}.gds", GDS_DIR / "udsel_tap.gds"):
+        ly.read(str(f))
+    cell, tap = ly.cell(name), ly.cell("udsel_tap")
+    top = ly.create_cell(f"{name}_context")
+    cb, tb = boundary_box(cell), boundary_box(tap)
+    h = cb.height()
+    for row, (mirror, y) in enumerate(((True, 0), (False, 0), (True, 2 * h))):
+        # row 0: flipped below y=0 (shares VSS); row 1: as drawn; row 2: flipped above (shares VCC)
+        x = 0
+        for c, b in [(tap, tb)] + [(cell, cb)] * n + [(tap, tb)]:
+            t = db.Trans(db.Trans.M0, x - b.left, y) if mirror else db.Trans(x - b.left, -b.bottom)
+            top.insert(db.CellInstArray(c.cell_index(), t))
+            x += b.width()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out, top.name
+
+
+def drc_cell(name: str, log=print) -> bool:
     library.check_name(name)
     ensure_gds([name, "udsel_tap"], log=log)
     d = BUILD / "drc" / name
-    d.mkdir(parents=True, exist_ok=True)
-    ok = True
-    ctx = between_taps(GDS_DIR / f"{name}.gds", name, GDS_DIR / "udsel_tap.gds", "udsel_tap",
-                       d / "between_taps.gds", top_name=f"{name}_taps")
-    ok &= not drc_gds(ctx.path, ctx.topcell, d / "taps", log)
-    arr = abutment_array(GDS_DIR / f"{name}.gds", name, d / "array.gds", top_name=f"{name}_array")
-    ok &= not drc_gds(arr.path, arr.topcell, d / "array", log)
+    gds, top = context_gds(name, d / "context.gds")
+    ok = not drc_gds(gds, top, d / "run", log)
     log(f"udsel drc {name}: {'PASS' if ok else 'FAIL'}")
     return ok
 

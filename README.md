@@ -45,4 +45,11 @@ udsel list
 | `verilog/` | behavioural models (Z in power-down) |
 | `docs/` | template, supply, cells |
 
+## State (measured, see the tests)
+
+All 18 cells of docs/cells.md are generated from their hand-written netlists by the CP-SAT placer
+and the z3 router, and are kit-DRC clean (`--no_density`) in a context of flipped rows and tap
+cells and kit-LVS clean against `netlists/`; declared pairs are mirror images in the GDS.
+`lef/udsel.lef` regenerates to the same bytes. Solver times: docs/solver_cost.md.
+
 Cells and pins: docs/cells.md. The template: docs/template.md. Supply and SOA: docs/supply.md.

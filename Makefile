@@ -18,15 +18,17 @@ $(VENV)/.done: pyproject.toml
 	$(PY312) -m venv $(VENV)/.uv && $(VENV)/.uv/bin/pip install -q uv
 	$(UV) pip install --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf
 	$(UV) pip install --python $(PY) --no-deps ihp-gdsfactory==2.0.1
-	$(UV) pip install --python $(PY) ortools z3-solver klayout klayout-pex pytest
+	$(UV) pip install --python $(PY) ortools z3-solver klayout klayout-pex pytest pytest-xdist
 	$(UV) pip install --python $(PY) --no-deps -e .
 	touch $@
 
 library: venv
 	$(VENV)/bin/udsel build --all --views
 
+# two workers (CI has 2 cores); each test file runs whole on one worker, so module fixtures
+# (a built library) are shared inside it; --durations prints the time of each stage
 test: venv
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -n 2 --dist loadfile --durations=30 -p no:cacheprovider tests
 
 clean:
 	rm -rf build

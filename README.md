@@ -15,7 +15,7 @@ A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP S
 `$PDK_ROOT/ihp-sg13g2` and the tools KLayout, ngspice, Icarus Verilog, Verilator, OpenROAD on PATH.
 The Makefile installs uv into `.venv/.uv` and with it 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0'
 pdk-schema scikit-rf, then ihp-gdsfactory==2.0.1 with --no-deps, ortools, z3-solver, klayout,
-klayout-pex and pytest. Every package named in the project's brief is served; none was replaced.
+klayout-pex, pytest and pytest-xdist (the suite runs on two workers). Every package named in the project's brief is served; none was replaced.
 The Makefile and the `udsel` CLI set `PDK=ihp-sg13g2` (the machine's default names another kit).
 
 ## The `udsel` command (`.venv/bin/udsel`)

@@ -9,6 +9,7 @@
 #   OUT_DIR    where DEF, ODB and reports go
 #   UTIL       target row utilisation (default 0.45: the cells are large, routing is over them)
 #   THREADS    OpenROAD threads (default 2)
+#   RCX_RULES  OpenRCX rules (default: the ORFS platform's IHP_rcx_patterns.rules)
 #
 # Floorplan rules:
 # * Only UdselSite rows (0.48 x 7.56 um); the kit's CoreSite (3.78 um) is never read, so a
@@ -193,6 +194,13 @@ global_route -congestion_iterations 50 -verbose
 detailed_route -output_drc $out/route_drc.rpt -verbose [env_or DRT_VERBOSE 0]
 set drv [detailed_route_num_drvs]
 puts "ROUTE_DRVS $drv"
+
+stage extract
+# parasitics for STA (OpenRCX with the ORFS platform's SG13G2 pattern rules)
+set rcx_rules [env_or RCX_RULES $::env(FLOW_HOME)/platforms/ihp-sg13g2/IHP_rcx_patterns.rules]
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rcx_rules
+write_spef $out/$top.spef
 
 stage write
 write_def $out/$top.def

@@ -105,6 +105,36 @@ def read_subckt_pins(cdl: Path) -> tuple[str, list[str]]:
     return m.group(1), m.group(2).split()
 
 
+def substrate_view(cdl: str) -> str | None:
+    """A cell netlist as the block sees it, or None when nothing changes.
+
+    Cell netlists model the substrate under a ptap1 tie as a local node (udsel_tap, udsel_guard:
+    `R2 VSS sub ptap1`), which is right for the cell alone. In the block the p-substrate is one
+    node, tied to VSS by every cell's ptap ring, so that node is VSS and the tie's two terminals
+    are one net; the kit's extractor makes no device from such a tie. The block's reference
+    therefore maps the local substrate node to VSS and leaves out a ptap1 whose terminals are
+    then both VSS (comment kept in the derived file). A ptap1 tie that is not on VSS in the
+    layout still appears there as a device and fails the comparison. The cell's own LVS
+    (`udsel lvs`) checks the tie against the unmodified netlist.
+    """
+    out, changed = [], False
+    pins: set[str] = set()
+    for ln in cdl.splitlines():
+        m = re.match(r"\s*\.subckt\s+\S+\s+(.*)$", ln, re.I)
+        if m:
+            pins = set(m.group(1).split())
+        d = re.match(r"\s*(R\S*)\s+(\S+)\s+(\S+)\s+ptap1\b", ln, re.I)
+        if d and d.group(3) not in pins:
+            tie = d.group(2)
+            if tie == "VSS":
+                out.append(f"* block view: {d.group(1)} ({ln.strip()}) ties the substrate to VSS; "
+                           "in the block both are VSS, no device")
+                changed = True
+                continue
+        out.append(ln)
+    return "\n".join(out) + "\n" if changed else None
+
+
 def write_reference_cdl(mod: Module, path: Path, netlist_dir: Path = NETLIST_DIR) -> Path:
     """Verilog instances -> X lines; the cells' hand-written CDLs are .INCLUDEd, nothing from layout.
 
@@ -114,7 +144,15 @@ def write_reference_cdl(mod: Module, path: Path, netlist_dir: Path = NETLIST_DIR
     lines = [f"* {mod.name}: LVS reference written by udsel/flow/block.py from {VERILOG.relative_to(ROOT)}",
              "* (Verilog instances -> X lines; cells from the hand-written netlists/*.cdl)"]
     for c in mod.cells:
-        lines.append(f".INCLUDE {(netlist_dir / f'{c}.cdl').resolve()}")
+        src = (netlist_dir / f"{c}.cdl").resolve()
+        derived = substrate_view(src.read_text())
+        if derived is None:
+            lines.append(f".INCLUDE {src}")
+        else:
+            dst = path.parent / "ref" / f"{c}.cdl"
+            dst.parent.mkdir(parents=True, exist_ok=True)
+            dst.write_text(derived)
+            lines.append(f".INCLUDE {dst}")
     lines.append(f".SUBCKT {mod.name} {' '.join(mod.ports + list(SUPPLIES))}")
     for inst in mod.instances:
         sub, pins = read_subckt_pins(netlist_dir / f"{inst.cell}.cdl")
@@ -189,6 +227,7 @@ def merge_gds(def_path: Path, lefs: list[Path], cells: list[str], gds_dir: Path,
         c.clear()
         c.copy_tree(sc)
         filled[name] = c.cell_index()
+    patches = min_area_patches(ly, topc)
     out_ly = db.Layout()
     out_ly.dbu = ly.dbu
     otop = out_ly.create_cell(top)
@@ -200,7 +239,55 @@ def merge_gds(def_path: Path, lefs: list[Path], cells: list[str], gds_dir: Path,
     tmp = out.with_suffix(".tmp.gds")
     out_ly.write(str(tmp))
     os.replace(tmp, out)
-    return {"cells": len(list(out_ly.each_cell())), "placed_masters": sorted(filled)}
+    return {"cells": len(list(out_ly.each_cell())), "placed_masters": sorted(filled),
+            "min_area_patches": patches}
+
+
+# Metal2..Metal5: GDS layer and preferred direction (tech LEF); minimum area Mn.d from the kit
+ROUTE_LAYERS = {"Metal2": (10, "V"), "Metal3": (30, "H"), "Metal4": (50, "V"), "Metal5": (67, "H")}
+
+
+def min_area_patches(ly, topc, log=print) -> dict[str, int]:
+    """Lengthen routing metal left below the minimum area (Mn.d), in the top cell.
+
+    TritonRoute meets the LEF AREA on wires but leaves two cases under it on SG13G2: a stacked
+    Via3+Via4 (Metal4 is then only the two via pads, 0.21 x 0.29 um) and a one-track jog between
+    two Via3 (0.20 x 0.71 um = 0.142 um2 < 0.144). Every polygon of the merged layer (cell metal
+    included, so a stub on a pin is not touched) under the rule is stretched along the layer's
+    preferred direction, symmetrically, on the 5 nm grid, until it meets the rule; the kit's DRC
+    then checks the result like any other shape.
+    """
+    import klayout.db as db
+    from ..technology.rules import load_rules
+
+    rules = load_rules()
+    grid = round(0.005 / ly.dbu)
+    counts = {}
+    for lay, (gds, direction) in ROUTE_LAYERS.items():
+        li = ly.find_layer(gds, 0)
+        if li is None:
+            continue
+        need = rules["Mn.d"] / (ly.dbu * ly.dbu)
+        merged = db.Region(topc.begin_shapes_rec(li)).merged()
+        n = 0
+        for poly in merged.each():
+            a = poly.area()
+            if a >= need:
+                continue
+            b = poly.bbox()
+            if direction == "V":
+                ext = int(-(-((need / b.width()) - b.height()) // (2 * grid))) * grid + grid
+                box = db.Box(b.left, b.bottom - ext, b.right, b.top + ext)
+            else:
+                ext = int(-(-((need / b.height()) - b.width()) // (2 * grid))) * grid + grid
+                box = db.Box(b.left - ext, b.bottom, b.right + ext, b.top)
+            topc.shapes(li).insert(box)
+            n += 1
+        if n:
+            counts[lay] = n
+    if counts:
+        log(f"    min-area patches: {counts}")
+    return counts
 
 
 # ----------------------------------------------------------------------------- LEF
@@ -290,3 +377,216 @@ def write_block_lef(cells: list[str], gds_dir: Path, path: Path) -> None:
             raise BlockError(f"{gds_dir / (n + '.gds')}: no cell {n}")
         macros.append(coarse_obs(macro_text(ly, c)))
     atomic_write(path, library_lef(macros))
+
+
+# ----------------------------------------------------------------------------- driver
+def flow_home() -> Path:
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+def platform_dir() -> Path:
+    return flow_home() / "platforms" / "ihp-sg13g2"
+
+
+def _build_one(name: str) -> tuple[str, float]:
+    os.environ["PDK"] = "ihp-sg13g2"
+    from .build import build_cells
+
+    t0 = time.perf_counter()
+    build_cells([name], log=lambda *_: None)
+    return name, time.perf_counter() - t0
+
+
+def stale_cells(cells: list[str], gds_dir: Path = GDS_DIR) -> list[str]:
+    """Cells whose GDS is missing or older than their hand-written netlist."""
+    out = []
+    for c in cells:
+        g = gds_dir / f"{c}.gds"
+        n = NETLIST_DIR / f"{c}.cdl"
+        if not g.exists() or (n.exists() and n.stat().st_mtime > g.stat().st_mtime):
+            out.append(c)
+    return out
+
+
+def ensure_cells(cells: list[str], jobs: int, rebuild: bool, log=print) -> dict[str, float]:
+    from concurrent.futures import ProcessPoolExecutor
+    from ..cells import library
+
+    for c in cells:
+        library.check_name(c)
+    todo = list(cells) if rebuild else stale_cells(cells)
+    times: dict[str, float] = {}
+    if not todo:
+        log(f"  cells: all {len(cells)} GDS present in {GDS_DIR}")
+        return times
+    log(f"  cells: building {len(todo)} of {len(cells)} ({', '.join(todo)}), {jobs} at a time")
+    errors = {}
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {ex.submit(_build_one, c): c for c in todo}
+        for f, c in futs.items():
+            try:
+                _, dt = f.result()
+                times[c] = dt
+                log(f"    {c}: {dt:.1f} s")
+            except Exception as exc:  # noqa: BLE001 - reported with the cell name
+                errors[c] = f"{type(exc).__name__}: {exc}"
+    if errors:
+        raise BlockError("cells in flow/block/udsel_demo.v that do not build: "
+                         + "; ".join(f"{k}: {v}" for k, v in errors.items())
+                         + " (fix the cell or take it out of udsel_demo.v)")
+    return times
+
+
+def run_openroad(out: Path, threads: int, util: float, log=print) -> dict:
+    env = dict(os.environ, PDK="ihp-sg13g2", FLOW_HOME=str(flow_home()),
+               TECH_LEF=str(platform_dir() / "lef" / "sg13g2_tech.lef"),
+               CELL_LEF=str(out / "udsel.lef"), VERILOG=str(VERILOG), TOP=TOP,
+               OUT_DIR=str(out / "or"), UTIL=str(util), THREADS=str(threads))
+    logf = out / "openroad.log"
+    with open(logf, "w") as f:
+        p = subprocess.run(["openroad", "-exit", "-no_init", str(FLOW_DIR / "flow.tcl")],
+                           stdout=f, stderr=subprocess.STDOUT, env=env, cwd=ROOT)
+    text = logf.read_text(errors="replace")
+    for ln in text.splitlines():
+        if ln.startswith(("FLOORPLAN", "ROWS", "STAGE", "ROUTE_DRVS")):
+            log(f"    {ln}")
+    if p.returncode != 0:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BlockError(f"openroad failed (exit {p.returncode}); see {logf}\n{tail}")
+    fp = json.loads((out / "or" / "floorplan.json").read_text())
+    if fp["route_drvs"] != 0:
+        raise BlockError(f"detailed routing left {fp['route_drvs']} violations; see {out / 'or' / 'route_drc.rpt'}")
+    return fp
+
+
+def run_sta(out: Path, log=print) -> dict | None:
+    libs = {c: LIB_DIR / f"udsel_{c}.lib" for c in ("typ", "slow")}
+    missing = [str(p.relative_to(ROOT)) for p in libs.values() if not p.exists()]
+    if missing:
+        log(f"  STA skipped: no {', '.join(missing)}")
+        return None
+    res = {}
+    for corner, lib in libs.items():
+        rpt = out / f"sta_{corner}.rpt"
+        env = dict(os.environ, LIBERTY=str(lib), CORNER=corner, VERILOG=str(VERILOG), TOP=TOP,
+                   SPEF=str(out / "or" / f"{TOP}.spef"), OUT=str(rpt))
+        p = subprocess.run(["sta", "-exit", "-no_init", str(FLOW_DIR / "sta.tcl")],
+                           capture_output=True, text=True, env=env, cwd=ROOT)
+        (out / f"sta_{corner}.log").write_text(p.stdout + p.stderr)
+        boxes = sorted(set(re.findall(r"module (\S+) not found\. Creating black box", p.stdout + p.stderr)))
+        if boxes:
+            log(f"    {corner}: {lib.name} has no cell {', '.join(boxes)}: block paths cannot be timed")
+            res[corner] = {"error": f"{lib.name} lacks {', '.join(boxes)}", "black_boxes": boxes}
+            continue
+        m = re.search(r"^RESULT (.*)$", p.stdout, re.M)
+        if p.returncode != 0 or not m or re.search(r"^Error", p.stdout + p.stderr, re.M):
+            raise BlockError(f"STA at {corner} failed (exit {p.returncode}); see {out / f'sta_{corner}.log'}")
+        kv = dict(x.split("=", 1) for x in m.group(1).split())
+        res[corner] = kv
+        log(f"    {corner}: {m.group(1)}")
+    return res
+
+
+def run_block(*, jobs: int = 2, rebuild: bool = False, drc: bool = True, lvs: bool = True,
+              sta: bool = True, util: float = 0.45, drc_mp: int = 1, log=print) -> dict:
+    """The whole flow; returns the summary (also written to build/block/summary.json)."""
+    os.environ["PDK"] = "ihp-sg13g2"
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    OUT.mkdir(parents=True, exist_ok=True)
+    summary: dict = {"top": TOP, "stages": {}}
+    t_all = time.perf_counter()
+
+    def stage(name):
+        class _S:
+            def __enter__(self):
+                self.t0 = time.perf_counter()
+                log(f"[{name}]")
+
+            def __exit__(self, *exc):
+                dt = time.perf_counter() - self.t0
+                summary["stages"][name] = round(dt, 1)
+                log(f"[{name}] {dt:.1f} s" + (" (failed)" if exc[0] else ""))
+        return _S()
+
+    mod = read_verilog()
+    cells = mod.cells
+    summary["cells"] = cells
+    summary["instances"] = len(mod.instances)
+    with stage("cells"):
+        summary["built"] = ensure_cells(cells, jobs, rebuild, log)
+    with stage("lef"):
+        write_block_lef(cells, GDS_DIR, OUT / "udsel.lef")
+    with stage("openroad"):
+        summary["floorplan"] = run_openroad(OUT, jobs, util, log)
+    with stage("merge"):
+        m = merge_gds(OUT / "or" / f"{TOP}.def",
+                      [platform_dir() / "lef" / "sg13g2_tech.lef", OUT / "udsel.lef"],
+                      cells, GDS_DIR, OUT / f"{TOP}.gds", platform_dir() / "sg13g2.map", log=log)
+        log(f"    {OUT / (TOP + '.gds')}: {m['cells']} cells")
+    ref = write_reference_cdl(mod, OUT / f"{TOP}_ref.cdl")
+
+    # DRC (the long one) and LVS run side by side: two processes, two cores
+    from concurrent.futures import ThreadPoolExecutor
+
+    def do_drc():
+        from ..verification.drc import run_drc
+        t0 = time.perf_counter()
+        r = run_drc(OUT / f"{TOP}.gds", TOP, OUT / "drc", mp=drc_mp)
+        return r, time.perf_counter() - t0
+
+    def do_lvs():
+        from ..verification.lvs import run_lvs
+        t0 = time.perf_counter()
+        r = run_lvs(OUT / f"{TOP}.gds", TOP, ref, OUT / "lvs", run_mode="deep")
+        return r, time.perf_counter() - t0
+
+    with stage("verify"):
+        with ThreadPoolExecutor(max_workers=2) as ex:
+            fd = ex.submit(do_drc) if drc else None
+            fl = ex.submit(do_lvs) if lvs else None
+            if fl:
+                r, dt = fl.result()
+                summary["lvs"] = {"match": r.match, "seconds": round(dt, 1), "log": str(r.log_path)}
+                summary["stages"]["lvs"] = round(dt, 1)
+                log(f"  LVS (deep) against {ref.name}: {'MATCH' if r.match else 'MISMATCH'} ({dt:.1f} s)")
+                if not r.match:
+                    log("    " + r.summary.replace("\n", "\n    "))
+            if fd:
+                r, dt = fd.result()
+                summary["drc"] = {"errors": sum(r.violations.values()), "violations": r.violations,
+                                  "rules_checked": len(r.errors), "seconds": round(dt, 1)}
+                summary["stages"]["drc"] = round(dt, 1)
+                log(f"  DRC (kit, --no_density): {sum(r.violations.values())} errors "
+                    f"in {len(r.errors)} rule categories ({dt:.1f} s)"
+                    + (f": {r.violations}" if r.violations else ""))
+    if sta:
+        with stage("sta"):
+            summary["sta"] = run_sta(OUT, log)
+    summary["total_seconds"] = round(time.perf_counter() - t_all, 1)
+    log(f"[total] {summary['total_seconds']:.1f} s")
+    (OUT / "summary.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
+    return summary
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m udsel.flow.block", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--jobs", type=int, default=2, help="cell builds at once, OpenROAD threads")
+    ap.add_argument("--rebuild", action="store_true", help="rebuild every cell of the block")
+    ap.add_argument("--util", type=float, default=0.45)
+    ap.add_argument("--skip-drc", action="store_true")
+    ap.add_argument("--skip-lvs", action="store_true")
+    ap.add_argument("--skip-sta", action="store_true")
+    a = ap.parse_args(argv)
+    try:
+        s = run_block(jobs=a.jobs, rebuild=a.rebuild, util=a.util, drc=not a.skip_drc,
+                      lvs=not a.skip_lvs, sta=not a.skip_sta)
+    except BlockError as exc:
+        print(f"udsel block: {exc}", file=sys.stderr)
+        return 1
+    ok = (s.get("drc", {}).get("errors", 0) == 0) and s.get("lvs", {}).get("match", True)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,134 @@
+"""The udsel_demo block: OpenROAD on UdselSite rows, merged GDS, kit DRC zero, LVS match, STA.
+
+One run of udsel/flow/block.py per module (cells built if missing). Measured on the 8-core
+development machine: see docs/block.md; it is sized for CI's 2 cores (~15 min at most).
+"""
+import re
+import textwrap
+
+import pytest
+
+from udsel.cells import library
+from udsel.flow import block
+
+
+@pytest.fixture(scope="module")
+def summary():
+    return block.run_block(jobs=2)
+
+
+# ---------------------------------------------------------------- netlist and converter (fast)
+def test_netlist_cells_come_from_the_library():
+    mod = block.read_verilog()
+    assert mod.name == block.TOP
+    assert set(mod.cells) <= set(library.ALL)
+    for needed in ("udsel_mux2_x1", "udsel_drv_x2", "udsel_drv_x4", "udsel_term50", "udsel_term100",
+                   "udsel_cmos2cml", "udsel_ef_x1", "udsel_tap", "udsel_guard", "udsel_decap"):
+        assert needed in mod.cells
+    taps = sum(i.cell == "udsel_tap" for i in mod.instances)
+    guards = sum(i.cell == "udsel_guard" for i in mod.instances)
+    assert taps == guards >= 1  # one of each per row (flow.tcl)
+
+
+def test_reference_has_one_x_line_per_instance(tmp_path):
+    mod = block.read_verilog()
+    ref = block.write_reference_cdl(mod, tmp_path / "ref.cdl").read_text()
+    xs = [ln for ln in ref.splitlines() if ln.startswith("X")]
+    assert len(xs) == len(mod.instances)
+    assert f".SUBCKT {mod.name} " in ref and ref.rstrip().endswith(f".ENDS {mod.name}")
+    # supplies are the block's, everything else comes from the Verilog connection
+    drv = next(ln for ln in xs if ln.startswith("Xu_drv2 "))
+    assert drv.split() == ["Xu_drv2", "P_P", "P_N", "LINE_P", "LINE_N", "VB", "PD", "VCC", "VSS",
+                           "udsel_drv_x2"]
+
+
+def test_converter_rejects_open_pins_and_positional(tmp_path):
+    v = tmp_path / "t.v"
+    v.write_text("module t (input a); udsel_drv_x2 u (.A_P(a)); endmodule\n")
+    with pytest.raises(block.BlockError, match="not connected"):
+        block.write_reference_cdl(block.read_verilog(v), tmp_path / "r.cdl")
+    v.write_text("module t (input a); udsel_tap u (a); endmodule\n")
+    with pytest.raises(block.BlockError, match="named connections"):
+        block.read_verilog(v)
+
+
+def test_substrate_view_only_drops_a_vss_tie():
+    cdl = textwrap.dedent("""\
+        .SUBCKT udsel_tap VCC VSS
+        R1 VCC well ntap1 A=2.5p P=7u
+        R2 VSS sub ptap1 A=9.15p P=36.6u
+        .ENDS udsel_tap
+        """)
+    out = block.substrate_view(cdl)
+    assert "R1 VCC well ntap1" in out
+    assert not re.search(r"^R2 ", out, re.M)
+    assert block.substrate_view(cdl.replace("R2 VSS sub", "R2 X sub")) is None
+    assert block.substrate_view(".SUBCKT a Z VSS\nR1 Z VSS rppd w=1u l=1u\n.ENDS a\n") is None
+
+
+def test_coarse_obs_keeps_pins_and_size():
+    macro = textwrap.dedent("""\
+        MACRO m
+          SIZE 20.000 BY 7.560 ;
+          PIN VB
+            USE SIGNAL ;
+            PORT
+              LAYER Metal3 ;
+                RECT 0.000 0.530 20.000 0.730 ;
+            END
+          END VB
+          OBS
+            LAYER Metal1 ;
+              RECT 1.000 1.000 2.000 2.000 ;
+            LAYER Metal2 ;
+              RECT 1.000 0.100 2.000 7.400 ;
+              RECT 5.000 1.000 6.000 2.000 ;
+            LAYER Metal3 ;
+              RECT 3.000 2.210 9.000 2.410 ;
+          END
+        END m
+        """)
+    out = block.coarse_obs(macro)
+    assert "SIZE 20.000 BY 7.560" in out
+    assert "RECT 8.800 0.530 11.200 0.730" in out          # pin window at the centre
+    assert "RECT 0.000 0.530 8.800 0.730" in out           # the rest of the trunk is OBS
+    assert "RECT 0.000 0.700 20.000 7.160" in out          # Metal1 between the rails
+    assert "RECT 1.000 0.100 6.000 7.400" in out           # Metal2 bounding box
+    assert "RECT 3.000 2.210 9.000 2.410" in out           # Metal3 OBS exact
+
+
+# ---------------------------------------------------------------- the flow (one run)
+def test_floorplan_rows_are_udsel_sites_alternating(summary):
+    d = (block.OUT / "or" / f"{block.TOP}.def").read_text()
+    rows = re.findall(r"^ROW \S+ (\S+) \S+ \S+ (\S+)", d, re.M)
+    assert len(rows) == summary["floorplan"]["rows"]
+    assert {site for site, _ in rows} == {"UdselSite"}
+    assert [o for _, o in rows] == [("N" if i % 2 == 0 else "FS") for i in range(len(rows))]
+    assert "CoreSite" not in d
+    assert summary["floorplan"]["route_drvs"] == 0
+
+
+def test_routing_stays_on_metal2_to_metal5(summary):
+    d = (block.OUT / "or" / f"{block.TOP}.def").read_text()
+    nets = d[d.index("\nNETS "):]
+    assert not re.search(r"TopMetal|TopVia|(ROUTED|NEW) Metal1 ", nets)
+
+
+def test_drc_zero(summary):
+    assert summary["drc"]["rules_checked"] > 100
+    assert summary["drc"]["errors"] == 0, summary["drc"]["violations"]
+
+
+def test_lvs_match(summary):
+    assert summary["lvs"]["match"], summary["lvs"]["log"]
+
+
+def test_sta_when_liberty_exists(summary):
+    if not all((block.LIB_DIR / f"udsel_{c}.lib").exists() for c in ("typ", "slow")):
+        assert summary["sta"] is None
+        pytest.skip("lib/udsel_typ.lib and lib/udsel_slow.lib not there yet")
+    for corner in ("typ", "slow"):
+        r = summary["sta"][corner]
+        assert "error" not in r, r  # e.g. a Liberty without some of the block's cells
+        assert r["d0p_to_linep"] != "none", r
+        assert int(r["paths"]) > 0, r

@@ -514,14 +514,18 @@ def run_block(*, jobs: int = 2, rebuild: bool = False, drc: bool = True, lvs: bo
     summary["instances"] = len(mod.instances)
     with stage("cells"):
         summary["built"] = ensure_cells(cells, jobs, rebuild, log)
+    snap = OUT / "gds"  # the GDS the LEF was written from; merged from the same files
     with stage("lef"):
-        write_block_lef(cells, GDS_DIR, OUT / "udsel.lef")
+        snap.mkdir(parents=True, exist_ok=True)
+        for c in cells:
+            shutil.copy2(GDS_DIR / f"{c}.gds", snap / f"{c}.gds")
+        write_block_lef(cells, snap, OUT / "udsel.lef")
     with stage("openroad"):
         summary["floorplan"] = run_openroad(OUT, jobs, util, log)
     with stage("merge"):
         m = merge_gds(OUT / "or" / f"{TOP}.def",
                       [platform_dir() / "lef" / "sg13g2_tech.lef", OUT / "udsel.lef"],
-                      cells, GDS_DIR, OUT / f"{TOP}.gds", platform_dir() / "sg13g2.map", log=log)
+                      cells, snap, OUT / f"{TOP}.gds", platform_dir() / "sg13g2.map", log=log)
         log(f"    {OUT / (TOP + '.gds')}: {m['cells']} cells")
     ref = write_reference_cdl(mod, OUT / f"{TOP}_ref.cdl")
 

@@ -8,7 +8,7 @@ One DRC run checks a sheet of frames (a violation is charged to the frame that h
   Access column: the pads take the via the router lands;
 - devices abutting footprints side by side and stacked, and against the ring on every side;
 - damaged copies that must fail: the unfixed ihp ntap1 Metal1 (M1.d), two nmos footprints
-  overlapping by one grid step (TGO.e).
+  overlapping by one grid step (NW.b1).
 LVS per device against hand-written CDL in tests/cases/devices/, and damaged copies that must
 not match: npn13G2 with the ihp default emitter_width 0.7, an rppd with a head contact removed.
 All output goes to pytest's tmp dirs.
@@ -162,8 +162,11 @@ def test_device_records(devs):
     assert devs["npn2"].footprint.width() == pytest.approx(6.7 + 1.85)
     assert devs["npn4"].footprint.width() == pytest.approx(6.7 + 3 * 1.85)
     assert set(devs["npn1"].pins) == {"C", "B", "E"}
-    assert all(a.up and not a.down for a in devs["npn1"].pins["C"].access)
-    assert all(a.down and not a.up for a in devs["npn1"].pins["B"].access)
+    # strip columns leave one way (the emitter pad is between); one tab column each leaves both
+    c_acc, b_acc = devs["npn1"].pins["C"].access, devs["npn1"].pins["B"].access
+    assert [a.up and a.down for a in c_acc].count(True) == 1
+    assert [a.up and a.down for a in b_acc].count(True) == 1
+    assert all(a.up for a in c_acc) and all(a.down for a in b_acc)
     assert all(a.layer == "Metal2" and a.up and a.down for a in devs["npn1"].pins["E"].access)
     assert set(devs["pmos"].pins) == {"D", "G", "S", "B"}
     assert set(devs["nmos"].pins) == {"D", "G", "S"}
@@ -315,9 +318,10 @@ def drc_sheet(devs, tmp_path_factory):
     # damaged copies that must fail
     s.frame("DAMAGED ntap1 ihp Metal1", single(D["ntap1"], damage=_remove_m1d_fix))
     s.must_fail.add("DAMAGED ntap1 ihp Metal1")
-    # ThickGateOx keeps exactly TGO.e/2 from the edge: one grid step of overlap is a violation
-    s.frame("DAMAGED nmos|nmos overlapping 0.005", row([(D["nmos"], "bot"), (D["nmos"], "bot")], overlap=0.005))
-    s.must_fail.add("DAMAGED nmos|nmos overlapping 0.005")
+    # NWell keeps exactly NW.b1/2 from the edge (the pmos footprint is set by it on both sides,
+    # while the nmos S/D buses now reach past its ThickGateOx): one grid step of overlap fails
+    s.frame("DAMAGED pmos|pmos overlapping 0.005", row([(D["pmos"], "bot"), (D["pmos"], "bot")], overlap=0.005))
+    s.must_fail.add("DAMAGED pmos|pmos overlapping 0.005")
     top.flatten(-1, True)  # markers in top-level coordinates
     gds = tmp_path_factory.mktemp("drc") / "device_sheet.gds"
     ly.write(str(gds))
@@ -336,7 +340,7 @@ def test_drc_damaged_copies_fail(drc_sheet):
     for name in s.must_fail:
         assert viol.get(name), f"damaged case {name!r} passed DRC"
     assert any(v.startswith("M1.d") for v in viol["DAMAGED ntap1 ihp Metal1"])
-    assert any(v.startswith("TGO.e") for v in viol["DAMAGED nmos|nmos overlapping 0.005"])
+    assert any(v.startswith("NW.b1") for v in viol["DAMAGED pmos|pmos overlapping 0.005"])
 
 
 # ----------------------------------------------------------------------------- LVS

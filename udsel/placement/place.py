@@ -172,9 +172,9 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(), axis
     def solve(limit):
         solver = cp_model.CpSolver()
         # deterministic time, not wall time: the same input gives the same placement on any
-        # machine, so the committed LEF regenerates to the same bytes; wall time is a backstop
+        # machine, so the committed LEF regenerates to the same bytes
+        # no wall-clock limit: on a loaded machine it would cut the search at a different point
         solver.parameters.max_deterministic_time = limit
-        solver.parameters.max_time_in_seconds = 20 * limit
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = 1
         return solver, solver.Solve(m)

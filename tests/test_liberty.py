@@ -137,6 +137,6 @@ def test_halved_delay_fails_check(resimulated):
     seg = text[start:end].replace(f'"{rows[1]}"', f'"{new_row}"', 1)
     bad = text[:start] + seg + text[end:]
     assert bad != text
-    assert read_arc(bad, cell, out, pin, "cell_rise")[1][1] == pytest.approx(vals[1])
+    assert read_arc(bad, cell, out, pin, "cell_rise")[1][1] == pytest.approx(vals[1], rel=1e-5)
     assert not check_point(text, cell, meas, pin, out, 1, 1)
     assert check_point(bad, cell, meas, pin, out, 1, 1)

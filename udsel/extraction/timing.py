@@ -7,8 +7,8 @@ Bench (one ngspice run per input slew x load point):
   (``udsel.extraction.sim_netlist``), npn13G2 self-heating off (as every Udsel bench);
 * VCC = 2.5 V feeds the cell alone (``vccd``); its VSS pin goes through a 0 V source
   (``vssd``) whose current is the cell's tail current; bench helpers use ``vccb``;
-* VB comes from a udsel_bias (its hand-written netlist: udsel_bias has no layout yet,
-  or its extracted netlist when build/gds/udsel_bias.gds exists);
+* VB comes from a udsel_bias, extracted (its hand-written netlist only when its layout
+  does not build);
 * data inputs (and CK of nothing) are ideal differential ramps VCC / VCC - 0.36 V;
   select-level inputs (S, S0, S1, CK) are the same ramps shifted down by Vbe of a
   reference npn13G2 Nx=1 at 2 mA (the level udsel_ef_x1 makes), by ideal VCVS;
@@ -38,7 +38,7 @@ import numpy as np
 from ..characterisation import benches
 from ..characterisation.netlist import load_cell, to_ngspice as cdl_to_ngspice
 from ..characterisation.spice import CORNERS, VCC, run_deck
-from .pex import GDS_DIR, extract, parse_pex, to_ngspice
+from .pex import GDS_DIR, ensure_built, extract, parse_pex, to_ngspice
 
 SWING = 0.36
 DATA_HI, DATA_LO = VCC, VCC - SWING
@@ -144,8 +144,9 @@ def timing_specs() -> dict[str, CellTiming]:
     for x, nt in ((2, 1), (4, 2)):
         s[f"udsel_drv_x{x}"] = CellTiming(f"udsel_drv_x{x}", dict(A="data"), initial=dict(A=0),
                                           toggles=_tog("A", 1, 0), kind="driver", terms=nt)
-    s["udsel_ef_x1"] = CellTiming("udsel_ef_x1", dict(A="data"), initial=dict(A=0),
-                                  toggles=_tog("A", 1, 0))
+    for x in (1, 2):
+        s[f"udsel_ef_x{x}"] = CellTiming(f"udsel_ef_x{x}", dict(A="data"), initial=dict(A=0),
+                                         toggles=_tog("A", 1, 0))
     # the CMOS inverters switch the steering MOS slowly: 4 ns to settle
     s["udsel_cmos2cml"] = CellTiming("udsel_cmos2cml", dict(A="cmos"), initial=dict(A=0),
                                      toggles=_tog("A", 1, 0), settle=4.0)
@@ -176,11 +177,23 @@ def dut_netlist(cell: str) -> str:
     return to_ngspice(ext, parasitics=True, pins=load_cell(cell).pins)
 
 
+def _helper_available(cell: str) -> bool:
+    """Build the helper cell's layout when it is missing (``udsel build``)."""
+    if (GDS_DIR / f"{cell}.gds").exists():
+        return True
+    try:
+        ensure_built(cell)
+        return True
+    except Exception:
+        return False
+
+
 def helper_netlists(cells: list[str]) -> str:
-    """Bench helpers: extracted when their layout exists, hand-written otherwise."""
+    """Bench helpers: extracted (built first when missing), hand-written only if the
+    layout does not build."""
     out = []
     for c in cells:
-        if (GDS_DIR / f"{c}.gds").exists():
+        if _helper_available(c):
             out.append(dut_netlist(c))
         else:
             out.append(cdl_to_ngspice(load_cell(c), selft=0))
@@ -188,7 +201,7 @@ def helper_netlists(cells: list[str]) -> str:
 
 
 def helper_source(cell: str) -> str:
-    return "extracted" if (GDS_DIR / f"{cell}.gds").exists() else "hand-written netlist"
+    return "extracted" if _helper_available(cell) else "hand-written netlist"
 
 
 # --------------------------------------------------------------------------
@@ -512,7 +525,9 @@ def toggle_rate(t: CellTiming, cond: Condition, load: float, arc: str | None = N
     arc = arc or t.arcs[0]
     subs = _subckts(t)
     kind = t.inputs[arc]
-    freqs = freqs or (1.0, 2.0, 4.0, 8.0, 12.0, 16.0, 24.0, 32.0, 48.0, 64.0)
+    if freqs is None:
+        freqs = ((0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0) if kind == "cmos" else
+                 (1.0, 2.0, 4.0, 8.0, 12.0, 16.0, 24.0, 32.0, 48.0, 64.0))
     # static inputs as after the arc's first measured toggle setup: replay the setup
     # toggles before the first measured one
     state = dict(t.initial)
@@ -523,7 +538,7 @@ def toggle_rate(t: CellTiming, cond: Condition, load: float, arc: str | None = N
     ratios = []
     for f in freqs:
         period = 1.0 / f                         # ns
-        ncyc = 8
+        ncyc = 8 if kind != "cmos" else 5
         tstop = 0.5 + ncyc * period
         lines = []
         for base, k in t.inputs.items():

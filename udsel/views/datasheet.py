@@ -36,7 +36,7 @@ def bench_cached(cell: str, cond: str, swing: float, force: bool = False) -> dic
     from ..extraction import timing
     from .liberty import _key
     path = CHAR_DIR / f"{cell}_{cond}_ds.json"
-    key = _key(cell)
+    key = _key(cell) + "-ds2"
     if not force and path.exists():
         d = json.loads(path.read_text())
         if d.get("key") == key:

@@ -56,6 +56,7 @@ FUNCTIONS = {
 }
 FUNCTIONS["udsel_mux2_x2"] = FUNCTIONS["udsel_mux2_x4"] = FUNCTIONS["udsel_mux2_x1"]
 FUNCTIONS["udsel_drv_x4"] = FUNCTIONS["udsel_drv_x2"]
+FUNCTIONS["udsel_ef_x2"] = FUNCTIONS["udsel_ef_x1"]
 LATCH_DATA = {"udsel_latch_x1": "D_P", "udsel_mux2l_x1": "(D0_P & !S_P) | (D1_P & S_P)"}
 
 
@@ -187,8 +188,11 @@ def _timing_groups(arc: dict, in_pin: str, in_negated: bool, out_negated: bool,
 
 
 def _pins_of(cell: str) -> list[str]:
-    from ..characterisation.netlist import load_cell
-    return load_cell(cell).pins
+    """Pins from the .SUBCKT line of netlists/CELL.cdl (tap cells hold ptap1/ntap1 devices)."""
+    import re
+    text = (ROOT / "netlists" / f"{cell}.cdl").read_text()
+    m = re.search(r"^\s*\.subckt\s+(\S+)\s+(.*)$", text, re.I | re.M)
+    return m.group(2).split() if m else []
 
 
 def _negate(func: str) -> str:
@@ -275,6 +279,9 @@ HEADER = """/*
  * 50 / 20 / 80 % thresholds below stand for these differential points.  Single-ended CML
  * levels: data VCC / VCC-0.36 V, select one Vbe lower (docs/supply.md).
  * Loads are per output pin (the same capacitor on _P and _N), pF; transitions in ns.
+ * Input capacitance: charge into the _P pin over an edge / 0.36 V (CMOS: / VCC); the _N
+ * pin is given the same value (the pair is symmetric), PD from the PD edge of the wake-up
+ * bench.  Tables take, per output edge, the worst of the measured input conditions.
  * Drivers (udsel_drv_*) drive a line terminated by udsel_term50 (drv_x4: at both ends)
  * plus the load; their outputs are three-state, off when PD = 1.
  * PD is a plain CMOS input.  PD -> output arcs, setup/hold of the latches and VB pin

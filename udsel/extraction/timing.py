@@ -467,7 +467,7 @@ def characterise(t: CellTiming, cond: Condition, log=print,
                     caps[base] = input_cap(w, base, kind)
                 e0 = grid[i, j][0]
                 swing = abs(e0.v_after)
-                tq = e0.t_in - 0.01
+                tq = w["_events"][0][0] - 0.01        # before the first input ramp
                 tail = _at(w, "ivss", tq)
                 icc = _at(w, "ivcc", tq)
             log(f"    {t.cell} {cond.name} slew {s} ns load {c} pF: "

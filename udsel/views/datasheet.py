@@ -103,17 +103,19 @@ def markdown(cell: str, res: dict[str, dict], ds: dict[str, dict], area: float,
     amp = "line (term50)" if t.kind == "driver" else "outputs"
     lines.append(f"| swing \\|V({t.out}_P) - V({t.out}_N)\\| | {typ['swing']:.3f} V | "
                  f"{slow['swing']:.3f} V | {amp}, load {typ['arcs'][t.arcs[0]]['loads'][0]:g} pF |")
-    lines.append(f"| tail current (VSS pin) | {_si(abs(typ['tail']), 'A')} | "
-                 f"{_si(abs(slow['tail']), 'A')} | active |")
-    lines.append(f"| VCC pin current | {_si(abs(typ['icc']), 'A')} | {_si(abs(slow['icc']), 'A')} | "
+    lines.append(f"| tail current (VSS pin) | {_si(ds['typ']['active_tail'], 'A')} | "
+                 f"{_si(ds['slow']['active_tail'], 'A')} | active, DC operating point |")
+    lines.append(f"| VCC pin current | {_si(ds['typ']['active_icc'], 'A')} | "
+                 f"{_si(ds['slow']['active_icc'], 'A')} | "
                  f"active{' (drivers: line current comes from the termination)' if t.kind == 'driver' else ''} |")
     for arc in t.arcs:
         a, b = typ["arcs"][arc], slow["arcs"][arc]
         name = f"{arc} -> {t.out}" + (" (CK rising edge)" if a.get("edge") else "")
+        sense = "edge" if a.get("edge") else a["sense"].replace("_", " ")
         lines.append(f"| delay {name}, rise / fall | {_ps(a['cell_rise'][1][1])} / "
                      f"{_ps(a['cell_fall'][1][1])} ps | {_ps(b['cell_rise'][1][1])} / "
                      f"{_ps(b['cell_fall'][1][1])} ps | slew {a['slews'][1]:g} ns, load "
-                     f"{a['loads'][1]:g} pF, {a['sense'].replace('_', ' ')} |")
+                     f"{a['loads'][1]:g} pF, {sense} |")
     for arc in t.arcs:
         a, b = typ["arcs"][arc], slow["arcs"][arc]
         lines.append(f"| output transition from {arc}, rise / fall | {_ps(a['rise_transition'][1][1])} / "

@@ -6,8 +6,8 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 |---|---|---|---|
 | area | 664.07 um² | 664.07 um² | width x 7.56 um |
 | swing \|V(Z_P) - V(Z_N)\| | 0.198 V | 0.179 V | line (term50), load 0.05 pF |
-| tail current (VSS pin) | 3.73 mA | 3.11 mA | active |
-| VCC pin current | 12.3 uA | 11.3 uA | active (drivers: line current comes from the termination) |
+| tail current (VSS pin) | 3.99 mA | 3.32 mA | active, DC operating point |
+| VCC pin current | 106 fA | 35.5 pA | active (drivers: line current comes from the termination) |
 | delay A -> Z, rise / fall | 9.9 / 9.9 ps | 11.2 / 11.2 ps | slew 0.04 ns, load 0.2 pF, positive unate |
 | output transition from A, rise / fall | 20.9 / 20.9 ps | 23.7 / 23.7 ps | 20-80 % |
 | input capacitance A_P / A_N | 17.1 fF | 22.5 fF | charge over an edge |

@@ -6,8 +6,8 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 |---|---|---|---|
 | area | 703.99 um² | 703.99 um² | width x 7.56 um |
 | swing \|V(Z_P) - V(Z_N)\| | 0.360 V | 0.360 V | outputs, load 0.005 pF |
-| tail current (VSS pin) | 4.03 mA | 3.35 mA | active |
-| VCC pin current | 4.03 mA | 3.33 mA | active |
+| tail current (VSS pin) | 3.99 mA | 3.32 mA | active, DC operating point |
+| VCC pin current | 3.98 mA | 3.29 mA | active |
 | delay A -> Z, rise / fall | 1.6 / 1.6 ps | 2.2 / 2.2 ps | slew 0.04 ns, load 0.02 pF, positive unate |
 | output transition from A, rise / fall | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 20-80 % |
 | input capacitance A_P / A_N | 2.3 fF | 2.7 fF | charge over an edge |

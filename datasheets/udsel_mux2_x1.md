@@ -6,8 +6,8 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 |---|---|---|---|
 | area | 707.62 um² | 707.62 um² | width x 7.56 um |
 | swing \|V(Z_P) - V(Z_N)\| | 0.356 V | 0.317 V | outputs, load 0.005 pF |
-| tail current (VSS pin) | 1.96 mA | 1.64 mA | active |
-| VCC pin current | 1.88 mA | 1.55 mA | active |
+| tail current (VSS pin) | 2 mA | 1.67 mA | active, DC operating point |
+| VCC pin current | 1.99 mA | 1.64 mA | active |
 | delay D0 -> Z, rise / fall | 6.7 / 6.7 ps | 7.7 / 7.7 ps | slew 0.04 ns, load 0.02 pF, positive unate |
 | delay D1 -> Z, rise / fall | 6.8 / 6.8 ps | 7.7 / 7.7 ps | slew 0.04 ns, load 0.02 pF, positive unate |
 | delay S -> Z, rise / fall | 9.4 / 8.9 ps | 11.6 / 11.1 ps | slew 0.04 ns, load 0.02 pF, non unate |

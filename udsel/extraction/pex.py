@@ -62,7 +62,7 @@ class Extracted:
     def counts(self) -> dict[str, int]:
         c = {"npn": 0, "res": 0, "mos": 0}
         for d in self.devices:
-            c[d.kind] += 1
+            c[d.kind] = c.get(d.kind, 0) + 1
         return c
 
     def total_cap(self) -> float:
@@ -163,7 +163,8 @@ def lvs_verdict(run_dir: Path, cell: str) -> bool | None:
 # parsing the kpex netlist
 
 _KINDS = {"npn13g2": ("npn", 4), "rppd": ("res", 3),
-          "sg13_hv_nmos": ("mos", 4), "sg13_hv_pmos": ("mos", 4)}
+          "sg13_hv_nmos": ("mos", 4), "sg13_hv_pmos": ("mos", 4),
+          "ntap1": ("tap", 2), "ptap1": ("tap", 2)}   # taps: well/substrate ties, no model
 
 
 def _clean(name: str) -> str:
@@ -261,7 +262,8 @@ def to_ngspice(ext: Extracted, parasitics: bool = True, junctions: bool = True,
     out = [f"* {ext.name}: extracted by kpex 2.5D (CC), udsel.extraction "
            f"({'with' if parasitics else 'without'} parasitic capacitors)",
            f".subckt {ext.name} {' '.join(order)}"]
-    out += [device_line(d, junctions, selft) for d in ext.devices]
+    out += [device_line(d, junctions, selft) if d.kind != "tap" else f"* {d.name}: {d.model} tie"
+            for d in ext.devices]
     if parasitics:
         for c in ext.caps:
             if c.a != c.b:
@@ -385,11 +387,13 @@ def compare_to_cdl(cell: str, ext: Extracted, cdl: Subckt | None = None) -> Comp
     """Devices, their parameters and connectivity of the extracted cell vs the CDL."""
     cdl = cdl or load_cell(cell)
     merged = merge_mos(ext.devices)
-    a = Counter(_signature(d) for d in cdl.devices)
+    ref = merge_mos(cdl.devices)        # the LVS merges parallel devices on both sides
+    a = Counter(_signature(d) for d in ref)
     b = Counter(_signature(d) for d in merged)
-    ca, na = _refine(cdl.devices, cdl.pins)
+    ca, na = _refine(ref, cdl.pins)
     cb, nb = _refine(merged, ext.pins)
-    return Comparison(cell, cdl.counts(), Extracted(cell, ext.pins, merged).counts(),
+    return Comparison(cell, Extracted(cell, cdl.pins, ref).counts(),
+                      Extracted(cell, ext.pins, merged).counts(),
                       ext.counts(), a == b, ca == cb and na == nb,
                       sorted((a - b).elements()), sorted((b - a).elements()))
 

@@ -13,28 +13,43 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 
+def _source_stamp() -> str:
+    """A hash of everything a cell's layout is made from: the generator, the netlists and the
+    kit path. A library built from the same sources is not built again by the other worker."""
+    import hashlib
+
+    h = hashlib.sha256(os.environ.get("PDK_ROOT", "").encode())
+    for p in sorted([*(ROOT / "udsel").rglob("*.py"), *(ROOT / "netlists").glob("*.cdl")]):
+        h.update(str(p.relative_to(ROOT)).encode())
+        h.update(p.read_bytes())
+    return h.hexdigest()
+
+
 @pytest.fixture(scope="session")
 def built_library():
-    """Every cell built once in a fresh process (`udsel build --all`, as `make library` does, so no
-    state of other tests in this worker can leak into the layout); returns {name: Built}."""
+    """Every cell built once per test run in fresh processes (`udsel build --all -j 2`, as
+    `make library` does, so no state of other tests in this worker can leak into the layout);
+    returns {name: Built} read from the GDS. The pytest workers share one build: the first takes a
+    lock and builds, the others wait and find the stamp of the same sources."""
+    import fcntl
     import subprocess
 
-    import klayout.db as db
-
     from udsel.cells import library
-    from udsel.cells.assemble import Built
-    from udsel.flow.build import GDS_DIR
+    from udsel.flow.build import GDS_DIR, read_built
 
     t0 = time.perf_counter()
-    env = dict(os.environ, PDK="ihp-sg13g2", PYTHONHASHSEED="0")
-    subprocess.run([sys.executable, "-m", "udsel.cli", "build", "--all"], cwd=ROOT, env=env, check=True,
-                   stdout=subprocess.DEVNULL)
-    out = {}
-    for n in library.ALL:
-        ly = db.Layout()
-        ly.read(str(GDS_DIR / f"{n}.gds"))
-        c = ly.cell(n)
-        w = db.Region(c.begin_shapes_rec(ly.layer(189, 4))).bbox().width() * ly.dbu
-        out[n] = Built(ly, c, w, {})
-    print(f"library built in {time.perf_counter() - t0:.1f} s")
+    GDS_DIR.mkdir(parents=True, exist_ok=True)
+    stamp = GDS_DIR / ".library.stamp"
+    want = f"{_source_stamp()} {os.environ.get('PYTEST_XDIST_TESTRUNUID', os.getpid())}"
+    with open(GDS_DIR / ".library.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        have = stamp.read_text() if stamp.exists() else ""
+        if have != want or not all((GDS_DIR / f"{n}.gds").exists() for n in library.ALL):
+            stamp.unlink(missing_ok=True)
+            env = dict(os.environ, PDK="ihp-sg13g2", PYTHONHASHSEED="0")
+            subprocess.run([sys.executable, "-m", "udsel.cli", "build", "--all", "-j", "2"],
+                           cwd=ROOT, env=env, check=True, stdout=subprocess.DEVNULL)
+            stamp.write_text(want)
+    out = {n: read_built(n) for n in library.ALL}
+    print(f"library ready in {time.perf_counter() - t0:.1f} s")
     return out

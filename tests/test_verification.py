@@ -245,3 +245,24 @@ def test_missing_cell_is_an_error(tmp_path):
     cell = _m1_pair(tmp_path / "c.gds", 0.5)
     with pytest.raises(ValueError):
         abutment_array(cell, "nope", tmp_path / "a.gds")
+
+
+def test_hung_tool_is_killed_retried_and_reported(tmp_path):
+    """A deck that hangs (here: a script whose child sleeps) is killed with its children after
+    the timeout, started once more, and then reported as no verdict, never as a pass."""
+    import sys
+    import time
+
+    from udsel.verification._tools import run_logged
+
+    pidfile = tmp_path / "child.pid"
+    script = ("import subprocess,sys; p=subprocess.Popen(['sleep','60']); "
+              f"open({str(pidfile)!r},'w').write(str(p.pid)); p.wait()")
+    t0 = time.monotonic()
+    with pytest.raises(VerificationError, match="timed out 2 times"):
+        run_logged([sys.executable, "-c", script], tmp_path / "x.log", tmp_path, timeout=1)
+    assert time.monotonic() - t0 < 20
+    assert (tmp_path / "x.log").read_text().count("timed out after") == 2
+    time.sleep(0.2)
+    assert not Path(f"/proc/{pidfile.read_text()}").exists() or \
+        "zombie" in Path(f"/proc/{pidfile.read_text()}/status").read_text().lower()

@@ -1,6 +1,6 @@
 """udsel: build the library, check a cell, print the rule table.
 
-  udsel build [CELL ...] [--all] [--views] [--rules FILE]
+  udsel build [CELL ...] [--all] [--views] [--rules FILE] [-j N]
   udsel drc CELL        kit DRC (--no_density) between taps and in an abutment array
   udsel lvs CELL        kit LVS against netlists/<cell>.cdl
   udsel rules [--rules FILE]   the rule table in use, name -> um, as JSON
@@ -30,6 +30,7 @@ def main(argv=None) -> int:
     b.add_argument("--all", action="store_true")
     b.add_argument("--views", action="store_true", help="also write lef/udsel.lef")
     b.add_argument("--rules", help="JSON rule table (name -> um) to use instead of the kit's")
+    b.add_argument("-j", "--jobs", type=int, default=1, help="cells built in parallel processes")
     d = sub.add_parser("drc", help="kit DRC of a cell in context")
     d.add_argument("cell")
     lv = sub.add_parser("lvs", help="kit LVS of a cell")
@@ -61,16 +62,13 @@ def main(argv=None) -> int:
             from .flow.build import build_cells, write_lef
 
             names = library.ALL if (a.all or not a.cells) else a.cells
-            built = build_cells(names, a.rules)
+            built = build_cells(names, a.rules, jobs=max(1, a.jobs))
             if a.views:
                 if a.rules:
                     raise RuleError("--views writes the committed views: only with the kit's rule table")
                 if set(names) != set(library.ALL):
                     raise CellError("--views needs every cell (use --all)")
-                from .flow.views import write_views
-
                 write_lef(built)
-                write_views(built)
                 from .flow.build import BUILD, GDS_DIR
                 from .views.picture import png
 

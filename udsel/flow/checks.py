@@ -23,7 +23,7 @@ def ensure_gds(names: list[str], log=print) -> None:
 def drc_gds(gds: Path, top: str, run_dir: Path, log=print) -> dict[str, int]:
     from ..verification.drc import run_drc
 
-    res = run_drc(gds, top, run_dir)
+    res = run_drc(gds, top, run_dir, timeout=600)  # measured <= 50 s per cell context
     errs = {k: v for k, v in res.errors.items() if v}
     log(f"  DRC {top}: {'clean' if not errs else errs} ({res.seconds:.0f} s)")
     return errs
@@ -70,6 +70,7 @@ def lvs_cell(name: str, log=print) -> bool:
 
     library.check_name(name)
     ensure_gds([name], log=log)
-    res = run_lvs(GDS_DIR / f"{name}.gds", name, NETLIST_DIR / f"{name}.cdl", BUILD / "lvs" / name)
+    res = run_lvs(GDS_DIR / f"{name}.gds", name, NETLIST_DIR / f"{name}.cdl", BUILD / "lvs" / name,
+                  timeout=600)
     log(f"udsel lvs {name}: {'PASS' if res.match else 'FAIL'} ({res.summary}; log {res.log_path})")
     return res.match

@@ -49,3 +49,35 @@ def clear_stale(run_dir: Path, patterns: tuple[str, ...]) -> None:
         for f in run_dir.glob(pat):
             if f.is_file():
                 f.unlink()
+
+
+def run_logged(cmd: list[str], log_path: Path, cwd: Path, timeout: float | None,
+               tries: int = 2) -> tuple[int, float]:
+    """Run a kit script with its output in log_path; return (exit code, seconds).
+
+    The script runs in its own process group, so a timeout kills KLayout under it too (a killed
+    run_drc.py alone leaves its klayout child running). A run that times out is a tool hang,
+    not a verdict: it is started again (tries in all, each noted in the log), and the last
+    timeout raises VerificationError naming the log.
+    """
+    import signal
+    import subprocess
+    import time
+
+    t0 = time.monotonic()
+    for attempt in range(1, tries + 1):
+        with open(log_path, "w" if attempt == 1 else "a") as log:
+            log.write(" ".join(cmd) + "\n")
+            log.flush()
+            proc = subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, env=tool_env(),
+                                    cwd=cwd, start_new_session=True)
+            try:
+                return proc.wait(timeout=timeout), time.monotonic() - t0
+            except subprocess.TimeoutExpired:
+                os.killpg(proc.pid, signal.SIGKILL)
+                proc.wait()
+                log.write(f"\nudsel: attempt {attempt} of {tries} timed out after {timeout:.0f} s\n")
+                print(f"udsel: {Path(cmd[1]).name} on {cwd} timed out after {timeout:.0f} s "
+                      f"(attempt {attempt} of {tries})", flush=True)
+    raise VerificationError(f"{Path(cmd[1]).name} timed out {tries} times after {timeout:.0f} s; "
+                            f"see {log_path}")

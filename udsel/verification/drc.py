@@ -11,7 +11,6 @@ large layouts, so the default is mp=1.
 
 from __future__ import annotations
 
-import subprocess
 import time
 from collections import Counter
 from dataclasses import dataclass, field
@@ -24,6 +23,7 @@ from udsel.verification._tools import (
     clear_stale,
     python_exe,
     tech_dir,
+    run_logged,
     tool_env,
 )
 
@@ -95,7 +95,7 @@ def run_drc(
     *,
     mp: int = 1,
     extra_args: tuple[str, ...] = (),
-    timeout: float | None = 3600,
+    timeout: float | None = 1800,
 ) -> DrcResult:
     """Run the full SG13G2 DRC (density off) on topcell of gds_path.
 
@@ -122,20 +122,12 @@ def run_drc(
         f"--mp={mp}",
         *extra_args,
     ]
-    t0 = time.monotonic()
-    with open(log_path, "w") as log:
-        log.write(" ".join(cmd) + "\n")
-        log.flush()
-        proc = subprocess.run(
-            cmd, stdout=log, stderr=subprocess.STDOUT, env=tool_env(),
-            cwd=rd, timeout=timeout,
-        )
-    seconds = time.monotonic() - t0
+    rc, seconds = run_logged(cmd, log_path, rd, timeout)
 
     rdbs = sorted(rd.glob("*.lyrdb"))
     if not rdbs:
         raise VerificationError(
-            f"DRC wrote no result database (exit {proc.returncode}); see {log_path}"
+            f"DRC wrote no result database (exit {rc}); see {log_path}"
         )
     errors: dict[str, int] = {}
     for p in rdbs:
@@ -146,10 +138,10 @@ def run_drc(
             )
         for k, v in counts.items():
             errors[k] = errors.get(k, 0) + v
-    result = DrcResult(errors, rdbs, log_path, proc.returncode, seconds, topcell)
-    if proc.returncode != 0 and result.clean:
+    result = DrcResult(errors, rdbs, log_path, rc, seconds, topcell)
+    if rc != 0 and result.clean:
         # Exit 1 without any item means the deck failed, not that it passed.
         raise VerificationError(
-            f"DRC exited {proc.returncode} but its database has no item; see {log_path}"
+            f"DRC exited {rc} but its database has no item; see {log_path}"
         )
     return result

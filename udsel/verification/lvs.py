@@ -18,7 +18,6 @@ rppd in flat mode, ~4 s in deep mode; flat is the default.
 from __future__ import annotations
 
 import re
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -28,6 +27,7 @@ from udsel.verification._tools import (
     clear_stale,
     python_exe,
     tech_dir,
+    run_logged,
     tool_env,
 )
 
@@ -86,7 +86,7 @@ def run_lvs(
     *,
     run_mode: str = "flat",
     extra_args: tuple[str, ...] = (),
-    timeout: float | None = 3600,
+    timeout: float | None = 1800,
 ) -> LvsResult:
     """Compare topcell of gds_path against cdl_path with the SG13G2 deck.
 
@@ -113,21 +113,13 @@ def run_lvs(
         f"--run_mode={run_mode}",
         *extra_args,
     ]
-    t0 = time.monotonic()
-    with open(log_path, "w") as log:
-        log.write(" ".join(cmd) + "\n")
-        log.flush()
-        proc = subprocess.run(
-            cmd, stdout=log, stderr=subprocess.STDOUT, env=tool_env(),
-            cwd=rd, timeout=timeout,
-        )
-    seconds = time.monotonic() - t0
+    rc, seconds = run_logged(cmd, log_path, rd, timeout)
     text = log_path.read_text(errors="replace")
     passed = PASS_PHRASE in text and KLAYOUT_PASS in text
     failed = FAIL_PHRASE in text or KLAYOUT_FAIL in text
-    if proc.returncode != 0 or passed == failed:
+    if rc != 0 or passed == failed:
         raise VerificationError(
-            f"LVS gave no verdict (exit {proc.returncode}); see {log_path}"
+            f"LVS gave no verdict (exit {rc}); see {log_path}"
         )
     lvsdb = next(iter(sorted(rd.glob("*.lvsdb"))), None)
     cir = next(iter(sorted(rd.glob("*_extracted.cir"))), None)
@@ -135,7 +127,7 @@ def run_lvs(
         match=passed,
         log_path=log_path,
         summary=_summary(text, rd),
-        returncode=proc.returncode,
+        returncode=rc,
         seconds=seconds,
         lvsdb_path=lvsdb,
         extracted_path=cir,

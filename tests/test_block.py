@@ -23,12 +23,30 @@ def test_netlist_cells_come_from_the_library():
     mod = block.read_verilog()
     assert mod.name == block.TOP
     assert set(mod.cells) <= set(library.ALL)
-    for needed in ("udsel_mux2_x1", "udsel_drv_x2", "udsel_drv_x4", "udsel_term50", "udsel_term100",
-                   "udsel_cmos2cml", "udsel_ef_x1", "udsel_tap", "udsel_guard", "udsel_decap"):
-        assert needed in mod.cells
+    # the demonstrator uses every cell of the library at least once (issue 6)
+    assert sorted(set(library.ALL) - set(mod.cells)) == []
+    assert len(library.ALL) == 18
     taps = sum(i.cell == "udsel_tap" for i in mod.instances)
     guards = sum(i.cell == "udsel_guard" for i in mod.instances)
     assert taps == guards >= 1  # one of each per row (flow.tcl)
+
+
+def test_each_bias_net_has_exactly_one_source():
+    """udsel_bias drives VB, udsel_replica its own VBR; VB is no longer a block port."""
+    mod = block.read_verilog()
+    assert "VB" not in mod.ports
+    sources = {"udsel_bias", "udsel_replica"}
+    driven = {}
+    for i in mod.instances:
+        if i.cell in sources:
+            driven.setdefault(i.conns["VB"], []).append(i.cell)
+    assert driven == {"VB": ["udsel_bias"], "VBR": ["udsel_replica"]}
+    # every other VB pin is on one of the two driven nets, and both nets have loads
+    loads = {}
+    for i in mod.instances:
+        if "VB" in i.conns and i.cell not in sources:
+            loads.setdefault(i.conns["VB"], []).append(i.name)
+    assert set(loads) == {"VB", "VBR"}
 
 
 def test_reference_has_one_x_line_per_instance(tmp_path):
@@ -107,6 +125,9 @@ def test_floorplan_rows_are_udsel_sites_alternating(summary):
     assert [o for _, o in rows] == [("N" if i % 2 == 0 else "FS") for i in range(len(rows))]
     assert "CoreSite" not in d
     assert summary["floorplan"]["route_drvs"] == 0
+    # the two bias nets never meet through abutting VB trunks (flow.tcl stops otherwise)
+    log = (block.OUT / "openroad.log").read_text()
+    assert re.search(r"^VB_ABUT \d+ abutting VB pairs, 0 on different bias nets", log, re.M)
 
 
 def test_routing_stays_on_metal2_to_metal5(summary):

@@ -98,11 +98,39 @@ if {$rows < 1 || [llength $guards] != $rows} {
   puts stderr "flow.tcl: need one udsel_tap and one udsel_guard per row (taps $rows, guards [llength $guards])"
   exit 3
 }
+# bias nets: every cell with a VB pin has a full-width Metal3 VB trunk that joins the trunk of
+# an abutting neighbour. With more than one bias net (udsel_bias and udsel_replica each drive
+# their own), the cells of every bias net but the largest are padded by one site on each side
+# (so they never abut a cell of another bias net); after placement any abutting pair on
+# different bias nets stops the flow.
+set vb_groups [dict create]
+foreach inst [$block getInsts] {
+  set it [$inst findITerm VB]
+  if {$it eq "NULL" || $it eq ""} { continue }
+  set n [$it getNet]
+  if {$n eq "NULL" || $n eq ""} {
+    puts stderr "flow.tcl: [$inst getName] has its VB pin unconnected"
+    exit 3
+  }
+  dict lappend vb_groups [$n getName] $inst
+}
+set vb_main ""
+dict for {n insts} $vb_groups {
+  if {$vb_main eq "" || [llength $insts] > [llength [dict get $vb_groups $vb_main]]} { set vb_main $n }
+}
+set vb_padded {}
+dict for {n insts} $vb_groups {
+  puts "BIASNET $n [llength $insts] cells[expr {$n eq $vb_main ? {} : { (padded 1 site each side)}}]"
+  if {$n ne $vb_main} { lappend vb_padded {*}$insts }
+}
+# the padding takes row length too (not counted as cell area in the utilisation)
+set pad_w [expr {2 * $site_w * [llength $vb_padded]}]
+
 set taps   [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $taps]
 set guards [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $guards]
 
 # row length: the movable cells at UTIL, at least the widest cell, plus the two end cells
-set inner [expr {max($movable_w / ($rows * $util), $max_w + 4 * $site_w)}]
+set inner [expr {max(($movable_w + $pad_w) / ($rows * $util), $max_w + 4 * $site_w)}]
 set core_w [expr {ceil(($inner + $tap_w + $guard_w) / $site_w) * $site_w}]
 set core_h [expr {$rows * $row_h}]
 set cx0 4.80
@@ -165,12 +193,47 @@ stage place
 add_global_connection -net VCC -pin_pattern {^VCC$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
+if {[llength $vb_padded]} {
+  set_placement_padding -instances [get_cells [lmap i $vb_padded {$i getName}]] -left 1 -right 1
+}
 global_placement -density [expr {min(0.9, $util + 0.1)}] -skip_io -pad_left 1 -pad_right 1
 detailed_placement
 check_placement -verbose
 optimize_mirroring
 detailed_placement
 check_placement -verbose
+
+# no two abutting cells on different bias nets (their Metal3 VB trunks would short)
+proc vb_net {inst} {
+  set it [$inst findITerm VB]
+  if {$it eq "NULL" || $it eq ""} { return "" }
+  return [[$it getNet] getName]
+}
+set by_row [dict create]
+foreach inst [$block getInsts] {
+  set bb [$inst getBBox]
+  dict lappend by_row [$bb yMin] [list [$bb xMin] [$bb xMax] $inst]
+}
+set vb_abut 0
+set vb_short 0
+dict for {y items} $by_row {
+  set items [lsort -integer -index 0 $items]
+  for {set k 1} {$k < [llength $items]} {incr k} {
+    lassign [lindex $items [expr {$k - 1}]] ax0 ax1 a
+    lassign [lindex $items $k] bx0 bx1 b
+    if {$ax1 != $bx0} { continue }
+    set na [vb_net $a]
+    set nb [vb_net $b]
+    if {$na eq "" || $nb eq ""} { continue }
+    incr vb_abut
+    if {$na ne $nb} {
+      puts stderr "flow.tcl: [$a getName] ($na) abuts [$b getName] ($nb): VB trunks would short"
+      incr vb_short
+    }
+  }
+}
+puts "VB_ABUT $vb_abut abutting VB pairs, $vb_short on different bias nets"
+if {$vb_short} { exit 3 }
 
 stage power
 set_voltage_domain -power VCC -ground VSS

@@ -448,7 +448,7 @@ def run_openroad(out: Path, threads: int, util: float, log=print) -> dict:
                            stdout=f, stderr=subprocess.STDOUT, env=env, cwd=ROOT)
     text = logf.read_text(errors="replace")
     for ln in text.splitlines():
-        if ln.startswith(("FLOORPLAN", "ROWS", "STAGE", "ROUTE_DRVS")):
+        if ln.startswith(("FLOORPLAN", "ROWS", "BIASNET", "VB_ABUT", "STAGE", "ROUTE_DRVS")):
             log(f"    {ln}")
     if p.returncode != 0:
         tail = "\n".join(text.splitlines()[-15:])

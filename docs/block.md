@@ -15,26 +15,39 @@ below comes from it).
 builds, abstracts, merges and includes in the LVS reference exactly the modules instantiated
 there. `flow.tcl` takes the number of rows from the number of `udsel_tap` instances.
 
-| function | instances |
-|---|---|
-| CMOS selects S0, S1, BY, RT to CML select level | 4 x udsel_cmos2cml |
-| clock CK_P/CK_N (data level) to select level | udsel_ef_x1 |
-| 4:1 mux tree D0..D3 -> M | 2 x udsel_mux2_x1 (S0), udsel_mux2_x2 (S1) |
-| retiming: half-cycle latch of M, retiming mux M/Q on BY | udsel_latch_x1 (clock swapped), udsel_mux2l_x1 |
-| pre-driver: retimed or direct, drives both drivers | udsel_mux2_x4 (RT) |
-| two line drivers on one differential line LINE_P/LINE_N | udsel_drv_x2, udsel_drv_x4 |
-| line terminations | udsel_term50 (2 x 50 ohm to VCC), udsel_term100 (100 ohm across) |
-| per row: tap at the left end, guard at the right end; decaps placed | 8 x udsel_tap, 8 x udsel_guard, 4 x udsel_decap |
+The block instantiates **every cell of the library** (`udsel.cells.library.ALL`, 18 cells,
+43 instances); `tests/test_block.py` asserts it.
 
-Every cell that builds today is used. Not used, because they do not build (measured
-2026-12-16): **udsel_bias** and **udsel_replica** (placement infeasible: an rppd is 5.61 /
-5.69 um tall, the template's interior band is 5.31 um), **udsel_mux4_x1** (routing timed out
-after 300 s: 33 nets on 15 Metal3 tracks), **udsel_ef_x2** (no netlist). So **VB is a block
-port** (tail bias from outside). When udsel_bias builds, instantiate it driving VB and drop the
-port. udsel_bias and udsel_replica must not both drive the same VB: the Metal3 VB track runs
-through every cell, so a second bias would need its own rows and a second VB net.
+| function | instances | bias net |
+|---|---|---|
+| tail bias, fixed ~2 mA reference | udsel_bias -> VB | (source of VB) |
+| tail bias, swing-regulated (0.36 V on 180 ohm) | udsel_replica -> VBR | (source of VBR) |
+| CMOS selects S0, S1, BY, RT to CML select level | 4 x udsel_cmos2cml | VB |
+| clock CK_P/CK_N (data level) to select level, one follower per clocked cell | udsel_ef_x1 (latch clock CKL), udsel_ef_x2 (retiming-mux clock CKS) | VB |
+| 4:1 mux tree D0..D3 -> M (retimed path) | 2 x udsel_mux2_x1 (S0), udsel_mux2_x2 (S1) | VBR |
+| 4:1 in one cell D0..D3 -> N (direct path, same selection S0/S1) | udsel_mux4_x1 | VBR |
+| retiming: half-cycle latch of M, retiming mux M/Q on BY | udsel_latch_x1 (CKL swapped), udsel_mux2l_x1 (CKS) | VBR |
+| pre-driver: retimed R or direct N on RT, drives both drivers | udsel_mux2_x4 | VBR |
+| two line drivers on one differential line LINE_P/LINE_N | udsel_drv_x2, udsel_drv_x4 | VB |
+| line terminations | udsel_term50 (2 x 50 ohm to VCC), udsel_term100 (100 ohm across) | - |
+| per row: tap at the left end, guard at the right end; decaps placed | 10 x udsel_tap, 10 x udsel_guard, 4 x udsel_decap | - |
 
-Ports: D0_P..D3_N, S0, S1, BY, RT, CK_P, CK_N, PD, VB, LINE_P, LINE_N (Metal4 pins on the die
+**Two bias nets.** udsel_bias and udsel_replica are both VB *sources* (bias: Q1 diode-connected
+on VB; replica: Q1's collector/base driven by the follower Q4 of its regulation loop) and neither
+has a reference input (netlists/udsel_bias.cdl, netlists/udsel_replica.cdl), so one cannot be
+the other's reference, and on one node two diode-connected references would fight. VB is no
+longer a block port: udsel_bias drives VB for the select converters, clock followers and line
+drivers; udsel_replica drives its own net VBR for the data-path logic whose swing is its own
+tail current on its own rppd load (mux2_x1, mux2_x2, mux4_x1, latch_x1, mux2l_x1, mux2_x4).
+Both power down with PD, together with every cell they feed (docs/supply.md system rules).
+Every VB-using cell has a full-width Metal3 VB trunk that joins an abutting neighbour's, so
+`flow.tcl` groups the cells by the net on their VB pin, pads the cells of every bias net but
+the largest (here VBR, 8 cells) by one site on each side (`set_placement_padding`, the row
+length grows by the padding), and after placement **stops** if two abutting cells are on
+different bias nets (`VB_ABUT` line in openroad.log; measured: 0 abutting VB pairs). LVS
+confirms VB and VBR as two nets.
+
+Ports: D0_P..D3_N, S0, S1, BY, RT, CK_P, CK_N, PD, LINE_P, LINE_N (Metal4 pins on the die
 edge) and VCC, VSS (Metal2 strap pins).
 
 ## Floorplan (flow/block/flow.tcl)
@@ -42,14 +55,14 @@ edge) and VCC, VSS (Metal2 strap pins).
 | item | value |
 |---|---|
 | tech | the kit's `sg13g2_tech.lef` (ORFS platform copy) + the block LEF written from `build/gds` |
-| rows | **UdselSite only** (0.48 x 7.56 um); the kit's CoreSite LEF is never read. 8 rows, alternating R0/MX so VSS and VCC rails are shared; the flow stops if any master is not 7.56 um on UdselSite |
-| core / die | 479.52 x 60.48 um core at (4.80, 7.56); die 489.12 x 75.60 um; row utilisation 0.46 (UTIL 0.45 asked) |
+| rows | **UdselSite only** (0.48 x 7.56 um); the kit's CoreSite LEF is never read. 10 rows, alternating R0/MX so VSS and VCC rails are shared; the flow stops if any master is not 7.56 um on UdselSite |
+| core / die | 505.92 x 75.60 um core at (4.80, 7.56); die 515.52 x 90.72 um; row utilisation 0.457 (UTIL 0.45 asked; 2234.40 um of cells in 10 rows plus the VBR padding) |
 | end cells | udsel_tap at the left end, udsel_guard at the right end of each row, FIRM before placement |
 | placement | global_placement -density 0.55, detailed_placement, optimize_mirroring, check_placement |
 | power | global_connect VCC/VSS; Metal1 followpins 0.80 um on every row edge (inside the cells' rails: VSS 2 x 0.70, VCC 2 x 0.40); two Metal2 straps (VSS, VCC, 0.80 um) in the guard column, which has no cell Metal2/Metal3, joined to every followpin by Via1; the straps are the VCC/VSS pins |
 | tracks | Metal3/Metal5 at 0.21 + 0.42 k (the cells' trunk grid), Metal2/Metal4 at 0.24 + 0.48 k |
 | routing | signals Metal2..Metal5 (`set_routing_layers`), TopMetal unused; global_route + detailed_route; 0 violations left by TritonRoute |
-| VB | one net; abutting cells join their VB trunks, the router joins the rest (LVS confirms one VB net) |
+| VB, VBR | two bias nets, each with one source; cells of VBR padded one site each side, no abutment across nets (checked); the router joins each net (LVS confirms two nets) |
 | parasitics | OpenRCX with the platform's `IHP_rcx_patterns.rules` -> SPEF for STA |
 
 Block LEF (`build/block/udsel.lef`, written by `udsel.flow.block.write_block_lef` with the
@@ -66,7 +79,8 @@ block pins x/2 with x/25 labels), every macro cell emptied and filled with the c
 63/0, the deck's text layer). **Min-area patches**: TritonRoute left Metal4 under Mn.d
 (0.144 um2) in two shapes: a Via3+Via4 stack (0.21 x 0.29 um) and a one-track jog between two
 Via3 (0.20 x 0.71 um = 0.142 um2). The merge lengthens every merged routing polygon under Mn.d
-along its preferred direction to the rule (5 in the measured run, all Metal4); DRC checks the
+along its preferred direction to the rule (2 in the measured run, both Metal4; 5 in the
+earlier 14-cell block); DRC checks the
 result. Without the patches the kit's DRC reported 5 x M4.d.
 
 ## LVS reference
@@ -86,28 +100,37 @@ strict port check.
 
 ## Measured
 
-Development machine (8 cores), cells already built, 2026-12-16:
+Development machine (8 cores), all 18 cells already built, 2026-12-16, from
+`build/block/summary.json` of the `pytest tests/test_block.py` run (pinned to 6 cores,
+`taskset -c 2-7`; DRC and LVS side by side, one process each):
 
 | stage | time |
 |---|---|
-| block LEF from 14 GDS | 0.3 s |
-| OpenROAD (floorplan, place, power, route, RCX, DEF) | 3.2 s (route 2.8 s) |
-| merge DEF + GDS | 0.1 s |
-| kit DRC, `--no_density`, mp=1 | 139.7 s: **0 errors** in 862 rule categories |
-| kit LVS, deep (parallel to DRC) | 19.6 s: **match** ("Congratulations! Netlists match.") |
-| total | 143 s |
+| block LEF from 18 GDS | 0.4 s |
+| OpenROAD (floorplan, place, power, route, RCX, DEF) | 4.9 s (route 4.5 s) |
+| merge DEF + GDS | 0.2 s |
+| kit DRC, `--no_density`, mp=1 | 203.2 s: **0 errors** in 862 rule categories |
+| kit LVS, deep (parallel to DRC) | 33.7 s: **match** |
+| STA typ + slow | 0.2 s |
+| total | 209.1 s (pytest: 11 passed in 209.3 s) |
 
-Clean clone, `tests/test_block.py` on two cores (`taskset -c 0,1`): 236 s in all: building
-the 14 cells 73 s (cmos2cml 45 s, mux2l_x1 28 s, ef_x1 26 s, the rest < 12 s each),
-OpenROAD 3.9 s, DRC 157 s, LVS 23 s; 0 DRC errors, LVS match. Well inside the CI budget
-(~15 min on 2 cores).
+On two cores (`taskset -c 2,3`, as CI), cells built: total 270.2 s (OpenROAD 15.8 s, DRC
+253.3 s, LVS 48.2 s; 0 DRC errors, LVS match). DRC is the whole cost; `--mp=2` on the same two
+cores was tried and gave 239.2 s for DRC (with LVS alongside), so the flow keeps mp=1. The
+14-cell block took 143 s (8 cores) / 236 s (2 cores, cells built from scratch).
+From a clean clone the CI run also builds the 18 cells (not measured here with all 18; the
+14-cell figure was 73 s on 2 cores).
 
 STA (`flow/block/sta.tcl`, OpenSTA, SPEF from OpenRCX, CK_P a 0.2 ns clock, selects/PD false
-paths, 0.1 pF on the line): runs when `lib/udsel_typ.lib` and `lib/udsel_slow.lib` exist. At
-the time of writing they are being written by another helper and lack udsel_mux2_x1..x4,
-udsel_mux2l_x1, udsel_latch_x1 and udsel_drv_x4 (some of these appeared while this was
-measured), so OpenSTA makes black boxes of them and no block path can be timed; the driver
-reports that per corner and `test_sta_when_liberty_exists` fails until the libraries cover the
-block's cells (it skips only when the files do not exist at all). The script was exercised
-with a throw-away Liberty (not committed): D0_P -> LINE_P is found through the tree, latch,
-retiming mux, pre-driver and driver.
+paths, 0.1 pF on the line) with `lib/udsel_typ.lib` and `lib/udsel_slow.lib`, which now hold
+all 18 cells (no black boxes):
+
+| corner | WNS | TNS | constrained paths | D0_P -> LINE_P (unconstrained arrival) |
+|---|---|---|---|---|
+| typ | +0.0160 ns | 0.0000 ns | 2 | 0.1063 ns |
+| slow | **-0.0028 ns** | -0.0028 ns | 2 | 0.1323 ns |
+
+The worst path at slow is the half-cycle one: u_lat (CK falling) -> u_ml -> u_pre -> u_drv4 ->
+LINE_P, 0.2028 ns arrival against 0.2000 ns; the pre-driver's Z_N slew there is 0.567 ns into
+0.096 pF (P_N feeds both drivers). It is reported, not waived; `test_sta_when_liberty_exists`
+checks that the paths are timed, not the slack.

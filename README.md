@@ -11,6 +11,12 @@ make library   # creates .venv if missing, builds every cell (build/gds/) and ev
 make test      # the test suite (the CI gate, .ci/run, calls this)
 ```
 
+`make library` builds the 18 cells on two processes (`JOBS=2`), writes `lef/udsel.lef`, then
+extracts every cell with klayout-pex and writes `lib/udsel_{typ,slow}.lib` and `datasheets/` from
+ngspice on the extracted netlists (about half an hour on two ngspice jobs; results are cached in
+`build/char/`, so a second run only rewrites the files). `make test` builds the library once from
+source (both pytest workers share that build) and runs every check; it prints the slowest stages.
+
 A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2` and the tools KLayout, ngspice, Icarus Verilog, Verilator, OpenROAD on PATH.
 The Makefile installs uv into `.venv/.uv` and with it 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0'
@@ -21,7 +27,7 @@ The Makefile and the `udsel` CLI set `PDK=ihp-sg13g2` (the machine's default nam
 ## The `udsel` command (`.venv/bin/udsel`)
 
 ```
-udsel build [CELL ...] [--all] [--views] [--rules FILE]
+udsel build [CELL ...] [--all] [--views] [--rules FILE] [-j N]
 udsel drc CELL      # kit DRC, --no_density, between tap cells and in an abutment array
 udsel lvs CELL      # kit LVS against netlists/<cell>.cdl (verdict read from the log)
 udsel rules         # the rule table in use, name -> um, as JSON (from the kit's DRC deck)

@@ -111,11 +111,21 @@ def ensure_built(cell: str) -> Path:
 def extract(cell: str, gds: Path | None = None, cdl: Path | None = None,
             out_dir: Path | None = None, force: bool = False, threads: int = 2,
             timeout: float = 1800) -> PexResult:
-    """Run kpex (2.5D, CC) on the cell; reuse the previous run while GDS and CDL are unchanged."""
+    """Run kpex (2.5D, CC) on the cell; reuse the previous run while GDS and CDL are unchanged.
+    One run per output directory at a time (a file lock: the pytest workers, and threads of
+    one process, may ask for the same cell together; the second one then finds the cache)."""
+    import fcntl
     gds = Path(gds) if gds else ensure_built(cell)
     cdl = Path(cdl) if cdl else NETLIST_DIR / f"{cell}.cdl"
     out = Path(out_dir) if out_dir else PEX_DIR / cell
     out.mkdir(parents=True, exist_ok=True)
+    with open(out / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _extract(cell, gds, cdl, out, force, threads, timeout)
+
+
+def _extract(cell: str, gds: Path, cdl: Path, out: Path, force: bool, threads: int,
+             timeout: float) -> PexResult:
     stamp = out / "stamp.json"
     digest = _digest(gds, cdl)
     run_dir = out / f"{cell}__{cell}"

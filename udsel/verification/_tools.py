@@ -5,6 +5,8 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
+from udsel.technology.kit import kit_dir, pdk_root, tool_env  # noqa: F401 (re-exported)
+
 
 class VerificationError(RuntimeError):
     """The deck could not give a verdict (no result, crash, bad input).
@@ -14,29 +16,13 @@ class VerificationError(RuntimeError):
     """
 
 
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
 def tech_dir() -> Path:
-    return pdk_root() / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+    return kit_dir() / "libs.tech" / "klayout" / "tech"
 
 
 def python_exe() -> str:
     """The tools' Python (has the klayout module the kit scripts import)."""
     return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-
-
-def tool_env() -> dict[str, str]:
-    """Environment for the deck subprocess.
-
-    The session environment may say PDK=sky130A; the decks must always see
-    the IHP kit, so PDK is forced here.
-    """
-    env = dict(os.environ)
-    env["PDK"] = "ihp-sg13g2"
-    env["PDK_ROOT"] = str(pdk_root())
-    return env
 
 
 def clear_stale(run_dir: Path, patterns: tuple[str, ...]) -> None:

@@ -48,6 +48,19 @@ def spiceinit_path() -> Path:
     return Path(PDK_ROOT) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
 
 
+def write_spiceinit(tdir: Path) -> Path:
+    """The kit's .spiceinit beside the deck, with one OpenMP thread per ngspice.
+
+    ngspice sets its OpenMP thread count from its own `num_threads` (default: every core) and
+    ignores OMP_NUM_THREADS. Two ngspice runs on two cores then spin against each other:
+    measured on a 12 ns mux2_x2 bench, two runs on two cores took 153 s with the default and
+    3.0 s with num_threads=1 (one run alone: 2.4 s on two threads, 4.0 s on one).
+    """
+    out = tdir / ".spiceinit"
+    out.write_text("set num_threads=1\n" + spiceinit_path().read_text())
+    return out
+
+
 def ngspice_env() -> dict[str, str]:
     env = dict(os.environ)
     env["PDK_ROOT"] = PDK_ROOT
@@ -94,7 +107,7 @@ def run_deck(deck: str, subckts: dict[str, str] | None = None, timeout: float = 
     """
     with tempfile.TemporaryDirectory(prefix="udsel_ng_") as tmp:
         tdir = Path(tmp)
-        shutil.copy(spiceinit_path(), tdir / ".spiceinit")
+        write_spiceinit(tdir)
         for fname, text in (subckts or {}).items():
             (tdir / fname).write_text(text)
         (tdir / "bench.sp").write_text(deck)

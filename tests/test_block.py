@@ -14,7 +14,7 @@ from udsel.flow import block
 
 
 @pytest.fixture(scope="module")
-def summary():
+def summary(built_library):
     return block.run_block(jobs=2)
 
 

@@ -18,7 +18,7 @@ CELLS = ["udsel_mux2_x1", "udsel_ef_x1"]
 
 
 @pytest.fixture(scope="module", params=CELLS)
-def extracted(request):
+def extracted(request, built_library):
     cell = request.param
     res = extract(cell)
     return cell, res, parse_pex(res.spice)

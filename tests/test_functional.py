@@ -50,7 +50,7 @@ def _swapped_netlist(cell: str) -> dict[str, str]:
 
 
 @pytest.fixture(scope="module")
-def runs():
+def runs(built_library):
     """ngspice samples of every cell at both conditions, plus the damaged netlist."""
     t0 = time.monotonic()
     for c in sorted(set(CELLS) | {"udsel_bias", "udsel_term50"}):

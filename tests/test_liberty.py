@@ -104,7 +104,7 @@ def _resim(cell: str, text: str):
 
 
 @pytest.fixture(scope="module")
-def resimulated():
+def resimulated(built_library):
     text = TYP.read_text()
     cells = _cells_with_arcs(text)
     assert {"udsel_mux2_x1", "udsel_drv_x2", "udsel_ef_x1", "udsel_cmos2cml"} <= set(cells)

@@ -80,7 +80,11 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
     if w2 + sp > _u(TRACK):
         raise RoutingError(f"{cell}: routing infeasible: Metal3 pitch {TRACK} < Mn.a+Mn.b")
 
-    s = z3.Solver()
+    # a fresh context per call: z3's global context keeps every term made before, and the model
+    # it finds then depends on which cells were routed earlier in the same process (measured:
+    # udsel_bias routed alone and after udsel_cmos2cml put its PD trunk on different tracks)
+    ctx = z3.Context()
+    s = z3.Solver(ctx=ctx)
     s.set("timeout", int(timeout_s * 1000))
     s.set("random_seed", 1)
     s.set("unsat_core", True)
@@ -91,9 +95,9 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
         groups.setdefault(group, []).extend(cons)
     nets = sorted({p.net for p in pins} | set(fixed))
     signal = [n for n in nets if n not in rails]
-    K = {n: z3.Int(f"k_{n}") for n in signal}
-    LO = {n: z3.Int(f"lo_{n}") for n in signal}
-    HI = {n: z3.Int(f"hi_{n}") for n in signal}
+    K = {n: z3.Int(f"k_{n}", ctx) for n in signal}
+    LO = {n: z3.Int(f"lo_{n}", ctx) for n in signal}
+    HI = {n: z3.Int(f"hi_{n}", ctx) for n in signal}
     # a Via2 on a track needs Metal2 beyond it; rows flip and abut, so that Metal2 must stay
     # Mn.b/2 inside the row: the outermost tracks cannot take a via
     H = _u(tpl.height)
@@ -113,16 +117,16 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
 
     def track_y(n):
         if n == "VSS":
-            return z3.IntVal(vss_y)
+            return z3.IntVal(vss_y, ctx)
         if n == "VCC":
-            return z3.IntVal(vcc_y)
+            return z3.IntVal(vcc_y, ctx)
         return _u(TRACK / 2) + _u(TRACK) * K[n]
 
     S, SPAN = {}, {}
     for pi, p in enumerate(pins):
         if not p.access:
             raise RoutingError(f"{cell}: routing: pin {p.inst}.{p.term} ({p.net}) has no access column")
-        sel = [z3.Bool(f"s_{pi}_{i}") for i in range(len(p.access))]
+        sel = [z3.Bool(f"s_{pi}_{i}", ctx) for i in range(len(p.access))]
         s.add(z3.PbEq([(b, 1) for b in sel], 1))
         ty = track_y(p.net)
         if p.bridge_to is not None:
@@ -206,7 +210,7 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
             track(f"mirror nets {na}/{nb}", K[na] == K[nb], LO[na] + HI[nb] == W, LO[nb] + HI[na] == W)
     names = {}
     for gi, (g, cons) in enumerate(sorted(groups.items())):
-        lit = z3.Bool(f"g{gi}")
+        lit = z3.Bool(f"g{gi}", ctx)
         names[str(lit)] = g
         s.assert_and_track(z3.And(cons), lit)
     t0 = time.perf_counter()

@@ -97,3 +97,19 @@ def test_placement_infeasible_names_the_device():
     t = template()
     with pytest.raises(PlacementError, match="too_tall.*interior band"):
         place([Item("too_tall", 2.0, 6.0, False)], t, cell="t")
+
+
+def test_build_does_not_depend_on_what_was_built_before(stack):
+    """The same cell built again after another cell in the same process gives the same shapes
+    (z3's global context once made the route depend on the cells routed before)."""
+    spec, first, _ = stack
+    other = parse_cdl(ROOT / "netlists" / "udsel_term100.cdl")
+    build_cell(other, {d.name: make_device(d, cell=other.name) for d in other.devices.values()},
+               template())
+    again = build_cell(spec, {d.name: make_device(d, cell=spec.name) for d in spec.devices.values()},
+                       template())
+
+    def shapes(b):
+        return {(li.layer, li.datatype): sorted(str(p) for p in db.Region(b.cell.begin_shapes_rec(i)).each())
+                for i, li in zip(b.layout.layer_indexes(), b.layout.layer_infos())}
+    assert shapes(first) == shapes(again)

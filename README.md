@@ -56,6 +56,24 @@ udsel list
 All 18 cells of docs/cells.md are generated from their hand-written netlists by the CP-SAT placer
 and the z3 router, and are kit-DRC clean (`--no_density`) in a context of flipped rows and tap
 cells and kit-LVS clean against `netlists/`; declared pairs are mirror images in the GDS.
+A cell's layout does not depend on what else was built in the same process (fresh z3 context per
+route; a test builds one cell twice around another), and GDS carry no timestamps, so
 `lef/udsel.lef` regenerates to the same bytes. Solver times: docs/solver_cost.md.
 
+What `make test` proves, beyond DRC/LVS per cell: extraction (klayout-pex 2.5D CC) keeps the
+devices and adds parasitics (tests/test_extraction.py); ngspice on every extracted logic cell
+agrees bit for bit with `verilog/udsel.v` at typ and slow, Z in power-down included
+(tests/test_functional.py); one arc of each cell re-simulates within 10 % of `lib/`
+(tests/test_liberty.py); the demonstrator block `udsel_demo` (every cell) goes through OpenROAD
+and its merged GDS is DRC clean and LVS matches (tests/test_block.py, docs/block.md); no cell
+equals a kit cell in Activ/GatPoly/Metal1 (tests/test_xor.py); and each damaged copy or planted
+fault (spacing cut, only contact removed, inputs swapped, LEF pin moved, Liberty delay halved,
+floating PD gate, tail cut, select/data swapped, termination contact removed) is caught
+(tests/test_faults.py and the tests named in its docstring).
+
+ngspice runs with `set num_threads=1` in the `.spiceinit` written beside each deck: its OpenMP
+threads ignore OMP_NUM_THREADS, and two default runs on two cores took 153 s where one-thread
+runs took 3 s.
+
 Cells and pins: docs/cells.md. The template: docs/template.md. Supply and SOA: docs/supply.md.
+The block: docs/block.md.

@@ -4,7 +4,7 @@ Per cell: the hand-written netlist is valid (pins, devices, driven gates,
 annotations); in the active state the DC operating point reaches the swing;
 standby supply current at 125 C is below the cell's limit; no npn13G2 exceeds
 Vce = 1.6 V in any power state or PD transition.  A reduced corner set runs
-here (typ 27 C, slow 125 C, fast 125 C); the full sweep that fills
+here at every corner (typ, slow, fast) at 27 C and 125 C; the full sweep that fills
 docs/supply.md is ``python -m udsel.characterisation.soa``.
 
 The last tests damage netlists on purpose (floating PD gate, tail base only
@@ -24,7 +24,7 @@ from udsel.characterisation.benches import CELLS, SPECS, run_cell, swing_ok
 from udsel.characterisation.netlist import cell_path, load_cell, parse_cdl, to_ngspice
 
 VCE_LIMIT = 1.6
-CONDITIONS = [("typ", 27.0), ("slow", 125.0), ("fast", 125.0)]
+CONDITIONS = [(c, t) for c in ("typ", "slow", "fast") for t in (27.0, 125.0)]
 SIM_CELLS = [c for c in CELLS if SPECS[c].kind in ("logic", "driver", "bias")]
 TERM_CELLS = [c for c in CELLS if SPECS[c].kind.startswith("term")]
 # 2 cores: two ngspice runs at a time (never more than 3)
@@ -108,6 +108,7 @@ def test_max_vce_all_states(results, cell):
         r = _get(results, cell, corner, t)
         assert r.meta["devices"], "no npn probed"
         worst = r.worst_device()
+        print(f"{cell} {corner} {t:.0f} C: max Vce {r.vce_max:.3f} V at {worst}")
         assert r.vce_max <= VCE_LIMIT, f"{corner} {t} C: Vce {r.vce_max:.3f} V at {worst}"
         for st in r.meta["states"]:           # each steady power state is present
             assert r.vce_state(st), f"state {st} missing"

@@ -3,8 +3,8 @@
 Everything in this file is **measured pre-layout**: ngspice 45 on the hand-written
 netlists (`netlists/<cell>.cdl`, no layout parasitics) with the IHP SG13G2 models
 (`PDK=ihp-sg13g2`).  The tables at the end are written by
-`python -m udsel.characterisation.soa`.  `tests/test_circuits.py` runs a reduced
-corner set (typ 27 C, slow 125 C, fast 125 C).
+`python -m udsel.characterisation.soa`.  `tests/test_circuits.py` runs every
+corner (typ, slow, fast) at 27 C and 125 C.
 
 ## Supply
 

@@ -8,13 +8,13 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing \|V(Z_P) - V(Z_N)\| | 0.357 V | 0.320 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 2 mA | 1.66 mA | active, DC operating point |
 | VCC pin current | 2 mA | 1.66 mA | active |
-| delay A -> Z, rise / fall | 844.3 / 816.4 ps | 1148.3 / 1114.7 ps | slew 0.2 ns, load 0.02 pF, positive unate |
-| output transition from A, rise / fall | 867.9 / 306.2 ps | 1329.7 / 469.3 ps | 20-80 % |
-| input capacitance A | 4.2 fF | 4.1 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 0.5 GHz | 0.4 GHz | sine on A, load 0.02 pF |
+| delay A -> Z, rise / fall | 716.2 / 712.9 ps | 970.9 / 969.2 ps | slew 0.2 ns, load 0.02 pF, positive unate |
+| output transition from A, rise / fall | 714.6 / 263.2 ps | 1097.7 / 401.7 ps | 20-80 % |
+| input capacitance A | 4.8 fF | 4.7 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | 0.6 GHz | 0.4 GHz | sine on A, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 1.01 nA | 337 pA | limit 100 nA: pass; typ 27 C: 3.94 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.99 ns | 1.66 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 28.0 fF | 26.4 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 1.19 ns | 1.02 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 27.1 fF | 26.6 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.2 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 

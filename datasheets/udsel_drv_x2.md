@@ -8,13 +8,13 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing \|V(Z_P) - V(Z_N)\| | 0.198 V | 0.179 V | line (term50), load 0.05 pF |
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | active, DC operating point |
 | VCC pin current | 106 fA | 35.5 pA | active (drivers: line current comes from the termination) |
-| delay A -> Z, rise / fall | 9.9 / 9.9 ps | 11.2 / 11.2 ps | slew 0.04 ns, load 0.2 pF, positive unate |
-| output transition from A, rise / fall | 20.9 / 20.9 ps | 23.7 / 23.7 ps | 20-80 % |
-| input capacitance A_P / A_N | 17.1 fF | 22.5 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 22.9 GHz | 20.3 GHz | sine on A, load 0.2 pF |
+| delay A -> Z, rise / fall | 9.8 / 9.8 ps | 11.2 / 11.2 ps | slew 0.04 ns, load 0.2 pF, positive unate |
+| output transition from A, rise / fall | 21.3 / 21.3 ps | 24.2 / 24.2 ps | 20-80 % |
+| input capacitance A_P / A_N | 16.8 fF | 22.2 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | 23.4 GHz | 20.7 GHz | sine on A, load 0.2 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 260 pA | 98.5 pA | limit 100 nA: pass; typ 27 C: 288 fA |
-| wake-up time (PD falls -> output within 10 %) | 1.03 ns | 1.16 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 21.3 fF | 20.2 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.98 ns | 1.43 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 22.2 fF | 21.2 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.2 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 

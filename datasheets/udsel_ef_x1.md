@@ -8,13 +8,13 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing \|V(Z_P) - V(Z_N)\| | 0.360 V | 0.360 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | active, DC operating point |
 | VCC pin current | 3.98 mA | 3.29 mA | active |
-| delay A -> Z, rise / fall | 1.6 / 1.6 ps | 2.2 / 2.2 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay A -> Z, rise / fall | 1.6 / 1.6 ps | 2.1 / 2.1 ps | slew 0.04 ns, load 0.02 pF, positive unate |
 | output transition from A, rise / fall | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 20-80 % |
 | input capacitance A_P / A_N | 2.3 fF | 2.7 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | sine on A, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 2.08 nA | 809 pA | limit 100 nA: pass; typ 27 C: 13 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.44 ns | 0.56 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 22.2 fF | 21.1 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.46 ns | 0.59 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 25.9 fF | 24.6 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 

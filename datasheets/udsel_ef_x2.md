@@ -10,11 +10,11 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | VCC pin current | 7.69 mA | 5.97 mA | active |
 | delay A -> Z, rise / fall | 1.1 / 1.1 ps | 1.5 / 1.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
 | output transition from A, rise / fall | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 20-80 % |
-| input capacitance A_P / A_N | 4.3 fF | 4.9 fF | charge over an edge |
+| input capacitance A_P / A_N | 4.4 fF | 5.1 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | sine on A, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 3.78 nA | 1.39 nA | limit 100 nA: pass; typ 27 C: 17.1 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.40 ns | 0.57 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 20.5 fF | 19.8 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.41 ns | 0.58 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 23.6 fF | 22.8 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 

@@ -8,19 +8,19 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing \|V(Z_P) - V(Z_N)\| | 0.356 V | 0.316 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | active, DC operating point |
 | VCC pin current | 3.97 mA | 3.27 mA | active |
-| delay D0 -> Z, rise / fall | 4.7 / 4.7 ps | 5.5 / 5.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D1 -> Z, rise / fall | 4.7 / 4.7 ps | 5.5 / 5.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S -> Z, rise / fall | 6.8 / 6.8 ps | 8.8 / 8.9 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 15.9 / 16.0 ps | 18.3 / 18.5 ps | 20-80 % |
-| output transition from D1, rise / fall | 15.9 / 16.0 ps | 18.4 / 18.4 ps | 20-80 % |
-| output transition from S, rise / fall | 14.8 / 14.8 ps | 16.7 / 16.8 ps | 20-80 % |
-| input capacitance D0_P / D0_N | 18.8 fF | 23.8 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 18.7 fF | 23.7 fF | charge over an edge |
-| input capacitance S_P / S_N | 18.2 fF | 23.3 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 62.2 GHz | 58.0 GHz | sine on D0, load 0.02 pF |
+| delay D0 -> Z, rise / fall | 5.1 / 5.1 ps | 6.0 / 6.0 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D1 -> Z, rise / fall | 5.1 / 5.1 ps | 6.0 / 6.0 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S -> Z, rise / fall | 6.5 / 6.5 ps | 8.2 / 8.2 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 16.1 / 16.2 ps | 18.6 / 18.7 ps | 20-80 % |
+| output transition from D1, rise / fall | 16.1 / 16.2 ps | 18.6 / 18.7 ps | 20-80 % |
+| output transition from S, rise / fall | 15.4 / 15.4 ps | 17.4 / 17.4 ps | 20-80 % |
+| input capacitance D0_P / D0_N | 18.4 fF | 23.4 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 18.8 fF | 23.7 fF | charge over an edge |
+| input capacitance S_P / S_N | 17.9 fF | 22.9 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | 53.3 GHz | 49.1 GHz | sine on D0, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 2.35 nA | 1.36 nA | limit 100 nA: pass; typ 27 C: 20.6 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.62 ns | 1.30 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 24.4 fF | 23.3 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.89 ns | 1.38 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 22.8 fF | 21.7 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 

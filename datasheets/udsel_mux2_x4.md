@@ -8,19 +8,19 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing \|V(Z_P) - V(Z_N)\| | 0.355 V | 0.314 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 7.96 mA | 6.58 mA | active, DC operating point |
 | VCC pin current | 7.91 mA | 6.48 mA | active |
-| delay D0 -> Z, rise / fall | 3.5 / 3.5 ps | 4.2 / 4.2 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D1 -> Z, rise / fall | 3.5 / 3.5 ps | 4.2 / 4.2 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S -> Z, rise / fall | 5.7 / 5.8 ps | 7.8 / 7.9 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 15.6 / 15.4 ps | 18.0 / 17.8 ps | 20-80 % |
-| output transition from D1, rise / fall | 15.9 / 15.7 ps | 18.4 / 18.2 ps | 20-80 % |
-| output transition from S, rise / fall | 14.8 / 14.3 ps | 17.1 / 16.7 ps | 20-80 % |
-| input capacitance D0_P / D0_N | 36.3 fF | 46.0 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 36.7 fF | 46.5 fF | charge over an edge |
-| input capacitance S_P / S_N | 35.6 fF | 44.8 fF | charge over an edge |
+| delay D0 -> Z, rise / fall | 3.6 / 3.6 ps | 4.3 / 4.3 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D1 -> Z, rise / fall | 3.6 / 3.6 ps | 4.3 / 4.3 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S -> Z, rise / fall | 5.8 / 5.8 ps | 7.9 / 7.8 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 15.0 / 15.9 ps | 17.4 / 18.3 ps | 20-80 % |
+| output transition from D1, rise / fall | 15.0 / 15.9 ps | 17.4 / 18.3 ps | 20-80 % |
+| output transition from S, rise / fall | 13.1 / 14.4 ps | 14.7 / 16.2 ps | 20-80 % |
+| input capacitance D0_P / D0_N | 36.9 fF | 47.0 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 36.5 fF | 46.6 fF | charge over an edge |
+| input capacitance S_P / S_N | 35.6 fF | 45.3 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | sine on D0, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 4.28 nA | 2.34 nA | limit 100 nA: pass; typ 27 C: 24.4 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.85 ns | 1.29 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 30.8 fF | 29.0 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.86 ns | 1.30 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 32.0 fF | 30.3 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 

@@ -120,6 +120,10 @@ def run_drc(
         f"--run_dir={rd}",
         "--no_density",
         f"--mp={mp}",
+        # KLayout on one thread: the deck passes this value as `threads` to every rule deck, and
+        # KLayout 0.30.8 crashed (SIGSEGV in a tl::Worker thread, exit 11) in the block's deep
+        # sg13g2_maximal run on 6 threads; one thread costs ~10 % (mux4 context 56.6 -> 62.8 s)
+        "--density_thr=1",
         *extra_args,
     ]
     rc, seconds = run_logged(cmd, log_path, rd, timeout)

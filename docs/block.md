@@ -100,26 +100,24 @@ strict port check.
 
 ## Measured
 
-Development machine (8 cores), all 18 cells already built, 2026-12-16, from
-`build/block/summary.json` of the `pytest tests/test_block.py` run (pinned to 6 cores,
-`taskset -c 2-7`; DRC and LVS side by side, one process each):
+Development machine (8 cores), all 18 cells already built, 2026-12-16, after the router change
+(fresh z3 context) and the Liberty regenerated from the re-routed cells; `python -m
+udsel.flow.block` pinned to 6 cores (`taskset -c 2-7`), DRC and LVS side by side, one process
+each, KLayout on one thread (`--density_thr=1`: the run before, on 6 threads, KLayout crashed with
+SIGSEGV in a worker thread inside sg13g2_maximal and gave no verdict):
 
 | stage | time |
 |---|---|
 | block LEF from 18 GDS | 0.4 s |
-| OpenROAD (floorplan, place, power, route, RCX, DEF) | 4.9 s (route 4.5 s) |
+| OpenROAD (floorplan, place, power, route, RCX, DEF) | 4.7 s |
 | merge DEF + GDS | 0.2 s |
-| kit DRC, `--no_density`, mp=1 | 203.2 s: **0 errors** in 862 rule categories |
-| kit LVS, deep (parallel to DRC) | 33.7 s: **match** |
+| kit DRC, `--no_density`, mp=1 | 200.9 s: **0 errors** in 862 rule categories |
+| kit LVS, deep (parallel to DRC) | 29.9 s: **match** |
 | STA typ + slow | 0.2 s |
-| total | 209.1 s (pytest: 11 passed in 209.3 s) |
+| total | 206.5 s |
 
-On two cores (`taskset -c 2,3`, as CI), cells built: total 270.2 s (OpenROAD 15.8 s, DRC
-253.3 s, LVS 48.2 s; 0 DRC errors, LVS match). DRC is the whole cost; `--mp=2` on the same two
-cores was tried and gave 239.2 s for DRC (with LVS alongside), so the flow keeps mp=1. The
-14-cell block took 143 s (8 cores) / 236 s (2 cores, cells built from scratch).
-From a clean clone the CI run also builds the 18 cells (not measured here with all 18; the
-14-cell figure was 73 s on 2 cores).
+Before the re-routing, on two cores (`taskset -c 2,3`, as CI): total 270.2 s (DRC 253.3 s, LVS
+48.2 s). DRC is the whole cost; `--mp=2` on two cores gave 239.2 s, so the flow keeps mp=1.
 
 STA (`flow/block/sta.tcl`, OpenSTA, SPEF from OpenRCX, CK_P a 0.2 ns clock, selects/PD false
 paths, 0.1 pF on the line) with `lib/udsel_typ.lib` and `lib/udsel_slow.lib`, which now hold
@@ -127,10 +125,9 @@ all 18 cells (no black boxes):
 
 | corner | WNS | TNS | constrained paths | D0_P -> LINE_P (unconstrained arrival) |
 |---|---|---|---|---|
-| typ | +0.0160 ns | 0.0000 ns | 2 | 0.1063 ns |
-| slow | **-0.0028 ns** | -0.0028 ns | 2 | 0.1323 ns |
+| typ | +0.0186 ns | 0.0000 ns | 2 | 0.1104 ns |
+| slow | 0.0000 ns | 0.0000 ns | 2 | 0.1369 ns |
 
-The worst path at slow is the half-cycle one: u_lat (CK falling) -> u_ml -> u_pre -> u_drv4 ->
-LINE_P, 0.2028 ns arrival against 0.2000 ns; the pre-driver's Z_N slew there is 0.567 ns into
-0.096 pF (P_N feeds both drivers). It is reported, not waived; `test_sta_when_liberty_exists`
-checks that the paths are timed, not the slack.
+The worst path at slow is the half-cycle one (u_lat on the falling CK -> u_ml -> u_pre -> u_drv4
+-> LINE_P); it meets the 0.2 ns clock with no margin at slow (before the re-routing it missed by
+2.8 ps). `test_sta_when_liberty_exists` checks that the paths are timed, not the slack.

@@ -13,24 +13,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 
-def _source_stamp() -> str:
-    """A hash of everything a cell's layout is made from: the generator, the netlists and the
-    kit path. A library built from the same sources is not built again by the other worker."""
-    import hashlib
-
-    h = hashlib.sha256(os.environ.get("PDK_ROOT", "").encode())
-    for p in sorted([*(ROOT / "udsel").rglob("*.py"), *(ROOT / "netlists").glob("*.cdl")]):
-        h.update(str(p.relative_to(ROOT)).encode())
-        h.update(p.read_bytes())
-    return h.hexdigest()
-
-
 @pytest.fixture(scope="session")
 def built_library():
     """Every cell built once per test run in fresh processes (`udsel build --all -j 2`, as
     `make library` does, so no state of other tests in this worker can leak into the layout);
     returns {name: Built} read from the GDS. The pytest workers share one build: the first takes a
-    lock and builds, the others wait and find the stamp of the same sources."""
+    lock and builds, the others wait and find the stamp of this test run."""
     import fcntl
     import subprocess
 
@@ -40,7 +28,7 @@ def built_library():
     t0 = time.perf_counter()
     GDS_DIR.mkdir(parents=True, exist_ok=True)
     stamp = GDS_DIR / ".library.stamp"
-    want = f"{_source_stamp()} {os.environ.get('PYTEST_XDIST_TESTRUNUID', os.getpid())}"
+    want = os.environ.get("PYTEST_XDIST_TESTRUNUID", str(os.getpid()))  # rebuilt every run
     with open(GDS_DIR / ".library.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         have = stamp.read_text() if stamp.exists() else ""

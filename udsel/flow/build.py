@@ -85,7 +85,6 @@ def build_cells(names: list[str], rules_path: str | None = None, out_dir: Path =
         library.check_name(n)
     rules = load_rules(rules_path)
     tpl = template(rules if rules_path else None)
-    built = {}
     if jobs > 1 and len(names) > 1:
         import multiprocessing as mp
         from concurrent.futures import ProcessPoolExecutor
@@ -98,6 +97,7 @@ def build_cells(names: list[str], rules_path: str | None = None, out_dir: Path =
                 log(f"[{i}/{len(names)}] {n}: {w:.2f} x {tpl.height:.2f} um -> "
                     f"{out_dir / (n + '.gds')} ({secs:.1f} s)")
         return {n: read_built(n, out_dir) for n in names}
+    built = {}
     for i, n in enumerate(names, 1):
         t0 = time.perf_counter()
         log(f"[{i}/{len(names)}] {n}")

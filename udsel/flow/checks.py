@@ -23,7 +23,7 @@ def ensure_gds(names: list[str], log=print) -> None:
 def drc_gds(gds: Path, top: str, run_dir: Path, log=print) -> dict[str, int]:
     from ..verification.drc import run_drc
 
-    res = run_drc(gds, top, run_dir, timeout=600)  # measured <= 50 s per cell context
+    res = run_drc(gds, top, run_dir, timeout=600)  # measured <= 75 s per cell context on 2 cores
     errs = {k: v for k, v in res.errors.items() if v}
     log(f"  DRC {top}: {'clean' if not errs else errs} ({res.seconds:.0f} s)")
     return errs

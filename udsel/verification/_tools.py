@@ -5,7 +5,7 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-from udsel.technology.kit import kit_dir, pdk_root, tool_env  # noqa: F401 (re-exported)
+from udsel.technology.kit import kit_dir, tool_env
 
 
 class VerificationError(RuntimeError):

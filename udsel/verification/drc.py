@@ -11,7 +11,6 @@ large layouts, so the default is mp=1.
 
 from __future__ import annotations
 
-import time
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,7 +23,6 @@ from udsel.verification._tools import (
     python_exe,
     tech_dir,
     run_logged,
-    tool_env,
 )
 
 __all__ = ["DrcResult", "VerificationError", "run_drc", "read_lyrdb"]

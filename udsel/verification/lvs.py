@@ -18,7 +18,6 @@ rppd in flat mode, ~4 s in deep mode; flat is the default.
 from __future__ import annotations
 
 import re
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,7 +27,6 @@ from udsel.verification._tools import (
     python_exe,
     tech_dir,
     run_logged,
-    tool_env,
 )
 
 __all__ = ["LvsResult", "VerificationError", "run_lvs", "PASS_PHRASE", "FAIL_PHRASE"]

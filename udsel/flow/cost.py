@@ -40,8 +40,8 @@ def main() -> None:
         lines.append(f"| {d} | {n} | {w:.2f} | {ps:.1f} | {pst} | {rs:.2f} | {nets} | {tot:.1f} |")
     lines += ["", "Growth: placement time follows its deterministic limit (linear in the device count)",
               "when the model is not proved optimal earlier; routing stays near a second up to 36",
-              "devices. Every cell is under the 30 s goal in this run (the first row carries the one-time
-import of ihp-gdsfactory)."]
+              "devices. Every cell is under the 30 s goal in this run "
+              "(the first row carries the one-time import of ihp-gdsfactory)."]
     atomic_write(ROOT / "docs" / "solver_cost.md", "\n".join(lines) + "\n")
 
 

@@ -27,7 +27,7 @@ $(VENV)/.done: pyproject.toml
 JOBS ?= 2
 library: venv
 	$(VENV)/bin/udsel build --all --views -j $(JOBS)
-	$(PY) -m udsel.views.liberty --jobs $(JOBS)
+	$(VENV)/bin/udsel characterise --jobs $(JOBS)
 
 # two workers (CI has 2 cores); each test file runs whole on one worker, so module fixtures
 # (a built library) are shared inside it; --durations prints the time of each stage

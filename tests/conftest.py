@@ -1,6 +1,7 @@
 """Shared fixtures: every test sees PDK=ihp-sg13g2 (the machine defaults to another kit) and the
 library built once per session into build/gds."""
 import os
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -41,3 +42,35 @@ def built_library():
     out = {n: read_built(n) for n in library.ALL}
     print(f"library ready in {time.perf_counter() - t0:.1f} s")
     return out
+
+
+def require(*tools: str) -> None:
+    """A test whose tool is missing fails: without the tool the suite proves nothing."""
+    missing = [t for t in tools if shutil.which(t) is None]
+    if missing:
+        pytest.fail(f"required tool(s) not on PATH: {', '.join(missing)}", pytrace=False)
+
+
+@pytest.fixture
+def tools_ngspice():
+    require("ngspice")
+
+
+@pytest.fixture
+def tools_iverilog():
+    require("iverilog", "vvp")
+
+
+@pytest.fixture
+def tools_functional():
+    require("iverilog", "vvp", "ngspice")
+
+
+@pytest.fixture
+def tools_sta():
+    require("sta")
+
+
+@pytest.fixture
+def tools_verilator():
+    require("verilator")

@@ -145,18 +145,14 @@ def test_lvs_match(summary):
     assert summary["lvs"]["match"], summary["lvs"]["log"]
 
 
-def test_sta_when_liberty_exists(summary):
-    if not all((block.LIB_DIR / f"udsel_{c}.lib").exists() for c in ("typ", "slow")):
-        assert summary["sta"] is None
-        pytest.skip("lib/udsel_typ.lib and lib/udsel_slow.lib not there yet")
+def test_sta(summary):
     import re
 
     used = set(re.findall(r"^\s*(udsel_\w+)\s", (Path(block.__file__).resolve().parents[2] / "flow" / "block"
                                                  / "udsel_demo.v").read_text(), re.M))
     for c in ("typ", "slow"):
         have = set(re.findall(r"cell \((udsel_\w+)\)", (block.LIB_DIR / f"udsel_{c}.lib").read_text()))
-        if used - have:
-            pytest.skip(f"issue 5 open: udsel_{c}.lib lacks the block's cells {sorted(used - have)}")
+        assert not used - have, f"udsel_{c}.lib lacks the block's cells {sorted(used - have)}"
     for corner in ("typ", "slow"):
         r = summary["sta"][corner]
         assert "error" not in r, r  # e.g. a Liberty without some of the block's cells

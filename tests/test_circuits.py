@@ -13,7 +13,6 @@ pulled low in PD, cut tail) and show that the checks catch them.
 from __future__ import annotations
 
 import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,7 +20,7 @@ import pytest
 
 from udsel.characterisation import benches, checks
 from udsel.characterisation.benches import CELLS, SPECS, run_cell, swing_ok
-from udsel.characterisation.netlist import cell_path, load_cell, parse_cdl, to_ngspice
+from udsel.cells.netlist import cell_path, load_cell, parse_cdl, to_ngspice
 
 VCE_LIMIT = 1.6
 CONDITIONS = [(c, t) for c in ("typ", "slow", "fast") for t in (27.0, 125.0)]
@@ -30,7 +29,7 @@ TERM_CELLS = [c for c in CELLS if SPECS[c].kind.startswith("term")]
 # 2 cores: two ngspice runs at a time (never more than 3)
 JOBS = max(1, min(3, int(os.environ.get("UDSEL_SIM_JOBS", "2"))))
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+needs_ngspice = pytest.mark.usefixtures("tools_ngspice")
 
 
 @pytest.fixture(scope="session")
@@ -70,11 +69,11 @@ def test_ngspice_view(cell):
     assert f".subckt {cell} {' '.join(sub.pins)}" in text
 
 
-def test_every_cell_of_the_contract_has_a_netlist():
-    others = {"udsel_tap", "udsel_guard", "udsel_decap"}
-    for cell in checks.contract_pins():
-        if cell not in others:
-            assert cell_path(cell).exists(), cell
+def test_every_cell_of_the_library_has_a_bench():
+    from udsel.cells import record
+    for cell in record.cells():
+        assert cell_path(cell).exists(), cell
+        if record.load(cell).kind != "physical":
             assert cell in CELLS, cell
 
 

@@ -12,7 +12,7 @@ import copy
 import pytest
 
 from udsel.extraction import compare_to_cdl, extract, parse_pex, sim_netlist
-from udsel.extraction.compare import REL, compare_cell
+from udsel.characterisation.compare import REL, compare_cell
 
 CELLS = ["udsel_mux2_x1", "udsel_ef_x1"]
 

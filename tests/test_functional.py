@@ -16,7 +16,6 @@ ngspice runs two at a time (CI has two cores).
 from __future__ import annotations
 
 import re
-import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -29,9 +28,7 @@ CELLS = F.logic_cells()
 CONDS = list(F.CONDITIONS)
 DAMAGED = "udsel_mux2_x1"
 
-pytestmark = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")
-                                     and shutil.which("ngspice")),
-                                reason="iverilog/vvp/ngspice not on PATH")
+pytestmark = pytest.mark.usefixtures("tools_functional")
 
 
 def _swapped_netlist(cell: str) -> dict[str, str]:

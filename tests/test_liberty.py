@@ -6,16 +6,16 @@
   per characterised cell is re-simulated on the extracted netlist (typ, middle slew and
   load) and must lie within 10 % of its table entry (cell_rise and cell_fall);
 * a Liberty copy with that delay halved fails the same check.
-The files are written by `python -m udsel.views.liberty`.
+The files are written by `udsel characterise` (udsel.flow.characterise).
 """
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from udsel.views.liberty import LIB_DIR, read_arc
+from udsel.flow.characterise import LIB_DIR
+from udsel.views.liberty import read_arc
 
 TYP = LIB_DIR / "udsel_typ.lib"
 SLOW = LIB_DIR / "udsel_slow.lib"
@@ -43,7 +43,7 @@ def _cells_with_arcs(text: str) -> list[str]:
     return out
 
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
+@pytest.mark.usefixtures("tools_sta")
 @pytest.mark.parametrize("lib", [TYP, SLOW], ids=["typ", "slow"])
 def test_opensta_reports_path(lib, tmp_path):
     (tmp_path / "top.v").write_text(VERILOG)
@@ -84,7 +84,7 @@ def check_point(text: str, cell: str, measured: dict[str, float], arc_pin: str,
 
 
 def _first_arc(cell: str):
-    from udsel.extraction.timing import TIMING
+    from udsel.characterisation.timing import TIMING
     t = TIMING[cell]
     arc = t.arcs[0]
     pin = arc if t.inputs[arc] == "cmos" else f"{arc}_P"
@@ -92,7 +92,7 @@ def _first_arc(cell: str):
 
 
 def _resim(cell: str, text: str):
-    from udsel.extraction.timing import resimulate_point
+    from udsel.characterisation.timing import resimulate_point
     t, arc, pin, out = _first_arc(cell)
     block = text[text.index(f"cell ({cell}) {{"):]
     tmpl = re.search(rf'related_pin : "{pin}";\s*(?:timing_\w+ : \w+;\s*)+cell_rise \((\w+)\)',

@@ -7,7 +7,7 @@ reference model of the conventions written at the top of verilog/udsel.v:
 * Z on every output in power-down, X when PD is X/Z,
 * X propagation for invalid differential inputs (P==N, X, Z, mixed),
 * two three-state drivers on one shared line (tests/cases/verilog/tb_shared_line.v),
-* pins exactly as in docs/cells.md,
+* pins and directions exactly as in the cell records (netlists/CELL.toml),
 * verilator --lint-only -Wall clean,
 * the checker itself can fail: damaged copies of the model
   (tests/cases/verilog/mutants.json) must be reported as failing.
@@ -30,14 +30,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "verilog" / "udsel.v"
-CELLS_MD = ROOT / "docs" / "cells.md"
 CASES = ROOT / "tests" / "cases" / "verilog"
 
 IVERILOG = shutil.which("iverilog")
 VVP = shutil.which("vvp")
 VERILATOR = shutil.which("verilator")
 
-needs_iverilog = pytest.mark.skipif(not (IVERILOG and VVP), reason="iverilog/vvp not on PATH")
+needs_iverilog = pytest.mark.usefixtures("tools_iverilog")
 
 DEFINES = [(), ("USE_POWER_PINS",)]
 DEFINE_IDS = ["nopower", "power"]
@@ -369,29 +368,15 @@ endmodule
 
 
 def contract() -> dict[str, list[str]]:
-    rows = {}
-    text = CELLS_MD.read_text()
-    for ln in text.splitlines():
-        m = re.match(r"\|\s*(udsel_\w+)\s*\|[^|]*\|\s*([^|]*)\|", ln)
-        if m:
-            rows[m.group(1)] = m.group(2).strip()
-    out = {}
-    for name, pins in rows.items():
-        if pins == "-":
-            out[name] = []
-        elif pins.startswith("same as"):
-            out[name] = None  # resolved below
-            out[name + "@ref"] = pins.split()[-1]
-        elif "D0_P..D3_N" in pins:
-            ds = [f"D{i}_{s}" for i in range(4) for s in "PN"]
-            out[name] = ds + pins.replace("D0_P..D3_N", "").split()
-        else:
-            out[name] = pins.split()
-    for k in [k for k in out if k.endswith("@ref")]:
-        name = k[:-4]
-        out[name] = out["udsel_" + out[k]]
-        del out[k]
-    return out
+    """cell -> pins (without VCC VSS), from the cell records (netlists/CELL.toml)."""
+    from udsel.cells import record
+    return {c: [p for p in r.pins if p not in ("VCC", "VSS")]
+            for c, r in record.all_records().items()}
+
+
+def directions() -> dict[str, dict[str, str]]:
+    from udsel.cells import record
+    return {c: {p: r.pin_direction(p) for p in r.pins} for c, r in record.all_records().items()}
 
 
 def module_ports(src: str, powered: bool) -> dict[str, list[tuple[str, str]]]:
@@ -414,11 +399,12 @@ def module_ports(src: str, powered: bool) -> dict[str, list[tuple[str, str]]]:
 
 def test_pins_match_contract():
     want = contract()
-    assert len(want) == 18  # rows of the table in docs/cells.md
+    dirs_want = directions()
+    assert len(want) == 18  # the library's records
     src = MODEL.read_text()
     for powered in (False, True):
         got = module_ports(src, powered)
-        assert sorted(got) == sorted(want), "module names differ from docs/cells.md"
+        assert sorted(got) == sorted(want), "module names differ from the cell records"
         for name, pins in want.items():
             names = [p for _, p in got[name]]
             exp = (["VCC", "VSS"] if powered else []) + pins
@@ -428,12 +414,7 @@ def test_pins_match_contract():
             if powered:
                 assert dirs["VCC"] == dirs["VSS"] == "inout", name
             for p in pins:
-                if name in ("udsel_term50", "udsel_term100") and p != "PD":
-                    assert dirs[p] == "inout", (name, p)
-                elif p in ("Z_P", "Z_N", "Q_P", "Q_N") or (p == "VB" and name in ("udsel_bias", "udsel_replica")):
-                    assert dirs[p] == "output", (name, p)
-                else:
-                    assert dirs[p] == "input", (name, p)
+                assert dirs[p] == dirs_want[name][p], (name, p, "record says", dirs_want[name][p])
     # every simulated cell is in the contract and vice versa
     assert sorted(list(CELLS) + SUPPLY_ONLY) == sorted(want)
 
@@ -447,7 +428,7 @@ def test_model_header():
 # ------------------------------------------------------------------ lint
 
 
-@pytest.mark.skipif(not VERILATOR, reason="verilator not on PATH")
+@pytest.mark.usefixtures("tools_verilator")
 @pytest.mark.parametrize("defines", DEFINES, ids=DEFINE_IDS)
 def test_verilator_lint_clean(defines, tmp_path):
     cmd = [VERILATOR, "--lint-only", "-Wall", "--Mdir", str(tmp_path / "obj")]

@@ -1,6 +1,7 @@
 """udsel: build the library, check a cell, print the rule table.
 
   udsel build [CELL ...] [--all] [--views] [--rules FILE] [-j N]
+  udsel characterise [CELL ...] [--jobs N] [--force]   Liberty and datasheets (extracted cells)
   udsel drc CELL        kit DRC (--no_density) between taps and in an abutment array
   udsel lvs CELL        kit LVS against netlists/<cell>.cdl
   udsel rules [--rules FILE]   the rule table in use, name -> um, as JSON
@@ -28,9 +29,15 @@ def main(argv=None) -> int:
     b = sub.add_parser("build", help="build cells (GDS in build/gds) and, with --views, the views")
     b.add_argument("cells", nargs="*")
     b.add_argument("--all", action="store_true")
-    b.add_argument("--views", action="store_true", help="also write lef/udsel.lef")
+    b.add_argument("--views", action="store_true",
+                   help="also write lef/udsel.lef and docs/cells.md (every cell's GDS: the named "
+                        "ones built now, the others as built before)")
     b.add_argument("--rules", help="JSON rule table (name -> um) to use instead of the kit's")
     b.add_argument("-j", "--jobs", type=int, default=1, help="cells built in parallel processes")
+    ch = sub.add_parser("characterise", help="Liberty and datasheets from the extracted cells")
+    ch.add_argument("cells", nargs="*")
+    ch.add_argument("--jobs", type=int, default=3)
+    ch.add_argument("--force", action="store_true")
     d = sub.add_parser("drc", help="kit DRC of a cell in context")
     d.add_argument("cell")
     lv = sub.add_parser("lvs", help="kit LVS of a cell")
@@ -42,7 +49,9 @@ def main(argv=None) -> int:
 
     from .cells import library
     from .cells.library import CellError
+    from .cells.record import RecordError
     from .cells.spec import SpecError
+    from .flow.characterise import CharacteriseError
     from .devices import DeviceError
     from .placement import PlacementError
     from .routing import RoutingError
@@ -66,14 +75,24 @@ def main(argv=None) -> int:
             if a.views:
                 if a.rules:
                     raise RuleError("--views writes the committed views: only with the kit's rule table")
-                if set(names) != set(library.ALL):
-                    raise CellError("--views needs every cell (use --all)")
+                from .flow.build import BUILD, GDS_DIR, read_built, write_cells_doc
+
+                missing = [n for n in library.ALL if n not in built and not (GDS_DIR / f"{n}.gds").exists()]
+                if missing:
+                    raise CellError(f"--views needs every cell's GDS; not built: {', '.join(missing)} "
+                                    "(use --all)")
+                built.update({n: read_built(n) for n in library.ALL if n not in built})
                 write_lef(built)
-                from .flow.build import BUILD, GDS_DIR
+                write_cells_doc()
                 from .views.picture import png
 
                 for n in ("udsel_tap", "udsel_mux2_x1"):  # docs/template.md shows these
                     print(f"  picture {png(GDS_DIR / f'{n}.gds', BUILD / 'docs' / f'{n}.png')}")
+            return 0
+        if a.cmd == "characterise":
+            from .flow.characterise import run
+
+            run(a.cells, max(1, a.jobs), a.force)
             return 0
         if a.cmd == "drc":
             from .flow.checks import drc_cell
@@ -83,7 +102,7 @@ def main(argv=None) -> int:
             from .flow.checks import lvs_cell
 
             return 0 if lvs_cell(a.cell) else 1
-    except (CellError, SpecError, DeviceError, PlacementError, RoutingError, KitError, RuleError) as e:
+    except (CellError, SpecError, RecordError, CharacteriseError, DeviceError, PlacementError, RoutingError, KitError, RuleError) as e:
         print(f"udsel: error: {e}", file=sys.stderr)
         return 2
     return 0

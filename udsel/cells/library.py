@@ -1,15 +1,12 @@
-"""The library's cell list and how each cell is built."""
+"""The library's cell list (every record in netlists/) and how each cell is built."""
 from __future__ import annotations
 
 from ..technology.template import Template
+from . import record
 
-PHYSICAL = ["udsel_tap", "udsel_guard", "udsel_decap"]
-CML = [
-    "udsel_mux2_x1", "udsel_mux2_x2", "udsel_mux2_x4", "udsel_mux4_x1", "udsel_mux2l_x1",
-    "udsel_latch_x1", "udsel_drv_x2", "udsel_drv_x4", "udsel_cmos2cml", "udsel_bias",
-    "udsel_replica", "udsel_ef_x1", "udsel_ef_x2", "udsel_term50", "udsel_term100",
-]
-ALL = PHYSICAL + CML
+ALL = record.cells()
+PHYSICAL = [c for c in ALL if record.load(c).kind == "physical"]
+CML = [c for c in ALL if c not in PHYSICAL]
 
 
 class CellError(ValueError):
@@ -24,12 +21,10 @@ def check_name(name: str) -> None:
 def build(name: str, tpl: Template, log=print):
     """Build one cell in memory (nothing is written here)."""
     check_name(name)
-    from . import physical
-
-    if name == "udsel_tap":
-        return physical.build_tap(tpl)
-    if name == "udsel_guard":
-        return physical.build_guard(tpl)
+    rec = record.load(name)
+    if rec.layout != "netlist":
+        from . import physical
+        return getattr(physical, f"build_{rec.layout}")(tpl, name=name)
     from ..devices.factory import make_device
     from .assemble import build_cell
     from .spec import load_spec

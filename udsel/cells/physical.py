@@ -24,7 +24,7 @@ def ring_tie(ly, c, tpl: Template, W: float) -> None:
     label(ly, c, "TEXT", "sub!", snap(W / 2), snap(sum(tpl.ring_bot) / 2))
 
 
-def build_guard(tpl: Template, name="udsel_guard", sites=8) -> Built:
+def build_guard(tpl: Template, name: str, sites=8) -> Built:
     """A spacer that is nothing but the closed, contacted ptap ring: it isolates neighbours."""
     W = snap(sites * tpl.site_w)
     ly = new_layout()
@@ -34,7 +34,7 @@ def build_guard(tpl: Template, name="udsel_guard", sites=8) -> Built:
     return Built(ly, c, W, {"width": W})
 
 
-def build_tap(tpl: Template, name="udsel_tap", sites=8) -> Built:
+def build_tap(tpl: Template, name: str, sites=8) -> Built:
     """Substrate tie (the ring, on VSS) and an NWell tie (ntap to VCC through a Metal2 strap).
 
     Spacings come from the rule table: NWell over the ntap's Activ (NW.e), NWell to the ring's

@@ -1,5 +1,7 @@
 """A cell spec: devices, nets, pairs and matched groups, read from netlists/<cell>.cdl.
 
+This is the project's one CDL reader: layout (placement, routing), extraction and
+characterisation all take its result (``udsel.cells.netlist`` turns it into ngspice text).
 The netlist is written from the circuit (never extracted); its structured comments declare what
 layout must respect:  `*.pair Q1 Q2` (a differential pair, mirrored), `*.match R1 R2` (matched
 loads), `*.tail Q5` (a tail device, on the axis when alone).
@@ -17,7 +19,14 @@ MODELS = {
     "rppd": ("A", "B"),
     "sg13_hv_nmos": ("D", "G", "S", "BULK"),
     "sg13_hv_pmos": ("D", "G", "S", "BULK"),
+    "ntap1": ("A", "B"),
+    "ptap1": ("A", "B"),
 }
+# positional nodes per model as the kit's LVS deck writes them (npn13G2 and rppd carry the
+# substrate node after their terminals)
+NODES = {"npn13G2": 4, "rppd": 3, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "ntap1": 2, "ptap1": 2}
+KIND = {"npn13G2": "npn", "rppd": "res", "sg13_hv_nmos": "mos", "sg13_hv_pmos": "mos",
+        "ntap1": "tap", "ptap1": "tap"}
 
 
 class SpecError(ValueError):
@@ -29,7 +38,13 @@ class DeviceSpec:
     name: str
     model: str
     nets: dict[str, str]  # terminal -> net
-    params: dict[str, float]
+    params: dict[str, float]  # lower-case name -> SI value
+    nodes: list[str] = field(default_factory=list)   # every positional node (substrate too)
+    text: dict[str, str] = field(default_factory=dict)  # parameters as written ('Nx': '1')
+
+    @property
+    def kind(self) -> str:
+        return KIND[self.model]
 
 
 @dataclass
@@ -43,6 +58,7 @@ class CellSpec:
     # 'cell': pairs mirror about the cell's axis; 'local': each pair's halves abut and mirror about
     # their own centre (for cells with many pairs, whose nets would otherwise all cross the axis)
     axis: str = "cell"
+    path: Path | None = None
 
     def nets(self) -> dict[str, list[tuple[str, str]]]:
         out: dict[str, list[tuple[str, str]]] = {}
@@ -52,14 +68,15 @@ class CellSpec:
         return out
 
 
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+       "t": 1e12}
 
 
 def parse_value(s: str) -> float:
     """SPICE number in SI units ('0.9u' -> 9e-07)."""
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", s.strip().lower())
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", s.strip().lower())
     if not m:
-        raise ValueError(s)
+        raise ValueError(f"not a number: {s!r}")
     return float(m.group(1)) * _SI.get(m.group(2) or "", 1.0)
 
 
@@ -87,7 +104,7 @@ def parse_cdl(path: Path, cell: str | None = None) -> CellSpec:
         if low.startswith(".subckt"):
             tok = s.split()
             if cell is None or tok[1] == cell:
-                spec = CellSpec(tok[1], [t for t in tok[2:] if "=" not in t])
+                spec = CellSpec(tok[1], [t for t in tok[2:] if "=" not in t], path=path)
             continue
         if spec is None:
             continue
@@ -121,11 +138,13 @@ def parse_cdl(path: Path, cell: str | None = None) -> CellSpec:
                             f"(known: {', '.join(MODELS)})")
         nodes = words[: words.index(model)]
         terms = MODELS[model]
-        if len(nodes) < len(terms) - (1 if model.startswith("sg13_hv") else 0) and model != "npn13G2":
-            raise SpecError(f"{spec.name}: {where}: {name} has {len(nodes)} nodes, expected {terms}")
-        if model == "npn13G2" and len(nodes) < 3:
-            raise SpecError(f"{spec.name}: {where}: {name} has {len(nodes)} nodes, expected C B E [sub]")
-        spec.devices[name] = DeviceSpec(name, model, dict(zip(terms, nodes)), params)
+        if len(nodes) != NODES[model]:
+            want = " ".join(terms + (("SUB",) if NODES[model] > len(terms) else ()))
+            raise SpecError(f"{spec.name}: {where}: {name} has {len(nodes)} nodes, expected {want}")
+        if name in spec.devices:
+            raise SpecError(f"{spec.name}: {where}: device {name} defined twice")
+        text_ = dict(t.split("=", 1) for t in tok[1:] if "=" in t)
+        spec.devices[name] = DeviceSpec(name, model, dict(zip(terms, nodes)), params, nodes, text_)
     if spec is None:
         raise SpecError(f"{cell or path.stem}: no .SUBCKT {cell or ''} in {path}")
     for key, names, where in notes:

@@ -19,7 +19,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from .netlist import Subckt, load_cell, to_ngspice
+from ..cells import record
+from ..cells.netlist import Subckt, load_cell, to_ngspice
 from .spice import (CORNERS, VCC, Corner, SpiceError, fill, load_template, node_ref,
                     run_deck, vce_probe_lines, vexpr)
 
@@ -28,8 +29,16 @@ SEL_I = 2e-3          # bench emitter-follower current for select-level inputs
 STATE_STEP = 0.05
 
 
+# bench helpers: VB comes from a real bias cell, drivers drive a line terminated by a real
+# termination cell, a bias cell is read out through the mux it biases
+BIAS_SOURCE = "udsel_bias"
+LINE_TERMINATION = "udsel_term50"
+READOUT = "udsel_mux2_x1"
+
+
 @dataclass
-class CellSpec:
+class BenchSpec:
+    """A cell's bench as its record (netlists/CELL.toml) states it."""
     cell: str
     kind: str                                    # logic, driver, bias, term50, term100
     inputs: dict[str, str] = field(default_factory=dict)  # base name -> data | sel | cmos
@@ -37,62 +46,20 @@ class CellSpec:
     expect: list[int] = field(default_factory=list)   # expected output bit per pattern
     out: tuple[str, str] = ("Z_P", "Z_N")
     swing: float = SWING                          # expected |V(out_P) - V(out_N)|
-    standby_limit: float = 100e-9                 # A, at 125 C, every corner (docs/supply.md)
-    terms: int = 1                                # drivers: udsel_term50 cells on the line
+    standby_limit: float = 100e-9                 # A, at 125 C, every corner
+    terms: int = 1                                # drivers: termination cells on the line
 
 
-def _mux2_patterns() -> tuple[list[dict[str, int]], list[int]]:
-    pats = [dict(D0=1, D1=0, S=0), dict(D0=0, D1=1, S=0),
-            dict(D0=0, D1=1, S=1), dict(D0=1, D1=0, S=1)]
-    exp = [p["D1"] if p["S"] else p["D0"] for p in pats]
-    return pats, exp
+def bench_spec(cell: str) -> BenchSpec:
+    rec = record.load(cell)
+    o = rec.out
+    return BenchSpec(cell, rec.flavour, rec.inputs, rec.patterns(),
+                     rec.expect() if rec.has_logic or rec.kind == "termination" else [],
+                     (f"{o}_P", f"{o}_N") if o else ("Z_P", "Z_N"), rec.swing, rec.standby,
+                     rec.terms)
 
 
-def _mux4_patterns() -> tuple[list[dict[str, int]], list[int]]:
-    pats, exp = [], []
-    for sel in range(4):
-        for val in (1, 0):
-            p = {f"D{i}": (val if i == sel else 1 - val) for i in range(4)}
-            p["S0"], p["S1"] = sel & 1, sel >> 1
-            pats.append(p)
-            exp.append(val)
-    return pats, exp
-
-
-def _specs() -> dict[str, CellSpec]:
-    s: dict[str, CellSpec] = {}
-    p2, e2 = _mux2_patterns()
-    for x in (1, 2, 4):
-        s[f"udsel_mux2_x{x}"] = CellSpec(
-            f"udsel_mux2_x{x}", "logic", dict(D0="data", D1="data", S="sel"), p2, e2)
-    p4, e4 = _mux4_patterns()
-    s["udsel_mux4_x1"] = CellSpec("udsel_mux4_x1", "logic",
-                                  dict(D0="data", D1="data", D2="data", D3="data",
-                                       S0="sel", S1="sel"), p4, e4)
-    pl = [dict(D0=p["D0"], D1=p["D1"], S=p["S"], CK=1) for p in p2]
-    s["udsel_mux2l_x1"] = CellSpec("udsel_mux2l_x1", "logic",
-                                   dict(D0="data", D1="data", S="sel", CK="sel"), pl, e2)
-    s["udsel_latch_x1"] = CellSpec("udsel_latch_x1", "logic", dict(D="data", CK="sel"),
-                                   [dict(D=1, CK=1), dict(D=0, CK=1)], [1, 0],
-                                   out=("Q_P", "Q_N"))
-    # drv_x2 with one term50 (50 ohm/side), drv_x4 with term50 at both line ends
-    for x, i, nt in ((2, 4e-3, 1), (4, 8e-3, 2)):
-        s[f"udsel_drv_x{x}"] = CellSpec(f"udsel_drv_x{x}", "driver", dict(A="data"),
-                                        [dict(A=1), dict(A=0)], [1, 0],
-                                        swing=i * 50.0 / nt, terms=nt)
-    s["udsel_cmos2cml"] = CellSpec("udsel_cmos2cml", "logic", dict(A="cmos"),
-                                   [dict(A=1), dict(A=0)], [1, 0])
-    for x in (1, 2):
-        s[f"udsel_ef_x{x}"] = CellSpec(f"udsel_ef_x{x}", "logic", dict(A="data"),
-                                       [dict(A=1), dict(A=0)], [1, 0])
-    s["udsel_bias"] = CellSpec("udsel_bias", "bias")
-    s["udsel_replica"] = CellSpec("udsel_replica", "bias")
-    s["udsel_term50"] = CellSpec("udsel_term50", "term50", swing=0.2, expect=[0, 1])
-    s["udsel_term100"] = CellSpec("udsel_term100", "term100", swing=0.2)
-    return s
-
-
-SPECS = _specs()
+SPECS = {c: bench_spec(c) for c in record.cells() if record.load(c).kind != "physical"}
 CELLS = list(SPECS)
 
 
@@ -218,7 +185,7 @@ def _controls(sched: Schedule) -> str:
                      for name, pts in sched.signals.items())
 
 
-def _bit_sources(spec: CellSpec, sched: "Schedule", edge: float = 0.2) -> str:
+def _bit_sources(spec: BenchSpec, sched: "Schedule", edge: float = 0.2) -> str:
     """One PWL source per input bit: pattern 0 as DC value, the pattern sequence of
     the transient (all bits switch together at the pattern boundaries)."""
     seq = _pattern_times(len(spec.patterns), _active_windows(sched))
@@ -234,12 +201,12 @@ def _bit_sources(spec: CellSpec, sched: "Schedule", edge: float = 0.2) -> str:
     return "\n".join(lines)
 
 
-def _bit_alters(spec: CellSpec, k: int) -> list[str]:
+def _bit_alters(spec: BenchSpec, k: int) -> list[str]:
     return [f"alter vbit_{base.lower()} dc = {float(spec.patterns[k].get(base, 0)):g}"
             for base in spec.inputs]
 
 
-def _input_stimulus(spec: CellSpec, up: str = "up", prefix: str = "",
+def _input_stimulus(spec: BenchSpec, up: str = "up", prefix: str = "",
                     invert: bool = False) -> tuple[str, dict[str, str]]:
     """Sources for every input of the cell; returns (netlist, pin -> node).
 
@@ -317,18 +284,18 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
         return c
 
     if spec.kind in ("logic", "driver"):
-        use("udsel_bias")
+        use(BIAS_SOURCE)
         sched = _logic_schedule() if spec.kind == "logic" else _driver_schedule()
         stim.append(_bit_sources(spec, sched))
         s_in, conn = _input_stimulus(spec)
-        stim += [s_in, "XBIAS vb pdbias vccb 0 udsel_bias"]
+        stim += [s_in, f"XBIAS vb pdbias vccb 0 {BIAS_SOURCE}"]
         if spec.kind == "logic":
             o = [x.lower() for x in spec.out]
             dconn = _dut_conn(sub, conn, dict(zip(spec.out, o)), "pd", "vcc")
             stim.append(_inst(sub, "XDUT", dconn))
             probes.append((sub, dconn, "xdut", ""))
         else:
-            use("udsel_term50")
+            use(LINE_TERMINATION)
             # the DUT and a second driver of the same cell share one terminated
             # line; 0 V ammeters between the DUT outputs and the line
             stim.append("VAMP line_p z_p 0\nVAMN line_n z_n 0")
@@ -339,16 +306,16 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
             oconn = _dut_conn(sub, conn_o, {"Z_P": "line_p", "Z_N": "line_n"}, "pdo", "vccb")
             stim.append(_inst(sub, "XOTH", oconn))
             for k in range(spec.terms):
-                stim.append(f"XTERM{k} line_p line_n pdterm vccb 0 udsel_term50")
+                stim.append(f"XTERM{k} line_p line_n pdterm vccb 0 {LINE_TERMINATION}")
             # a short on-chip line: 0.5 pF per side
             stim.append("CLP line_p 0 0.5p\nCLN line_n 0 0.5p")
             probes += [(sub, dconn, "xdut", ""), (sub, oconn, "xoth", "o_")]
             o = ["line_p", "line_n"]
     elif spec.kind == "bias":
         sched = _bias_schedule()
-        mux = use("udsel_mux2_x1")
-        mspec = SPECS["udsel_mux2_x1"]
-        spec = CellSpec(sub.name, "bias", mspec.inputs, mspec.patterns, mspec.expect)
+        mux = use(READOUT)
+        mspec = SPECS[READOUT]
+        spec = BenchSpec(sub.name, "bias", mspec.inputs, mspec.patterns, mspec.expect)
         stim.append(_bit_sources(spec, sched))
         s_in, conn = _input_stimulus(spec)
         stim.append(s_in)
@@ -372,7 +339,7 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
             stim.append(f"VCMP cmp 0 {VCC - 0.2}\nVCMN cmn 0 {VCC - 0.4}")
             # 2 mA pushed through the termination, P -> N (pattern 0) or N -> P
             stim.append("BID z_n z_p I=2m*v(up)*(1-2*v(vp))")
-        spec = CellSpec(sub.name, spec.kind, {}, [{}, {}], spec.expect or [1, 0], swing=spec.swing)
+        spec = BenchSpec(sub.name, spec.kind, {}, [{}, {}], spec.expect or [1, 0], swing=spec.swing)
         o = ["z_p", "z_n"]
     else:
         raise ValueError(spec.kind)
@@ -612,11 +579,11 @@ def build_level_bench(cell: str, pin: str, corner: str = "typ", temp: float = 27
     sub = load_cell(cell)
     spec = SPECS[cell]
     files = {f"{cell}.sp": to_ngspice(sub, SELFT),
-             "udsel_bias.sp": to_ngspice(load_cell("udsel_bias"), SELFT)}
+             f"{BIAS_SOURCE}.sp": to_ngspice(load_cell(BIAS_SOURCE), SELFT)}
     sched = _logic_schedule()
     stim = [_bit_sources(spec, sched)]
     s_in, conn = _input_stimulus(spec)
-    stim += [s_in, "XBIAS vb pdbias vccb 0 udsel_bias"]
+    stim += [s_in, f"XBIAS vb pdbias vccb 0 {BIAS_SOURCE}"]
     o = [x.lower() for x in spec.out]
     conn = dict(conn)
     pd = "vin" if pin == "PD" else "0"

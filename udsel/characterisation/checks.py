@@ -1,6 +1,6 @@
 """Static checks of the hand-written cell netlists (no simulation).
 
-* pins: the .SUBCKT pins are the docs/cells.md pins in order, then VCC VSS;
+* pins: the .SUBCKT pins are the record's ports in order, VCC VSS last;
 * devices: only the allowed devices and sizes (npn13G2 we=0.07u le=0.9u Nx 1/2/4;
   rppd straight, 0.5 <= w <= 5 um, 0.5 <= l <= 4 um; thick-oxide MOS with W, L, ng
   given, nmos W per finger <= 2 um, L >= 0.45 um (nmos) / 0.40 um (pmos));
@@ -9,49 +9,22 @@
 """
 from __future__ import annotations
 
-import re
-from pathlib import Path
+from ..cells.netlist import Subckt
 
-from .netlist import Subckt
-
-ROOT = Path(__file__).resolve().parents[2]
-CELLS_MD = ROOT / "docs" / "cells.md"
 SUPPLY_PINS = ["VCC", "VSS"]
 
 
-def _expand(tok: str) -> list[str]:
-    m = re.fullmatch(r"([A-Z]+)(\d+)_([PN])\.\.([A-Z]+)(\d+)_([PN])", tok)
-    if not m:
-        return [tok]
-    base, a, _, _, b, _ = m.groups()
-    return [f"{base}{i}_{s}" for i in range(int(a), int(b) + 1) for s in ("P", "N")]
-
-
-def contract_pins() -> dict[str, list[str]]:
-    """cell -> pins (without VCC VSS) from the table in docs/cells.md."""
-    out: dict[str, list[str]] = {}
-    for line in CELLS_MD.read_text().splitlines():
-        cols = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cols) < 3 or not cols[0].startswith("udsel_"):
-            continue
-        cell, pins = cols[0], cols[2]
-        m = re.match(r"same as (?:udsel_)?(\w+)", pins)
-        if m:
-            out[cell] = list(out["udsel_" + m.group(1)])
-            continue
-        if pins in ("-", ""):
-            out[cell] = []
-            continue
-        out[cell] = [p for tok in pins.split() for p in _expand(tok)]
-    return out
-
-
 def check_pins(sub: Subckt) -> list[str]:
-    want = contract_pins().get(sub.name)
-    if want is None:
-        return [f"{sub.name}: not in docs/cells.md"]
-    want = want + SUPPLY_PINS
-    return [] if sub.pins == want else [f"{sub.name}: pins {sub.pins} != contract {want}"]
+    """The .SUBCKT pins are the ports of the cell's record, in order (supplies last)."""
+    from ..cells import record
+    try:
+        want = record.load(sub.name).pins
+    except record.RecordError as e:
+        return [str(e)]
+    errs = [] if sub.pins == want else [f"{sub.name}: pins {sub.pins} != record {want}"]
+    if want[-2:] != SUPPLY_PINS:
+        errs.append(f"{sub.name}: the last pins must be {SUPPLY_PINS}, record has {want[-2:]}")
+    return errs
 
 
 def _um(d, key) -> float:

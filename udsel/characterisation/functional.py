@@ -22,7 +22,7 @@ Stimulus (``vectors``):
 * bias cells: PD = 0, 1, 0 (bias PD acts through a delay of a few ns).
 
 ngspice side: the extracted netlist with parasitic capacitors, the bench of
-``udsel.extraction.timing`` (VB from an extracted udsel_bias, ideal data ramps, select
+``udsel.characterisation.timing`` (VB from an extracted udsel_bias, ideal data ramps, select
 inputs shifted by Vbe(2 mA), CMOS 0/VCC, loads of ``loads_for`` middle value, drivers on a
 line with udsel_term50).  Decoding at the sample time:
 
@@ -55,8 +55,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ..extraction import timing as T
-from .benches import SPECS
+from ..cells import record
+from . import timing as T
+from .benches import BIAS_SOURCE, READOUT, SPECS
 from .spice import VCC, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -69,17 +70,16 @@ SWING_LO, SWING_HI = 0.8, 1.3     # x stated swing (docs/supply.md limit; benche
 I_OFF = 0.01             # 'no current': below 1 % of the same current in the active vectors
 PD_EDGE = 0.1            # ns
 TSTEP = 10               # ps, largest time step
-BIAS_CELLS = ("udsel_bias", "udsel_replica")
-SEQUENTIAL = ("udsel_latch_x1", "udsel_mux2l_x1")
+BIAS_CELLS = tuple(c for c in record.cells() if record.load(c).kind == "bias")
+SEQUENTIAL = tuple(c for c in record.cells() if record.load(c).latch)
 CONDITIONS = T.CONDITIONS
 
 
 def logic_cells() -> list[str]:
-    """Cells whose Verilog model has outputs (udsel.cells.library order)."""
-    from ..cells import library
+    """Cells whose Verilog model has outputs (library order)."""
     text = MODEL.read_text()
     out = []
-    for c in library.ALL:
+    for c in record.cells():
         m = re.search(rf"module {c} \((.*?)\);", text, re.S)
         if m and re.search(r"\boutput\b", m.group(1)):
             out.append(c)
@@ -276,9 +276,9 @@ def spice_deck(st: Stimulus, cond: "T.Condition") -> str:
 
 
 def bias_deck(st: Stimulus, cond: "T.Condition") -> str:
-    """The bias cell under test drives VB of an extracted udsel_mux2_x1 (D0 = 1, S = 0)."""
-    mux = T.TIMING["udsel_mux2_x1"]
-    tim = T.CellTiming("udsel_mux2_x1", mux.inputs, mux.out, dict(D0=1, D1=0, S=0), [])
+    """The bias cell under test drives VB of an extracted READOUT mux (D0 = 1, S = 0)."""
+    mux = T.TIMING[READOUT]
+    tim = T.CellTiming(READOUT, mux.inputs, mux.out, dict(D0=1, D1=0, S=0), [])
     src = T.input_sources(tim, T.Schedule(st.period, [], st.tstop),
                           {b: 0.1 for b in mux.inputs})
     src = [s.replace("Vpd pd 0 0", f"Vpd pd 0 PWL({_pd_pwl(st)})") for s in src]
@@ -291,7 +291,7 @@ def bias_deck(st: Stimulus, cond: "T.Condition") -> str:
             out += ["Vccdut vccdut 0 2.5", f"Xbias vb pd vccdut 0 {st.cell}"]
         elif ln.startswith("Xdut "):
             tok = ln.split()
-            pins = T.load_cell("udsel_mux2_x1").pins
+            pins = T.load_cell(READOUT).pins
             tok[1 + pins.index("PD")] = "0"
             out.append(" ".join(tok))
         else:
@@ -303,8 +303,8 @@ def bias_deck(st: Stimulus, cond: "T.Condition") -> str:
 
 def _subckts(cell: str) -> dict[str, str]:
     if cell in BIAS_CELLS:
-        helpers = ["udsel_bias"] + ([cell] if cell != "udsel_bias" else [])
-        return {"dut.sp": T.dut_netlist("udsel_mux2_x1"), "helpers.sp": T.helper_netlists(helpers)}
+        helpers = [BIAS_SOURCE] + ([cell] if cell != BIAS_SOURCE else [])
+        return {"dut.sp": T.dut_netlist(READOUT), "helpers.sp": T.helper_netlists(helpers)}
     return T._subckts(T.TIMING[cell])
 
 
@@ -318,7 +318,7 @@ def run_spice(st: Stimulus, cond_name: str, subckts: dict[str, str] | None = Non
     w = {k: np.asarray(v) for k, v in tables["wave.txt"].items()}
     io = {k: np.asarray(v) for k, v in tables.get("iout.txt", {}).items()}
     tt = w["time"]
-    swing = SPECS["udsel_mux2_x1" if bias else st.cell].swing
+    swing = SPECS[READOUT if bias else st.cell].swing
     ts = np.asarray(st.samples()) * 1e-9
     vd = np.interp(ts, tt, w["dout"])
     cur = [np.abs(np.interp(ts, tt, w["ivss"]))]

@@ -16,7 +16,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .benches import CELLS, SPECS, CellResult, input_levels, run_cell, swing_ok
+from ..cells import record
+from .benches import CELLS, LINE_TERMINATION, READOUT, SPECS, CellResult, input_levels, run_cell, swing_ok
 from .spice import CORNERS, PDK, TEMPS
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -163,8 +164,8 @@ def tables(res: dict, cells: list[str], levels: dict) -> tuple[str, dict]:
     # --- swing / function
     lines.append("### Active state: output swing |V(Z_P) - V(Z_N)| (V)\n")
     lines.append("Logic cells: 2 mA x 180 ohm = 0.36 V nominal; drivers: line swing with "
-                 "udsel_term50 (drv_x2: one, drv_x4: one at each line end), 0.2 V nominal; "
-                 "bias/replica: a udsel_mux2_x1 fed from the VB they make; term50: 4 mA into one "
+                 f"{LINE_TERMINATION} (drv_x2: one, drv_x4: one at each line end), 0.2 V nominal; "
+                 f"bias/replica: a {READOUT} fed from the VB they make; term50: 4 mA into one "
                  "leg (V = 4 mA x R_leg), term100: 2 mA through it (V = 2 mA x R).\n")
     head = ["cell"] + [f"{c} {t:.0f} C" for c, t in CONDITIONS] + ["nominal", "all patterns right"]
     lines.append("| " + " | ".join(head) + " |")
@@ -203,7 +204,7 @@ def tables(res: dict, cells: list[str], levels: dict) -> tuple[str, dict]:
     if levels:
         lines.append("### CMOS input levels (measured switching points)\n")
         lines.append("PD: `vil` = highest PD with the cell still at >= 95 % of its active current, "
-                     "`vih` = lowest PD with <= 1 % of it (rising sweep). A (udsel_cmos2cml): "
+                     "`vih` = lowest PD with <= 1 % of it (rising sweep). A (the CMOS input of cmos2cml): "
                      "levels beyond which Z is >= 90 % of its final value.\n")
         head = ["input"] + [f"{c} {t:.0f} C" for c, t in CONDITIONS]
         lines.append("| " + " | ".join(head) + " |")
@@ -225,9 +226,8 @@ def tables(res: dict, cells: list[str], levels: dict) -> tuple[str, dict]:
     return "\n".join(lines), summary
 
 
-LEVEL_INPUTS = [("udsel_mux2_x1", "PD"), ("udsel_mux2_x4", "PD"), ("udsel_mux4_x1", "PD"),
-                ("udsel_latch_x1", "PD"), ("udsel_ef_x1", "PD"), ("udsel_ef_x2", "PD"), ("udsel_cmos2cml", "PD"),
-                ("udsel_cmos2cml", "A")]
+# CMOS inputs whose VIL/VIH are measured: each record's bench.levels
+LEVEL_INPUTS = [(c, p) for c in record.cells() for p in record.load(c).levels]
 
 
 def measure_levels(jobs: int = 3, log=print) -> dict:

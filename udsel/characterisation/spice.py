@@ -15,7 +15,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .netlist import Subckt, load_cell, to_ngspice
+from ..cells.netlist import Subckt, load_cell, to_ngspice
 
 BENCH_DIR = Path(__file__).resolve().parent / "benches"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")

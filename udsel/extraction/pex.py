@@ -29,7 +29,7 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..characterisation.netlist import Device, Subckt, load_cell, parse_value
+from ..cells.netlist import Device, Subckt, load_cell, parse_value
 
 ROOT = Path(__file__).resolve().parents[2]
 GDS_DIR = ROOT / "build" / "gds"

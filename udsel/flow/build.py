@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 GDS_DIR = BUILD / "gds"
 LEF_PATH = ROOT / "lef" / "udsel.lef"
+CELLS_DOC = ROOT / "docs" / "cells.md"
 
 
 def atomic_write(path: Path, data: bytes | str) -> None:
@@ -114,3 +115,10 @@ def write_lef(built: dict, path: Path = LEF_PATH) -> None:
 
     macros = [macro_text(built[n].layout, built[n].cell) for n in sorted(built)]
     atomic_write(path, library_lef(macros))
+
+
+def write_cells_doc(path: Path = CELLS_DOC) -> None:
+    from ..cells import record
+    from ..views.cells_doc import text
+
+    atomic_write(path, text(record.all_records()))

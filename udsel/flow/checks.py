@@ -29,6 +29,12 @@ def drc_gds(gds: Path, top: str, run_dir: Path, log=print) -> dict[str, int]:
     return errs
 
 
+def context_tap() -> str:
+    """The library's tap cell (the record whose layout is 'tap') closes every DRC context."""
+    from ..cells import record
+    return next(c for c in record.cells() if record.load(c).layout == "tap")
+
+
 def context_gds(name: str, out: Path, n: int = 3) -> tuple[Path, str]:
     """tap | cell x n | tap in three rows; the outer rows flipped (MX) share VSS and VCC."""
     import klayout.db as db
@@ -37,9 +43,10 @@ def context_gds(name: str, out: Path, n: int = 3) -> tuple[Path, str]:
 
     ly = db.Layout()
     ly.dbu = 0.001
-    for f in (GDS_DIR / f"{name}.gds", GDS_DIR / "udsel_tap.gds"):
+    tap_name = context_tap()
+    for f in (GDS_DIR / f"{name}.gds", GDS_DIR / f"{tap_name}.gds"):
         ly.read(str(f))
-    cell, tap = ly.cell(name), ly.cell("udsel_tap")
+    cell, tap = ly.cell(name), ly.cell(tap_name)
     top = ly.create_cell(f"{name}_context")
     cb, tb = boundary_box(cell), boundary_box(tap)
     h = cb.height()
@@ -57,7 +64,7 @@ def context_gds(name: str, out: Path, n: int = 3) -> tuple[Path, str]:
 
 def drc_cell(name: str, log=print) -> bool:
     library.check_name(name)
-    ensure_gds([name, "udsel_tap"], log=log)
+    ensure_gds([name, context_tap()], log=log)
     d = BUILD / "drc" / name
     gds, top = context_gds(name, d / "context.gds")
     ok = not drc_gds(gds, top, d / "run", log)

@@ -28,15 +28,13 @@ def _rects(region: db.Region, dbu: float):
 
 
 def pin_direction(cell: str, pin: str) -> str:
-    """Directions as docs/cells.md states them: outputs Z_*/Q_* (a termination's line pins and
-    the supplies are INOUT), VB is driven by the bias cells and received by all others."""
-    if pin in ("VCC", "VSS") or cell.startswith("udsel_term"):
+    """Directions as the cell's record states them; every pin of a termination is INOUT (it
+    sits on a line, with no logic a block tool may time or remove)."""
+    from ..cells import record
+    rec = record.load(cell)
+    if rec.kind == "termination":
         return "INOUT"
-    if pin == "VB":
-        return "OUTPUT" if cell in ("udsel_bias", "udsel_replica") else "INPUT"
-    if pin.startswith(("Z_", "Q_")):
-        return "OUTPUT"
-    return "INPUT"
+    return rec.pin_direction(pin).upper()
 
 
 def macro_text(ly: db.Layout, cell: db.Cell) -> str:

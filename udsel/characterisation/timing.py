@@ -31,14 +31,15 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
+
 
 import numpy as np
 
-from ..characterisation import benches
-from ..characterisation.netlist import load_cell, to_ngspice as cdl_to_ngspice
-from ..characterisation.spice import CORNERS, VCC, run_deck
-from .pex import GDS_DIR, ensure_built, extract, parse_pex, to_ngspice
+from ..cells import record
+from ..cells.netlist import load_cell, to_ngspice as cdl_to_ngspice
+from ..extraction.pex import GDS_DIR, ensure_built, extract, parse_pex, to_ngspice
+from .benches import BIAS_SOURCE, LINE_TERMINATION
+from .spice import CORNERS, VCC, run_deck
 
 SWING = 0.36
 DATA_HI, DATA_LO = VCC, VCC - SWING
@@ -74,7 +75,7 @@ class CellTiming:
     toggles: list[Toggle] = field(default_factory=list)
     kind: str = "logic"                          # logic | driver
     terms: int = 1                               # drivers: term50 cells on the line
-    latch: tuple[str, str] | None = None         # (data base, enable base) for latches
+    latch: str | None = None                     # enable input of a latch (CK)
     edge_arcs: tuple[str, ...] = ()              # arcs that are enable -> output (rising edge)
     settle: float = 0.8                          # ns after each input ramp
 
@@ -87,70 +88,18 @@ class CellTiming:
         return seen
 
 
-def _tog(base: str, *bits: int) -> list[Toggle]:
-    return [Toggle(base, b, base) for b in bits]
-
-
-def _mux2(cell: str) -> CellTiming:
-    t = CellTiming(cell, dict(D0="data", D1="data", S="sel"),
-                   initial=dict(D0=0, D1=0, S=0))
-    t.toggles = (_tog("D0", 1, 0)
-                 + [Toggle("S", 1)] + _tog("D1", 1, 0)
-                 + [Toggle("S", 0), Toggle("D1", 1)] + _tog("S", 1, 0)      # D0=0, D1=1
-                 + [Toggle("D0", 1), Toggle("D1", 0)] + _tog("S", 1, 0))    # D0=1, D1=0
-    return t
-
-
-def _mux4() -> CellTiming:
-    t = CellTiming("udsel_mux4_x1", dict(D0="data", D1="data", D2="data", D3="data",
-                                         S0="sel", S1="sel"),
-                   initial=dict(D0=0, D1=0, D2=0, D3=0, S0=0, S1=0))
-    seq = _tog("D0", 1, 0) + [Toggle("S0", 1)] + _tog("D1", 1, 0)
-    seq += [Toggle("S1", 1)] + _tog("D3", 1, 0) + [Toggle("S0", 0)] + _tog("D2", 1, 0)
-    # S0 with S1 = 1: D2 = 0, D3 = 1 -> Z follows S0; then inverted data
-    seq += [Toggle("D3", 1)] + _tog("S0", 1, 0) + [Toggle("D2", 1), Toggle("D3", 0)]
-    seq += _tog("S0", 1, 0)
-    # S1 with S0 = 0: D0 = 0, D2 = 1 -> Z follows S1; then inverted
-    seq += [Toggle("D2", 1), Toggle("D0", 0), Toggle("S1", 0)] + _tog("S1", 1, 0)
-    seq += [Toggle("D0", 1), Toggle("D2", 0)] + _tog("S1", 1, 0)
-    t.toggles = seq
-    return t
-
-
-def _latch(cell: str, data: dict[str, str], dbase: str, out: str,
-           setup: dict[str, int]) -> CellTiming:
-    inputs = dict(data, CK="sel")
-    t = CellTiming(cell, inputs, out=out, initial=dict(setup, CK=1), latch=(dbase, "CK"),
-                   edge_arcs=("CK",))
-    t.toggles = (_tog(dbase, 1, 0)                                      # transparent
-                 + [Toggle("CK", 0), Toggle(dbase, 1), Toggle("CK", 1, "CK"),   # Q rises
-                    Toggle("CK", 0), Toggle(dbase, 0), Toggle("CK", 1, "CK")])  # Q falls
-    return t
-
-
-def _mux2l() -> CellTiming:
-    t = _latch("udsel_mux2l_x1", dict(D0="data", D1="data", S="sel"), "D0", "Z",
-               dict(D0=0, D1=0, S=0))
-    t.toggles += [Toggle("S", 1)] + _tog("D1", 1, 0) + [Toggle("S", 0), Toggle("D1", 1)]
-    t.toggles += _tog("S", 1, 0) + [Toggle("D0", 1), Toggle("D1", 0)] + _tog("S", 1, 0)
-    return t
+def cell_timing(cell: str) -> CellTiming:
+    """The cell's toggle sequence and inputs as its record (netlists/CELL.toml) states them."""
+    rec = record.load(cell)
+    toggles = [Toggle(t.base, t.bit, t.base if t.measure else None) for t in rec.sequence]
+    return CellTiming(cell, rec.inputs, rec.out, rec.initial, toggles,
+                      "driver" if rec.kind == "driver" else "logic", rec.terms, latch=rec.latch,
+                      edge_arcs=(rec.latch,) if rec.latch else (), settle=rec.settle)
 
 
 def timing_specs() -> dict[str, CellTiming]:
-    s = {f"udsel_mux2_x{x}": _mux2(f"udsel_mux2_x{x}") for x in (1, 2, 4)}
-    s["udsel_mux4_x1"] = _mux4()
-    s["udsel_mux2l_x1"] = _mux2l()
-    s["udsel_latch_x1"] = _latch("udsel_latch_x1", dict(D="data"), "D", "Q", dict(D=0))
-    for x, nt in ((2, 1), (4, 2)):
-        s[f"udsel_drv_x{x}"] = CellTiming(f"udsel_drv_x{x}", dict(A="data"), initial=dict(A=0),
-                                          toggles=_tog("A", 1, 0), kind="driver", terms=nt)
-    for x in (1, 2):
-        s[f"udsel_ef_x{x}"] = CellTiming(f"udsel_ef_x{x}", dict(A="data"), initial=dict(A=0),
-                                         toggles=_tog("A", 1, 0))
-    # the CMOS inverters switch the steering MOS slowly: 4 ns to settle
-    s["udsel_cmos2cml"] = CellTiming("udsel_cmos2cml", dict(A="cmos"), initial=dict(A=0),
-                                     toggles=_tog("A", 1, 0), settle=4.0)
-    return s
+    return {c: cell_timing(c) for c in record.cells()
+            if record.load(c).kind in ("logic", "driver")}
 
 
 TIMING = timing_specs()
@@ -268,7 +217,7 @@ def _loads(t: CellTiming, load: float) -> list[str]:
     lines = [f"Cl_p {o}_p 0 {load}p", f"Cl_n {o}_n 0 {load}p"]
     if t.kind == "driver":
         for k in range(t.terms):
-            lines.append(f"Xterm{k} {o}_p {o}_n 0 vccb 0 udsel_term50")
+            lines.append(f"Xterm{k} {o}_p {o}_n 0 vccb 0 {LINE_TERMINATION}")
     return lines
 
 
@@ -279,10 +228,10 @@ def deck(t: CellTiming, cond: Condition, load: float, sources: list[str], tstop:
     for p in sub.pins:
         conn.append({"VCC": "vccd", "VSS": "vssd", "VB": "vb", "PD": "pd"}.get(p, p.lower()))
     o = t.out.lower()
-    lines = [f"* udsel.extraction.timing: {t.cell} {cond.name}", CORNERS[cond.corner].libs(),
+    lines = [f"* udsel.characterisation.timing: {t.cell} {cond.name}", CORNERS[cond.corner].libs(),
              f".temp {cond.temp}", ".include dut.sp", ".include helpers.sp",
              f"Vccd vccd 0 {VCC}", f"Vccb vccb 0 {VCC}", "Vssd vssd 0 0",
-             "Xbias vb 0 vccb 0 udsel_bias",
+             f"Xbias vb 0 vccb 0 {BIAS_SOURCE}",
              "Iref vccb vbe_ref 2m", "Xqref vbe_ref vbe_ref 0 0 npn13G2 Nx=1 we=0.07u le=0.9u selft=0",
              *sources, *_loads(t, load),
              f"Xdut {' '.join(conn)} {t.cell}",
@@ -308,7 +257,7 @@ def deck(t: CellTiming, cond: Condition, load: float, sources: list[str], tstop:
 
 
 def _subckts(t: CellTiming) -> dict[str, str]:
-    helpers = ["udsel_bias"] + (["udsel_term50"] if t.kind == "driver" else [])
+    helpers = [BIAS_SOURCE] + ([LINE_TERMINATION] if t.kind == "driver" else [])
     return {"dut.sp": dut_netlist(t.cell), "helpers.sp": helper_netlists(helpers)}
 
 

@@ -14,10 +14,10 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..characterisation import benches
-from ..characterisation.netlist import Subckt, load_cell, to_ngspice as cdl_to_ngspice
-from ..characterisation.spice import CORNERS, VCC, run_deck
-from .pex import Extracted, extract, merge_mos, parse_pex, to_ngspice
+from . import benches
+from ..cells.netlist import Subckt, load_cell, to_ngspice as cdl_to_ngspice
+from .spice import CORNERS, VCC, run_deck
+from ..extraction.pex import Extracted, extract, merge_mos, parse_pex, to_ngspice
 
 DATA_HI, DATA_LO = VCC, VCC - 0.36
 SEL_HI, SEL_LO = 1.61, 1.25          # select level (docs/supply.md, typ 27 C)

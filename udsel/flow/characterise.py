@@ -1,0 +1,240 @@
+"""`udsel characterise`: Liberty (typ, slow) and datasheets from ngspice on the EXTRACTED cells.
+
+    udsel characterise [CELL ...] [--jobs N] [--force]
+
+Every cell is extracted (klayout-pex 2.5D, CC; built first when its GDS is missing), then the
+transient benches of udsel.characterisation.timing run (3 input slews x 3 loads per arc, typ
+and slow) and the datasheet benches (standby, wake-up, toggle rate); the writers in
+udsel.views turn the results into lib/udsel_{typ,slow}.lib and datasheets/CELL.md. Results
+are cached per cell and condition in build/char/ (keyed by the extracted netlist and the
+cell's timing record), so a second run only rewrites the files. At most ``--jobs`` ngspice
+runs at once.
+
+Naming cells characterises only those: their Liberty groups are replaced (or added) in the
+committed libraries, every other cell's group is kept as it is there. A cell that does not
+build, extract or characterise stops the command with its error; no library file is written
+then.
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import json
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict
+from pathlib import Path
+
+from ..cells import record
+from .build import ROOT, atomic_write
+
+LIB_DIR = ROOT / "lib"
+DS_DIR = ROOT / "datasheets"
+CHAR_DIR = ROOT / "build" / "char"
+GDS_DIR = ROOT / "build" / "gds"
+CONDS = ("typ", "slow")
+BOUNDARY = (189, 4)
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def cell_width(cell: str) -> float:
+    """Cell width (um) from the GDS boundary layer 189/4."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(GDS_DIR / f"{cell}.gds"))
+    top = ly.cell(cell)
+    li = ly.find_layer(*BOUNDARY)
+    if top is None or li is None:
+        raise CharacteriseError(f"{cell}: no top cell or no {BOUNDARY} boundary in its GDS")
+    return db.Region(top.begin_shapes_rec(li)).bbox().width() * ly.dbu
+
+
+def area(cell: str) -> float:
+    from ..technology.template import HEIGHT
+    return round(cell_width(cell) * HEIGHT, 4)
+
+
+def logic_cells() -> list[str]:
+    return [c for c in record.cells() if record.load(c).kind in ("logic", "driver")]
+
+
+def passive_cells() -> list[str]:
+    return [c for c in record.cells() if record.load(c).kind not in ("logic", "driver")]
+
+
+# --------------------------------------------------------------------------
+# cached results
+
+def _key(cell: str) -> str:
+    from ..characterisation import timing
+    from ..characterisation.benches import BIAS_SOURCE, LINE_TERMINATION
+    from ..extraction import pex
+    res = pex.extract(cell)
+    h = hashlib.sha256(res.spice.read_bytes())
+    h.update(repr(timing.TIMING[cell]).encode())
+    for helper in (BIAS_SOURCE, LINE_TERMINATION):
+        h.update(timing.helper_source(helper).encode())
+    h.update(b"v1")
+    return h.hexdigest()[:16]
+
+
+def _cached(path: Path, key: str, force: bool) -> dict | None:
+    if not force and path.exists():
+        data = json.loads(path.read_text())
+        if data.get("key") == key:
+            return data
+    return None
+
+
+def characterise_cached(cell: str, cond: str, force: bool = False) -> dict:
+    """NLDM tables, pin capacitances, swing and currents of a cell at one condition."""
+    from ..characterisation import timing
+    path = CHAR_DIR / f"{cell}_{cond}.json"
+    key = _key(cell)
+    data = _cached(path, key, force)
+    if data is not None:
+        return data
+    t0 = time.monotonic()
+    r = timing.characterise(timing.TIMING[cell], timing.CONDITIONS[cond],
+                            log=lambda s: print(s, flush=True))
+    data = {"key": key, "cell": cell, "cond": cond, "seconds": round(time.monotonic() - t0, 1),
+            "arcs": {k: asdict(v) for k, v in r.arcs.items()}, "pin_cap": r.pin_cap,
+            "swing": r.swing, "tail": r.tail, "icc": r.icc}
+    atomic_write(path, json.dumps(data, indent=1))
+    return data
+
+
+def bench_cached(cell: str, cond: str, swing: float, force: bool = False) -> dict:
+    """Datasheet benches of a cell at one condition: standby, wake-up, toggle rate."""
+    from ..characterisation import timing
+    from ..views.datasheet import DS_CONDS
+    path = CHAR_DIR / f"{cell}_{cond}_ds.json"
+    key = _key(cell) + "-ds2"
+    d = _cached(path, key, force)
+    if d is not None:
+        return d
+    t = timing.TIMING[cell]
+    corner, temp = DS_CONDS[cond]
+    c = timing.Condition(cond, corner, temp)
+    t0 = time.monotonic()
+    log = lambda s: print(s, flush=True)  # noqa: E731
+    d = {"key": key, "cell": cell, "cond": cond}
+    d.update(timing.standby_and_wakeup(t, c, log=log))
+    if cond != "typ125":
+        load = timing.loads_for(t)[1]
+        d["toggle"] = timing.toggle_rate(t, c, load, dc_swing=swing, log=log)
+        d["toggle_load_pf"] = load
+    d["seconds"] = round(time.monotonic() - t0, 1)
+    atomic_write(path, json.dumps(d, indent=1))
+    return d
+
+
+def _job(args):
+    what, cell, cond, extra = args
+    os.environ["PDK"] = "ihp-sg13g2"
+    t0 = time.monotonic()
+    try:
+        if what == "lib":
+            characterise_cached(cell, cond, extra)
+        else:
+            bench_cached(cell, cond, *extra)
+        return cell, cond, None, time.monotonic() - t0
+    except Exception as exc:          # reported; the command fails after the others finish
+        return cell, cond, f"{type(exc).__name__}: {str(exc)[-600:]}", time.monotonic() - t0
+
+
+def _pool(jobs: list, n: int, tag: str) -> dict[tuple[str, str], str]:
+    failed = {}
+    with ProcessPoolExecutor(max_workers=max(1, n)) as ex:
+        for k, (cell, cond, err, secs) in enumerate(ex.map(_job, jobs), 1):
+            print(f"[{tag} {k}/{len(jobs)}] {cell} {cond}: "
+                  f"{'FAILED ' + err if err else 'done'} ({secs:.0f} s)", flush=True)
+            if err:
+                failed[cell, cond] = err
+    return failed
+
+
+# --------------------------------------------------------------------------
+# the command
+
+def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=print) -> None:
+    """Characterise ``cells`` (default: every logic cell), then write Liberty and datasheets."""
+    from ..characterisation.timing import helper_source
+    from ..extraction import pex
+    from ..views import datasheet, liberty
+
+    os.environ["PDK"] = "ihp-sg13g2"
+    t_all = time.monotonic()
+    every = logic_cells()
+    named = bool(cells)
+    cells = list(cells) if cells else every
+    for c in cells:
+        if c not in every:
+            kind = record.load(c).kind if c in record.cells() else "not a library cell"
+            raise CharacteriseError(f"{c}: no timing to characterise ({kind}); "
+                                    f"logic cells: {', '.join(every)}")
+    passive = passive_cells()
+    log(f"[characterise] {len(cells)} cells, {len(passive)} without logic, {jobs} jobs")
+    for c in cells + passive:
+        pex.ensure_built(c)
+    for c in cells:
+        t0 = time.monotonic()
+        r = pex.extract(c)
+        log(f"[characterise] extracted {c}: {time.monotonic() - t0:.1f} s"
+            f"{' (cached)' if r.cached else ''}")
+    failed = _pool([("lib", c, cond, force) for c in cells for cond in CONDS], jobs, "liberty")
+    if failed:
+        raise CharacteriseError("not characterised: " + "; ".join(
+            f"{c} {k}: {e}" for (c, k), e in failed.items()))
+    results = {cond: {c: characterise_cached(c, cond) for c in cells} for cond in CONDS}
+    ds_jobs = [("ds", c, k, (results["typ" if k == "typ125" else k][c]["swing"], force))
+               for c in cells for k in datasheet.DS_CONDS]
+    failed = _pool(ds_jobs, jobs, "datasheet")
+    if failed:
+        raise CharacteriseError("datasheet benches failed: " + "; ".join(
+            f"{c} {k}: {e}" for (c, k), e in failed.items()))
+    from ..characterisation.benches import BIAS_SOURCE, LINE_TERMINATION
+    helpers = {h: helper_source(h) for h in (BIAS_SOURCE, LINE_TERMINATION)}
+    areas = {c: area(c) for c in cells + passive}
+    extras: dict[str, dict[str, dict]] = {"typ": {}, "slow": {}}
+    texts: dict[Path, str] = {}
+    for c in cells:
+        ds = {k: bench_cached(c, k, 0.0) for k in datasheet.DS_CONDS}
+        res = {k: results[k][c] for k in CONDS}
+        texts[DS_DIR / f"{c}.md"] = datasheet.markdown(c, res, ds, areas[c], helpers)
+        for k in CONDS:
+            extras[k][c] = {"pd_cap_pf": ds[k]["pd_cap_pf"]}
+    for c in passive:
+        texts[DS_DIR / f"{c}.md"] = datasheet.passive_markdown(c, areas[c])
+    keep = tuple(c for c in every if c not in cells) if named else ()
+    for cond in CONDS:
+        path = LIB_DIR / f"udsel_{cond}.lib"
+        kept = path.read_text() if keep else None
+        if keep and not path.exists():
+            raise CharacteriseError(f"{path}: missing, so the cells not named cannot be kept; "
+                                    "run `udsel characterise` without cell names")
+        texts[path] = liberty.library_text(cond, results[cond], extras[cond], passive, areas,
+                                           kept=kept, keep=keep)
+    for path, text in texts.items():
+        atomic_write(path, text)
+        log(f"[characterise] wrote {path.relative_to(ROOT)}")
+    log(f"[characterise] total {time.monotonic() - t_all:.0f} s")
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="udsel characterise", description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--force", action="store_true")
+    a = ap.parse_args(argv)
+    run(a.cells, a.jobs, a.force)
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

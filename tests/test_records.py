@@ -176,3 +176,14 @@ def test_missing_record_is_refused(tmp_path):
     shutil.copy(NETLISTS / "udsel_ef_x1.cdl", d)
     with pytest.raises(record.RecordError, match="udsel_ef_x1: no record"):
         record.load("udsel_ef_x1", d)
+
+
+def test_shortfalls_list_is_a_table():
+    """docs/shortfalls.md: every row names a figure, its target, what was measured and where."""
+    text = (ROOT / "docs" / "shortfalls.md").read_text()
+    rows = [ln for ln in text.splitlines() if ln.startswith("| ") and not ln.startswith("| figure")]
+    assert "| figure | target (where stated) | measured now | where measured |" in text
+    for ln in rows:
+        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
+        assert len(cols) == 4 and all(cols[:3]), ln
+    assert "docs/shortfalls.md" in (ROOT / ".ci" / "run").read_text()

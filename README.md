@@ -11,9 +11,9 @@ make library   # creates .venv if missing, builds every cell (build/gds/) and ev
 make test      # the test suite (the CI gate, .ci/run, calls this)
 ```
 
-`make library` builds the 18 cells on two processes (`JOBS=2`), writes `lef/udsel.lef`, then
-extracts every cell with klayout-pex and writes `lib/udsel_{typ,slow}.lib` and `datasheets/` from
-ngspice on the extracted netlists (about half an hour on two ngspice jobs; results are cached in
+`make library` builds the 18 cells on two processes (`JOBS=2`), writes `lef/udsel.lef` and
+`docs/cells.md`, then (`udsel characterise`) extracts every cell with klayout-pex and writes
+`lib/udsel_{typ,slow}.lib` and `datasheets/` from ngspice on the extracted netlists (about half an hour on two ngspice jobs; results are cached in
 `build/char/`, so a second run only rewrites the files). `make test` builds the library once from
 source (both pytest workers share that build) and runs every check; it prints the slowest stages.
 
@@ -28,11 +28,23 @@ The Makefile and the `udsel` CLI set `PDK=ihp-sg13g2` (the machine's default nam
 
 ```
 udsel build [CELL ...] [--all] [--views] [--rules FILE] [-j N]
+udsel characterise [CELL ...] [--jobs N]   # Liberty + datasheets; named cells only: the
+                    # others' Liberty groups are kept as committed
 udsel drc CELL      # kit DRC, --no_density, between tap cells and in an abutment array
 udsel lvs CELL      # kit LVS against netlists/<cell>.cdl (verdict read from the log)
 udsel rules         # the rule table in use, name -> um, as JSON (from the kit's DRC deck)
 udsel list
 ```
+
+## Adding a cell
+
+A cell is two files in `netlists/`: its hand-written netlist `CELL.cdl` (devices, with
+`*.pair`, `*.match`, `*.tail` beside the devices they name) and its record `CELL.toml` (kind,
+ports with direction, role and input level, function, latch, stated swing and standby limit,
+bench patterns and timing sequence; the keys are in `udsel/cells/record.py`). Then
+`udsel build CELL --views` and `udsel characterise CELL` add it to the LEF, docs/cells.md, the
+Liberty files and `datasheets/`; tests/test_new_cell.py does exactly that with a new drive.
+The Verilog model (`verilog/udsel.v`) is written by hand and checked against the record.
 
 ## Where things are (spec to silicon)
 
@@ -42,12 +54,13 @@ udsel list
 | `udsel/devices` | npn13G2, rppd, HV MOS, taps, corrected |
 | `udsel/placement` | CP-SAT device placement |
 | `udsel/routing` | z3 Metal2/Metal3 routing |
-| `udsel/cells` | the cell spec (from `netlists/`), assembly, physical-only cells |
-| `udsel/views` | LEF (`lef/udsel.lef`) |
-| `udsel/characterisation` | ngspice benches, corners, SOA |
+| `udsel/cells` | the cell record and netlist reader (from `netlists/`), assembly, physical-only cells |
+| `udsel/views` | writers: LEF, Liberty, datasheets, docs/cells.md (data in, text out) |
+| `udsel/extraction` | klayout-pex runs and the extracted netlist |
+| `udsel/characterisation` | ngspice benches, corners, SOA, post-layout timing, functional match |
 | `udsel/verification` | kit DRC/LVS harness, contexts, measured symmetry |
-| `udsel/flow` | build, checks |
-| `netlists/` | hand-written cell netlists (never extracted) |
+| `udsel/flow` | build, characterise (cache, process pool), checks, block |
+| `netlists/` | per cell: hand-written netlist `CELL.cdl` (never extracted) and record `CELL.toml` |
 | `verilog/` | behavioural models (Z in power-down) |
 | `docs/` | template, supply, cells |
 

@@ -1,0 +1,23 @@
+# Shortfalls: figures Udsel states and has not met yet
+
+The one list of what the project states (in the brief, an issue, the README or a datasheet) and
+has not yet proved with a test. `.ci/run` prints it at its end; no release is tagged while it
+holds a row. A row leaves only with the test that proves its figure (named in the commit).
+
+| figure | target (where stated) | measured now | where measured |
+|---|---|---|---|
+| fast corner views | Liberty and datasheet columns at fast / -40 C beside typ and slow (issue 13) | lib/ has udsel_typ.lib and udsel_slow.lib only | lib/, udsel/flow/characterise.py CONDS |
+| supply range | SOA and standby over VCC 2.25 to 2.75 V and -40 to 125 C (issue 13) | 2.5 V only; 27 C and 125 C | docs/supply.md |
+| latch timing checks | setup, hold and minimum pulse width for udsel_latch_x1 and udsel_mux2l_x1 (issue 13) | not characterised (Liberty header says so) | lib/udsel_typ.lib header |
+| three-state and power in Liberty | PD enable/disable arcs of the drivers, leakage_power per PD state, internal power (issue 13) | none in lib/ | lib/udsel_typ.lib |
+| wire resistance | datasheets and Liberty from RC extraction (issue 13) | capacitance only (klayout-pex 2.5D CC) | udsel/extraction/pex.py |
+| SPICE and xschem views | spice/udsel_CELL.spice and an xschem symbol per cell, simulated in a test (issue 13) | none | - |
+| in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 15 of 18 cells draw further Metal3 tracks (up to 16) | issue 12, on the landed library |
+| layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | 142 Gb/s pre-layout, 81 Gb/s extracted at typ; 115 / 70 Gb/s slow 125 C | issue 12, PRBS7 eye bench (not in the suite) |
+| LEF as shipped in a block | OpenROAD routes with lef/udsel.lef (issue 12) | the demonstrator writes its own coarsened LEF (3321 rectangles in lef/udsel.lef) | udsel/flow/block.py |
+| kit-row abutment | Udsel rows DRC clean against sg13g2_stdcell rows, fillers, ORFS block with the kit's cells (issue 14) | not built | - |
+| 8:1 serialiser | CML divider, flip-flop, 1.2 V converters, udsel_ser8 block with PRBS7 proof (brief; issue 15) | not built | - |
+| MOS-only CML family at 1.2 V | mux, latch, divider, driver, bias, converters on CoreSite rows (brief; issue 16) | not built | - |
+| leakage beside the kit | standby of every cell beside sg13g2_mux2_1 and sg13g2_ebufn_2, every corner (issue 11) | no report | - |
+| standby of the non-logic cells | a stated limit and a measured 125 C value in the datasheets of bias, replica, terminations, tap, guard, decap (issue 11) | their datasheets state none | datasheets/ |
+| Liberty regenerated in CI | the committed Liberty equals a regeneration in `make test` (issue 11) | one arc per cell re-simulated at typ (tests/test_liberty.py); no full regeneration | tests/test_liberty.py |

@@ -22,12 +22,14 @@ $(VENV)/.done: pyproject.toml
 	$(UV) pip install --python $(PY) --no-deps -e .
 	touch $@
 
-# every cell (GDS, LEF), then extraction, Liberty (typ, slow) and datasheets from ngspice on the
-# extracted cells (about half an hour on two ngspice jobs; results are cached in build/char)
+# every cell (GDS, LEF, docs/cells.md), then extraction, Liberty (typ, slow) and datasheets from
+# ngspice on the extracted cells (results cached in build/char), and docs/rppd.md (every rppd
+# from the kit's model)
 JOBS ?= 2
 library: venv
 	$(VENV)/bin/udsel build --all --views -j $(JOBS)
 	$(VENV)/bin/udsel characterise --jobs $(JOBS)
+	$(PY) -m udsel.characterisation.rppd
 
 # two workers (CI has 2 cores); each test file runs whole on one worker, so module fixtures
 # (a built library) are shared inside it; --durations prints the time of each stage

@@ -425,16 +425,10 @@ class Row:
 
 
 def rppd_cells() -> list[str]:
-    """Cells whose netlist has an rppd device line (then read with load_spec); the physical
-    cells' netlists (taps, guard: ptap1/ntap1 only) are not cell specs and have none."""
-    out = []
-    dev = re.compile(rf"^[^*.+\s].*\s{SUBCKT}\s", re.I | re.M)
-    for p in sorted(NETLIST_DIR.glob("*.cdl")):
-        if dev.search(p.read_text()):
-            spec = load_spec(p.stem)
-            if any(d.model == SUBCKT for d in spec.devices.values()):
-                out.append(p.stem)
-    return out
+    """The library's cells (their records) whose netlist has an rppd device, by name."""
+    from ..cells import record
+    return sorted(c for c in record.cells()
+                  if any(d.model == SUBCKT for d in load_spec(c).devices.values()))
 
 
 def _geom(params: dict[str, float]) -> Geometry:

@@ -95,11 +95,11 @@ def _fmt(params: dict[str, str], keep: list[str]) -> str:
     return " ".join(out)
 
 
-def to_ngspice(sub: Subckt, selft: int | None = None) -> str:
+def to_ngspice(sub: Subckt, selft: int | str | None = None) -> str:
     """An ngspice .subckt for the cell (kit device subcircuits as X instances).
 
     ``selft`` overrides the self-heating switch of the npn13G2 model (1 = on, the
-    kit default; 0 = off) when given.
+    kit default; 0 = off, or a parameter expression such as ``{selft}``) when given.
     """
     lines = [f"* ngspice view of {sub.name} (generated from CDL by udsel.cells.netlist)",
              f".subckt {sub.name} {' '.join(sub.pins)}"]

@@ -22,12 +22,13 @@ $(VENV)/.done: pyproject.toml
 	$(UV) pip install --python $(PY) --no-deps -e .
 	touch $@
 
-# every cell (GDS, LEF, docs/cells.md), then extraction, Liberty (typ, slow) and datasheets from
+# every cell (GDS, LEF, docs/cells.md), the SPICE and xschem views, then extraction, Liberty (typ, slow) and datasheets from
 # ngspice on the extracted cells (results cached in build/char), and docs/rppd.md (every rppd
 # from the kit's model)
 JOBS ?= 2
 library: venv
 	$(VENV)/bin/udsel build --all --views -j $(JOBS)
+	$(PY) -m udsel.flow.views
 	$(VENV)/bin/udsel characterise --jobs $(JOBS)
 	$(PY) -m udsel.characterisation.rppd
 

@@ -11,8 +11,8 @@ make library   # creates .venv if missing, builds every cell (build/gds/) and ev
 make test      # the test suite (the CI gate, .ci/run, calls this)
 ```
 
-`make library` builds the 18 cells on two processes (`JOBS=2`), writes `lef/udsel.lef` and
-`docs/cells.md`, then (`udsel characterise`) extracts every cell with klayout-pex and writes
+`make library` builds the 18 cells on two processes (`JOBS=2`), writes `lef/udsel.lef`,
+`docs/cells.md`, `spice/` and `xschem/` (below), then (`udsel characterise`) extracts every cell with klayout-pex and writes
 `lib/udsel_{typ,slow}.lib` and `datasheets/` from ngspice on the extracted netlists (about half an hour on two ngspice jobs; results are cached in
 `build/char/`, so a second run only rewrites the files). `make test` builds the library once from
 source (both pytest workers share that build) and runs every check; it prints the slowest stages.
@@ -36,6 +36,15 @@ udsel rules         # the rule table in use, name -> um, as JSON (from the kit's
 udsel list
 ```
 
+## SPICE and xschem views
+
+`spice/udsel_CELL.spice` is an ngspice subcircuit per cell in the kit's model names, pin order
+as the CDL; include the kit's `cornerHBT`/`cornerMOShv`/`cornerRES` libraries once in your deck.
+Its `selft` parameter defaults to 1 (the kit's npn13G2 self-heating); the project's benches use 0.
+`xschem/udsel_CELL.sym` is a symbol per cell that includes its spice file: put `xschem/` on
+`XSCHEM_USER_LIBRARY_PATH` and use the kit's xschemrc. Example: `xschem/tb_udsel_mux2_x1.sch`.
+Both are written by `python -m udsel.flow.views` (`--check` compares them with a regeneration).
+
 ## Adding a cell
 
 A cell is two files in `netlists/`: its hand-written netlist `CELL.cdl` (devices, with
@@ -55,7 +64,7 @@ The Verilog model (`verilog/udsel.v`) is written by hand and checked against the
 | `udsel/placement` | CP-SAT device placement |
 | `udsel/routing` | z3 Metal2/Metal3 routing |
 | `udsel/cells` | the cell record and netlist reader (from `netlists/`), assembly, physical-only cells |
-| `udsel/views` | writers: LEF, Liberty, datasheets, docs/cells.md (data in, text out) |
+| `udsel/views` | writers: LEF, Liberty, datasheets, docs/cells.md, SPICE, xschem symbols (data in, text out) |
 | `udsel/extraction` | klayout-pex runs and the extracted netlist |
 | `udsel/characterisation` | ngspice benches, corners, SOA, post-layout timing, functional match |
 | `udsel/verification` | kit DRC/LVS harness, contexts, measured symmetry |

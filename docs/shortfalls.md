@@ -11,7 +11,6 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 | latch timing checks | setup, hold and minimum pulse width for udsel_latch_x1 and udsel_mux2l_x1 (issue 13) | not characterised (Liberty header says so) | lib/udsel_typ.lib header |
 | three-state and power in Liberty | PD enable/disable arcs of the drivers, leakage_power per PD state, internal power (issue 13) | none in lib/ | lib/udsel_typ.lib |
 | wire resistance | datasheets and Liberty from RC extraction (issue 13) | capacitance only (klayout-pex 2.5D CC) | udsel/extraction/pex.py |
-| SPICE and xschem views | spice/udsel_CELL.spice and an xschem symbol per cell, simulated in a test (issue 13) | none | - |
 | in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 15 of 18 cells draw further Metal3 tracks (up to 16) | issue 12, on the landed library |
 | layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | 142 Gb/s pre-layout, 81 Gb/s extracted at typ; 115 / 70 Gb/s slow 125 C | issue 12, PRBS7 eye bench (not in the suite) |
 | LEF as shipped in a block | OpenROAD routes with lef/udsel.lef (issue 12) | the demonstrator writes its own coarsened LEF (3321 rectangles in lef/udsel.lef) | udsel/flow/block.py |

@@ -23,14 +23,15 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # every cell (GDS, LEF, docs/cells.md), the SPICE and xschem views, then extraction, Liberty (typ, slow) and datasheets from
-# ngspice on the extracted cells (results cached in build/char), and docs/rppd.md (every rppd
-# from the kit's model)
+# ngspice on the extracted cells (results cached in build/char), docs/rppd.md (every rppd
+# from the kit's model) and docs/leakage.md (standby beside sg13g2_mux2_1 and sg13g2_ebufn_2)
 JOBS ?= 2
 library: venv
 	$(VENV)/bin/udsel build --all --views -j $(JOBS)
 	$(PY) -m udsel.flow.views
 	$(VENV)/bin/udsel characterise --jobs $(JOBS)
 	$(PY) -m udsel.characterisation.rppd
+	$(PY) -m udsel.characterisation.leakage --jobs $(JOBS)
 
 # two workers (CI has 2 cores); each test file runs whole on one worker, so module fixtures
 # (a built library) are shared inside it; --durations prints the time of each stage

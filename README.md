@@ -97,5 +97,6 @@ ngspice runs with `set num_threads=1` in the `.spiceinit` written beside each de
 threads ignore OMP_NUM_THREADS, and two default runs on two cores took 153 s where one-thread
 runs took 3 s.
 
-Cells and pins: docs/cells.md. The template: docs/template.md. Supply and SOA: docs/supply.md.
+Cells and pins: docs/cells.md. Standby beside the kit's cells: docs/leakage.md. Every rppd from
+the kit's model: docs/rppd.md. Figures stated and not met yet: docs/shortfalls.md. The template: docs/template.md. Supply and SOA: docs/supply.md.
 The block: docs/block.md.

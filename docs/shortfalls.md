@@ -17,6 +17,5 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 | kit-row abutment | Udsel rows DRC clean against sg13g2_stdcell rows, fillers, ORFS block with the kit's cells (issue 14) | not built | - |
 | 8:1 serialiser | CML divider, flip-flop, 1.2 V converters, udsel_ser8 block with PRBS7 proof (brief; issue 15) | not built | - |
 | MOS-only CML family at 1.2 V | mux, latch, divider, driver, bias, converters on CoreSite rows (brief; issue 16) | not built | - |
-| leakage beside the kit | standby of every cell beside sg13g2_mux2_1 and sg13g2_ebufn_2, every corner (issue 11) | no report | - |
 | standby of the non-logic cells | a stated limit and a measured 125 C value in the datasheets of bias, replica, terminations, tap, guard, decap (issue 11) | their datasheets state none | datasheets/ |
 | Liberty regenerated in CI | the committed Liberty equals a regeneration in `make test` (issue 11) | one arc per cell re-simulated at typ (tests/test_liberty.py); no full regeneration | tests/test_liberty.py |

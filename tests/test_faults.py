@@ -4,22 +4,36 @@
 |---------------------------------------------------------------------|-------------------------------|
 | udsel_term100: the single Cont at one end of rppd R1 removed (GDS)  | kit LVS vs netlists/*.cdl     |
 | udsel_mux2_x1: select S_P and data D0_P swapped on the devices (CDL)| kit LVS of the built GDS      |
+| udsel_mux2_x1: S_P and D0_P Metal3 pin labels exchanged (GDS):      | kit LVS vs netlists/*.cdl     |
+|   Q1's base now on pin S_P, Q5's on D0_P (select/data swapped)      |   (device mismatch Q1, Q5)    |
+| udsel_mux2_x1: Via1 joining MPI2's gate Metal1 to the PD stub       | kit LVS vs netlists/*.cdl     |
+|   removed (GDS): a floating PD-driven gate                          |   (net and device mismatch)   |
+| udsel_mux2_x1: D0_P Metal2 stub (with its vias) moved to 0.16 um    | kit DRC of the cell in context|
+|   from the E0 Metal2 (M2.b = 0.21 um) (GDS)                         |   (M2.b, also M2.e)           |
+| udsel_mux2_x1: Q2 of *.pair Q1 Q2 moved 5 nm in x (GDS); DRC and    | symmetry check only           |
+|   LVS still pass on that copy                                       |   (check_symmetry)            |
 
 The undamaged cells are LVS clean (tests/test_cells.py::test_lvs, not repeated here). Faults planted
-elsewhere: floating PD gate, pin order, tail base only pulled low, cut tail (tests/test_circuits.py);
-select/data swapped in the behavioural model (tests/test_verilog.py, mutants.json); a kit cell
-copied as a Udsel cell (tests/test_xor.py); DRC/LVS harness faults (tests/test_verification.py);
-LEF, Liberty and physical faults (tests/test_lef.py, tests/test_liberty.py, tests/test_physical.py).
+elsewhere: floating PD gate in the netlist, pin order, tail base only pulled low, cut tail
+(tests/test_circuits.py); select/data swapped in the behavioural model (tests/test_verilog.py,
+mutants.json); a kit cell copied as a Udsel cell (tests/test_xor.py); DRC/LVS harness faults
+(tests/test_verification.py); LEF, Liberty and physical faults (tests/test_lef.py,
+tests/test_liberty.py, tests/test_physical.py).
 """
 from __future__ import annotations
 
 import re
+from pathlib import Path
 
 import klayout.db as db
 
+from udsel.cells.spec import load_spec
 from udsel.flow.build import GDS_DIR
+from udsel.flow.checks import context_gds
 from udsel.technology.layers import L
-from udsel.verification import run_lvs
+from udsel.technology.rules import load_rules
+from udsel.verification import run_drc, run_lvs
+from udsel.verification.symmetry import check_symmetry
 
 ROOT = GDS_DIR.parents[1]
 NETLISTS = ROOT / "netlists"
@@ -65,3 +79,218 @@ def test_lvs_catches_mux_select_and_data_swapped(built_library, tmp_path):
     r = run_lvs(GDS_DIR / f"{cell}.gds", cell, bad, tmp_path / "lvs")
     print(f"LVS of {cell} against the swapped netlist: {r.seconds:.1f} s\n{r.summary}")
     assert not r.match, r.summary
+
+
+# ---- faults planted in the layout of udsel_mux2_x1 -------------------------------------------
+
+MUX = "udsel_mux2_x1"
+ROUTE = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")  # bottom to top
+
+
+def _load(cell: str = MUX) -> tuple[db.Layout, db.Cell]:
+    ly = db.Layout()
+    ly.read(str(GDS_DIR / f"{cell}.gds"))
+    return ly, ly.cell(cell)
+
+
+def _nets(ly: db.Layout, top: db.Cell):
+    """Connectivity GatPoly .. Metal3 of top with its Metal1/Metal3 labels, extracted with
+    klayout.db: (LayoutToNetlist, {layer name: its l2n layer}, the top circuit)."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    lay = {n: l2n.make_layer(ly.layer(*L(n)), n) for n in ROUTE}
+    for n in ROUTE:
+        l2n.connect(lay[n])
+    for a, b in zip(ROUTE, ROUTE[1:]):
+        l2n.connect(lay[a], lay[b])
+    for metal in ("Metal1", "Metal3"):
+        t = l2n.make_text_layer(ly.layer(*L(f"{metal}.text")), f"{metal}.text")
+        l2n.connect(lay[metal], t)
+    l2n.extract_netlist()
+    return l2n, lay, l2n.netlist().circuit_by_name(top.name)
+
+
+def _shapes(l2n, lay, circ, net: str, layer: str) -> db.Region:
+    return l2n.shapes_of_net(circ.net_by_name(net), lay[layer], True)
+
+
+def _net_at(l2n, lay, circ, layer: str, box: db.Box) -> str:
+    """Name of the one net with a shape on layer touching box."""
+    hits = {n.expanded_name() for n in circ.each_net()
+            if not l2n.shapes_of_net(n, lay[layer], True).interacting(db.Region(box)).is_empty()}
+    assert len(hits) == 1, hits
+    return hits.pop()
+
+
+def _device_region(ly, top, dev: str, layer: str) -> db.Region:
+    """Shapes on layer of the device sub-cell <cell>_<dev>, in top's coordinates."""
+    sub = ly.cell(f"{top.name}_{dev}")
+    [inst] = [i for i in top.each_inst() if i.cell_index == sub.cell_index()]
+    return db.Region(sub.begin_shapes_rec(ly.layer(*L(layer)))).transformed(inst.cplx_trans)
+
+
+def _mismatches(lvsdb: Path) -> tuple[list[tuple[str, str]], list[tuple[str, str]]]:
+    """(nets, devices) that the deck's cross-reference does not match, as (layout, reference)
+    names ('-' when one side has none). The deck's CDL reader drops the device letter: Q1 is '1'."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    x = lvs.xref()
+    ok = db.NetlistCrossReference.Match
+    nets, devs = [], []
+    for cp in x.each_circuit_pair():
+        for p in x.each_net_pair(cp):
+            if p.status() != ok:
+                nets.append((p.first().expanded_name() if p.first() else "-",
+                             p.second().expanded_name() if p.second() else "-"))
+        for p in x.each_device_pair(cp):
+            if p.status() != ok:
+                devs.append((p.first().expanded_name() if p.first() else "-",
+                             p.second().expanded_name() if p.second() else "-"))
+    return nets, devs
+
+
+def _lvs(gds: Path, run_dir: Path, what: str):
+    r = run_lvs(gds, MUX, NETLISTS / f"{MUX}.cdl", run_dir)
+    nets, devs = _mismatches(r.lvsdb_path) if r.lvsdb_path else ([], [])
+    print(f"LVS of {MUX} {what}: {r.seconds:.1f} s, match={r.match}\n{r.summary}\n"
+          f"mismatched nets (layout, reference): {nets}\nmismatched devices: {devs}")
+    return r, nets, devs
+
+
+def _context_drc(gds: Path, run_dir: Path, what: str):
+    ctx, top = context_gds(MUX, run_dir / "context.gds", cell_gds=gds)
+    r = run_drc(ctx, top, run_dir / "run", timeout=600)
+    print(f"DRC of {MUX} in context {what}: {r.seconds:.1f} s, violations {r.violations}")
+    return r
+
+
+def test_lvs_catches_mux_select_and_data_swapped_in_layout(built_library, tmp_path):
+    """Fault: select and data swapped in the layout of udsel_mux2_x1. Shape: the Metal3 pin
+    labels (Metal3.text) S_P and D0_P exchange places, so the trunk that reaches the base of data
+    transistor Q1 is now pin S_P and the one at select transistor Q5's base is pin D0_P.
+    Check: kit LVS against the untouched netlists/udsel_mux2_x1.cdl (reports Q1 and Q5)."""
+    ly, top = _load()
+    text = ly.layer(*L("Metal3.text"))
+    lab = {s.text_string: s for s in top.shapes(text).each() if s.text_string in ("S_P", "D0_P")}
+    nets = _nets(ly, top)
+    q1_base = _shapes(*nets, "D0_P", "Via1")                 # the base stubs' Via1, by net
+    q5_base = _shapes(*nets, "S_P", "Via1")
+    assert q1_base.count() == q5_base.count() == 1
+    assert not q1_base.interacting(_device_region(ly, top, "Q1", "Metal1")).is_empty()
+    assert not q5_base.interacting(_device_region(ly, top, "Q5", "Metal1")).is_empty()
+    a, b = lab["S_P"].text_trans, lab["D0_P"].text_trans
+    lab["S_P"].text_trans, lab["D0_P"].text_trans = b, a
+    # the damage is real: the wire at Q1's base is now S_P, the one at Q5's base D0_P
+    l2n, lay, circ = _nets(ly, top)
+    assert _net_at(l2n, lay, circ, "Via1", q1_base.bbox()) == "S_P"
+    assert _net_at(l2n, lay, circ, "Via1", q5_base.bbox()) == "D0_P"
+    bad = tmp_path / f"{MUX}.gds"
+    ly.write(str(bad))
+    r, nets, devs = _lvs(bad, tmp_path / "lvs", "with S_P and D0_P labels exchanged")
+    assert not r.match, r.summary
+    assert sorted(ref for _, ref in devs) == ["1", "5"], devs   # Q1 and Q5, nothing else
+
+
+def test_lvs_catches_floating_pd_gate_in_layout(built_library, tmp_path):
+    """Fault: a floating PD gate in the layout of udsel_mux2_x1. Shape: the one Via1 that joins
+    the gate contact Metal1 of MPI2 (the PD -> PDS inverter's pMOS) to its Metal2 stub up to the
+    PD trunk is removed. Check: kit LVS against netlists/udsel_mux2_x1.cdl; the deck reports a
+    net mismatch (the cut gate is a layout net with no reference net, and PD, PDS, VCC lose their
+    match) and a device mismatch of MPI2."""
+    ly, top = _load()
+    l2n, lay, circ = _nets(ly, top)
+    gate = _device_region(ly, top, "MPI2", "GatPoly")
+    assert not gate.interacting(_shapes(l2n, lay, circ, "PD", "GatPoly")).is_empty()
+    pd_gates = _shapes(l2n, lay, circ, "PD", "GatPoly").count()
+    via1 = ly.layer(*L("Via1"))
+    gate_m1 = _device_region(ly, top, "MPI2", "Metal1") & _shapes(l2n, lay, circ, "PD", "Metal1")
+    victims = [s for s in top.shapes(via1).each()
+               if not gate_m1.interacting(db.Region(s.bbox())).is_empty()]
+    assert len(victims) == 1, victims
+    n_via1 = top.shapes(via1).size()
+    top.shapes(via1).erase(victims[0])
+    # the damage is real: one Via1 fewer, and MPI2's gate is no longer on PD (two GatPoly less)
+    assert top.shapes(via1).size() == n_via1 - 1
+    l2n, lay, circ = _nets(ly, top)
+    assert _shapes(l2n, lay, circ, "PD", "GatPoly").count() == pd_gates - gate.count()
+    assert gate.interacting(_shapes(l2n, lay, circ, "PD", "GatPoly")).is_empty()
+    bad = tmp_path / f"{MUX}.gds"
+    ly.write(str(bad))
+    r, nets, devs = _lvs(bad, tmp_path / "lvs", "with MPI2's gate cut from PD")
+    assert not r.match, r.summary
+    assert ("PD", "PD") in nets and any(ref == "-" for _, ref in nets), nets   # net mismatch
+    assert [ref for _, ref in devs] == ["PI2"], devs                           # MPI2
+
+
+def test_drc_catches_metal2_spacing_in_layout(built_library, tmp_path):
+    """Fault: a Metal2 spacing violation in the layout of udsel_mux2_x1. Shape: the Metal2 stub
+    of D0_P (Q1's base, with its Via1 and Via2 so that nothing else changes) moved in x towards
+    the Metal2 of E0 (Q1/Q2 emitters) until they are M2.b - 0.05 um apart. Check: the kit DRC of
+    the cell in its context (udsel.flow.checks.context_gds) reports M2.b (measured: 4 M2.b items
+    and 2 M2.e, the spacing to a Metal2 wider than 0.39 um, 0.24 um: E0 is such a line). The same
+    context of the built cell is DRC clean (tests/test_cells.py::test_drc)."""
+    rule = round(load_rules()["Mn.b"] * 1000)              # M2.b = Mn.b, in nm
+    target = rule - 50
+    ly, top = _load()
+    l2n, lay, circ = _nets(ly, top)
+    [stub] = list(_shapes(l2n, lay, circ, "D0_P", "Metal2").each())
+    others = db.Region()
+    for n in circ.each_net():
+        if n.expanded_name() != "D0_P":
+            others += l2n.shapes_of_net(n, lay["Metal2"], True)
+
+    def gap() -> int:
+        """Distance of D0_P's Metal2 to the nearest Metal2 of another net, in nm."""
+        s = _shapes(l2n, lay, circ, "D0_P", "Metal2")
+        return min(ep.distance() for ep in s.separation_check(others, rule + 100).each())
+
+    before = gap()
+    assert before >= rule
+    # the neighbour: nearest other-net Metal2 to the right (E0), its left edge
+    near = others.interacting(db.Region(stub.bbox().enlarged(rule + 100, 0)))
+    right = min(p.bbox().left for p in near.each() if p.bbox().left >= stub.bbox().right)
+    dx = right - stub.bbox().right - target
+    assert dx > 0
+    moved = 0
+    for name in ("Metal2", "Via1", "Via2"):
+        li = ly.layer(*L(name))
+        for s in list(top.shapes(li).each()):
+            hit = s.bbox() == stub.bbox() if name == "Metal2" else s.bbox().inside(stub.bbox())
+            if hit:
+                s.transform(db.Trans(dx, 0))
+                moved += 1
+    assert moved == 3                                      # the stub and its two vias
+    # the damage is real: D0_P is still one net from Q1's base to its pin, now target from E0
+    l2n, lay, circ = _nets(ly, top)
+    assert _shapes(l2n, lay, circ, "D0_P", "Metal2").count() == 1
+    assert gap() == target < rule, (before, gap())
+    bad = tmp_path / f"{MUX}.gds"
+    ly.write(str(bad))
+    r = _context_drc(bad, tmp_path / "drc", f"with the D0_P Metal2 stub {target} nm from E0")
+    assert r.errors.get("M2.b", 0) >= 1, r.errors
+
+
+def test_only_symmetry_catches_pair_moved_off_mirror(built_library, tmp_path):
+    """Fault: a pair no longer mirrored in the layout of udsel_mux2_x1. Shape: the instance of
+    Q2 (of *.pair Q1 Q2) moved 5 nm (one grid step) in x. Check: udsel.verification.symmetry.
+    check_symmetry reports pair Q1/Q2 (and no other pair), while the kit DRC in context and kit
+    LVS still pass on the same damaged copy: only the symmetry check catches it."""
+    spec = load_spec(MUX)
+    assert ("Q1", "Q2") in spec.pairs
+    ly, top = _load()
+    q2 = ly.cell(f"{MUX}_Q2").cell_index()
+    [inst] = [i for i in top.each_inst() if i.cell_index == q2]
+    before = inst.trans
+    inst.transform(db.Trans(5, 0))
+    assert inst.trans != before and inst.trans.disp.x == before.disp.x + 5
+    bad = tmp_path / f"{MUX}.gds"
+    ly.write(str(bad))
+    good = check_symmetry(str(GDS_DIR / f"{MUX}.gds"), MUX, spec.pairs, axis=spec.axis)
+    assert good.ok, good.failures                          # the undamaged cell is a mirror image
+    res = check_symmetry(str(bad), MUX, spec.pairs, axis=spec.axis)
+    print("symmetry of the damaged copy:\n" + "\n".join(res.failures))
+    assert not res.ok
+    assert res.failures and all("pair Q1/Q2" in f for f in res.failures), res.failures
+    d = _context_drc(bad, tmp_path / "drc", "with Q2 moved 5 nm")
+    assert d.clean, d.violations
+    r, nets, devs = _lvs(bad, tmp_path / "lvs", "with Q2 moved 5 nm")
+    assert r.match, r.summary

@@ -35,8 +35,11 @@ def context_tap() -> str:
     return next(c for c in record.cells() if record.load(c).layout == "tap")
 
 
-def context_gds(name: str, out: Path, n: int = 3) -> tuple[Path, str]:
-    """tap | cell x n | tap in three rows; the outer rows flipped (MX) share VSS and VCC."""
+def context_gds(name: str, out: Path, n: int = 3, cell_gds: Path | None = None) -> tuple[Path, str]:
+    """tap | cell x n | tap in three rows; the outer rows flipped (MX) share VSS and VCC.
+
+    cell_gds: the layout of the cell to place (default: the built GDS_DIR/<name>.gds), e.g. a
+    damaged copy; the tap always comes from the built library."""
     import klayout.db as db
 
     from ..verification.context import boundary_box
@@ -44,7 +47,7 @@ def context_gds(name: str, out: Path, n: int = 3) -> tuple[Path, str]:
     ly = db.Layout()
     ly.dbu = 0.001
     tap_name = context_tap()
-    for f in (GDS_DIR / f"{name}.gds", GDS_DIR / f"{tap_name}.gds"):
+    for f in (cell_gds or GDS_DIR / f"{name}.gds", GDS_DIR / f"{tap_name}.gds"):
         ly.read(str(f))
     cell, tap = ly.cell(name), ly.cell(tap_name)
     top = ly.create_cell(f"{name}_context")

@@ -7,7 +7,6 @@
 * Two drivers may share the line; the one in PD is Hi-Z (docs/supply.md).
 .SUBCKT udsel_drv_x2 A_P A_N Z_P Z_N VB PD VCC VSS
 *.pair Q1 Q2
-*.match R1
 *.tail Q3
 Q1 Z_N A_P EP VSS npn13G2 we=0.07u le=0.9u Nx=2 m=1
 Q2 Z_P A_N EP VSS npn13G2 we=0.07u le=0.9u Nx=2 m=1

@@ -1,6 +1,6 @@
 """Every library cell: built from its netlist, kit DRC clean between taps and in an abutment
 array, kit LVS clean against its hand-written netlist, and measured mirror symmetry for every
-declared pair and matched group."""
+declared pair and matched group (groups of four as two mirrored pairs)."""
 import pytest
 
 from udsel.cells import library
@@ -28,8 +28,8 @@ def test_lvs(built, cell):
 
 
 def _groups(cell):
-    spec = load_spec(cell)
-    return list(spec.pairs) + [tuple(m) for m in spec.matches if len(m) == 2]
+    """Declared pairs and matched groups, two by two (R1/R2, R3/R4 of a four-load group)."""
+    return load_spec(cell).mirrored()
 
 
 # cells that declare a pair or a matched pair (the others have nothing to mirror)
@@ -51,3 +51,28 @@ def test_symmetry(built, cell):
 def test_width_on_site_grid(built, cell):
     w = built[cell].width
     assert abs(w / 0.48 - round(w / 0.48)) < 1e-6
+
+
+def test_four_load_groups_are_measured():
+    """The groups of four (term50, term100, mux2_x4 loads) are in the symmetry check, and a
+    copy of mux2_x4 with one load moved by one grid step fails it."""
+    for cell in ("udsel_term50", "udsel_term100", "udsel_mux2_x4"):
+        assert ("R3", "R4") in _groups(cell), cell
+
+
+def test_moved_matched_load_fails_symmetry(built, tmp_path):
+    import klayout.db as db
+    cell = "udsel_mux2_x4"
+    ly = db.Layout()
+    ly.read(str(GDS_DIR / f"{cell}.gds"))
+    top, target = ly.cell(cell), ly.cell(f"{cell}_R3")
+    moved = 0
+    for inst in top.each_inst():
+        if inst.cell_index == target.cell_index():
+            inst.transform(db.Trans(5, 0))
+            moved += 1
+    assert moved == 1
+    gds = tmp_path / f"{cell}.gds"
+    ly.write(str(gds))
+    res = check_symmetry(str(gds), cell, _groups(cell))
+    assert not res.ok and all("R3/R4" in f for f in res.failures), res.failures

@@ -159,8 +159,7 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
     obstacles = []
     index = {}
     right_half = set()
-    for grp in list(spec.pairs) + [tuple(m) for m in spec.matches if len(m) == 2]:
-        a, b = grp
+    for a, b in spec.mirrored():
         right_half.add(b if pl.x[b] > pl.x[a] else a)
     for name, dev in devices.items():
         tr = _xform(dev, pl.x[name], pl.y[name], pl.flipped[name], name in right_half)
@@ -191,15 +190,12 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
                         owner = nets_of[name].get(t)
             obstacles.append((bb.left, bb.bottom, bb.right, bb.top, owner))
     partner = {}
-    for a, b in spec.pairs:
+    for a, b in spec.mirrored():
         partner[a], partner[b] = b, a
-    for grp in spec.matches:
-        if len(grp) == 2:
-            partner[grp[0]], partner[grp[1]] = grp[1], grp[0]
     for t in spec.tails:
         partner.setdefault(t, t)
     mirror_pins = []
-    for a, b in spec.pairs:
+    for a, b in spec.mirrored():
         # the mirror line: the cell axis, or the pair's own centre for local symmetry
         two_axis = W if spec.axis == "cell" else (min(pl.x[a], pl.x[b]) + max(
             pl.x[a] + devices[a].footprint.width(), pl.x[b] + devices[b].footprint.width()))

@@ -60,6 +60,14 @@ class CellSpec:
     axis: str = "cell"
     path: Path | None = None
 
+    def mirrored(self) -> list[tuple[str, str]]:
+        """Every two devices that must be mirror images: the declared pairs, and each matched
+        group taken two by two in the order written (R1/R2, R3/R4: a P-side and an N-side load)."""
+        out = [tuple(p) for p in self.pairs]
+        for g in self.matches:
+            out += [(g[k], g[k + 1]) for k in range(0, len(g), 2)]
+        return out
+
     def nets(self) -> dict[str, list[tuple[str, str]]]:
         out: dict[str, list[tuple[str, str]]] = {}
         for d in self.devices.values():
@@ -167,6 +175,9 @@ def _annotate(spec: CellSpec, key: str, names: list[str], where: str) -> None:
                 f"({a.model} {a.params} vs {b.model} {b.params})")
         spec.pairs.append((names[0], names[1]))
     elif key == "match":
+        if len(names) < 2 or len(names) % 2:
+            raise SpecError(f"{spec.name}: {where}: *.match {' '.join(names)}: a matched group is "
+                            "mirrored two by two, so it needs an even number of devices")
         ref = spec.devices[names[0]]
         for n in names[1:]:
             d = spec.devices[n]

@@ -97,15 +97,16 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(), axis
         m.Add(Y[a] == Y[b])
         m.Add(F[a] == F[b])
     for grp in matches:
+        # one row and orientation for the group; mirrored two by two (R1/R2, R3/R4)
         g = list(grp)
         for n in g[1:]:
             m.Add(Y[n] == Y[g[0]])
             m.Add(F[n] == F[g[0]])
-        if len(g) == 2:
+        for a, b in zip(g[0::2], g[1::2]):
             if axis == "local":
-                m.Add(X[g[1]] == X[g[0]] + _u(by[g[0]].w))
+                m.Add(X[b] == X[a] + _u(by[a].w))
             else:
-                m.Add(X[g[0]] + X[g[1]] + _u(by[g[0]].w) == wc)
+                m.Add(X[a] + X[b] + _u(by[a].w) == wc)
     if len(tails) == 1 and axis == "cell":
         t = tails[0]
         m.Add(2 * X[t] + _u(by[t].w) == wc)
@@ -184,6 +185,12 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(), axis
     # and orientation, starting from phase 1's solution
     m.Minimize(wc)
     solver, st = solve(time_limit / 2)
+    for more in (4, 16):
+        # no placement found yet (mirrored groups can make the first solution hard to find):
+        # search longer, still on deterministic time, before calling the cell unplaceable
+        if st != cp_model.UNKNOWN:
+            break
+        solver, st = solve(more * time_limit / 2)
     if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         best = solver.Value(wc)
         m.ClearHints()

@@ -44,6 +44,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..fileio import atomic_write
 from ..cells import record
 from ..cells.netlist import load_cell, to_ngspice
 from .spice import CORNERS, PDK, PDK_ROOT, TEMPS, VCC, SpiceError, run_deck
@@ -834,13 +835,6 @@ def stale_rows(text: str, fresh: dict[tuple[str, str], str]) -> list[str]:
     return out
 
 
-def write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
-
-
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=MAX_JOBS,
@@ -849,7 +843,7 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     os.environ["PDK"] = PDK
     rep = collect(jobs=args.jobs)
-    write_atomic(Path(args.out), render(rep))
+    atomic_write(Path(args.out), render(rep))
     print(f"wrote {args.out} in {rep.seconds:.0f} s on {min(MAX_JOBS, max(1, args.jobs))} jobs")
     for f in rep.failures:
         print(f"FAILED: {f}", file=sys.stderr)

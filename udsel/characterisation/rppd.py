@@ -49,6 +49,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..fileio import atomic_write
 from ..cells.spec import NETLIST_DIR, load_spec
 from .spice import CORNERS, PDK, PDK_ROOT, run_deck
 
@@ -615,13 +616,6 @@ def render(rep: Report) -> str:
     return "\n".join(out) + "\n"
 
 
-def write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
-
-
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--model-dir", default=None,
@@ -631,7 +625,7 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     os.environ["PDK"] = PDK
     rep = collect(args.model_dir)
-    write_atomic(Path(args.out), render(rep))
+    atomic_write(Path(args.out), render(rep))
     print(f"wrote {args.out}: {len(rep.rows)} rppd devices in {len(rep.cells)} cells")
     for cell, why in sorted(rep.failures.items()):
         print(f"extraction FAILED for {cell}: {why}", file=sys.stderr)

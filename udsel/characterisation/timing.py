@@ -606,3 +606,43 @@ def standby_and_wakeup(t: CellTiming, cond: Condition, log=print) -> dict[str, f
     return {"standby": i_standby, "standby_vss": tail_standby, "active_icc": i_active,
             "active_tail": tail_active, "v_active": v_active, "wake_ns": wake,
             "v_final": vfin, "pd_cap_pf": q / VCC * 1e12}
+
+
+def standby_static(cell: str, cond: Condition, log=print) -> dict[str, float]:
+    """Standby of a cell without logic on its extracted layout: DC operating point with
+    PD = VCC, VCC pin current.
+
+    Bias cells: VB loaded by 1 Gohm to VSS (in power-down the cell pulls VB low itself).
+    Terminations: each line pin held at VCC - 0.3 V through 10 kohm (the line common mode
+    of the pre-layout bench), so the current the power-down leaves is seen at VCC.
+    Cells without PD (decap): the VCC-VSS leakage. Tie cells (tap, guard) hold no simulated
+    device: the caller reports them as such.
+    """
+    rec = record.load(cell)
+    sub = load_cell(cell)
+    conn, extra = [], []
+    for p in sub.pins:
+        if p == "VCC":
+            conn.append("vccd")
+        elif p == "VSS":
+            conn.append("0")
+        elif p == "PD":
+            conn.append("pd")
+        else:
+            node = p.lower()
+            conn.append(node)
+            if rec.pin_direction(p) == "output":
+                extra.append(f"Rl_{node} {node} 0 1G")
+            else:
+                extra.append(f"Rh_{node} {node} cm_{node} 10k")
+                extra.append(f"Vcm_{node} cm_{node} 0 {VCC - 0.3}")
+    lines = [f"* udsel.characterisation.timing standby: {cell} {cond.name}",
+             CORNERS[cond.corner].libs(), f".temp {cond.temp}", ".include dut.sp",
+             f"Vccd vccd 0 {VCC}", f"Vpd pd 0 {VCC}", *extra,
+             f"Xdut {' '.join(conn)} {cell}",
+             ".option gmin=1e-14", ".control", "set noaskquit", "op",
+             "let icc = i(vccd)", "echo RESULT icc $&icc", "echo RESULT done 1", ".endc", ".end"]
+    raw = run_deck("\n".join(lines) + "\n", {"dut.sp": dut_netlist(cell)}, timeout=600)
+    i = abs(float(raw["icc"]))
+    log(f"    {cell} {cond.name}: standby Ivcc {i * 1e9:.3g} nA (extracted, PD = VCC)")
+    return {"standby": i}

@@ -356,6 +356,27 @@ def _terminal_classes(d: Device) -> list[tuple[str, str]]:
 def _refine(devices: list[Device], pins: list[str], rounds: int = 12) -> tuple[Counter, Counter]:
     """Weisfeiler-Lehman colouring of the device/net graph, pins seeded by name.
     Returns the multisets of device colours and net colours."""
+    dev_col, net_col = _colours(devices, pins, rounds)
+    return Counter(dev_col.values()), Counter(net_col.values())
+
+
+def net_names(cell: str, ext: Extracted, cdl: Subckt | None = None) -> dict[str, str]:
+    """Extracted net -> the hand-written netlist's net of the same colour (the device/net graph
+    coloured from the pin names; fingers merged on both sides). Nets whose colour is not
+    unique on both sides (symmetric duplicates) keep their extracted name."""
+    cdl = cdl or load_cell(cell)
+    _, ca = _colours(merge_mos(cdl.devices), cdl.pins)
+    _, cb = _colours(merge_mos(ext.devices), ext.pins)
+    by_a: dict[str, list[str]] = defaultdict(list)
+    by_b: dict[str, list[str]] = defaultdict(list)
+    for n, c in ca.items():
+        by_a[c].append(n)
+    for n, c in cb.items():
+        by_b[c].append(n)
+    return {nb[0]: by_a[c][0] for c, nb in by_b.items() if len(nb) == 1 and len(by_a.get(c, ())) == 1}
+
+
+def _colours(devices: list[Device], pins: list[str], rounds: int = 12) -> tuple[dict, dict]:
     net_col: dict[str, str] = {}
     for d in devices:
         for _, n in _terminal_classes(d):
@@ -374,7 +395,7 @@ def _refine(devices: list[Device], pins: list[str], rounds: int = 12) -> tuple[C
                        hashlib.sha1((c + "|" + ",".join(sorted(inc[n]))).encode()).hexdigest())
                    for n, c in net_col.items()}
         dev_col, net_col = new_dev, new_net
-    return Counter(dev_col.values()), Counter(net_col.values())
+    return dev_col, net_col
 
 
 @dataclass

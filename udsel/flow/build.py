@@ -11,6 +11,7 @@ import time
 from pathlib import Path
 
 from ..cells import library
+from ..fileio import atomic_write  # noqa: F401  (re-exported: flow writes through it)
 from ..technology.rules import load_rules
 from ..technology.template import template
 
@@ -19,20 +20,6 @@ BUILD = ROOT / "build"
 GDS_DIR = BUILD / "gds"
 LEF_PATH = ROOT / "lef" / "udsel.lef"
 CELLS_DOC = ROOT / "docs" / "cells.md"
-
-
-def atomic_write(path: Path, data: bytes | str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "wb") as f:
-            f.write(data.encode() if isinstance(data, str) else data)
-        os.chmod(tmp, 0o644)
-        os.replace(tmp, path)
-    except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-        raise
 
 
 def write_gds(built, path: Path) -> None:

@@ -124,13 +124,38 @@ def bench_cached(cell: str, cond: str, swing: float, force: bool = False) -> dic
     log = lambda s: print(s, flush=True)  # noqa: E731
     d = {"key": key, "cell": cell, "cond": cond}
     d.update(timing.standby_and_wakeup(t, c, log=log))
-    if cond != "typ125":
+    if cond in ("typ", "slow"):
         load = timing.loads_for(t)[1]
         d["toggle"] = timing.toggle_rate(t, c, load, dc_swing=swing, log=log)
         d["toggle_load_pf"] = load
     d["seconds"] = round(time.monotonic() - t0, 1)
     atomic_write(path, json.dumps(d, indent=1))
     return d
+
+
+def standby_cached(cell: str, cond: str, force: bool = False) -> dict:
+    """Standby of a cell without logic (bias, termination, decap) on its extracted layout."""
+    from ..characterisation import timing
+    from ..extraction import pex
+    from ..views.datasheet import DS_CONDS
+    path = CHAR_DIR / f"{cell}_{cond}_standby.json"
+    key = hashlib.sha256(pex.extract(cell).spice.read_bytes()).hexdigest()[:16] + "-sb1"
+    d = _cached(path, key, force)
+    if d is not None:
+        return d
+    corner, temp = DS_CONDS[cond]
+    d = {"key": key, "cell": cell, "cond": cond}
+    d.update(timing.standby_static(cell, timing.Condition(cond, corner, temp),
+                                   log=lambda s: print(s, flush=True)))
+    atomic_write(path, json.dumps(d, indent=1))
+    return d
+
+
+def simulated(cell: str) -> bool:
+    """A cell without logic whose extracted netlist has a device ngspice simulates (tie cells
+    hold only ntap1/ptap1, which are not)."""
+    from ..cells.spec import load_spec
+    return any(d.kind != "tap" for d in load_spec(cell).devices.values())
 
 
 def _job(args):
@@ -140,6 +165,8 @@ def _job(args):
     try:
         if what == "lib":
             characterise_cached(cell, cond, extra)
+        elif what == "standby":
+            standby_cached(cell, cond, extra)
         else:
             bench_cached(cell, cond, *extra)
         return cell, cond, None, time.monotonic() - t0
@@ -191,8 +218,10 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
         raise CharacteriseError("not characterised: " + "; ".join(
             f"{c} {k}: {e}" for (c, k), e in failed.items()))
     results = {cond: {c: characterise_cached(c, cond) for c in cells} for cond in CONDS}
-    ds_jobs = [("ds", c, k, (results["typ" if k == "typ125" else k][c]["swing"], force))
+    ds_jobs = [("ds", c, k, (results[k if k in CONDS else "typ"][c]["swing"], force))
                for c in cells for k in datasheet.DS_CONDS]
+    ds_jobs += [("standby", c, k, force) for c in passive if simulated(c)
+                for k in datasheet.STANDBY_CONDS.values()]
     failed = _pool(ds_jobs, jobs, "datasheet")
     if failed:
         raise CharacteriseError("datasheet benches failed: " + "; ".join(
@@ -209,7 +238,9 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
         for k in CONDS:
             extras[k][c] = {"pd_cap_pf": ds[k]["pd_cap_pf"]}
     for c in passive:
-        texts[DS_DIR / f"{c}.md"] = datasheet.passive_markdown(c, areas[c])
+        sb = ({k: standby_cached(c, cond)["standby"] for k, cond in datasheet.STANDBY_CONDS.items()}
+              if simulated(c) else None)
+        texts[DS_DIR / f"{c}.md"] = datasheet.passive_markdown(c, areas[c], sb)
     keep = tuple(c for c in every if c not in cells) if named else ()
     for cond in CONDS:
         path = LIB_DIR / f"udsel_{cond}.lib"

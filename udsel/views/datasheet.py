@@ -17,7 +17,10 @@ import math
 
 from ..cells import record
 
-DS_CONDS = {"typ": ("typ", 27.0), "slow": ("slow", 125.0), "typ125": ("typ", 125.0)}
+DS_CONDS = {"typ": ("typ", 27.0), "slow": ("slow", 125.0), "typ125": ("typ", 125.0),
+            "fast125": ("fast", 125.0)}
+# standby is stated at 125 C at every corner: these conditions
+STANDBY_CONDS = {"typ": "typ125", "slow": "slow", "fast": "fast125"}
 
 
 def _ps(x: float) -> str:
@@ -87,10 +90,12 @@ def markdown(cell: str, res: dict[str, dict], ds: dict[str, dict], area: float,
     lines.append(f"| max toggle rate (swing -> 70 %) | {tog(ds['typ'])} | {tog(ds['slow'])} | "
                  f"sine on {ds['typ'].get('toggle', {}).get('arc', '-')}, load "
                  f"{ds['typ'].get('toggle_load_pf', float('nan')):g} pF |")
-    sb_t, sb_s = ds["typ125"]["standby"], ds["slow"]["standby"]
-    passed = "pass" if max(sb_t, sb_s) <= t.standby else "**FAIL**"
-    lines.append(f"| standby current, 125 C (VCC pin, PD = VCC) | {_si(sb_t, 'A')} | {_si(sb_s, 'A')} | "
-                 f"limit {_si(t.standby, 'A')}: {passed}; typ 27 C: {_si(ds['typ']['standby'], 'A')} |")
+    sb = {k: ds[c]["standby"] for k, c in STANDBY_CONDS.items()}
+    passed = "pass" if max(sb.values()) <= t.standby else "**FAIL**"
+    lines.append(f"| standby current, 125 C (VCC pin, PD = VCC) | {_si(sb['typ'], 'A')} | "
+                 f"{_si(sb['slow'], 'A')} | fast 125 C: {_si(sb['fast'], 'A')}; limit "
+                 f"{_si(t.standby, 'A')} at every corner: {passed}; typ 27 C: "
+                 f"{_si(ds['typ']['standby'], 'A')} |")
     lines.append(f"| wake-up time (PD falls -> output within 10 %) | {ds['typ']['wake_ns']:.2f} ns | "
                  f"{ds['slow']['wake_ns']:.2f} ns | after 50 ns in PD, inputs static |")
     lines.append(f"| PD input capacitance | {ds['typ']['pd_cap_pf'] * 1e3:.1f} fF | "
@@ -102,7 +107,7 @@ def markdown(cell: str, res: dict[str, dict], ds: dict[str, dict], area: float,
               + (f", line terminated by {LINE_TERMINATION} (" + helpers.get(LINE_TERMINATION, "-") + ")"
                  + (" at both ends" if t.terms > 1 else "") if t.kind == "driver" else "")
               + "; inputs are ideal ramps (select level: one Vbe(2 mA) below data level).",
-              "", "Not measured: VCC tolerance, fast corner, mismatch, wire resistance, "
+              "", "Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, "
               "self-heating, noise/jitter, PD -> output (enable/disable) tables, "
               + ("setup/hold, " if t.latch else "")
               + "standby in the other power-down states (upstream or bias also in PD), VB pin "
@@ -110,8 +115,32 @@ def markdown(cell: str, res: dict[str, dict], ds: dict[str, dict], area: float,
     return "\n".join(lines) + "\n"
 
 
-def passive_markdown(cell: str, area: float) -> str:
-    return (f"# {cell}\n\nArea {area:.2f} um² (width x 7.56 um, from the GDS boundary). "
-            "No logic: no timing, swing or toggle rate. Not measured on the extracted layout: "
-            "standby current, resistance values, wake-up time (see docs/supply.md for the "
-            "pre-layout values).\n")
+BENCH = {"bias": "PD = VCC, VB loaded by 1 Gohm to VSS (the cell pulls VB low itself)",
+         "termination": "PD = VCC, each line pin held at VCC - 0.3 V (the line common mode) "
+                        "through 10 kohm",
+         "physical": "VCC to VSS, no power-down pin"}
+
+
+def passive_markdown(cell: str, area: float, standby: dict[str, float] | None) -> str:
+    """A cell without logic: area, and its standby current at 125 C at every corner
+    (``standby``: corner -> A, measured on the extracted layout; None for tie-only cells)."""
+    rec = record.load(cell)
+    lines = [f"# {cell}", "", f"{rec.summary}. Area {area:.2f} um² (width x 7.56 um, from the "
+             "GDS boundary). No logic: no timing, swing or toggle rate.", ""]
+    if standby is None:
+        lines += ["Standby: not simulated. The cell holds only ntap1/ptap1 ties, which the kit "
+                  "models as resistors without the NWell-substrate junction, so its extracted "
+                  "netlist has no VCC-VSS path to measure.", ""]
+    else:
+        limit = rec.standby
+        verdict = ("no limit stated" if limit is None else
+                   f"limit {_si(limit, 'A')}: " + ("pass" if max(standby.values()) <= limit
+                                                   else "**FAIL**"))
+        lines += ["| standby current, 125 C | typ | slow | fast | note |", "|---|---|---|---|---|",
+                  f"| VCC pin, {'PD = VCC' if 'PD' in rec.pins else 'no PD'} | "
+                  + " | ".join(_si(standby[k], 'A') for k in STANDBY_CONDS) + f" | {verdict} |", "",
+                  "Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, CC), DC "
+                  f"operating point; {BENCH[rec.kind]}.", ""]
+    lines.append("Not measured on the extracted layout: resistance values and wake-up time "
+                 "(docs/rppd.md and docs/supply.md give them from the netlists).")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,107 @@
+"""PRBS7 eye of udsel_mux2_x1, pre-layout against extracted (udsel.characterisation.eye,
+docs/eye.md; issue 12: the data-rate cost of layout).
+
+* the PRBS7 generator has period 127 with 64 ones, and the eye measurement itself fails a
+  waveform with one bit wrong (opening < 0, decoded bits differ) and a slower one;
+* at a fixed rate (typ 27 C) both views decode to the PRBS7 bits and the extracted eye is
+  smaller than the pre-layout eye;
+* a copy of the extracted DUT with 50 fF more on Z_P gives a smaller eye than the undamaged
+  extracted DUT: the bench sees layout parasitics;
+* the full rate search at typ, pre and post, reproduces the typ row of the committed
+  docs/eye.md (rates to its 0.1 Gb/s) and the post-layout rate is the lower; a doc copy with
+  a changed rate is caught.
+
+Nothing here skips: a missing ngspice, kit, layout or extraction is an error.
+"""
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from udsel.characterisation import eye as E
+
+DOC = Path(__file__).resolve().parents[1] / "docs" / "eye.md"
+RATE = E.FIXED_RATE
+
+
+@pytest.fixture(scope="module")
+def subs(built_library):
+    if shutil.which("ngspice") is None:
+        pytest.fail("required tool not on PATH: ngspice", pytrace=False)
+    return {v: E.subckts(v) for v in E.VIEWS}
+
+
+@pytest.fixture(scope="module")
+def fixed(subs):
+    return {v: E.simulate(v, "typ", RATE, subs[v]) for v in E.VIEWS}
+
+
+def test_prbs7_and_measure_can_fail():
+    p = E.prbs7(254)
+    assert p[:127] == p[127:] and sum(p[:127]) == 64 and len(set(p)) == 2
+    # a synthetic NRZ waveform (exponential settling, time constant tau) through measure()
+    _, info = E.deck("typ", RATE)
+    ui = info["ui"] * 1e-12
+    bits = info["bits"]
+    tt = np.arange(0, len(bits) * ui, ui / 50)
+
+    def wave(bits, tau):
+        v, out = -0.3, []
+        for t in tt:
+            n = min(int(t / ui), len(bits) - 1)
+            v += (0.3 * (2 * bits[n] - 1) - v) * (1 - np.exp(-(ui / 50) / tau))
+            out.append(v)
+        return np.array(out)
+
+    good = E.measure(tt, wave(bits, 0.2 * ui), info, 0.3)
+    slow = E.measure(tt, wave(bits, 0.6 * ui), info, 0.3)
+    assert good["decoded"] == good["sent"] and good["opening"] > 0.9
+    assert 0 < slow["opening"] < good["opening"] - 0.1
+    flipped = list(bits)
+    n = info["first"] + 40
+    flipped[n] = 1 - flipped[n]
+    bad = E.measure(tt, wave(flipped, 0.2 * ui), info, 0.3)
+    assert bad["opening"] < 0 and bad["decoded"] != bad["sent"] and bad["horizontal"] == 0
+
+
+def test_fixed_rate_post_below_pre(fixed, subs):
+    pre, post = fixed["pre"], fixed["post"]
+    print(f"{RATE:g} Gb/s typ: pre {pre.opening:.3f} ({pre.horizontal:.2f} UI), "
+          f"post {post.opening:.3f} ({post.horizontal:.2f} UI)")
+    assert "extracted by kpex" in subs["post"]["dut.sp"]
+    assert "extracted by kpex" in subs["post"]["helpers.sp"]
+    assert "generated from CDL" in subs["pre"]["dut.sp"]
+    for e in (pre, post):
+        assert e.sent == E.prbs7() and e.decodes, e.view
+        assert e.vdc > 0.3
+    assert post.opening < pre.opening - 0.05
+
+
+def test_damaged_extraction_lowers_eye(fixed, subs):
+    s = dict(subs["post"])
+    s["dut.sp"] = E.add_cap(s["dut.sp"], "Z_P", 50e-15)
+    assert s["dut.sp"] != subs["post"]["dut.sp"] and "Ceye_damage Z_P VSS 5e-14" in s["dut.sp"]
+    dmg = E.simulate("post", "typ", RATE, s)
+    print(f"damaged (+50 fF on Z_P): {dmg.opening:.3f}, undamaged {fixed['post'].opening:.3f}")
+    assert dmg.opening < fixed["post"].opening - 0.05
+
+
+def _doc_rates(text: str) -> tuple[float, float]:
+    m = re.search(r"^\| typ 27 C \| ([\d.]+) \| ([\d.]+) \|", text, re.M)
+    assert m, "docs/eye.md has no typ row"
+    return float(m.group(1)), float(m.group(2))
+
+
+def test_rate_search_typ_matches_doc(subs):
+    text = DOC.read_text()
+    pre = E.search("pre", "typ", subs["pre"])
+    post = E.search("post", "typ", subs["post"])
+    print(f"typ: pre {pre.rate:.1f} Gb/s ({pre.seconds:.0f} s), post {post.rate:.1f} Gb/s "
+          f"({post.seconds:.0f} s), post/pre {post.rate / pre.rate:.2f}")
+    assert post.rate < pre.rate
+    now = (round(pre.rate, 1), round(post.rate, 1))
+    assert _doc_rates(text) == now, f"docs/eye.md {_doc_rates(text)} != measured {now}"
+    damaged = re.sub(r"^(\| typ 27 C \| )[\d.]+", r"\g<1>999.9", text, flags=re.M)
+    assert _doc_rates(damaged) != now

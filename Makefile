@@ -25,7 +25,8 @@ $(VENV)/.done: pyproject.toml
 # every cell (GDS, LEF, docs/cells.md), the SPICE and xschem views, then extraction, Liberty (typ, slow) and datasheets from
 # ngspice on the extracted cells (results cached in build/char), docs/rppd.md (every rppd
 # from the kit's model) docs/leakage.md (standby beside sg13g2_mux2_1 and sg13g2_ebufn_2) and
-# docs/balance.md (P/N balance of the differential wiring, extracted)
+# docs/balance.md (P/N balance of the differential wiring, extracted), docs/eye.md (PRBS7 eye
+# of udsel_mux2_x1 before and after layout)
 JOBS ?= 2
 library: venv
 	$(VENV)/bin/udsel build --all --views -j $(JOBS)
@@ -33,6 +34,7 @@ library: venv
 	$(VENV)/bin/udsel characterise --jobs $(JOBS)
 	$(PY) -m udsel.characterisation.rppd
 	$(PY) -m udsel.characterisation.balance
+	$(PY) -m udsel.characterisation.eye --jobs $(JOBS)
 	$(PY) -m udsel.characterisation.leakage --jobs $(JOBS)
 
 # two workers (CI has 2 cores); each test file runs whole on one worker, so module fixtures

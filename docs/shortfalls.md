@@ -12,7 +12,7 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 | three-state and power in Liberty | PD enable/disable arcs of the drivers, leakage_power per PD state, internal power (issue 13) | none in lib/ | lib/udsel_typ.lib |
 | wire resistance | datasheets and Liberty from RC extraction (issue 13) | capacitance only (klayout-pex 2.5D CC) | udsel/extraction/pex.py |
 | in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 15 of 18 cells draw further Metal3 tracks (up to 16) | issue 12, on the landed library |
-| layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | 142 Gb/s pre-layout, 81 Gb/s extracted at typ; 115 / 70 Gb/s slow 125 C | issue 12, PRBS7 eye bench (not in the suite) |
+| layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | PRBS7, eye >= 70 %: 133.8 Gb/s pre-layout, 77.9 Gb/s extracted at typ 27 C (0.58); 108.7 / 67.0 Gb/s at slow 125 C (0.62) | docs/eye.md, tests/test_eye.py |
 | LEF as shipped in a block | OpenROAD routes with lef/udsel.lef (issue 12) | the demonstrator writes its own coarsened LEF (3321 rectangles in lef/udsel.lef) | udsel/flow/block.py |
 | kit-row abutment | Udsel rows DRC clean against sg13g2_stdcell rows, fillers, ORFS block with the kit's cells (issue 14) | not built | - |
 | 8:1 serialiser | CML divider, flip-flop, 1.2 V converters, udsel_ser8 block with PRBS7 proof (brief; issue 15) | not built | - |

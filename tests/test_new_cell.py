@@ -62,6 +62,9 @@ def scratch(built_library, tmp_path_factory):
     (s / ".venv").symlink_to(ROOT / ".venv")
     shutil.copytree(ROOT / "build" / "gds", s / "build" / "gds",
                     ignore=shutil.ignore_patterns(".library.*"))
+    if (ROOT / "build" / "pex").is_dir():     # extractions of the same GDS: a cache, keyed by digest
+        shutil.copytree(ROOT / "build" / "pex", s / "build" / "pex",
+                        ignore=shutil.ignore_patterns(".lock"))
     before = _digests(s)
     for ext in ("cdl", "toml"):
         shutil.copy2(CASE / f"{CELL}.{ext}", s / "netlists" / f"{CELL}.{ext}")

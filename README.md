@@ -77,7 +77,8 @@ The Verilog model (`verilog/udsel.v`) is written by hand and checked against the
 
 All 18 cells of docs/cells.md are generated from their hand-written netlists by the CP-SAT placer
 and the z3 router, and are kit-DRC clean (`--no_density`) in a context of flipped rows and tap
-cells and kit-LVS clean against `netlists/`; declared pairs are mirror images in the GDS.
+cells and kit-LVS clean against `netlists/`; declared pairs and matched groups (two by two:
+R1/R2, R3/R4) are mirror images in the GDS.
 A cell's layout does not depend on what else was built in the same process (fresh z3 context per
 route; a test builds one cell twice around another), and GDS carry no timestamps, so
 `lef/udsel.lef` regenerates to the same bytes. Solver times: docs/solver_cost.md.
@@ -90,13 +91,22 @@ agrees bit for bit with `verilog/udsel.v` at typ and slow, Z in power-down inclu
 and its merged GDS is DRC clean and LVS matches (tests/test_block.py, docs/block.md); no cell
 equals a kit cell in Activ/GatPoly/Metal1 (tests/test_xor.py); and each damaged copy or planted
 fault (spacing cut, only contact removed, inputs swapped, LEF pin moved, Liberty delay halved,
-floating PD gate, tail cut, select/data swapped, termination contact removed) is caught
-(tests/test_faults.py and the tests named in its docstring).
+floating PD gate, tail cut, select/data swapped, termination contact removed; in the layout:
+select/data labels swapped, a PD gate's via removed, a Metal2 spacing cut, a pair half moved by
+5 nm) is caught (tests/test_faults.py and the tests named in its docstring). Also measured in
+`make test`: a new cell added from a netlist and a record alone goes through build, LEF, Liberty
+and datasheet (tests/test_new_cell.py); the P/N balance of every differential net on the
+extracted layout (docs/balance.md); the PRBS7 eye of udsel_mux2_x1 before and after layout
+(docs/eye.md); standby beside the kit's sg13g2_mux2_1 and sg13g2_ebufn_2 (docs/leakage.md);
+every rppd against the kit's model (docs/rppd.md); the SPICE and xschem views simulated.
+No test skips: a missing tool fails. What is stated and not met yet is in docs/shortfalls.md,
+which `.ci/run` prints at its end.
 
 ngspice runs with `set num_threads=1` in the `.spiceinit` written beside each deck: its OpenMP
 threads ignore OMP_NUM_THREADS, and two default runs on two cores took 153 s where one-thread
 runs took 3 s.
 
-Cells and pins: docs/cells.md. Standby beside the kit's cells: docs/leakage.md. Every rppd from
-the kit's model: docs/rppd.md. Figures stated and not met yet: docs/shortfalls.md. The template: docs/template.md. Supply and SOA: docs/supply.md.
-The block: docs/block.md.
+Cells and pins: docs/cells.md (generated from the records). Standby beside the kit's cells:
+docs/leakage.md. Every rppd from the kit's model: docs/rppd.md. Balance: docs/balance.md. Eye:
+docs/eye.md. Figures stated and not met yet: docs/shortfalls.md. The template: docs/template.md.
+Supply and SOA: docs/supply.md. The block: docs/block.md.

@@ -8,16 +8,16 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing \|V(Z_P) - V(Z_N)\| | 0.357 V | 0.320 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 2 mA | 1.66 mA | active, DC operating point |
 | VCC pin current | 2 mA | 1.66 mA | active |
-| delay A -> Z, rise / fall | 716.2 / 712.9 ps | 970.9 / 969.2 ps | slew 0.2 ns, load 0.02 pF, positive unate |
-| output transition from A, rise / fall | 714.6 / 263.2 ps | 1097.7 / 401.7 ps | 20-80 % |
-| input capacitance A | 4.8 fF | 4.7 fF | charge over an edge |
+| delay A -> Z, rise / fall | 730.2 / 719.6 ps | 988.7 / 978.9 ps | slew 0.2 ns, load 0.02 pF, positive unate |
+| output transition from A, rise / fall | 738.5 / 269.9 ps | 1134.3 / 411.5 ps | 20-80 % |
+| input capacitance A | 5.5 fF | 5.4 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | 0.6 GHz | 0.4 GHz | sine on A, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 1.01 nA | 337 pA | limit 100 nA: pass; typ 27 C: 3.94 pA |
-| wake-up time (PD falls -> output within 10 %) | 1.19 ns | 1.02 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 27.1 fF | 26.6 fF | charge over the PD edge |
+| standby current, 125 C (VCC pin, PD = VCC) | 1.01 nA | 337 pA | fast 125 C: 3.76 nA; limit 100 nA at every corner: pass; typ 27 C: 3.94 pA |
+| wake-up time (PD falls -> output within 10 %) | 0.58 ns | 1.54 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 24.8 fF | 23.9 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.2 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 
 Bench: VB from udsel_bias (extracted); inputs are ideal ramps (select level: one Vbe(2 mA) below data level).
 
-Not measured: VCC tolerance, fast corner, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.
+Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.

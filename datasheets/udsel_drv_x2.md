@@ -12,7 +12,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | output transition from A, rise / fall | 21.3 / 21.3 ps | 24.2 / 24.2 ps | 20-80 % |
 | input capacitance A_P / A_N | 16.8 fF | 22.2 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | 23.4 GHz | 20.7 GHz | sine on A, load 0.2 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 260 pA | 98.5 pA | limit 100 nA: pass; typ 27 C: 288 fA |
+| standby current, 125 C (VCC pin, PD = VCC) | 260 pA | 98.5 pA | fast 125 C: 829 pA; limit 100 nA at every corner: pass; typ 27 C: 288 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.98 ns | 1.43 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 22.2 fF | 21.2 fF | charge over the PD edge |
 
@@ -20,4 +20,4 @@ Delays and transitions at input slew 0.04 ns and load 0.2 pF per output pin; the
 
 Bench: VB from udsel_bias (extracted), line terminated by udsel_term50 (extracted); inputs are ideal ramps (select level: one Vbe(2 mA) below data level).
 
-Not measured: VCC tolerance, fast corner, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.
+Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.

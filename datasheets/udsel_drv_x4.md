@@ -8,16 +8,16 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing \|V(Z_P) - V(Z_N)\| | 0.197 V | 0.177 V | line (term50), load 0.05 pF |
 | tail current (VSS pin) | 7.96 mA | 6.58 mA | active, DC operating point |
 | VCC pin current | 108 fA | 60.2 pA | active (drivers: line current comes from the termination) |
-| delay A -> Z, rise / fall | 6.0 / 6.0 ps | 7.0 / 7.0 ps | slew 0.04 ns, load 0.2 pF, positive unate |
-| output transition from A, rise / fall | 17.8 / 17.8 ps | 20.5 / 20.5 ps | 20-80 % |
-| input capacitance A_P / A_N | 33.2 fF | 43.8 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 45.1 GHz | 41.1 GHz | sine on A, load 0.2 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 462 pA | 177 pA | limit 100 nA: pass; typ 27 C: 880 fA |
-| wake-up time (PD falls -> output within 10 %) | 0.96 ns | 1.44 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 29.2 fF | 27.5 fF | charge over the PD edge |
+| delay A -> Z, rise / fall | 6.1 / 6.1 ps | 7.0 / 7.0 ps | slew 0.04 ns, load 0.2 pF, positive unate |
+| output transition from A, rise / fall | 17.5 / 17.5 ps | 20.2 / 20.2 ps | 20-80 % |
+| input capacitance A_P / A_N | 33.3 fF | 43.9 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | 44.6 GHz | 40.5 GHz | sine on A, load 0.2 pF |
+| standby current, 125 C (VCC pin, PD = VCC) | 462 pA | 177 pA | fast 125 C: 1.46 nA; limit 100 nA at every corner: pass; typ 27 C: 880 fA |
+| wake-up time (PD falls -> output within 10 %) | 0.95 ns | 1.42 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 31.1 fF | 29.2 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.2 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 
 Bench: VB from udsel_bias (extracted), line terminated by udsel_term50 (extracted) at both ends; inputs are ideal ramps (select level: one Vbe(2 mA) below data level).
 
-Not measured: VCC tolerance, fast corner, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.
+Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.

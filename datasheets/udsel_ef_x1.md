@@ -10,14 +10,14 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | VCC pin current | 3.98 mA | 3.29 mA | active |
 | delay A -> Z, rise / fall | 1.6 / 1.6 ps | 2.1 / 2.1 ps | slew 0.04 ns, load 0.02 pF, positive unate |
 | output transition from A, rise / fall | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 20-80 % |
-| input capacitance A_P / A_N | 2.3 fF | 2.7 fF | charge over an edge |
+| input capacitance A_P / A_N | 2.2 fF | 2.5 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | sine on A, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 2.08 nA | 809 pA | limit 100 nA: pass; typ 27 C: 13 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.46 ns | 0.59 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 25.9 fF | 24.6 fF | charge over the PD edge |
+| standby current, 125 C (VCC pin, PD = VCC) | 2.08 nA | 809 pA | fast 125 C: 7.24 nA; limit 100 nA at every corner: pass; typ 27 C: 13 pA |
+| wake-up time (PD falls -> output within 10 %) | 0.44 ns | 0.53 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 23.9 fF | 22.6 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 
 Bench: VB from udsel_bias (extracted); inputs are ideal ramps (select level: one Vbe(2 mA) below data level).
 
-Not measured: VCC tolerance, fast corner, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.
+Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.

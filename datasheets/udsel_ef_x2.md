@@ -8,16 +8,16 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing \|V(Z_P) - V(Z_N)\| | 0.360 V | 0.360 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 7.71 mA | 6.03 mA | active, DC operating point |
 | VCC pin current | 7.69 mA | 5.97 mA | active |
-| delay A -> Z, rise / fall | 1.1 / 1.1 ps | 1.5 / 1.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay A -> Z, rise / fall | 1.1 / 1.1 ps | 1.6 / 1.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
 | output transition from A, rise / fall | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 20-80 % |
-| input capacitance A_P / A_N | 4.4 fF | 5.1 fF | charge over an edge |
+| input capacitance A_P / A_N | 4.3 fF | 4.8 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | sine on A, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 3.78 nA | 1.39 nA | limit 100 nA: pass; typ 27 C: 17.1 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.41 ns | 0.58 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 23.6 fF | 22.8 fF | charge over the PD edge |
+| standby current, 125 C (VCC pin, PD = VCC) | 3.78 nA | 1.39 nA | fast 125 C: 13.5 nA; limit 100 nA at every corner: pass; typ 27 C: 17.1 pA |
+| wake-up time (PD falls -> output within 10 %) | 0.66 ns | 0.81 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 20.6 fF | 19.9 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 
 Bench: VB from udsel_bias (extracted); inputs are ideal ramps (select level: one Vbe(2 mA) below data level).
 
-Not measured: VCC tolerance, fast corner, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.
+Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.

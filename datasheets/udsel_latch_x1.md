@@ -8,19 +8,19 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing \|V(Q_P) - V(Q_N)\| | 0.356 V | 0.317 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 2 mA | 1.67 mA | active, DC operating point |
 | VCC pin current | 1.99 mA | 1.64 mA | active |
-| delay D -> Q, rise / fall | 8.0 / 8.0 ps | 9.3 / 9.3 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay CK -> Q (CK rising edge), rise / fall | 8.8 / 9.5 ps | 11.0 / 11.9 ps | slew 0.04 ns, load 0.02 pF, edge |
-| output transition from D, rise / fall | 19.1 / 18.5 ps | 21.9 / 21.3 ps | 20-80 % |
-| output transition from CK, rise / fall | 15.9 / 15.1 ps | 18.3 / 17.2 ps | 20-80 % |
-| input capacitance D_P / D_N | 9.6 fF | 12.1 fF | charge over an edge |
-| input capacitance CK_P / CK_N | 8.7 fF | 11.4 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 29.0 GHz | 25.2 GHz | sine on D, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 1.32 nA | 808 pA | limit 100 nA: pass; typ 27 C: 19.3 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.96 ns | 1.40 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 27.6 fF | 26.7 fF | charge over the PD edge |
+| delay D -> Q, rise / fall | 8.4 / 8.3 ps | 9.7 / 9.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay CK -> Q (CK rising edge), rise / fall | 10.2 / 8.5 ps | 12.6 / 10.6 ps | slew 0.04 ns, load 0.02 pF, edge |
+| output transition from D, rise / fall | 19.0 / 18.3 ps | 21.8 / 21.2 ps | 20-80 % |
+| output transition from CK, rise / fall | 15.2 / 14.6 ps | 17.0 / 16.9 ps | 20-80 % |
+| input capacitance D_P / D_N | 9.5 fF | 12.0 fF | charge over an edge |
+| input capacitance CK_P / CK_N | 8.9 fF | 11.6 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | 26.9 GHz | 23.5 GHz | sine on D, load 0.02 pF |
+| standby current, 125 C (VCC pin, PD = VCC) | 1.32 nA | 808 pA | fast 125 C: 3.39 nA; limit 100 nA at every corner: pass; typ 27 C: 19.3 pA |
+| wake-up time (PD falls -> output within 10 %) | 1.02 ns | 1.49 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 26.6 fF | 25.2 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 
 Bench: VB from udsel_bias (extracted); inputs are ideal ramps (select level: one Vbe(2 mA) below data level).
 
-Not measured: VCC tolerance, fast corner, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, setup/hold, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.
+Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, setup/hold, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.

@@ -8,22 +8,22 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing \|V(Z_P) - V(Z_N)\| | 0.356 V | 0.317 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 2 mA | 1.67 mA | active, DC operating point |
 | VCC pin current | 1.99 mA | 1.64 mA | active |
-| delay D0 -> Z, rise / fall | 7.5 / 7.5 ps | 8.5 / 8.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D1 -> Z, rise / fall | 7.5 / 7.5 ps | 8.6 / 8.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S -> Z, rise / fall | 9.5 / 9.6 ps | 11.7 / 11.7 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 18.1 / 18.1 ps | 20.7 / 20.7 ps | 20-80 % |
-| output transition from D1, rise / fall | 18.0 / 17.9 ps | 20.6 / 20.6 ps | 20-80 % |
-| output transition from S, rise / fall | 18.3 / 18.3 ps | 20.6 / 20.6 ps | 20-80 % |
-| input capacitance D0_P / D0_N | 9.7 fF | 12.2 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 9.9 fF | 12.4 fF | charge over an edge |
-| input capacitance S_P / S_N | 9.3 fF | 11.9 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 32.0 GHz | 28.4 GHz | sine on D0, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 1.32 nA | 810 pA | limit 100 nA: pass; typ 27 C: 19.3 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.87 ns | 1.43 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 24.5 fF | 24.0 fF | charge over the PD edge |
+| delay D0 -> Z, rise / fall | 7.3 / 7.3 ps | 8.3 / 8.4 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D1 -> Z, rise / fall | 7.3 / 7.3 ps | 8.4 / 8.3 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S -> Z, rise / fall | 9.7 / 10.4 ps | 11.8 / 12.9 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 18.0 / 17.8 ps | 20.7 / 20.3 ps | 20-80 % |
+| output transition from D1, rise / fall | 18.2 / 18.1 ps | 20.9 / 20.6 ps | 20-80 % |
+| output transition from S, rise / fall | 19.6 / 18.1 ps | 22.3 / 20.4 ps | 20-80 % |
+| input capacitance D0_P / D0_N | 9.6 fF | 12.1 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 9.4 fF | 11.9 fF | charge over an edge |
+| input capacitance S_P / S_N | 9.3 fF | 11.7 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | 32.3 GHz | 30.1 GHz | sine on D0, load 0.02 pF |
+| standby current, 125 C (VCC pin, PD = VCC) | 1.32 nA | 810 pA | fast 125 C: 3.39 nA; limit 100 nA at every corner: pass; typ 27 C: 19.3 pA |
+| wake-up time (PD falls -> output within 10 %) | 1.04 ns | 1.60 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 23.3 fF | 22.4 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 
 Bench: VB from udsel_bias (extracted); inputs are ideal ramps (select level: one Vbe(2 mA) below data level).
 
-Not measured: VCC tolerance, fast corner, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.
+Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.

@@ -5,25 +5,25 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | quantity | typ | slow | note |
 |---|---|---|---|
 | area | 965.26 um² | 965.26 um² | width x 7.56 um |
-| swing \|V(Z_P) - V(Z_N)\| | 0.356 V | 0.316 V | outputs, load 0.005 pF |
+| swing \|V(Z_P) - V(Z_N)\| | 0.356 V | 0.317 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | active, DC operating point |
 | VCC pin current | 3.97 mA | 3.27 mA | active |
-| delay D0 -> Z, rise / fall | 5.1 / 5.1 ps | 6.0 / 6.0 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D1 -> Z, rise / fall | 5.1 / 5.1 ps | 6.0 / 6.0 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S -> Z, rise / fall | 6.5 / 6.5 ps | 8.2 / 8.2 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 16.1 / 16.2 ps | 18.6 / 18.7 ps | 20-80 % |
-| output transition from D1, rise / fall | 16.1 / 16.2 ps | 18.6 / 18.7 ps | 20-80 % |
-| output transition from S, rise / fall | 15.4 / 15.4 ps | 17.4 / 17.4 ps | 20-80 % |
-| input capacitance D0_P / D0_N | 18.4 fF | 23.4 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 18.8 fF | 23.7 fF | charge over an edge |
-| input capacitance S_P / S_N | 17.9 fF | 22.9 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 53.3 GHz | 49.1 GHz | sine on D0, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 2.35 nA | 1.36 nA | limit 100 nA: pass; typ 27 C: 20.6 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.89 ns | 1.38 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 22.8 fF | 21.7 fF | charge over the PD edge |
+| delay D0 -> Z, rise / fall | 4.7 / 4.8 ps | 5.6 / 5.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D1 -> Z, rise / fall | 4.7 / 4.8 ps | 5.6 / 5.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S -> Z, rise / fall | 6.4 / 6.5 ps | 8.2 / 8.3 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 15.5 / 16.7 ps | 18.0 / 19.1 ps | 20-80 % |
+| output transition from D1, rise / fall | 15.6 / 16.7 ps | 18.0 / 19.1 ps | 20-80 % |
+| output transition from S, rise / fall | 14.4 / 16.0 ps | 16.4 / 17.9 ps | 20-80 % |
+| input capacitance D0_P / D0_N | 18.5 fF | 23.7 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 18.8 fF | 24.0 fF | charge over an edge |
+| input capacitance S_P / S_N | 18.1 fF | 23.0 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | 60.2 GHz | 56.2 GHz | sine on D0, load 0.02 pF |
+| standby current, 125 C (VCC pin, PD = VCC) | 2.35 nA | 1.36 nA | fast 125 C: 6.36 nA; limit 100 nA at every corner: pass; typ 27 C: 20.6 pA |
+| wake-up time (PD falls -> output within 10 %) | 0.92 ns | 1.41 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 24.9 fF | 23.5 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 
 Bench: VB from udsel_bias (extracted); inputs are ideal ramps (select level: one Vbe(2 mA) below data level).
 
-Not measured: VCC tolerance, fast corner, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.
+Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.

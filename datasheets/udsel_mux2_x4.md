@@ -4,26 +4,26 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 
 | quantity | typ | slow | note |
 |---|---|---|---|
-| area | 1487.81 um² | 1487.81 um² | width x 7.56 um |
+| area | 1640.22 um² | 1640.22 um² | width x 7.56 um |
 | swing \|V(Z_P) - V(Z_N)\| | 0.355 V | 0.314 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 7.96 mA | 6.58 mA | active, DC operating point |
 | VCC pin current | 7.91 mA | 6.48 mA | active |
-| delay D0 -> Z, rise / fall | 3.6 / 3.6 ps | 4.3 / 4.3 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D1 -> Z, rise / fall | 3.6 / 3.6 ps | 4.3 / 4.3 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S -> Z, rise / fall | 5.8 / 5.8 ps | 7.9 / 7.8 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 15.0 / 15.9 ps | 17.4 / 18.3 ps | 20-80 % |
-| output transition from D1, rise / fall | 15.0 / 15.9 ps | 17.4 / 18.3 ps | 20-80 % |
-| output transition from S, rise / fall | 13.1 / 14.4 ps | 14.7 / 16.2 ps | 20-80 % |
-| input capacitance D0_P / D0_N | 36.9 fF | 47.0 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 36.5 fF | 46.6 fF | charge over an edge |
-| input capacitance S_P / S_N | 35.6 fF | 45.3 fF | charge over an edge |
+| delay D0 -> Z, rise / fall | 4.2 / 4.2 ps | 4.9 / 4.9 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D1 -> Z, rise / fall | 4.2 / 4.2 ps | 5.0 / 4.9 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S -> Z, rise / fall | 5.6 / 5.8 ps | 7.2 / 7.5 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 15.4 / 15.9 ps | 17.8 / 18.3 ps | 20-80 % |
+| output transition from D1, rise / fall | 15.6 / 15.9 ps | 17.9 / 18.3 ps | 20-80 % |
+| output transition from S, rise / fall | 14.8 / 15.1 ps | 16.8 / 17.4 ps | 20-80 % |
+| input capacitance D0_P / D0_N | 36.8 fF | 46.7 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 36.4 fF | 46.3 fF | charge over an edge |
+| input capacitance S_P / S_N | 35.5 fF | 45.2 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | sine on D0, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 4.28 nA | 2.34 nA | limit 100 nA: pass; typ 27 C: 24.4 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.86 ns | 1.30 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 32.0 fF | 30.3 fF | charge over the PD edge |
+| standby current, 125 C (VCC pin, PD = VCC) | 4.28 nA | 2.34 nA | fast 125 C: 12.1 nA; limit 100 nA at every corner: pass; typ 27 C: 24.4 pA |
+| wake-up time (PD falls -> output within 10 %) | 0.88 ns | 1.34 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 32.1 fF | 30.4 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 
 Bench: VB from udsel_bias (extracted); inputs are ideal ramps (select level: one Vbe(2 mA) below data level).
 
-Not measured: VCC tolerance, fast corner, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.
+Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.

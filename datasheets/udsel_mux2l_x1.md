@@ -5,28 +5,28 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | quantity | typ | slow | note |
 |---|---|---|---|
 | area | 1266.45 um² | 1266.45 um² | width x 7.56 um |
-| swing \|V(Z_P) - V(Z_N)\| | 0.356 V | 0.316 V | outputs, load 0.005 pF |
+| swing \|V(Z_P) - V(Z_N)\| | 0.355 V | 0.315 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | active, DC operating point |
 | VCC pin current | 3.97 mA | 3.28 mA | active |
-| delay D0 -> Z, rise / fall | 16.8 / 16.3 ps | 19.8 / 19.4 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay CK -> Z (CK rising edge), rise / fall | 14.9 / 13.1 ps | 17.9 / 15.9 ps | slew 0.04 ns, load 0.02 pF, edge |
-| delay D1 -> Z, rise / fall | 16.8 / 16.3 ps | 19.9 / 19.4 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S -> Z, rise / fall | 19.2 / 18.7 ps | 23.5 / 23.3 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 21.7 / 18.8 ps | 24.6 / 22.1 ps | 20-80 % |
-| output transition from CK, rise / fall | 21.6 / 19.9 ps | 23.5 / 22.2 ps | 20-80 % |
-| output transition from D1, rise / fall | 21.7 / 18.9 ps | 24.6 / 22.2 ps | 20-80 % |
-| output transition from S, rise / fall | 22.0 / 19.3 ps | 25.1 / 22.6 ps | 20-80 % |
-| input capacitance D0_P / D0_N | 9.8 fF | 12.3 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 9.9 fF | 12.4 fF | charge over an edge |
-| input capacitance S_P / S_N | 9.5 fF | 12.1 fF | charge over an edge |
+| delay D0 -> Z, rise / fall | 16.3 / 16.2 ps | 19.4 / 19.2 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay CK -> Z (CK rising edge), rise / fall | 14.0 / 14.1 ps | 16.8 / 16.9 ps | slew 0.04 ns, load 0.02 pF, edge |
+| delay D1 -> Z, rise / fall | 16.4 / 16.2 ps | 19.4 / 19.2 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S -> Z, rise / fall | 18.8 / 18.9 ps | 23.2 / 23.4 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 20.5 / 20.1 ps | 23.6 / 23.2 ps | 20-80 % |
+| output transition from CK, rise / fall | 20.8 / 21.2 ps | 23.0 / 23.3 ps | 20-80 % |
+| output transition from D1, rise / fall | 20.5 / 20.1 ps | 23.6 / 23.2 ps | 20-80 % |
+| output transition from S, rise / fall | 19.9 / 20.6 ps | 22.8 / 23.6 ps | 20-80 % |
+| input capacitance D0_P / D0_N | 9.5 fF | 12.0 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 9.6 fF | 12.0 fF | charge over an edge |
+| input capacitance S_P / S_N | 9.7 fF | 12.2 fF | charge over an edge |
 | input capacitance CK_P / CK_N | 8.7 fF | 11.4 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 17.0 GHz | 14.8 GHz | sine on D0, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 2.59 nA | 1.6 nA | limit 100 nA: pass; typ 27 C: 38.7 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.77 ns | 1.38 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 38.9 fF | 37.2 fF | charge over the PD edge |
+| max toggle rate (swing -> 70 %) | 17.2 GHz | 14.9 GHz | sine on D0, load 0.02 pF |
+| standby current, 125 C (VCC pin, PD = VCC) | 2.59 nA | 1.6 nA | fast 125 C: 6.59 nA; limit 100 nA at every corner: pass; typ 27 C: 38.7 pA |
+| wake-up time (PD falls -> output within 10 %) | 0.58 ns | 1.34 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 38.0 fF | 36.4 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 
 Bench: VB from udsel_bias (extracted); inputs are ideal ramps (select level: one Vbe(2 mA) below data level).
 
-Not measured: VCC tolerance, fast corner, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, setup/hold, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.
+Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, setup/hold, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.

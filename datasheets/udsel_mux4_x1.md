@@ -8,31 +8,31 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing \|V(Z_P) - V(Z_N)\| | 0.355 V | 0.314 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 5.98 mA | 4.96 mA | active, DC operating point |
 | VCC pin current | 5.95 mA | 4.89 mA | active |
-| delay D0 -> Z, rise / fall | 13.4 / 13.1 ps | 15.9 / 15.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D1 -> Z, rise / fall | 13.4 / 13.1 ps | 15.8 / 15.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D3 -> Z, rise / fall | 12.1 / 12.1 ps | 14.5 / 14.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D2 -> Z, rise / fall | 12.1 / 12.1 ps | 14.5 / 14.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S0 -> Z, rise / fall | 13.6 / 13.5 ps | 16.9 / 16.8 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| delay S1 -> Z, rise / fall | 8.6 / 8.5 ps | 10.6 / 10.5 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 11.5 / 10.6 ps | 14.5 / 13.9 ps | 20-80 % |
-| output transition from D1, rise / fall | 11.5 / 10.6 ps | 14.4 / 13.9 ps | 20-80 % |
-| output transition from D3, rise / fall | 10.8 / 10.9 ps | 13.6 / 14.0 ps | 20-80 % |
-| output transition from D2, rise / fall | 10.8 / 10.9 ps | 13.6 / 14.0 ps | 20-80 % |
-| output transition from S0, rise / fall | 12.2 / 11.9 ps | 15.1 / 14.8 ps | 20-80 % |
-| output transition from S1, rise / fall | 16.6 / 16.4 ps | 18.5 / 18.4 ps | 20-80 % |
-| input capacitance D0_P / D0_N | 9.3 fF | 11.7 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 9.5 fF | 11.9 fF | charge over an edge |
-| input capacitance D2_P / D2_N | 9.8 fF | 12.3 fF | charge over an edge |
-| input capacitance D3_P / D3_N | 9.7 fF | 12.2 fF | charge over an edge |
-| input capacitance S0_P / S0_N | 23.7 fF | 28.7 fF | charge over an edge |
-| input capacitance S1_P / S1_N | 9.3 fF | 11.7 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 35.0 GHz | 28.2 GHz | sine on D0, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 3.85 nA | 2.39 nA | limit 100 nA: pass; typ 27 C: 59.2 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.93 ns | 1.36 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 26.4 fF | 24.9 fF | charge over the PD edge |
+| delay D0 -> Z, rise / fall | 13.2 / 13.1 ps | 15.6 / 15.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D1 -> Z, rise / fall | 13.1 / 13.0 ps | 15.5 / 15.4 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D3 -> Z, rise / fall | 12.6 / 12.5 ps | 15.0 / 14.9 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D2 -> Z, rise / fall | 12.6 / 12.5 ps | 15.0 / 14.9 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S0 -> Z, rise / fall | 14.2 / 14.1 ps | 17.6 / 17.5 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| delay S1 -> Z, rise / fall | 9.2 / 9.2 ps | 11.4 / 11.3 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 11.0 / 11.0 ps | 14.2 / 14.1 ps | 20-80 % |
+| output transition from D1, rise / fall | 11.0 / 11.0 ps | 14.1 / 14.1 ps | 20-80 % |
+| output transition from D3, rise / fall | 11.1 / 11.4 ps | 14.1 / 14.4 ps | 20-80 % |
+| output transition from D2, rise / fall | 11.1 / 11.4 ps | 14.1 / 14.4 ps | 20-80 % |
+| output transition from S0, rise / fall | 11.9 / 12.4 ps | 14.6 / 15.3 ps | 20-80 % |
+| output transition from S1, rise / fall | 17.4 / 17.4 ps | 19.4 / 19.4 ps | 20-80 % |
+| input capacitance D0_P / D0_N | 9.4 fF | 11.9 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 9.7 fF | 12.2 fF | charge over an edge |
+| input capacitance D2_P / D2_N | 9.5 fF | 12.0 fF | charge over an edge |
+| input capacitance D3_P / D3_N | 9.4 fF | 11.9 fF | charge over an edge |
+| input capacitance S0_P / S0_N | 31.7 fF | 36.8 fF | charge over an edge |
+| input capacitance S1_P / S1_N | 9.6 fF | 12.1 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | 32.5 GHz | 26.7 GHz | sine on D0, load 0.02 pF |
+| standby current, 125 C (VCC pin, PD = VCC) | 3.85 nA | 2.39 nA | fast 125 C: 9.79 nA; limit 100 nA at every corner: pass; typ 27 C: 59.2 pA |
+| wake-up time (PD falls -> output within 10 %) | 0.89 ns | 1.33 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 26.5 fF | 25.1 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. Delay: differential zero crossing to differential zero crossing.
 
 Bench: VB from udsel_bias (extracted); inputs are ideal ramps (select level: one Vbe(2 mA) below data level).
 
-Not measured: VCC tolerance, fast corner, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.
+Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, self-heating, noise/jitter, PD -> output (enable/disable) tables, standby in the other power-down states (upstream or bias also in PD), VB pin capacitance, power tables.

@@ -465,6 +465,17 @@ def resimulate_point(cell: str, cond_name: str, arc: str, i: int, j: int,
 # --------------------------------------------------------------------------
 # datasheet benches: toggle rate, standby, wake-up
 
+def _source(base: str, pol: str, kind: str, value: str) -> list[str]:
+    """One input wire: its source, the select-level shift (sel), the 0 V ammeter."""
+    if not pol:                                  # a CMOS input: one wire
+        return [f"Vsrc_{base} s_{base} 0 {value}", f"Vm_{base} s_{base} {base.lower()} 0"]
+    pin = f"{base}_{pol}".lower()
+    out = [f"Vsrc_{base}_{pol} s_{pin} 0 {value}"]
+    if kind == "sel":
+        return out + [f"Esh_{base}_{pol} l_{pin} s_{pin} 0 vbe_ref 1", f"Vm_{base}_{pol} l_{pin} {pin} 0"]
+    return out + [f"Vm_{base}_{pol} s_{pin} {pin} 0"]
+
+
 def toggle_rate(t: CellTiming, cond: Condition, load: float, arc: str | None = None,
                 dc_swing: float | None = None, freqs: tuple[float, ...] | None = None,
                 log=print) -> dict[str, object]:
@@ -494,32 +505,17 @@ def toggle_rate(t: CellTiming, cond: Condition, load: float, arc: str | None = N
             if base == arc:
                 continue
             b = state.get(base, 0)
-            for pol, lv in (("P", _level(k, b, 1)), ("N", _level(k, b, 0))):
-                if k == "cmos":
-                    if pol == "N":
-                        continue
-                    lines += [f"Vsrc_{base} s_{base} 0 {lv}", f"Vm_{base} s_{base} {base.lower()} 0"]
-                    continue
-                pin = f"{base}_{pol}".lower()
-                lines.append(f"Vsrc_{base}_{pol} s_{pin} 0 {lv}")
-                if k == "sel":
-                    lines += [f"Esh_{base}_{pol} l_{pin} s_{pin} 0 vbe_ref 1",
-                              f"Vm_{base}_{pol} l_{pin} {pin} 0"]
-                else:
-                    lines.append(f"Vm_{base}_{pol} s_{pin} {pin} 0")
+            if k == "cmos":
+                lines += _source(base, "", k, f"{_level(k, b, 1)}")
+                continue
+            for pol in ("P", "N"):
+                lines += _source(base, pol, k, f"{_level(k, b, pol == 'P')}")
         if kind == "cmos":
-            lines += [f"Vsrc_{arc} s_{arc} 0 SIN({VCC / 2} {VCC / 2} {f}g 0.5n)",
-                      f"Vm_{arc} s_{arc} {arc.lower()} 0"]
+            lines += _source(arc, "", kind, f"SIN({VCC / 2} {VCC / 2} {f}g 0.5n)")
         else:
             mid = DATA_HI - SWING / 2
             for pol, sgn in (("P", 1), ("N", -1)):
-                pin = f"{arc}_{pol}".lower()
-                lines.append(f"Vsrc_{arc}_{pol} s_{pin} 0 SIN({mid} {sgn * SWING / 2} {f}g 0.5n)")
-                if kind == "sel":
-                    lines += [f"Esh_{arc}_{pol} l_{pin} s_{pin} 0 vbe_ref 1",
-                              f"Vm_{arc}_{pol} l_{pin} {pin} 0"]
-                else:
-                    lines.append(f"Vm_{arc}_{pol} s_{pin} {pin} 0")
+                lines += _source(arc, pol, kind, f"SIN({mid} {sgn * SWING / 2} {f}g 0.5n)")
         lines.append("Vpd pd 0 0")
         step = max(0.1, min(2.0, 1000 * period / 200))
         d = deck(t, cond, load, lines, tstop, step)

@@ -158,3 +158,27 @@ def test_sta(summary):
         assert "error" not in r, r  # e.g. a Liberty without some of the block's cells
         assert r["d0p_to_linep"] != "none", r
         assert int(r["paths"]) > 0, r
+
+
+def test_corner_fill_widens_only_the_neck():
+    """The neck TritonRoute left at a Metal4 jog in this block (measured: M4.a x2) is filled;
+    a wire elsewhere and a neighbour at the minimum space are not touched."""
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("t")
+    li = ly.layer(50, 0)
+    # the measured shapes: vertical wire ending on the jog's centre line, jog, vertical wire
+    for b in ((253100, 32450, 253300, 36000), (253200, 35900, 253780, 36100),
+              (253580, 35900, 253780, 42310), (252620, 25310, 252820, 55330)):
+        top.shapes(li).insert(db.Box(*b))
+    before = db.Region(top.begin_shapes_rec(li)).merged()
+    assert before.width_check(200).count() == 2
+    counts = block.corner_notch_fill(ly, top, log=lambda s: None)
+    after = db.Region(top.begin_shapes_rec(li)).merged()
+    assert counts == {"Metal4": 2}
+    assert after.width_check(200).count() == 0
+    assert after.space_check(210).count() == 0
+    far = db.Region(db.Box(252620, 25310, 252820, 55330))
+    assert (after & far).area() == far.area() and ((after - before) & far.sized(200)).is_empty()

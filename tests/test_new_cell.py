@@ -120,7 +120,7 @@ def test_datasheet_of_the_cell(scratch):
     ds = (s / "datasheets" / f"{CELL}.md").read_text()
     assert ds.startswith(f"# {CELL}\n")
     assert re.search(r"\| delay A -> Z, rise / fall \| \d+\.\d / \d+\.\d ps \|", ds), ds
-    assert re.search(r"standby current, 125 C .*limit 100 nA: pass", ds), ds
+    assert re.search(r"standby current, 125 C .*fast 125 C: [\d.]+ [fpnu]?A; limit 100 nA at every corner: pass", ds), ds
 
 
 def test_only_views_changed(scratch):

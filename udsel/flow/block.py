@@ -228,6 +228,7 @@ def merge_gds(def_path: Path, lefs: list[Path], cells: list[str], gds_dir: Path,
         c.copy_tree(sc)
         filled[name] = c.cell_index()
     patches = min_area_patches(ly, topc)
+    notches = corner_notch_fill(ly, topc)
     out_ly = db.Layout()
     out_ly.dbu = ly.dbu
     otop = out_ly.create_cell(top)
@@ -240,11 +241,52 @@ def merge_gds(def_path: Path, lefs: list[Path], cells: list[str], gds_dir: Path,
     out_ly.write(str(tmp))
     os.replace(tmp, out)
     return {"cells": len(list(out_ly.each_cell())), "placed_masters": sorted(filled),
-            "min_area_patches": patches}
+            "min_area_patches": patches, "corner_notch_fills": notches}
 
 
 # Metal2..Metal5: GDS layer and preferred direction (tech LEF); minimum area Mn.d from the kit
 ROUTE_LAYERS = {"Metal2": (10, "V"), "Metal3": (30, "H"), "Metal4": (50, "V"), "Metal5": (67, "H")}
+
+
+def corner_notch_fill(ly, topc, log=print) -> dict[str, int]:
+    """Widen the neck TritonRoute leaves where a wire steps over by a jog on the same layer.
+
+    Measured on SG13G2 Metal4: a vertical wire ending on a jog's centre line while the jog
+    starts at the wire's centre leaves a neck whose diagonal is 0.14 um, which the kit's DRC
+    reports as width (M4.a 0.20) although the router's own check passes. Where the layer has
+    such a neck (a width check at Mn.a), a closing (grow, then shrink, by half of Mn.a, with
+    chamfered corners) marks its concave corners; each gets its bounding square of metal on the
+    5 nm grid, Manhattan like the rest of the layer. Nothing away from a neck is touched. The
+    fill goes into the top cell; the kit's DRC then checks the result.
+    """
+    import klayout.db as db
+    from ..technology.rules import load_rules
+
+    rules = load_rules()
+    half = round(rules["Mn.a"] / 2 / ly.dbu)
+    grid = round(0.005 / ly.dbu)
+    counts = {}
+    for lay, (gds, _) in ROUTE_LAYERS.items():
+        li = ly.find_layer(gds, 0)
+        if li is None:
+            continue
+        merged = db.Region(topc.begin_shapes_rec(li)).merged()
+        necks = merged.width_check(2 * half).polygons().sized(half)
+        if necks.is_empty():
+            continue
+        closed = merged.sized(half, half, 0).sized(-half, -half, 0)
+        corners = []
+        for tri in (closed - merged).interacting(necks).each():
+            b = tri.bbox()
+            corners.append(db.Box(b.left // grid * grid, b.bottom // grid * grid,
+                                  -(-b.right // grid) * grid, -(-b.top // grid) * grid))
+        for box in corners:
+            topc.shapes(li).insert(box)
+        if corners:
+            counts[lay] = len(corners)
+    if counts:
+        log(f"    corner fills at jogs: {counts}")
+    return counts
 
 
 def min_area_patches(ly, topc, log=print) -> dict[str, int]:

@@ -81,7 +81,12 @@ block pins x/2 with x/25 labels), every macro cell emptied and filled with the c
 Via3 (0.20 x 0.71 um = 0.142 um2). The merge lengthens every merged routing polygon under Mn.d
 along its preferred direction to the rule (2 in the measured run, both Metal4; 5 in the
 earlier 14-cell block); DRC checks the
-result. Without the patches the kit's DRC reported 5 x M4.d.
+result. Without the patches the kit's DRC reported 5 x M4.d. **Jog necks**: after the cells'
+matched loads were mirrored two by two, TritonRoute routed one Metal4 net with a jog whose
+wire end met the jog's centre line, a 0.14 um diagonal neck; the kit's DRC reported 2 x M4.a.
+The merge finds such necks with a width check at Mn.a and fills their two concave corners
+with a square each on the 5 nm grid (`corner_notch_fill`, 2 squares in the measured run);
+DRC 0 and LVS match after it (tests/test_block.py, and a unit test on the measured shapes).
 
 ## LVS reference
 

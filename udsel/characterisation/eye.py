@@ -43,6 +43,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..fileio import atomic_write
 from ..cells.netlist import load_cell, to_ngspice as cdl_to_ngspice
 from .benches import BIAS_SOURCE, READOUT
 from .spice import CORNERS, VCC, run_deck
@@ -340,16 +341,10 @@ def render(rep: Report) -> str:
            f"{'yes' if all(e.decodes for e in rep.fixed.values()) else 'NO'}.", "",
            "## Bench", "", doc, "",
            "## Run", "",
-           f"{sum(len(s.points) for s in rep.searches.values()) + len(rep.fixed)} ngspice runs, "
-           f"{rep.seconds:.0f} s wall time on {rep.jobs} ngspice processes at once."]
+           f"{sum(len(s.points) for s in rep.searches.values()) + len(rep.fixed)} ngspice runs "
+           "(the wall time is printed by the command, not kept here: the file regenerates to "
+           "the same bytes)."]
     return "\n".join(out) + "\n"
-
-
-def write_atomic(path: Path, text: str) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    tmp.write_text(text)
-    os.replace(tmp, path)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -359,7 +354,7 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     os.environ["PDK"] = "ihp-sg13g2"
     rep = collect(args.jobs)
-    write_atomic(Path(args.out), render(rep))
+    atomic_write(Path(args.out), render(rep))
     print("\n".join(table_rows(rep)))
     print(f"wrote {args.out} in {rep.seconds:.0f} s")
     bad = [k for k, s in rep.searches.items() if s.rate != s.rate]

@@ -13,8 +13,11 @@ make test      # the test suite (the CI gate, .ci/run, calls this)
 
 `make library` builds the 18 cells on two processes (`JOBS=2`), writes `lef/udsel.lef`,
 `docs/cells.md`, `spice/` and `xschem/` (below), then (`udsel characterise`) extracts every cell with klayout-pex and writes
-`lib/udsel_{typ,slow}.lib` and `datasheets/` from ngspice on the extracted netlists (about half an hour on two ngspice jobs; results are cached in
-`build/char/`, so a second run only rewrites the files). `make test` builds the library once from
+`lib/udsel_{typ,slow}.lib` and `datasheets/` from ngspice on the extracted netlists, then the
+reports docs/rppd.md, docs/balance.md, docs/eye.md and docs/leakage.md. Measured on a clean
+clone limited to 2 cores (`taskset -c 2,3 make library`, venv included): 67 min, of which the
+characterisation is 58 min; every generated file came out byte-identical to the committed one.
+Results are cached in `build/char/`, so a second run only rewrites the files. `make test` builds the library once from
 source (both pytest workers share that build) and runs every check; it prints the slowest stages.
 
 A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP SG13G2 kit in

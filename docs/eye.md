@@ -44,4 +44,4 @@ Bench (the conventions of udsel.characterisation.timing):
 
 ## Run
 
-37 ngspice runs, 141 s wall time on 2 ngspice processes at once.
+37 ngspice runs (the wall time is printed by the command, not kept here: the file regenerates to the same bytes).

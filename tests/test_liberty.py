@@ -140,3 +140,51 @@ def test_halved_delay_fails_check(resimulated):
     assert read_arc(bad, cell, out, pin, "cell_rise")[1][1] == pytest.approx(vals[1], rel=1e-5)
     assert not check_point(text, cell, meas, pin, out, 1, 1)
     assert check_point(bad, cell, meas, pin, out, 1, 1)
+
+
+def static_power(text: str) -> dict[str, dict[str, float]]:
+    """cell -> {'PD': nW, '!PD': nW, 'cell': nW} from the leakage groups of a Liberty text."""
+    from udsel.views.liberty import cell_groups
+    out = {}
+    for cell, g in cell_groups(text).items():
+        d = {w: float(v) for w, v in re.findall(
+            r'leakage_power \(\) \{ when : "(!?PD)"; value : ([-\d.e+]+); \}', g)}
+        m = re.search(r"cell_leakage_power : ([-\d.e+]+);", g)
+        if m:
+            d["cell"] = float(m.group(1))
+        if d:
+            out[cell] = d
+    return out
+
+
+@pytest.mark.parametrize("lib", [TYP, SLOW], ids=["typ", "slow"])
+def test_static_power_by_pd_state(lib):
+    """Every cell with timing has its static power with PD = 0 and its standby with PD = 1;
+    the standby stays under the record's limit x VCC and far below the active value."""
+    from udsel.cells import record
+    from udsel.characterisation.spice import VCC
+    text = lib.read_text()
+    p = static_power(text)
+    assert set(p) == set(_cells_with_arcs(text))
+    for cell, d in p.items():
+        assert d["cell"] == d["!PD"], cell
+        assert 0 < d["PD"] <= record.load(cell).standby * VCC * 1e9, (cell, d)
+        assert d["!PD"] > 1e4 * d["PD"], (cell, d)
+    bad = text.replace('when : "PD"; value : ', 'when : "PD"; value : 1', 1)
+    assert static_power(bad) != p
+
+
+@pytest.mark.usefixtures("tools_sta")
+def test_opensta_reads_both_without_warning(tmp_path):
+    (tmp_path / "read.tcl").write_text(f"read_liberty {TYP}\nread_liberty {SLOW}\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "read.tcl")],
+                       capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "Warning" not in out and "Error" not in out, out
+    # the check sees a warning: a library with a pin that is not in its cell
+    bad = tmp_path / "bad.lib"
+    bad.write_text(TYP.read_text().replace('when : "PD";', 'when : "PDX";', 1))
+    (tmp_path / "bad.tcl").write_text(f"read_liberty {bad}\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "bad.tcl")],
+                       capture_output=True, text=True, timeout=120)
+    assert "Warning" in p.stdout + p.stderr or "Error" in p.stdout + p.stderr, p.stdout + p.stderr

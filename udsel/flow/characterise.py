@@ -227,6 +227,7 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
         raise CharacteriseError("datasheet benches failed: " + "; ".join(
             f"{c} {k}: {e}" for (c, k), e in failed.items()))
     from ..characterisation.benches import BIAS_SOURCE, LINE_TERMINATION
+    from ..characterisation.spice import VCC
     helpers = {h: helper_source(h) for h in (BIAS_SOURCE, LINE_TERMINATION)}
     areas = {c: area(c) for c in cells + passive}
     extras: dict[str, dict[str, dict]] = {"typ": {}, "slow": {}}
@@ -236,7 +237,11 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
         res = {k: results[k][c] for k in CONDS}
         texts[DS_DIR / f"{c}.md"] = datasheet.markdown(c, res, ds, areas[c], helpers)
         for k in CONDS:
-            extras[k][c] = {"pd_cap_pf": ds[k]["pd_cap_pf"]}
+            # supply current: the larger of the VCC- and VSS-pin currents (a driver's tail
+            # current enters through the line, from the termination)
+            extras[k][c] = {"pd_cap_pf": ds[k]["pd_cap_pf"],
+                            "standby": max(ds[k]["standby"], ds[k]["standby_vss"]) * VCC,
+                            "active": max(ds[k]["active_icc"], ds[k]["active_tail"]) * VCC}
     for c in passive:
         sb = ({k: standby_cached(c, cond)["standby"] for k, cond in datasheet.STANDBY_CONDS.items()}
               if simulated(c) else None)

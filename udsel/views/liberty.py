@@ -101,6 +101,12 @@ def cell_text(cell: str, area: float, data: dict | None, extra: dict | None = No
             out += [f"{ind}  pin ({p}) {{", f"{ind}    direction : {d};", f"{ind}  }}"]
         out.append(f"{ind}}}")
         return out
+    if "standby" in extra and "active" in extra:
+        # static power by PD state (CML draws its tail current whenever it is on)
+        on, off = extra["active"] * 1e9, extra["standby"] * 1e9
+        out += [f"{ind}  cell_leakage_power : {on:.6g};",
+                f'{ind}  leakage_power () {{ when : "!PD"; value : {on:.6g}; }}',
+                f'{ind}  leakage_power () {{ when : "PD"; value : {off:.6g}; }}']
     if rec.latch:
         out += [f'{ind}  latch ("IQ", "IQN") {{',
                 f'{ind}    enable : "{rec.latch}_P";',
@@ -160,7 +166,11 @@ HEADER = """/*
  * Drivers (udsel_drv_*) drive a line terminated by udsel_term50 (drv_x4: at both ends)
  * plus the load; their outputs are three-state, off when PD = 1.
  * PD is a plain CMOS input.  PD -> output arcs, setup/hold of the latches and VB pin
- * capacitance are not characterised.  Cells without logic (tap, guard, decap, term,
+ * capacitance are not characterised.  Static power by PD state (nW: the larger of the VCC-
+ * and VSS-pin currents x VCC, DC operating points of the datasheet benches; a driver's tail
+ * current enters through the line): leakage_power when "!PD" is the active cell's static
+ * power (CML draws its tail current whenever it is on; also cell_leakage_power), when "PD"
+ * its standby.  Cells without logic (tap, guard, decap, term,
  * bias, replica) carry area and pins only.
  * Area = cell width (GDS boundary 189/4) x 7.56 um.
  */

@@ -9,7 +9,7 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 | fast corner views | Liberty and datasheet columns at fast / -40 C beside typ and slow (issue 13) | lib/ has udsel_typ.lib and udsel_slow.lib only | lib/, udsel/flow/characterise.py CONDS |
 | supply range | SOA and standby over VCC 2.25 to 2.75 V and -40 to 125 C (issue 13) | 2.5 V only; 27 C and 125 C | docs/supply.md |
 | latch timing checks | setup, hold and minimum pulse width for udsel_latch_x1 and udsel_mux2l_x1 (issue 13) | not characterised (Liberty header says so) | lib/udsel_typ.lib header |
-| three-state and power in Liberty | PD enable/disable arcs of the drivers, leakage_power per PD state, internal power (issue 13) | none in lib/ | lib/udsel_typ.lib |
+| three-state and dynamic power in Liberty | PD enable/disable arcs of the drivers and internal power (issue 13) | none in lib/; static power by PD state (leakage_power when PD / !PD) is there, tested in tests/test_liberty.py | lib/udsel_typ.lib |
 | wire resistance | datasheets and Liberty from RC extraction (issue 13) | capacitance only (klayout-pex 2.5D CC) | udsel/extraction/pex.py |
 | in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 15 of 18 cells draw further Metal3 tracks (up to 16) | issue 12, on the landed library |
 | layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | PRBS7, eye >= 70 %: 133.8 Gb/s pre-layout, 77.9 Gb/s extracted at typ 27 C (0.58); 108.7 / 67.0 Gb/s at slow 125 C (0.62) | docs/eye.md, tests/test_eye.py |

@@ -151,6 +151,56 @@ def standby_cached(cell: str, cond: str, force: bool = False) -> dict:
     return d
 
 
+def checks_cached(cell: str, cond: str, base: str, force: bool = False) -> dict:
+    """Setup/hold (and for the first input the CK pulse width) of one input of a latch cell."""
+    from ..characterisation import constraints, timing
+    path = CHAR_DIR / f"{cell}_{cond}_checks_{base}.json"
+    key = _key(cell) + "-" + hashlib.sha256(
+        json.dumps(constraints.criterion(), sort_keys=True).encode()).hexdigest()[:8]
+    d = _cached(path, key, force)
+    if d is not None:
+        return d
+    t0 = time.monotonic()
+    d = {"key": key, "cell": cell, "cond": cond, "input": base}
+    d.update(constraints.input_checks(cell, timing.CONDITIONS[cond], base,
+                                      log=lambda s: print(s, flush=True)))
+    d["seconds"] = round(time.monotonic() - t0, 1)
+    atomic_write(path, json.dumps(d, indent=1))
+    return d
+
+
+def tristate_cached(cell: str, cond: str, force: bool = False) -> dict:
+    """Enable/disable (three-state) tables of a driver at one condition."""
+    from ..characterisation import timing, tristate
+    path = CHAR_DIR / f"{cell}_{cond}_tristate.json"
+    key = _key(cell) + f"-ts{tristate.OFF:g}-{tristate.ON:g}-{tristate.STEP:g}"
+    d = _cached(path, key, force)
+    if d is not None:
+        return d
+    t0 = time.monotonic()
+    d = {"key": key, "cell": cell, "cond": cond}
+    d.update(tristate.characterise(cell, timing.CONDITIONS[cond],
+                                   log=lambda s: print(s, flush=True)))
+    d["seconds"] = round(time.monotonic() - t0, 1)
+    atomic_write(path, json.dumps(d, indent=1))
+    return d
+
+
+def drivers(cells: list[str]) -> list[str]:
+    return [c for c in cells if record.load(c).kind == "driver"]
+
+
+def cell_checks(cell: str, cond: str) -> dict | None:
+    """The timing checks of a latch cell at one condition (cached per input), or None."""
+    from ..characterisation import constraints
+    bases = constraints.constrained_inputs(cell)
+    if not bases:
+        return None
+    meta = ("key", "cell", "cond", "input", "seconds")
+    return constraints.cell_checks({b: {k: v for k, v in checks_cached(cell, cond, b).items()
+                                        if k not in meta} for b in bases})
+
+
 def simulated(cell: str) -> bool:
     """A cell without logic whose extracted netlist has a device ngspice simulates (tie cells
     hold only ntap1/ptap1, which are not)."""
@@ -165,6 +215,10 @@ def _job(args):
     try:
         if what == "lib":
             characterise_cached(cell, cond, extra)
+        elif what == "checks":
+            checks_cached(cell, cond, *extra)
+        elif what == "tristate":
+            tristate_cached(cell, cond, extra)
         elif what == "standby":
             standby_cached(cell, cond, extra)
         else:
@@ -213,11 +267,18 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
         r = pex.extract(c)
         log(f"[characterise] extracted {c}: {time.monotonic() - t0:.1f} s"
             f"{' (cached)' if r.cached else ''}")
-    failed = _pool([("lib", c, cond, force) for c in cells for cond in CONDS], jobs, "liberty")
+    from ..characterisation.constraints import constrained_inputs
+    lib_jobs = [("lib", c, cond, force) for c in cells for cond in CONDS]
+    # the timing checks of the latch cells, one job per input (the longest first)
+    lib_jobs = [("checks", c, cond, (b, force)) for c in cells for cond in CONDS
+                for b in constrained_inputs(c)] + lib_jobs
+    lib_jobs += [("tristate", c, cond, force) for c in drivers(cells) for cond in CONDS]
+    failed = _pool(lib_jobs, jobs, "liberty")
     if failed:
         raise CharacteriseError("not characterised: " + "; ".join(
             f"{c} {k}: {e}" for (c, k), e in failed.items()))
     results = {cond: {c: characterise_cached(c, cond) for c in cells} for cond in CONDS}
+    checks = {cond: {c: cell_checks(c, cond) for c in cells} for cond in CONDS}
     ds_jobs = [("ds", c, k, (results[k if k in CONDS else "typ"][c]["swing"], force))
                for c in cells for k in datasheet.DS_CONDS]
     ds_jobs += [("standby", c, k, force) for c in passive if simulated(c)
@@ -235,11 +296,14 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
     for c in cells:
         ds = {k: bench_cached(c, k, 0.0) for k in datasheet.DS_CONDS}
         res = {k: results[k][c] for k in CONDS}
-        texts[DS_DIR / f"{c}.md"] = datasheet.markdown(c, res, ds, areas[c], helpers)
+        texts[DS_DIR / f"{c}.md"] = datasheet.markdown(
+            c, res, ds, areas[c], helpers, {k: checks[k][c] for k in CONDS},
+            {k: tristate_cached(c, k) for k in CONDS} if c in drivers(cells) else None)
         for k in CONDS:
             # supply current: the larger of the VCC- and VSS-pin currents (a driver's tail
             # current enters through the line, from the termination)
-            extras[k][c] = {"pd_cap_pf": ds[k]["pd_cap_pf"],
+            extras[k][c] = {"pd_cap_pf": ds[k]["pd_cap_pf"], "checks": checks[k][c],
+                            "tristate": tristate_cached(c, k) if c in drivers(cells) else None,
                             "standby": max(ds[k]["standby"], ds[k]["standby_vss"]) * VCC,
                             "active": max(ds[k]["active_icc"], ds[k]["active_tail"]) * VCC}
     for c in passive:

@@ -37,7 +37,11 @@ def _si(x: float, unit: str) -> str:
 
 
 def markdown(cell: str, res: dict[str, dict], ds: dict[str, dict], area: float,
-             helpers: dict[str, str]) -> str:
+             helpers: dict[str, str], checks: dict[str, dict | None] | None = None,
+             tristate: dict[str, dict] | None = None) -> str:
+    """``checks``: condition -> the latch timing checks (udsel.characterisation.constraints)
+    or None; ``tristate``: condition -> a driver's enable/disable tables
+    (udsel.characterisation.tristate) or None."""
     from ..characterisation.benches import BIAS_SOURCE, LINE_TERMINATION
     from ..characterisation.spice import CORNERS
     from ..characterisation.timing import CONDITIONS
@@ -81,6 +85,32 @@ def markdown(cell: str, res: dict[str, dict], ds: dict[str, dict], area: float,
         lines.append(f"| input capacitance {pin} | {c * 1e3:.1f} fF | "
                      f"{slow['pin_cap'][base] * 1e3:.1f} fF | charge over an edge |")
 
+    ck = (checks or {}).get("typ")
+    if ck:
+        ckt, cks = checks["typ"], checks["slow"]
+        k = 1                                   # the middle CK slew
+        for base in ckt["inputs"]:
+            for chk in ("setup", "hold"):
+                a, b = ckt["inputs"][base], cks["inputs"][base]
+                lines.append(f"| {chk} {base} -> {t.latch} falling, rise / fall | "
+                             f"{_ps(a[chk + '_rise'][k])} / {_ps(a[chk + '_fall'][k])} ps | "
+                             f"{_ps(b[chk + '_rise'][k])} / {_ps(b[chk + '_fall'][k])} ps | "
+                             f"{t.latch} slew {ckt['ck_slews'][k]:g} ns, {base} slew "
+                             f"{ckt['data_slew']:g} ns |")
+        lines.append(f"| minimum {t.latch} pulse width (high) | "
+                     f"{_ps(ckt['min_pulse_width_high'])} ps | {_ps(cks['min_pulse_width_high'])} ps"
+                     f" | {t.latch} slew {ckt['ck_slews'][1]:g} ns |")
+
+    if tristate:
+        a, b = tristate["typ"], tristate["slow"]
+        for kind, what, up, dn in (("enable", "PD falls", "Z -> 1", "Z -> 0"),
+                                   ("disable", "PD rises", "0 -> Z", "1 -> Z")):
+            lines.append(f"| {kind} time ({what} -> line at 50 %), {up} / {dn} | "
+                         f"{_ps(a[kind]['cell_rise'][1][1])} / {_ps(a[kind]['cell_fall'][1][1])} ps | "
+                         f"{_ps(b[kind]['cell_rise'][1][1])} / {_ps(b[kind]['cell_fall'][1][1])} ps"
+                         f" | PD slew {a['slews'][1]:g} ns, load {a['loads'][1]:g} pF, "
+                         f"three-state arc |")
+
     def tog(d):
         tg = d.get("toggle") or {}
         f = tg.get("fmax_ghz", float("nan"))
@@ -102,14 +132,18 @@ def markdown(cell: str, res: dict[str, dict], ds: dict[str, dict], area: float,
                  f"{ds['slow']['pd_cap_pf'] * 1e3:.1f} fF | charge over the PD edge |")
     lines += ["", f"Delays and transitions at input slew {mid_s:g} ns and load {mid_l:g} pF per "
               "output pin; the full 3x3 tables are in lib/udsel_typ.lib and lib/udsel_slow.lib. "
-              "Delay: differential zero crossing to differential zero crossing.",
+              "Delay: differential zero crossing to differential zero crossing."
+              + (" Setup/hold against the closing (falling) CK edge and the minimum pulse "
+                 "width: criteria in the Liberty header (udsel.characterisation.constraints); "
+                 "tables over the CK slew in lib/." if ck else ""),
               "", f"Bench: VB from {BIAS_SOURCE} (" + helpers.get(BIAS_SOURCE, "-") + ")"
               + (f", line terminated by {LINE_TERMINATION} (" + helpers.get(LINE_TERMINATION, "-") + ")"
                  + (" at both ends" if t.terms > 1 else "") if t.kind == "driver" else "")
               + "; inputs are ideal ramps (select level: one Vbe(2 mA) below data level).",
               "", "Not measured: VCC tolerance, fast-corner timing, mismatch, wire resistance, "
-              "self-heating, noise/jitter, PD -> output (enable/disable) tables, "
-              + ("setup/hold, " if t.latch else "")
+              "self-heating, noise/jitter, "
+              + ("" if tristate else "PD -> output (enable/disable) tables, ")
+              + ("setup/hold, " if t.latch and not ck else "")
               + "standby in the other power-down states (upstream or bias also in PD), VB pin "
               "capacitance, power tables."]
     return "\n".join(lines) + "\n"

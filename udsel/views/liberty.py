@@ -11,11 +11,10 @@ Conventions (also in the file header):
   the _P and the _N input pin (same tables, opposite sense) to both the _P and the _N
   output (Z_N rise = Z_P fall of the same differential edge);
 * all timing is measured differentially (see udsel.characterisation.timing);
-* drivers are three-state (``three_state : "PD"``); PD is a plain input everywhere;
-  the PD -> output (enable/disable) arcs are not characterised (wake-up time is in the
-  datasheets);
-* latches: D -> Q (transparent) and CK -> Q (rising edge) arcs; setup/hold constraints
-  are not characterised.
+* drivers are three-state (``three_state : "PD"``) with enable/disable arcs from PD
+  (udsel.characterisation.tristate); PD is a plain input everywhere;
+* latches: D -> Q (transparent) and CK -> Q (rising edge) arcs; setup/hold against the
+  closing CK edge and the minimum CK pulse width (udsel.characterisation.constraints).
 """
 from __future__ import annotations
 
@@ -76,6 +75,50 @@ def _timing_groups(arc: dict, in_pin: str, in_negated: bool, out_negated: bool,
     return out
 
 
+def _ctmpl_name(slews) -> str:
+    return "c_" + "_".join(f"{x:g}".replace(".", "p") for x in slews)
+
+
+def _check_groups(checks: dict, base: str, negated: bool, enable: str, ind: str) -> list[str]:
+    """Setup and hold of one input pin against the closing (falling) enable edge, from both
+    enable pins: _P falling and _N rising are the same differential edge. On the _N input
+    pin rise and fall swap (X_N rises when X falls)."""
+    tabs = checks["inputs"][base]
+    tmpl = _ctmpl_name(checks["ck_slews"])
+    out = []
+    for en_pin, edge in ((f"{enable}_P", "falling"), (f"{enable}_N", "rising")):
+        for check in ("setup", "hold"):
+            rise, fall = tabs[f"{check}_rise"], tabs[f"{check}_fall"]
+            if negated:
+                rise, fall = fall, rise
+            out += [f"{ind}timing () {{", f'{ind}  related_pin : "{en_pin}";',
+                    f"{ind}  timing_type : {check}_{edge};",
+                    f'{ind}  rise_constraint ({tmpl}) {{ values ("{_fmt_list(rise)}"); }}',
+                    f'{ind}  fall_constraint ({tmpl}) {{ values ("{_fmt_list(fall)}"); }}',
+                    f"{ind}}}"]
+    return out
+
+
+def _tristate_groups(ts: dict, out_negated: bool, ind: str) -> list[str]:
+    """Enable (PD falls) and disable (PD rises) arcs of a three-state output. On the _N
+    output rise and fall swap (Z_N is driven high when the _P output is driven low)."""
+    tmpl = _tmpl_name(ts["slews"], ts["loads"])
+    out = []
+    for kind, sense in (("enable", "negative_unate"), ("disable", "positive_unate")):
+        t = ts[kind]
+        rise, fall, rtr, ftr = t["cell_rise"], t["cell_fall"], t["rise_transition"], t["fall_transition"]
+        if out_negated:
+            rise, fall, rtr, ftr = fall, rise, ftr, rtr
+        out += [f"{ind}timing () {{", f'{ind}  related_pin : "PD";',
+                f"{ind}  timing_sense : {sense};", f"{ind}  timing_type : three_state_{kind};"]
+        out += _table("cell_rise", tmpl, rise, ind + "  ")
+        out += _table("rise_transition", tmpl, rtr, ind + "  ")
+        out += _table("cell_fall", tmpl, fall, ind + "  ")
+        out += _table("fall_transition", tmpl, ftr, ind + "  ")
+        out.append(f"{ind}}}")
+    return out
+
+
 def _negate(func: str) -> str:
     return f"!({func})"
 
@@ -120,10 +163,19 @@ def cell_text(cell: str, area: float, data: dict | None, extra: dict | None = No
         if base == rec.out:
             continue
         out += [f"{ind}  pin ({p}) {{", f"{ind}    direction : input;"]
+        checks = extra.get("checks")
+        if rec.latch and base == rec.latch:
+            out.append(f"{ind}    clock : true;")
         if base in caps and not math.isnan(caps[base]):
             out.append(f"{ind}    capacitance : {caps[base]:.5f};")
         elif p == "PD" and "pd_cap_pf" in extra:
             out.append(f"{ind}    capacitance : {extra['pd_cap_pf']:.5f};")
+        if checks and base == rec.latch:
+            # the latch is transparent while CK = 1: the high pulse of CK_P, the low of CK_N
+            hl = "high" if pol == "P" else "low"
+            out.append(f"{ind}    min_pulse_width_{hl} : {checks['min_pulse_width_high']:.6g};")
+        if checks and base in checks["inputs"]:
+            out += _check_groups(checks, base, pol == "N", rec.latch, ind + "    ")
         out.append(f"{ind}  }}")
     func = "IQ" if rec.latch else rec.function
     for pol in ("P", "N"):
@@ -140,6 +192,8 @@ def cell_text(cell: str, area: float, data: dict | None, extra: dict | None = No
                 [(f"{arc_name}_P", False), (f"{arc_name}_N", True)]
             for ip, neg in in_pins:
                 out += _timing_groups(arc, ip, neg, pol == "N", ind + "    ")
+        if extra.get("tristate"):
+            out += _tristate_groups(extra["tristate"], pol == "N", ind + "    ")
         out.append(f"{ind}  }}")
     out.append(f"{ind}}}")
     return out
@@ -165,8 +219,21 @@ HEADER = """/*
  * bench.  Tables take, per output edge, the worst of the measured input conditions.
  * Drivers (udsel_drv_*) drive a line terminated by udsel_term50 (drv_x4: at both ends)
  * plus the load; their outputs are three-state, off when PD = 1.
- * PD is a plain CMOS input.  PD -> output arcs, setup/hold of the latches and VB pin
- * capacitance are not characterised.  Static power by PD state (nW: the larger of the VCC-
+ * Latch cells (transparent while CK = 1): setup_falling / hold_falling of every data and
+ * select pin against CK_P (setup_rising / hold_rising against CK_N, the same edge),
+ * tables over the CK slew (related_pin_transition) with the constrained pin at {c_slew} ns;
+ * min_pulse_width_high on CK_P (low on CK_N).  Setup: smallest lead for which the new value
+ * is held (>= {c_held} of the swing) from {c_eval} ns after the close on and the delay to
+ * the output is at most {c_push} x that of an early arrival; hold: smallest lag for which
+ * the output stays within {c_glitch} of the swing of the undisturbed run; pulse width:
+ * smallest CK high pulse that passes a new value with at most {c_push} x the CK-to-output
+ * delay of a wide pulse.  Bisection to {c_res} ps, the passing end
+ * (udsel.characterisation.constraints).
+ * Drivers: three_state_enable (PD falls) and three_state_disable (PD rises) arcs from PD
+ * to both outputs, tables over the PD transition (20-80 % of 0..VCC) and the load; delay
+ * from PD = VCC/2 to the differential line voltage at 50 % of its driven value, transition
+ * 20-80 % of that step, after {ts_off} ns in power-down (udsel.characterisation.tristate).
+ * VB pin capacitance is not characterised.  Static power by PD state (nW: the larger of the VCC-
  * and VSS-pin currents x VCC, DC operating points of the datasheet benches; a driver's tail
  * current enters through the line): leakage_power when "!PD" is the active cell's static
  * power (CML draws its tail current whenever it is on; also cell_leakage_power), when "PD"
@@ -189,7 +256,13 @@ def library_text(cond: str, results: dict[str, dict], extras: dict[str, dict],
     c = CONDITIONS[cond]
     cn = CORNERS[c.corner]
     corner_text = f"{cn.hbt} / {cn.mos} / {cn.res}, {c.temp:g} C"
-    out = [HEADER.format(cond=cond, corner_text=corner_text, vcc=VCC),
+    from ..characterisation.constraints import criterion
+    from ..characterisation.tristate import OFF
+    cr = criterion()
+    out = [HEADER.format(cond=cond, corner_text=corner_text, vcc=VCC, c_slew=f"{cr['data_slew']:g}",
+                         c_held=f"{cr['held']:.0%}", c_eval=f"{cr['eval_ns']:g}",
+                         c_push=f"{cr['push_out']:g}", c_glitch=f"{1 - cr['held']:.0%}",
+                         c_res=f"{cr['resolution_ns'] * 1e3:g}", ts_off=f"{OFF:g}"),
            f"library (udsel_{cond}) {{",
            "  technology (cmos);", "  delay_model : table_lookup;",
            '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
@@ -213,15 +286,27 @@ def library_text(cond: str, results: dict[str, dict], extras: dict[str, dict],
     if missing:
         raise ValueError(f"library udsel_{cond}: no cell group for {missing} in the kept text")
     tmpls = templates_of(kept) if keep else set()
-    for data in results.values():
+    for cell, data in results.items():
         for arc in data["arcs"].values():
             tmpls.add((tuple(arc["slews"]), tuple(arc["loads"])))
+        ts = (extras.get(cell) or {}).get("tristate")
+        if ts:
+            tmpls.add((tuple(ts["slews"]), tuple(ts["loads"])))
     for slews, loads in sorted(tmpls):
         out += [f"  lu_table_template ({_tmpl_name(slews, loads)}) {{",
                 "    variable_1 : input_net_transition;",
                 "    variable_2 : total_output_net_capacitance;",
                 f'    index_1 ("{_fmt_list(slews)}");', f'    index_2 ("{_fmt_list(loads)}");',
                 "  }"]
+    ctmpls = constraint_templates_of(kept) if keep else set()
+    for cell in results:
+        checks = (extras.get(cell) or {}).get("checks")
+        if checks:
+            ctmpls.add(tuple(checks["ck_slews"]))
+    for slews in sorted(ctmpls):
+        out += [f"  lu_table_template ({_ctmpl_name(slews)}) {{",
+                "    variable_1 : related_pin_transition;",
+                f'    index_1 ("{_fmt_list(slews)}");', "  }"]
     for cell in sorted(set(results) | set(keep)):
         if cell in results:
             out += cell_text(cell, areas[cell], results[cell], extras.get(cell))
@@ -262,3 +347,24 @@ def templates_of(text: str) -> set[tuple[tuple[float, ...], tuple[float, ...]]]:
                          r'index_2 \("([^"]*)"\);', text, re.S):
         out.add(tuple(tuple(float(x) for x in g.split(",")) for g in m.groups()))
     return out
+
+
+def constraint_templates_of(text: str) -> set[tuple[float, ...]]:
+    """index_1 of every constraint template (related_pin_transition) of a library text."""
+    return {tuple(float(x) for x in m.group(1).split(","))
+            for m in re.finditer(r'variable_1 : related_pin_transition;\s*index_1 \("([^"]*)"\);',
+                                 text)}
+
+
+def read_constraint(text: str, cell: str, pin: str, related: str, timing_type: str,
+                    table: str) -> list[float]:
+    """The values of a constraint table (rise_constraint, fall_constraint) of a pin."""
+    i = text.index(f"cell ({cell}) {{")
+    i = text.index(f"pin ({pin}) {{", i)
+    end = text.index("\n    }", i)
+    for m in re.finditer(r"timing \(\) \{(.*?)\n      \}", text[i:end], re.S):
+        g = m.group(1)
+        if f'related_pin : "{related}";' in g and f"timing_type : {timing_type};" in g:
+            v = re.search(table + r' \(\w+\) \{ values \("([^"]*)"\); \}', g)
+            return [float(x) for x in v.group(1).split(",")]
+    raise KeyError(f"{cell} {pin}: no {timing_type} group related to {related}")

@@ -1,0 +1,291 @@
+"""Timing checks of the latch-type cells on the EXTRACTED layout: setup, hold and minimum
+pulse width of the enable (the record's ``latch`` input, CK), by bisection on ngspice runs.
+
+A latch is transparent while CK = 1 and closes when CK falls, so every check is against
+the falling CK edge (the differential zero crossing of CK). The bench is the one of
+udsel.characterisation.timing (extracted cell, VB from an extracted udsel_bias, select-level
+inputs shifted by a reference Vbe, load ``loads_for(cell)[1]`` on each output pin).
+
+"Held": the differential output has the expected sign and at least ``HELD`` of the steady
+swing (the swing of the same run at t = 0, an operating point with the latch transparent).
+
+* setup of input X, edge r/f: X is at its old value while the latch is transparent and
+  moves to the new value (its differential crossing) ``s`` before the CK crossing. The
+  setup time is the smallest ``s`` for which the new value is held from ``EVAL`` ns after
+  the close to the end of the run (``WINDOW`` ns after it) AND the X-to-output delay
+  (crossing to crossing) is at most ``PUSH_OUT`` times the delay of the earliest arrival
+  tried (the usual 10 % push-out).
+* hold of input X, edge r/f: X has long been at its new value (the latch shows it) and
+  moves back ``h`` after the CK crossing (h < 0: before it). The hold time is the smallest
+  ``h`` for which the output stays within 1 - ``HELD`` of the swing of the undisturbed run
+  (X never moving back) over the whole run. The undisturbed run is the reference because
+  the CK edge alone dips a CML latch's output (the tail current passes from the input pair
+  to the latching pair): measured about 23 % on udsel_latch_x1 at typ.
+* minimum pulse width (CK high): the latch holds the old value (CK = 0) while X has its new
+  value; CK rises and falls again ``w`` later (crossing to crossing); the smallest ``w``
+  for which the new value is held from ``EVAL`` ns after the close AND the CK-to-output
+  delay is at most ``PUSH_OUT`` times that of the widest pulse tried, worst over rising and
+  falling X.
+
+X is every data and select input of the cell; the other inputs sit at the first assignment
+(in port order) for which X decides the output (the record's function). The constrained
+input ramps at the middle CML slew; each check is a table over the CK slews (1-D,
+related_pin_transition). Bisection stops within ``RESOLUTION`` ns and reports the passing
+end, so every value is on the safe side of the boundary by at most that much.
+"""
+from __future__ import annotations
+
+import itertools
+import math
+import numpy as np
+
+from ..cells import record
+from .spice import run_deck
+from .timing import (FRACTION, SLEWS, CellTiming, Condition, TIMING, _level, _source, _subckts,
+                     deck, loads_for)
+
+EVAL = 0.1          # ns after the closing CK crossing from which the value must be held
+WINDOW = 0.3        # ns: the run ends this long after the closing CK crossing
+HELD = 0.9          # fraction of the steady swing
+PUSH_OUT = 1.1      # setup: input-to-output delay at most this times the undisturbed one
+RESOLUTION = 0.0005  # ns (0.5 ps)
+T_CLOSE = 0.6       # ns: the closing CK crossing of the setup/hold runs
+BRACKET = (-0.1, 0.2)  # ns: search range of setup and hold
+PW_BRACKET = (0.0, 0.3)  # ns: search range of the pulse width
+
+
+class ConstraintError(RuntimeError):
+    pass
+
+
+def constrained_inputs(cell: str) -> list[str]:
+    """Inputs checked against the enable: every data and select input of a latch cell."""
+    rec = record.load(cell)
+    if not rec.latch:
+        return []
+    return [b for b in rec.inputs if b != rec.latch and rec.inputs[b] != "cmos"]
+
+
+def sensitising(cell: str, base: str) -> dict[str, int]:
+    """Static bits of the other inputs for which ``base`` decides the output (port order)."""
+    rec = record.load(cell)
+    others = [b for b in rec.inputs if b not in (base, rec.latch)]
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        a = dict(zip(others, bits))
+        a[rec.latch] = 1
+        lo, hi = rec.value({**a, base: 0}), rec.value({**a, base: 1})
+        if lo != hi:
+            return {**a, base: 0}
+    raise ConstraintError(f"{cell}: no assignment of the other inputs lets {base} reach "
+                          f"the output (function {rec.function!r})")
+
+
+def _ramp(t0: float, r: float, a: float, b: float) -> list[tuple[float, float]]:
+    return [(t0, a), (t0 + r, b)]
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    pts, last = [], -1.0
+    for t, v in points:
+        t = max(t, last + 1e-6)
+        pts.append(f"{t:.6g}n {v:.6g}")
+        last = t
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def _wire(t: CellTiming, base: str, bit_pts: list[tuple[float, int | float]]) -> list[str]:
+    """Sources of one input from a list of (time, bit) points (linear between them)."""
+    kind = t.inputs[base]
+    out = []
+    for pol in ("P", "N"):
+        pts = [(tt, _level(kind, 1, pol == "P") * b + _level(kind, 0, pol == "P") * (1 - b))
+               for tt, b in bit_pts]
+        out += _source(base, pol, kind, _pwl(pts))
+    return out
+
+
+def _wave(t: CellTiming, cond: Condition, sources: list[str], tstop: float,
+          subs: dict[str, str]) -> tuple[np.ndarray, np.ndarray, float]:
+    """(time ns, differential output V, steady swing V) of one run."""
+    d = deck(t, cond, loads_for(t)[1], sources + ["Vpd pd 0 0"], tstop, 0.5)
+    tables: dict = {}
+    run_deck(d, subs, collect=("wave.txt",), tables=tables, timeout=600)
+    tt = np.asarray(tables["wave.txt"]["time"]) * 1e9
+    v = np.asarray(tables["wave.txt"]["dout"])
+    swing = abs(float(v[0]))
+    if swing < 0.05:
+        raise ConstraintError(f"{t.cell} {cond.name}: no steady output at t = 0 "
+                              f"({swing * 1e3:.1f} mV)")
+    return tt, v, swing
+
+
+def _held(tt, v, swing: float, expect: int, t_from: float) -> bool:
+    """The output has the expected sign and >= HELD of the swing from ``t_from`` on."""
+    sign = 1 if expect else -1
+    return bool(np.all(sign * v[tt >= t_from] >= HELD * swing))
+
+
+def _crossing(tt, v, expect: int, t_from: float) -> float:
+    """First time from ``t_from`` at which the output crosses zero towards ``expect``."""
+    sign = 1 if expect else -1
+    k = np.where((tt >= t_from) & (sign * v >= 0))[0]
+    if not len(k) or k[0] == 0:
+        return math.inf
+    i = k[0]
+    a, b = sign * v[i - 1], sign * v[i]
+    return float(tt[i - 1] + (tt[i] - tt[i - 1]) * (-a) / (b - a)) if b != a else float(tt[i])
+
+
+def _bisect(ok, lo: float, hi: float, what: str) -> float:
+    """Smallest x in [lo, hi] with ok(x), ok monotone (False below, True above); ``hi`` is
+    tried first (a setup search takes its reference delay from it)."""
+    if not ok(hi):
+        raise ConstraintError(f"{what}: fails even at {hi * 1e3:.1f} ps")
+    if ok(lo):
+        raise ConstraintError(f"{what}: passes already at {lo * 1e3:.1f} ps (search range too "
+                              "narrow)")
+    while hi - lo > RESOLUTION:
+        mid = (lo + hi) / 2
+        if ok(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def _static(t: CellTiming, bits: dict[str, int], skip: tuple[str, ...]) -> list[str]:
+    out = []
+    for b in t.inputs:
+        if b in skip:
+            continue
+        out += _wire(t, b, [(0.0, bits[b])])
+    return out
+
+
+def setup_hold(cell: str, cond: Condition, base: str, ck_slew: float, edge_rise: bool,
+               check: str, subs: dict[str, str] | None = None) -> float:
+    """Setup or hold time (ns) of ``base`` for one CK slew and one edge of the input."""
+    t = TIMING[cell]
+    rec = record.load(cell)
+    subs = subs or _subckts(t)
+    bits = sensitising(cell, base)
+    new_in = 1 if edge_rise else 0
+    old_in = 1 - new_in
+    held = rec.value({**bits, base: new_in})
+    r_ck = ck_slew / FRACTION
+    r_d = SLEWS["cml"][1] / FRACTION
+    ck = rec.latch
+    ck_pts = [(0.0, 1), (T_CLOSE - r_ck / 2, 1), (T_CLOSE + r_ck / 2, 0)]
+
+    def run(x: float | None):
+        if x is None:                 # the undisturbed run: the input never moves back
+            tc = math.inf
+            d_pts = [(0.0, new_in)]
+        elif check == "setup":        # old -> new, x before the close
+            tc = T_CLOSE - x
+            d_pts = [(0.0, old_in), (tc - r_d / 2, old_in), (tc + r_d / 2, new_in)]
+        else:                         # new -> old, x after the close
+            tc = T_CLOSE + x
+            d_pts = [(0.0, new_in), (tc - r_d / 2, new_in), (tc + r_d / 2, old_in)]
+        if len(d_pts) > 1 and d_pts[1][0] < 0.02:
+            raise ConstraintError(f"{cell}: {check} point {x * 1e3:.1f} ps leaves no settling "
+                                  "before the input edge")
+        src = _static(t, bits, (base, ck)) + _wire(t, ck, ck_pts) + _wire(t, base, d_pts)
+        return tc, _wave(t, cond, src, T_CLOSE + WINDOW, subs)
+
+    ref: dict = {}
+
+    def ok(x: float) -> bool:
+        tc, (tt, v, swing) = run(x)
+        if check == "hold":
+            # the output never further than 1 - HELD of the swing from the undisturbed run
+            # (the CK edge itself dips a CML latch's output: that dip is not a violation)
+            if "v" not in ref:
+                _, (t0, v0, _) = run(None)
+                ref["t"], ref["v"] = t0, v0
+            return bool(np.all(np.abs(v - np.interp(tt, ref["t"], ref["v"]))
+                               <= (1 - HELD) * swing))
+        delay = _crossing(tt, v, held, tc - r_d / 2) - tc
+        if "d" not in ref:            # the earliest arrival sets the undisturbed delay
+            ref["d"] = delay
+        return _held(tt, v, swing, held, T_CLOSE + EVAL) and delay <= PUSH_OUT * ref["d"]
+
+    what = (f"{cell} {cond.name} {check} of {base} ({'rise' if edge_rise else 'fall'}, "
+            f"CK slew {ck_slew} ns)")
+    return _bisect(ok, *BRACKET, what)
+
+
+def pulse_width(cell: str, cond: Condition, base: str, edge_rise: bool,
+                subs: dict[str, str] | None = None) -> float:
+    """Minimum CK high pulse (ns, crossing to crossing) that passes a new ``base`` value."""
+    t = TIMING[cell]
+    rec = record.load(cell)
+    subs = subs or _subckts(t)
+    bits = sensitising(cell, base)
+    new_in = 1 if edge_rise else 0
+    held = rec.value({**bits, base: new_in})
+    r_ck = SLEWS["cml"][1] / FRACTION
+    ck = rec.latch
+    # transparent at t = 0 (a defined operating point), closed on the old value at 0.1 ns,
+    # the input moves to its new value at 0.2 ns, the pulse opens at 0.45 ns
+    t_open = 0.45
+    r_d = SLEWS["cml"][1] / FRACTION
+    d_pts = [(0.0, 1 - new_in), (0.2 - r_d / 2, 1 - new_in), (0.2 + r_d / 2, new_in)]
+    pre = [(0.0, 1), (0.1 - r_ck / 2, 1), (0.1 + r_ck / 2, 0)]
+
+    ref: dict = {}
+
+    def ok(w: float) -> bool:
+        close = t_open + w
+        if w >= r_ck:                 # a trapezoid: full CK level between the ramps
+            ck_pts = pre + [(t_open - r_ck / 2, 0), (t_open + r_ck / 2, 1),
+                            (close - r_ck / 2, 1), (close + r_ck / 2, 0)]
+        else:                         # a triangle with the same slopes and crossings
+            ck_pts = pre + [(t_open - r_ck / 2, 0), (t_open + w / 2, 0.5 + w / (2 * r_ck)),
+                            (close + r_ck / 2, 0)]
+        src = _static(t, bits, (base, ck)) + _wire(t, ck, ck_pts) + _wire(t, base, d_pts)
+        tt, v, swing = _wave(t, cond, src, close + WINDOW, subs)
+        delay = _crossing(tt, v, held, t_open - r_ck / 2) - t_open
+        if "d" not in ref:            # the widest pulse sets the undisturbed CK-to-output delay
+            ref["d"] = delay
+        return _held(tt, v, swing, held, close + EVAL) and delay <= PUSH_OUT * ref["d"]
+
+    what = f"{cell} {cond.name} minimum CK pulse ({base} {'rise' if edge_rise else 'fall'})"
+    return _bisect(ok, *PW_BRACKET, what)
+
+
+def criterion() -> dict:
+    """The measurement's parameters (written beside the results and into the cache key)."""
+    return {"eval_ns": EVAL, "window_ns": WINDOW, "held": HELD, "push_out": PUSH_OUT,
+            "resolution_ns": RESOLUTION, "ck_slews": list(SLEWS["cml"]),
+            "data_slew": SLEWS["cml"][1]}
+
+
+def input_checks(cell: str, cond: Condition, base: str, log=print) -> dict:
+    """Setup and hold tables (over the CK slews) of one input, rise and fall; for the first
+    constrained input also the minimum CK pulse width."""
+    t = TIMING[cell]
+    subs = _subckts(t)
+    out: dict = {}
+    for check in ("setup", "hold"):
+        for rise in (True, False):
+            row = [setup_hold(cell, cond, base, s, rise, check, subs) for s in SLEWS["cml"]]
+            out[f"{check}_{'rise' if rise else 'fall'}"] = row
+            log(f"    {cell} {cond.name} {check} {base} {'rise' if rise else 'fall'}: "
+                + ", ".join(f"{v * 1e3:.1f}ps" for v in row))
+    if base == constrained_inputs(cell)[0]:
+        out["min_pulse_width_high"] = max(pulse_width(cell, cond, base, r, subs)
+                                          for r in (True, False))
+        log(f"    {cell} {cond.name} min CK pulse width: "
+            f"{out['min_pulse_width_high'] * 1e3:.1f}ps")
+    return out
+
+
+def cell_checks(per_input: dict[str, dict]) -> dict:
+    """The checks of a cell from its inputs' results (``input_checks``), for the writers."""
+    pw = [d["min_pulse_width_high"] for d in per_input.values() if "min_pulse_width_high" in d]
+    if len(pw) != 1:
+        raise ConstraintError(f"expected one pulse-width result, got {len(pw)}")
+    return {**criterion(), "inputs": {b: {k: v for k, v in d.items() if k != "min_pulse_width_high"}
+                                      for b, d in per_input.items()},
+            "min_pulse_width_high": pw[0]}

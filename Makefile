@@ -26,7 +26,8 @@ $(VENV)/.done: pyproject.toml
 # ngspice on the extracted cells (results cached in build/char), docs/rppd.md (every rppd
 # from the kit's model) docs/leakage.md (standby beside sg13g2_mux2_1 and sg13g2_ebufn_2) and
 # docs/balance.md (P/N balance of the differential wiring, extracted), docs/eye.md (PRBS7 eye
-# of udsel_mux2_x1 before and after layout)
+# of udsel_mux2_x1 before and after layout), docs/supply.md (SOA, standby, swing and levels at
+# nominal VCC, then over the supply range 2.25 .. 2.75 V and -40 .. 125 C; pre-layout)
 JOBS ?= 2
 library: venv
 	$(VENV)/bin/udsel build --all --views -j $(JOBS)
@@ -36,6 +37,8 @@ library: venv
 	$(PY) -m udsel.characterisation.balance
 	$(PY) -m udsel.characterisation.eye --jobs $(JOBS)
 	$(PY) -m udsel.characterisation.leakage --jobs $(JOBS)
+	$(PY) -m udsel.characterisation.soa --jobs $(JOBS)
+	$(PY) -m udsel.characterisation.supply_range --jobs $(JOBS)
 
 # two workers (CI has 2 cores); each test file runs whole on one worker, so module fixtures
 # (a built library) are shared inside it; --durations prints the time of each stage

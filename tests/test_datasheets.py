@@ -19,7 +19,7 @@ def standby(cell: str, text: str) -> dict | None:
     rec = record.load(cell)
     if rec.has_logic:
         m = re.search(rf"\| standby current, 125 C \(VCC pin, PD = VCC\) \| ({AMPS}) \| ({AMPS}) \| "
-                      rf"fast 125 C: ({AMPS}); limit ({AMPS}) at every corner: (pass|\*\*FAIL\*\*)", text)
+                      rf"({AMPS}) \| limit ({AMPS}) at every corner: (pass|\*\*FAIL\*\*)", text)
         return m and {"values": m.groups()[:3], "limit": m.group(4), "verdict": m.group(5)}
     if "Standby: not simulated" in text:
         return None
@@ -44,7 +44,8 @@ def test_datasheet_states_standby(cell):
 def test_damaged_datasheet_fails():
     cell = "udsel_mux2_x1"
     text = (ROOT / "datasheets" / f"{cell}.md").read_text()
-    bad = re.sub(r"fast 125 C: [\d.]+ [fpnum]?A; ", "", text)
+    bad = re.sub(r"(\| standby current, 125 C \(VCC pin, PD = VCC\) \|( [^|]+ \|){2})[^|]+ \|",
+                 r"\1", text)
     assert bad != text and standby(cell, bad) is None
     cell = "udsel_term50"
     text = (ROOT / "datasheets" / f"{cell}.md").read_text()

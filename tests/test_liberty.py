@@ -1,10 +1,10 @@
-"""Liberty views lib/udsel_typ.lib and lib/udsel_slow.lib.
+"""Liberty views lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib.
 
-* OpenSTA reads both files and reports a timed path through a two-cell Verilog netlist
+* OpenSTA reads the three files and reports a timed path through a two-cell Verilog netlist
   (udsel_mux2_x1 -> udsel_drv_x2, differential nets);
 * regenerating the files is not cheap (about 10^2 ngspice transients), so instead one arc
-  per characterised cell is re-simulated on the extracted netlist (typ, middle slew and
-  load) and must lie within 10 % of its table entry (cell_rise and cell_fall);
+  per characterised cell and corner is re-simulated on the extracted netlist (middle slew
+  and load) and must lie within 10 % of its table entry (cell_rise and cell_fall);
 * a Liberty copy with that delay halved fails the same check.
 The files are written by `udsel characterise` (udsel.flow.characterise).
 """
@@ -19,6 +19,8 @@ from udsel.views.liberty import read_arc
 
 TYP = LIB_DIR / "udsel_typ.lib"
 SLOW = LIB_DIR / "udsel_slow.lib"
+FAST = LIB_DIR / "udsel_fast.lib"
+LIBS = {"typ": TYP, "slow": SLOW, "fast": FAST}
 TOL = 0.10
 
 VERILOG = """
@@ -44,7 +46,7 @@ def _cells_with_arcs(text: str) -> list[str]:
 
 
 @pytest.mark.usefixtures("tools_sta")
-@pytest.mark.parametrize("lib", [TYP, SLOW], ids=["typ", "slow"])
+@pytest.mark.parametrize("lib", list(LIBS.values()), ids=list(LIBS))
 def test_opensta_reports_path(lib, tmp_path):
     (tmp_path / "top.v").write_text(VERILOG)
     (tmp_path / "run.tcl").write_text(f"""
@@ -91,7 +93,7 @@ def _first_arc(cell: str):
     return t, arc, pin, f"{t.out}_P"
 
 
-def _resim(cell: str, text: str):
+def _resim(cell: str, text: str, cond: str = "typ"):
     from udsel.characterisation.timing import resimulate_point
     t, arc, pin, out = _first_arc(cell)
     block = text[text.index(f"cell ({cell}) {{"):]
@@ -100,28 +102,36 @@ def _resim(cell: str, text: str):
     tb = text[text.index(f"lu_table_template ({tmpl})"):]
     slews = tuple(float(x) for x in re.search(r'index_1 \("([^"]*)"\)', tb).group(1).split(","))
     loads = tuple(float(x) for x in re.search(r'index_2 \("([^"]*)"\)', tb).group(1).split(","))
-    return arc, pin, out, resimulate_point(cell, "typ", arc, 1, 1, slews, loads)
+    return arc, pin, out, resimulate_point(cell, cond, arc, 1, 1, slews, loads)
 
 
 @pytest.fixture(scope="module")
 def resimulated(built_library):
-    text = TYP.read_text()
-    cells = _cells_with_arcs(text)
-    assert {"udsel_mux2_x1", "udsel_drv_x2", "udsel_ef_x1", "udsel_cmos2cml"} <= set(cells)
-    return text, {c: _resim(c, text) for c in cells}
+    """cond -> (library text, {cell: one re-simulated arc}), every corner."""
+    from concurrent.futures import ThreadPoolExecutor
+    out = {}
+    for cond, lib in LIBS.items():
+        text = lib.read_text()
+        cells = _cells_with_arcs(text)
+        assert {"udsel_mux2_x1", "udsel_drv_x2", "udsel_ef_x1", "udsel_cmos2cml"} <= set(cells)
+        with ThreadPoolExecutor(2) as ex:      # CI has two cores (ngspice runs one thread)
+            res = dict(zip(cells, ex.map(lambda c: _resim(c, text, cond), cells)))
+        out[cond] = (text, res)
+    return out
 
 
-def test_tables_match_resimulation(resimulated):
-    text, res = resimulated
+@pytest.mark.parametrize("cond", list(LIBS))
+def test_tables_match_resimulation(resimulated, cond):
+    text, res = resimulated[cond]
     fails = []
     for cell, (arc, pin, out, meas) in res.items():
-        print(cell, pin, out, meas)
+        print(cond, cell, pin, out, meas)
         fails += check_point(text, cell, meas, pin, out, 1, 1)
     assert not fails, fails
 
 
 def test_halved_delay_fails_check(resimulated):
-    text, res = resimulated
+    text, res = resimulated["typ"]
     cell = "udsel_mux2_x1"
     arc, pin, out, meas = res[cell]
     # halve the middle cell_rise entry of that arc in a copy of the Liberty text
@@ -157,7 +167,7 @@ def static_power(text: str) -> dict[str, dict[str, float]]:
     return out
 
 
-@pytest.mark.parametrize("lib", [TYP, SLOW], ids=["typ", "slow"])
+@pytest.mark.parametrize("lib", list(LIBS.values()), ids=list(LIBS))
 def test_static_power_by_pd_state(lib):
     """Every cell with timing has its static power with PD = 0 and its standby with PD = 1;
     the standby stays under the record's limit x VCC and far below the active value."""
@@ -175,8 +185,9 @@ def test_static_power_by_pd_state(lib):
 
 
 @pytest.mark.usefixtures("tools_sta")
-def test_opensta_reads_both_without_warning(tmp_path):
-    (tmp_path / "read.tcl").write_text(f"read_liberty {TYP}\nread_liberty {SLOW}\nexit\n")
+def test_opensta_reads_all_without_warning(tmp_path):
+    (tmp_path / "read.tcl").write_text("".join(f"read_liberty {p}\n" for p in LIBS.values())
+                                       + "exit\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "read.tcl")],
                        capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr

@@ -29,7 +29,8 @@ CASE = ROOT / "tests" / "cases" / "new_cell"
 CELL = "udsel_ef_x4"
 COPIED = ["udsel", "netlists", "lef", "lib", "datasheets", "docs", "verilog", "flow",
           "pyproject.toml", "Makefile"]
-VIEWS = {"lef/udsel.lef", "docs/cells.md", "lib/udsel_typ.lib", "lib/udsel_slow.lib"}
+VIEWS = {"lef/udsel.lef", "docs/cells.md", "lib/udsel_typ.lib", "lib/udsel_slow.lib",
+         "lib/udsel_fast.lib"}
 
 
 def _digests(root: Path) -> dict[str, str]:
@@ -99,7 +100,7 @@ def test_cells_doc_has_the_cell(scratch):
     assert re.search(rf"^\| {CELL} \| logic \|", (s / "docs" / "cells.md").read_text(), re.M)
 
 
-@pytest.mark.parametrize("cond", ["typ", "slow"])
+@pytest.mark.parametrize("cond", ["typ", "slow", "fast"])
 def test_liberty_has_the_cell(scratch, cond):
     from udsel.views.liberty import cell_groups, read_arc
     s, *_ = scratch
@@ -120,7 +121,8 @@ def test_datasheet_of_the_cell(scratch):
     ds = (s / "datasheets" / f"{CELL}.md").read_text()
     assert ds.startswith(f"# {CELL}\n")
     assert re.search(r"\| delay A -> Z, rise / fall \| \d+\.\d / \d+\.\d ps \|", ds), ds
-    assert re.search(r"standby current, 125 C .*fast 125 C: [\d.]+ [fpnu]?A; limit 100 nA at every corner: pass", ds), ds
+    assert re.search(r"\| standby current, 125 C \(VCC pin, PD = VCC\) \|( [\d.]+ [fpnu]?A \|){3} "
+                     r"limit 100 nA at every corner: pass", ds), ds
 
 
 def test_only_views_changed(scratch):

@@ -86,16 +86,16 @@ class Schedule:
         return sorted(self.names)
 
 
-def _logic_schedule() -> Schedule:
-    sig = dict(pd={0: 0, 1: VCC, 2: VCC, 3: VCC}, up={0: 1, 1: 1, 2: 0, 3: 0},
-               pdbias={0: 0, 1: 0, 2: 0, 3: VCC})
+def _logic_schedule(vcc: float = VCC) -> Schedule:
+    sig = dict(pd={0: 0, 1: vcc, 2: vcc, 3: vcc}, up={0: 1, 1: 1, 2: 0, 3: 0},
+               pdbias={0: 0, 1: 0, 2: 0, 3: vcc})
     tran = [(0, 0), (12, 1), (20, 2), (28, 3), (36, 0), (48, 2), (56, 0), (66, 1),
             (74, 0), (84, 0)]
     names = {0: "active", 1: "PD, inputs driven", 2: "PD, upstream PD", 3: "PD, bias PD"}
     return Schedule(sig, tran, 0, (1, 2, 3), names)
 
 
-def _driver_schedule() -> Schedule:
+def _driver_schedule(vcc: float = VCC) -> Schedule:
     # 0 both drivers on (opposite data) | 1 DUT on, other PD | 2 both PD |
     # 3 all PD incl. bias and termination | -1 DUT PD (Hi-Z), other on |
     # -2 as -1 with the DUT inputs' upstream PD
@@ -103,9 +103,9 @@ def _driver_schedule() -> Schedule:
 
     def m(*vals: float) -> dict[int, float]:
         return dict(zip(st, vals))
-    sig = dict(pd=m(VCC, VCC, 0, 0, VCC, VCC), pdo=m(0, 0, 0, VCC, VCC, VCC),
+    sig = dict(pd=m(vcc, vcc, 0, 0, vcc, vcc), pdo=m(0, 0, 0, vcc, vcc, vcc),
                up=m(0, 1, 1, 1, 1, 0), upo=m(1, 1, 1, 1, 1, 0),
-               pdbias=m(0, 0, 0, 0, 0, VCC), pdterm=m(0, 0, 0, 0, 0, VCC))
+               pdbias=m(0, 0, 0, 0, 0, vcc), pdterm=m(0, 0, 0, 0, 0, vcc))
     tran = [(0, 0), (3, 1), (14, 2), (22, -1), (34, -2), (46, 3), (54, 1), (66, -1),
             (78, 1), (90, 3), (98, -1), (110, 1), (120, 1)]
     names = {0: "both drivers on", 1: "active", 2: "PD", 3: "all PD",
@@ -113,17 +113,17 @@ def _driver_schedule() -> Schedule:
     return Schedule(sig, tran, 1, (2, 3, -1, -2), names)
 
 
-def _bias_schedule() -> Schedule:
+def _bias_schedule(vcc: float = VCC) -> Schedule:
     # 0 active | 1 PD (the bias/replica and the mux it feeds).  On the way from 0
     # to 1 the mux goes down first, then the bias (the transient also has both
     # at once).
-    sig = dict(pd={0: 0, 0.5: 0, 1: VCC}, pdm={0: 0, 0.5: VCC, 1: VCC}, up={0: 1, 0.5: 1, 1: 1})
+    sig = dict(pd={0: 0, 0.5: 0, 1: vcc}, pdm={0: 0, 0.5: vcc, 1: vcc}, up={0: 1, 0.5: 1, 1: 1})
     tran = [(0, 0), (15, 1), (30, 0), (60, 1), (75, 0), (100, 0)]
     return Schedule(sig, tran, 0, (1,), {0: "active", 1: "PD"})
 
 
-def _term_schedule() -> Schedule:
-    sig = dict(pd={0: 0, 1: VCC}, up={0: 1, 1: 0})
+def _term_schedule(vcc: float = VCC) -> Schedule:
+    sig = dict(pd={0: 0, 1: vcc}, up={0: 1, 1: 0})
     tran = [(0, 0), (10, 1), (20, 0), (30, 0)]
     return Schedule(sig, tran, 0, (1,), {0: "active", 1: "PD"})
 
@@ -207,7 +207,7 @@ def _bit_alters(spec: BenchSpec, k: int) -> list[str]:
 
 
 def _input_stimulus(spec: BenchSpec, up: str = "up", prefix: str = "",
-                    invert: bool = False) -> tuple[str, dict[str, str]]:
+                    invert: bool = False, vcc: float = VCC) -> tuple[str, dict[str, str]]:
     """Sources for every input of the cell; returns (netlist, pin -> node).
 
     data: ideal sources at VCC / VCC-0.36 V; sel: the same followed by a bench
@@ -220,17 +220,17 @@ def _input_stimulus(spec: BenchSpec, up: str = "up", prefix: str = "",
         one, zero = (f"(1-{b})", b) if invert else (b, f"(1-{b})")
         if kind == "cmos":
             node = f"{prefix}{base.lower()}"
-            lines.append(f"B{prefix}{base} {node} 0 V={VCC}*{one}")
+            lines.append(f"B{prefix}{base} {node} 0 V={vcc}*{one}")
             conn[base] = node
             continue
         p, n = f"{prefix}{base.lower()}_p", f"{prefix}{base.lower()}_n"
         if kind == "data":
-            lines.append(f"B{prefix}{base}_P {p} 0 V={VCC}-{SWING}*v({up})*{zero}")
-            lines.append(f"B{prefix}{base}_N {n} 0 V={VCC}-{SWING}*v({up})*{one}")
+            lines.append(f"B{prefix}{base}_P {p} 0 V={vcc}-{SWING}*v({up})*{zero}")
+            lines.append(f"B{prefix}{base}_N {n} 0 V={vcc}-{SWING}*v({up})*{one}")
         elif kind == "sel":
             dp, dn = f"{p}_d", f"{n}_d"
-            lines.append(f"B{prefix}{base}_PD {dp} 0 V={VCC}-{SWING}*v({up})*{zero}")
-            lines.append(f"B{prefix}{base}_ND {dn} 0 V={VCC}-{SWING}*v({up})*{one}")
+            lines.append(f"B{prefix}{base}_PD {dp} 0 V={vcc}-{SWING}*v({up})*{zero}")
+            lines.append(f"B{prefix}{base}_ND {dn} 0 V={vcc}-{SWING}*v({up})*{one}")
             lines.append(f"XEF{prefix}{base}_P vccb {dp} {p} 0 npn13G2 Nx=1 we=0.07u le=0.9u selft=0")
             lines.append(f"XEF{prefix}{base}_N vccb {dn} {n} 0 npn13G2 Nx=1 we=0.07u le=0.9u selft=0")
             # the sink fades out below 0.2 V (no pathological states for the solver)
@@ -267,8 +267,11 @@ SELFT = 0   # npn13G2 self-heating in the benches, see docs/supply.md
 
 
 def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 27.0,
-                options: str = "gmin=1e-14", selft: int | None = None) -> Bench:
-    """The ngspice deck (and subcircuit files) for one cell at one corner/temperature."""
+                options: str = "gmin=1e-14", selft: int | None = None,
+                vcc: float = VCC) -> Bench:
+    """The ngspice deck (and subcircuit files) for one cell at one corner/temperature and
+    supply (every level of the bench follows VCC: data VCC / VCC - 0.36 V, PD and CMOS 0 /
+    VCC)."""
     sub = load_cell(cell) if isinstance(cell, str) else cell
     spec = SPECS[sub.name]
     if isinstance(corner, str):
@@ -285,9 +288,9 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
 
     if spec.kind in ("logic", "driver"):
         use(BIAS_SOURCE)
-        sched = _logic_schedule() if spec.kind == "logic" else _driver_schedule()
+        sched = _logic_schedule(vcc) if spec.kind == "logic" else _driver_schedule(vcc)
         stim.append(_bit_sources(spec, sched))
-        s_in, conn = _input_stimulus(spec)
+        s_in, conn = _input_stimulus(spec, vcc=vcc)
         stim += [s_in, f"XBIAS vb pdbias vccb 0 {BIAS_SOURCE}"]
         if spec.kind == "logic":
             o = [x.lower() for x in spec.out]
@@ -301,7 +304,7 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
             stim.append("VAMP line_p z_p 0\nVAMN line_n z_n 0")
             dconn = _dut_conn(sub, conn, {"Z_P": "z_p", "Z_N": "z_n"}, "pd", "vcc")
             stim.append(_inst(sub, "XDUT", dconn))
-            s_o, conn_o = _input_stimulus(spec, up="upo", prefix="o", invert=True)
+            s_o, conn_o = _input_stimulus(spec, up="upo", prefix="o", invert=True, vcc=vcc)
             stim.append(s_o)
             oconn = _dut_conn(sub, conn_o, {"Z_P": "line_p", "Z_N": "line_n"}, "pdo", "vccb")
             stim.append(_inst(sub, "XOTH", oconn))
@@ -312,12 +315,12 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
             probes += [(sub, dconn, "xdut", ""), (sub, oconn, "xoth", "o_")]
             o = ["line_p", "line_n"]
     elif spec.kind == "bias":
-        sched = _bias_schedule()
+        sched = _bias_schedule(vcc)
         mux = use(READOUT)
         mspec = SPECS[READOUT]
         spec = BenchSpec(sub.name, "bias", mspec.inputs, mspec.patterns, mspec.expect)
         stim.append(_bit_sources(spec, sched))
-        s_in, conn = _input_stimulus(spec)
+        s_in, conn = _input_stimulus(spec, vcc=vcc)
         stim.append(s_in)
         dconn = {"VB": "vb", "PD": "pd", "VCC": "vcc", "VSS": "0"}
         stim.append(_inst(sub, "XDUT", dconn))
@@ -326,17 +329,17 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
         probes += [(sub, dconn, "xdut", ""), (mux, mconn, "xmux", "mux_")]
         o = ["z_p", "z_n"]
     elif spec.kind in ("term50", "term100"):
-        sched = _term_schedule()
+        sched = _term_schedule(vcc)
         dconn = {"Z_P": "z_p", "Z_N": "z_n", "PD": "pd", "VCC": "vcc", "VSS": "0"}
         stim.append(_inst(sub, "XDUT", dconn))
         # line held weakly (10 kohm) at a common mode; test currents on top
         stim.append("RHP z_p cmp 10k\nRHN z_n cmn 10k")
         if spec.kind == "term50":
-            stim.append(f"VCMP cmp 0 {VCC - 0.3}\nVCMN cmn 0 {VCC - 0.3}")
+            stim.append(f"VCMP cmp 0 {vcc - 0.3}\nVCMN cmn 0 {vcc - 0.3}")
             # 4 mA sunk from Z_P (pattern 0) or Z_N (pattern 1), only while active
             stim.append("BIP z_p 0 I=4m*v(up)*(1-v(vp))\nBIN z_n 0 I=4m*v(up)*v(vp)")
         else:
-            stim.append(f"VCMP cmp 0 {VCC - 0.2}\nVCMN cmn 0 {VCC - 0.4}")
+            stim.append(f"VCMP cmp 0 {vcc - 0.2}\nVCMN cmn 0 {vcc - 0.4}")
             # 2 mA pushed through the termination, P -> N (pattern 0) or N -> P
             stim.append("BID z_n z_p I=2m*v(up)*(1-2*v(vp))")
         spec = BenchSpec(sub.name, spec.kind, {}, [{}, {}], spec.expect or [1, 0], swing=spec.swing)
@@ -386,12 +389,12 @@ def build_bench(cell: str | Subckt, corner: Corner | str = "typ", temp: float = 
         title=f"{sub.name} ({spec.kind})", corner=corner.name, temp=f"{temp:g}",
         corner_libs=corner.libs().strip(), options=options,
         includes="\n".join(f".include {f}" for f in files),
-        vcc=VCC, vs_pwl=_vs_pwl(sched.tran),
+        vcc=vcc, vs_pwl=_vs_pwl(sched.tran),
         vp_pwl=_vp_pwl(npat, _active_windows(sched)) if npat > 1 else "0 0",
         controls=_controls(sched), stimulus="\n".join(x for x in stim if x),
         dc_block="\n".join(dc), tran_cmd=f"tran 10p {tstop:g}n", vce_tran=vce_tr)
     deck = fill(load_template("cell"), values)
-    meta = dict(cell=sub.name, kind=spec.kind, corner=corner.name, temp=temp,
+    meta = dict(cell=sub.name, kind=spec.kind, corner=corner.name, temp=temp, vcc=vcc,
                 states=states, active=sched.active, pd_states=sched.pd,
                 state_names=sched.names, npat=npat, expect=spec.expect,
                 swing=spec.swing, tstop=tstop, devices=devs, tables=tables)
@@ -513,12 +516,12 @@ OPTION_SETS = ("gmin=1e-14",
 
 
 def run_cell(cell: str | Subckt, corner: str = "typ", temp: float = 27.0, keep=None,
-             timeout: float = 600) -> CellResult:
+             timeout: float = 600, vcc: float = VCC) -> CellResult:
     """Run the bench of a cell; retry with other solver options if an analysis fails."""
     last: Exception | None = None
     name = cell if isinstance(cell, str) else cell.name
     for opts in OPTION_SETS:
-        b = build_bench(cell, corner, temp, options=opts)
+        b = build_bench(cell, corner, temp, options=opts, vcc=vcc)
         tables: dict = {}
         try:
             raw = run_deck(b.deck, b.files, keep=keep, timeout=timeout,

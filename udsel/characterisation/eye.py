@@ -49,6 +49,8 @@ from .benches import BIAS_SOURCE, READOUT
 from .spice import CORNERS, VCC, run_deck
 from .timing import CONDITIONS, DATA_HI, SWING, dut_netlist
 
+EYE_CONDS = ("typ", "slow")   # the conditions issue 12 states the layout cost at
+
 ROOT = Path(__file__).resolve().parents[2]
 DOC = ROOT / "docs" / "eye.md"
 CELL = READOUT          # the library's reference 2:1 mux (the benches' readout cell)
@@ -299,7 +301,7 @@ def collect(jobs: int = MAX_JOBS, log=print) -> Report:
     t0 = time.monotonic()
     jobs = max(1, min(MAX_JOBS, jobs))
     subs = {v: subckts(v) for v in VIEWS}
-    keys = [(v, c) for v in VIEWS for c in CONDITIONS]
+    keys = [(v, c) for v in VIEWS for c in EYE_CONDS]
     with ThreadPoolExecutor(jobs) as ex:
         fs = {k: ex.submit(search, k[0], k[1], subs[k[0]], log) for k in keys}
         fx = {k: ex.submit(simulate, k[0], k[1], FIXED_RATE, subs[k[0]]) for k in keys}
@@ -314,7 +316,7 @@ def _f(x: float, fmt: str = "{:.1f}") -> str:
 
 def table_rows(rep: Report) -> list[str]:
     rows = []
-    for c in CONDITIONS:
+    for c in EYE_CONDS:
         cond = CONDITIONS[c]
         pre, post = rep.searches["pre", c], rep.searches["post", c]
         fp, fq = rep.fixed["pre", c], rep.fixed["post", c]

@@ -48,12 +48,15 @@ FRACTION = 0.6                     # 20-80 %
 
 @dataclass(frozen=True)
 class Condition:
-    name: str                      # typ, slow
+    name: str                      # typ, slow, fast
     corner: str                    # key of CORNERS
     temp: float
 
 
-CONDITIONS = {"typ": Condition("typ", "typ", 27.0), "slow": Condition("slow", "slow", 125.0)}
+# the library's conditions (a Liberty file each): the corners of the kit's models at the
+# temperature that makes each its name (slow: hottest, fast: coldest), VCC 2.5 V
+CONDITIONS = {"typ": Condition("typ", "typ", 27.0), "slow": Condition("slow", "slow", 125.0),
+              "fast": Condition("fast", "fast", -40.0)}
 
 
 # --------------------------------------------------------------------------

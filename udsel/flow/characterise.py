@@ -1,11 +1,11 @@
-"""`udsel characterise`: Liberty (typ, slow) and datasheets from ngspice on the EXTRACTED cells.
+"""`udsel characterise`: Liberty (typ, slow, fast) and datasheets from ngspice on the EXTRACTED cells.
 
     udsel characterise [CELL ...] [--jobs N] [--force]
 
 Every cell is extracted (klayout-pex 2.5D, CC; built first when its GDS is missing), then the
-transient benches of udsel.characterisation.timing run (3 input slews x 3 loads per arc, typ
-and slow) and the datasheet benches (standby, wake-up, toggle rate); the writers in
-udsel.views turn the results into lib/udsel_{typ,slow}.lib and datasheets/CELL.md. Results
+transient benches of udsel.characterisation.timing run (3 input slews x 3 loads per arc, at
+every condition of timing.CONDITIONS: typ, slow, fast) and the datasheet benches (standby, wake-up, toggle rate); the writers in
+udsel.views turn the results into lib/udsel_{typ,slow,fast}.lib and datasheets/CELL.md. Results
 are cached per cell and condition in build/char/ (keyed by the extracted netlist and the
 cell's timing record), so a second run only rewrites the files. At most ``--jobs`` ngspice
 runs at once.
@@ -33,7 +33,7 @@ LIB_DIR = ROOT / "lib"
 DS_DIR = ROOT / "datasheets"
 CHAR_DIR = ROOT / "build" / "char"
 GDS_DIR = ROOT / "build" / "gds"
-CONDS = ("typ", "slow")
+CONDS = ("typ", "slow", "fast")
 BOUNDARY = (189, 4)
 
 
@@ -124,7 +124,7 @@ def bench_cached(cell: str, cond: str, swing: float, force: bool = False) -> dic
     log = lambda s: print(s, flush=True)  # noqa: E731
     d = {"key": key, "cell": cell, "cond": cond}
     d.update(timing.standby_and_wakeup(t, c, log=log))
-    if cond in ("typ", "slow"):
+    if cond in CONDS:
         load = timing.loads_for(t)[1]
         d["toggle"] = timing.toggle_rate(t, c, load, dc_swing=swing, log=log)
         d["toggle_load_pf"] = load
@@ -291,7 +291,7 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
     from ..characterisation.spice import VCC
     helpers = {h: helper_source(h) for h in (BIAS_SOURCE, LINE_TERMINATION)}
     areas = {c: area(c) for c in cells + passive}
-    extras: dict[str, dict[str, dict]] = {"typ": {}, "slow": {}}
+    extras: dict[str, dict[str, dict]] = {k: {} for k in CONDS}
     texts: dict[Path, str] = {}
     for c in cells:
         ds = {k: bench_cached(c, k, 0.0) for k in datasheet.DS_CONDS}

@@ -1,0 +1,147 @@
+"""Timing checks of the latch-type cells (udsel.characterisation.constraints) in lib/.
+
+* every latch cell carries setup/hold against both CK pins for every data and select pin,
+  and a minimum CK pulse width, in every library; setup + hold (the aperture) is positive;
+* one setup point per latch cell (typ, middle CK slew, rising input) is measured again on
+  the extracted layout by the same bisection and must equal the table within the
+  bisection's resolution; a copy of the Liberty with that setup halved fails the check;
+* OpenSTA reads both libraries and reports a latch setup check from the table.
+"""
+import subprocess
+
+import pytest
+
+from udsel.cells import record
+from udsel.characterisation import constraints
+from udsel.flow.characterise import LIB_DIR
+from udsel.views.liberty import read_constraint
+
+TYP = LIB_DIR / "udsel_typ.lib"
+LIBS = {c: LIB_DIR / f"udsel_{c}.lib" for c in ("typ", "slow", "fast")}
+LATCHES = [c for c in record.cells() if record.load(c).latch]
+
+
+def test_latch_cells_known():
+    assert {"udsel_latch_x1", "udsel_mux2l_x1"} <= set(LATCHES)
+    assert constraints.constrained_inputs("udsel_mux2l_x1") == ["D0", "D1", "S"]
+    assert constraints.constrained_inputs("udsel_mux2_x1") == []
+
+
+def test_sensitising_assignment():
+    """The other inputs are set so that the checked input decides the output."""
+    assert constraints.sensitising("udsel_mux2l_x1", "D1")["S"] == 1
+    assert constraints.sensitising("udsel_mux2l_x1", "D0")["S"] == 0
+    s = constraints.sensitising("udsel_mux2l_x1", "S")
+    assert s["D0"] != s["D1"]
+    with pytest.raises(constraints.ConstraintError):
+        constraints.sensitising("udsel_mux2_x1", "D7")
+
+
+@pytest.mark.parametrize("lib", list(LIBS.values()), ids=list(LIBS))
+def test_every_latch_pin_has_checks(lib):
+    text = lib.read_text()
+    for cell in LATCHES:
+        ck = record.load(cell).latch
+        for base in constraints.constrained_inputs(cell):
+            for pol in ("P", "N"):
+                for rel, edge in ((f"{ck}_P", "falling"), (f"{ck}_N", "rising")):
+                    s = read_constraint(text, cell, f"{base}_{pol}", rel, f"setup_{edge}",
+                                        "rise_constraint")
+                    h = read_constraint(text, cell, f"{base}_{pol}", rel, f"hold_{edge}",
+                                        "fall_constraint" if pol == "P" else "rise_constraint")
+                    assert len(s) == 3 and len(h) == 3
+        # the same edge of the input: setup + hold is the aperture, > 0
+        for base in constraints.constrained_inputs(cell):
+            for table in ("rise_constraint", "fall_constraint"):
+                s = read_constraint(text, cell, f"{base}_P", f"{ck}_P", "setup_falling", table)
+                h = read_constraint(text, cell, f"{base}_P", f"{ck}_P", "hold_falling", table)
+                assert all(a + b > 0 for a, b in zip(s, h)), (cell, base, table, s, h)
+        g = text[text.index(f"cell ({cell}) {{"):]
+        g = g[:g.index("\n  }\n")]
+        assert f"min_pulse_width_high : " in g[g.index(f"pin ({ck}_P)"):]
+        assert f"min_pulse_width_low : " in g[g.index(f"pin ({ck}_N)"):]
+
+
+@pytest.fixture(scope="module")
+def remeasured(built_library):
+    """One setup point per latch cell, typ, middle CK slew, rising input, measured again."""
+    from udsel.characterisation.timing import CONDITIONS, SLEWS
+    out = {}
+    for cell in LATCHES:
+        base = constraints.constrained_inputs(cell)[0]
+        out[cell] = (base, constraints.setup_hold(cell, CONDITIONS["typ"], base,
+                                                  SLEWS["cml"][1], True, "setup"))
+    return out
+
+
+def _setup_ok(text: str, cell: str, base: str, measured: float) -> bool:
+    ck = record.load(cell).latch
+    v = read_constraint(text, cell, f"{base}_P", f"{ck}_P", "setup_falling", "rise_constraint")[1]
+    print(cell, base, "table", v, "ngspice", measured)
+    return abs(v - measured) <= constraints.RESOLUTION + 1e-9
+
+
+def test_setup_matches_remeasurement(remeasured):
+    text = TYP.read_text()
+    bad = [c for c, (b, m) in remeasured.items() if not _setup_ok(text, c, b, m)]
+    assert not bad, bad
+
+
+def test_halved_setup_fails_check(remeasured):
+    text = TYP.read_text()
+    cell = "udsel_latch_x1"
+    base, m = remeasured[cell]
+    key = 'timing_type : setup_falling;\n'
+    i = text.index(f"cell ({cell}) {{")
+    i = text.index(f"pin ({base}_P) {{", i)
+    i = text.index(key, i)
+    j = text.index('rise_constraint (', i)
+    k = text.index('"); }', j)
+    vals = [float(x) for x in text[text.index('values ("', j) + 9:k].split(",")]
+    vals[1] /= 2
+    bad = text[:text.index('values ("', j) + 9] + ", ".join(f"{v:.6g}" for v in vals) + text[k:]
+    assert bad != text
+    assert _setup_ok(text, cell, base, m)
+    assert not _setup_ok(bad, cell, base, m)
+
+
+@pytest.mark.usefixtures("tools_sta")
+@pytest.mark.parametrize("lib", list(LIBS.values()), ids=list(LIBS))
+def test_opensta_reports_latch_setup(lib, tmp_path):
+    """A path into udsel_latch_x1 clocked on CK_P: OpenSTA times it as a latch (time
+    borrowing) with the library setup time, which equals the table entry at the CK slew
+    given (set_clock_transition: an ideal clock has slew 0 otherwise, extrapolated)."""
+    from udsel.characterisation.timing import SLEWS
+    (tmp_path / "top.v").write_text("""
+module top (input d_p, input d_n, input ck_p, input ck_n, input pd, inout vb,
+            output q_p, output q_n);
+  udsel_latch_x1 u1 (.D_P(d_p), .D_N(d_n), .CK_P(ck_p), .CK_N(ck_n), .Q_P(q_p), .Q_N(q_n),
+                     .VB(vb), .PD(pd));
+endmodule
+""")
+    slew = SLEWS["cml"][1]
+    (tmp_path / "run.tcl").write_text(f"""
+read_liberty {lib}
+read_verilog {tmp_path / 'top.v'}
+link_design top
+create_clock -name ck -period 0.05 [get_ports ck_p]
+set_clock_transition {slew} [get_clocks ck]
+set_input_transition {slew} [get_ports {{ck_p d_p d_n}}]
+set_input_delay 0.02 -clock ck [get_ports {{d_p d_n}}]
+set_output_delay 0 -clock ck [get_ports {{q_p q_n}}]
+report_checks -to u1/D_P -path_delay max -format full_clock_expanded -digits 5
+exit
+""")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")],
+                       capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    print(out)
+    assert p.returncode == 0 and "Warning" not in out and "Error" not in out, out
+    assert "library setup time" in out, out
+    line = next(ln for ln in out.splitlines() if "library setup time" in ln)
+    shown = abs(float(line.split()[-1]))
+    # the entry at the middle CK slew of the rise or the fall table (the borrowing limit takes
+    # the larger of the two data edges)
+    mid = [read_constraint(lib.read_text(), "udsel_latch_x1", "D_P", "CK_P", "setup_falling",
+                           t)[1] for t in ("rise_constraint", "fall_constraint")]
+    assert abs(shown - max(mid)) < 1e-4, (shown, mid)

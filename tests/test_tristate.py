@@ -1,0 +1,141 @@
+"""Enable/disable (three-state) arcs of the drivers in lib/ (udsel.characterisation.tristate).
+
+* every driver output carries a three_state_enable and a three_state_disable arc from PD in
+  both libraries, 3x3, positive, the _N output's rise table equal to the _P output's fall
+  table;
+* one point per driver (typ, middle PD slew and load) is simulated again on the extracted
+  layout and must lie within 10 % of every table entry it gives (as tests/test_liberty.py
+  does for the data arcs); a copy with that enable delay halved fails the check;
+* OpenSTA times a path from PD through the three-state arcs (the worst: the disable).
+"""
+import re
+import subprocess
+
+import pytest
+
+from udsel.cells import record
+from udsel.flow.characterise import LIB_DIR
+from udsel.views.liberty import read_arc
+
+TYP = LIB_DIR / "udsel_typ.lib"
+LIBS = {c: LIB_DIR / f"udsel_{c}.lib" for c in ("typ", "slow", "fast")}
+DRIVERS = [c for c in record.cells() if record.load(c).kind == "driver"]
+TOL = 0.10
+
+
+def _group(text: str, cell: str, pin: str, kind: str) -> str:
+    i = text.index(f"cell ({cell}) {{")
+    i = text.index(f"pin ({pin}) {{", i)
+    end = text.index("\n    }", i)
+    for m in re.finditer(r"timing \(\) \{(.*?)\n      \}", text[i:end], re.S):
+        if f"timing_type : three_state_{kind};" in m.group(1):
+            return m.group(0)
+    raise KeyError(f"{cell} {pin}: no three_state_{kind} arc")
+
+
+def _table(group: str, name: str) -> list[list[float]]:
+    body = group[group.index(f"{name} ("):]
+    body = body[body.index("values (") + 8:body.index(");")]
+    return [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', body)]
+
+
+def test_drivers_known():
+    assert {"udsel_drv_x2", "udsel_drv_x4"} <= set(DRIVERS)
+
+
+@pytest.mark.parametrize("lib", list(LIBS.values()), ids=list(LIBS))
+def test_every_driver_output_has_both_arcs(lib):
+    text = lib.read_text()
+    for cell in DRIVERS:
+        for kind in ("enable", "disable"):
+            gp, gn = (_group(text, cell, f"Z_{p}", kind) for p in "PN")
+            assert 'related_pin : "PD";' in gp
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                t = _table(gp, name)
+                assert len(t) == 3 and all(len(r) == 3 and all(v > 0 for v in r) for r in t)
+            assert _table(gn, "cell_rise") == _table(gp, "cell_fall")
+            assert _table(gn, "cell_fall") == _table(gp, "cell_rise")
+
+
+@pytest.fixture(scope="module")
+def resimulated(built_library):
+    from udsel.characterisation import timing, tristate
+    out = {}
+    for cell in DRIVERS:
+        t = timing.TIMING[cell]
+        out[cell] = tristate.simulate(t, timing.CONDITIONS["typ"], tristate.pd_slews()[1],
+                                      timing.loads_for(t)[1])
+    return out
+
+
+# table -> the re-simulated edge it holds (for the _P output)
+EDGES = {("enable", "cell_rise"): "en_z1", ("enable", "cell_fall"): "en_z0",
+         ("disable", "cell_rise"): "dis_0z", ("disable", "cell_fall"): "dis_1z"}
+
+
+def _fails(text: str, cell: str, meas: dict) -> list[str]:
+    out = []
+    for (kind, name), edge in EDGES.items():
+        v = _table(_group(text, cell, "Z_P", kind), name)[1][1]
+        m = meas[edge]["delay"]
+        if abs(v - m) > TOL * abs(m):
+            out.append(f"{cell} {kind} {name}: table {v:.5g} ns, ngspice {m:.5g} ns")
+    return out
+
+
+def test_tables_match_resimulation(resimulated):
+    text = TYP.read_text()
+    fails = [f for c, m in resimulated.items() for f in _fails(text, c, m)]
+    assert not fails, fails
+
+
+def test_halved_enable_fails_check(resimulated):
+    text = TYP.read_text()
+    cell = DRIVERS[0]
+    g = _group(text, cell, "Z_P", "enable")
+    t = _table(g, "cell_rise")
+    row = ", ".join(f"{v:.6g}" for v in t[1])
+    t[1][1] /= 2
+    g2 = g.replace(f'"{row}"', '"' + ", ".join(f"{v:.6g}" for v in t[1]) + '"', 1)
+    assert g2 != g
+    bad = text.replace(g, g2, 1)
+    assert not _fails(text, cell, resimulated[cell])
+    assert _fails(bad, cell, resimulated[cell])
+
+
+@pytest.mark.usefixtures("tools_sta")
+@pytest.mark.parametrize("lib", list(LIBS.values()), ids=list(LIBS))
+def test_opensta_times_pd_path(lib, tmp_path):
+    (tmp_path / "top.v").write_text("""
+module top (input a_p, input a_n, input pd, inout vb, output z_p, output z_n);
+  udsel_drv_x2 u1 (.A_P(a_p), .A_N(a_n), .Z_P(z_p), .Z_N(z_n), .VB(vb), .PD(pd));
+endmodule
+""")
+    (tmp_path / "run.tcl").write_text(f"""
+read_liberty {lib}
+read_verilog {tmp_path / 'top.v'}
+link_design top
+create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [get_ports {{pd a_p a_n}}]
+set_input_transition 0.2 [get_ports pd]
+set_output_delay 0 -clock vclk [get_ports {{z_p z_n}}]
+set_load 0.2 [get_ports {{z_p z_n}}]
+report_checks -from [get_ports pd] -to [get_ports z_p] -path_delay max -digits 5
+exit
+""")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")],
+                       capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    print(out)
+    assert p.returncode == 0 and "Warning" not in out and "Error" not in out, out
+    line = next(ln for ln in out.splitlines() if "u1/Z_P (udsel_drv_x2)" in ln)
+    delay = float(line.split()[0])
+    text = lib.read_text()
+    tabs = {(k, n): _table(_group(text, "udsel_drv_x2", "Z_P", k), n)[1][1]
+            for k in ("enable", "disable") for n in ("cell_rise", "cell_fall")}
+    # the worst PD arc at PD slew 0.2 ns and load 0.2 pF (the middle of both indices): the
+    # disable (the slow power-down sequence opens the tail after the base tie)
+    assert abs(delay - max(tabs.values())) < 1e-3, (delay, tabs)
+    assert max(tabs, key=tabs.get)[0] == "disable"
+    # and the data path still uses its own (much shorter) arc
+    assert read_arc(text, "udsel_drv_x2", "Z_P", "A_P", "cell_rise")[1][1] < min(tabs.values())

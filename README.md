@@ -13,8 +13,10 @@ make test      # the test suite (the CI gate, .ci/run, calls this)
 
 `make library` builds the 18 cells on two processes (`JOBS=2`), writes `lef/udsel.lef`,
 `docs/cells.md`, `spice/` and `xschem/` (below), then (`udsel characterise`) extracts every cell with klayout-pex and writes
-`lib/udsel_{typ,slow}.lib` and `datasheets/` from ngspice on the extracted netlists, then the
-reports docs/rppd.md, docs/balance.md, docs/eye.md and docs/leakage.md. Measured on a clean
+`lib/udsel_{typ,slow,fast}.lib` (typ 27 C, slow 125 C, fast -40 C; VCC 2.5 V) and `datasheets/`
+from ngspice on the extracted netlists, then the
+reports docs/rppd.md, docs/balance.md, docs/eye.md, docs/leakage.md and docs/supply.md (the
+supply range 2.25 .. 2.75 V, -40 .. 125 C: 405 pre-layout runs, 300 s on 6 jobs here). Measured on a clean
 clone limited to 2 cores (`taskset -c 2,3 make library`, venv included): 67 min, of which the
 characterisation is 58 min; every generated file came out byte-identical to the committed one.
 Results are cached in `build/char/`, so a second run only rewrites the files. `make test` builds the library once from
@@ -88,9 +90,11 @@ route; a test builds one cell twice around another), and GDS carry no timestamps
 
 What `make test` proves, beyond DRC/LVS per cell: extraction (klayout-pex 2.5D CC) keeps the
 devices and adds parasitics (tests/test_extraction.py); ngspice on every extracted logic cell
-agrees bit for bit with `verilog/udsel.v` at typ and slow, Z in power-down included
-(tests/test_functional.py); one arc of each cell re-simulates within 10 % of `lib/`
-(tests/test_liberty.py); the demonstrator block `udsel_demo` (every cell) goes through OpenROAD
+agrees bit for bit with `verilog/udsel.v` at typ, slow and fast, Z in power-down included
+(tests/test_functional.py); one arc of each cell re-simulates within 10 % of each library in
+`lib/`, which OpenSTA reads without a warning (tests/test_liberty.py); the latch cells' setup, hold and minimum CK pulse width and the
+drivers' PD enable/disable (three-state) arcs are in `lib/`, one point of each measured again
+and timed by OpenSTA (tests/test_constraints.py, tests/test_tristate.py); the demonstrator block `udsel_demo` (every cell) goes through OpenROAD
 and its merged GDS is DRC clean and LVS matches (tests/test_block.py, docs/block.md); no cell
 equals a kit cell in Activ/GatPoly/Metal1 (tests/test_xor.py); and each damaged copy or planted
 fault (spacing cut, only contact removed, inputs swapped, LEF pin moved, Liberty delay halved,
@@ -101,7 +105,10 @@ select/data labels swapped, a PD gate's via removed, a Metal2 spacing cut, a pai
 and datasheet (tests/test_new_cell.py); the P/N balance of every differential net on the
 extracted layout (docs/balance.md); the PRBS7 eye of udsel_mux2_x1 before and after layout
 (docs/eye.md); standby beside the kit's sg13g2_mux2_1 and sg13g2_ebufn_2 (docs/leakage.md);
-every rppd against the kit's model (docs/rppd.md); the SPICE and xschem views simulated.
+every rppd against the kit's model (docs/rppd.md); the SPICE and xschem views simulated; the
+supply range (docs/supply.md: VCC 2.25 .. 2.75 V, -40 .. 125 C, every corner, pre-layout): no
+npn13G2 above BVceo and every standby within its limit, the worst points measured again
+(tests/test_supply_range.py; udsel_ef_x2's power-down devices were doubled for it).
 No test skips: a missing tool fails. What is stated and not met yet is in docs/shortfalls.md,
 which `.ci/run` prints at its end.
 

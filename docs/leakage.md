@@ -20,9 +20,9 @@ A table to read, not a pass mark: the pre-layout netlists (netlists/*.cdl) and t
 | udsel_ef_x1 | logic | VCC 2.5 V | typ | 4.839 pA | 12.1 pW | 2.185 nA | 5.461 nW | 100 nA | PD, bias PD |
 | udsel_ef_x1 | logic | VCC 2.5 V | slow | 853.3 fA | 2.133 pW | 825.1 pA | 2.063 nW | 100 nA | PD, bias PD |
 | udsel_ef_x1 | logic | VCC 2.5 V | fast | 32.6 pA | 81.49 pW | 7.703 nA | 19.26 nW | 100 nA | PD, bias PD |
-| udsel_ef_x2 | logic | VCC 2.5 V | typ | 8.806 pA | 22.01 pW | 3.893 nA | 9.732 nW | 100 nA | PD, bias PD |
-| udsel_ef_x2 | logic | VCC 2.5 V | slow | 1.482 pA | 3.704 pW | 1.411 nA | 3.527 nW | 100 nA | PD, bias PD |
-| udsel_ef_x2 | logic | VCC 2.5 V | fast | 58.67 pA | 146.7 pW | 14.04 nA | 35.1 nW | 100 nA | PD, bias PD |
+| udsel_ef_x2 | logic | VCC 2.5 V | typ | 9.473 pA | 23.68 pW | 4.189 nA | 10.47 nW | 100 nA | PD, bias PD |
+| udsel_ef_x2 | logic | VCC 2.5 V | slow | 1.594 pA | 3.984 pW | 1.508 nA | 3.77 nW | 100 nA | PD, bias PD |
+| udsel_ef_x2 | logic | VCC 2.5 V | fast | 64.08 pA | 160.2 pW | 15.09 nA | 37.71 nW | 100 nA | PD, bias PD |
 | udsel_latch_x1 | logic | VCC 2.5 V | typ | 2.297 pA | 5.743 pW | 1.5 nA | 3.749 nW | 100 nA | PD, bias PD |
 | udsel_latch_x1 | logic | VCC 2.5 V | slow | 484.2 fA | 1.21 pW | 825.8 pA | 2.065 nW | 100 nA | PD, bias PD |
 | udsel_latch_x1 | logic | VCC 2.5 V | fast | 15.27 pA | 38.17 pW | 4.228 nA | 10.57 nW | 100 nA | PD, bias PD |

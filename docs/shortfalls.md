@@ -6,10 +6,9 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 
 | figure | target (where stated) | measured now | where measured |
 |---|---|---|---|
-| fast corner views | Liberty and datasheet columns at fast / -40 C beside typ and slow (issue 13) | lib/ has udsel_typ.lib and udsel_slow.lib only | lib/, udsel/flow/characterise.py CONDS |
-| supply range | SOA and standby over VCC 2.25 to 2.75 V and -40 to 125 C (issue 13) | 2.5 V only; 27 C and 125 C | docs/supply.md |
-| latch timing checks | setup, hold and minimum pulse width for udsel_latch_x1 and udsel_mux2l_x1 (issue 13) | not characterised (Liberty header says so) | lib/udsel_typ.lib header |
-| three-state and dynamic power in Liberty | PD enable/disable arcs of the drivers and internal power (issue 13) | none in lib/; static power by PD state (leakage_power when PD / !PD) is there, tested in tests/test_liberty.py | lib/udsel_typ.lib |
+| corners over the supply range | Liberty named by corner and supply as the kit names its own (typ 2.50 V 25 C, slow 2.25 V 125 C, fast 2.75 V -40 C; issue 13) | lib/udsel_typ.lib (27 C), udsel_slow.lib (125 C) and udsel_fast.lib (-40 C), all at VCC 2.5 V (tests/test_liberty.py); at 2.25 V the swing falls below its limit (row below), so a 2.25 V slow library would describe cells out of their specification | lib/, udsel/characterisation/timing.py CONDITIONS |
+| swing over the supply range | active swing 80 .. 130 % of the stated swing at VCC 2.25 to 2.75 V, -40 to 125 C (issue 13; docs/supply.md) | 69 to 74 % at VCC 2.25 V (lowest at slow -40 C) in every tail-biased cell: udsel_bias sets the tail current from VCC through R1, so the swing follows VCC (88 % at 2.50 V, up to 126 % at 2.75 V). Over the same range Vce stays <= 1.58 V (BVceo 1.6 V) and standby <= 17.4 nA at 125 C: met | docs/supply.md (Supply range), tests/test_supply_range.py |
+| dynamic power in Liberty | internal power of every arc (issue 13) | none in lib/; the drivers' PD enable/disable arcs (tests/test_tristate.py) and static power by PD state (leakage_power when PD / !PD, tests/test_liberty.py) are there | lib/udsel_typ.lib |
 | wire resistance | datasheets and Liberty from RC extraction (issue 13) | capacitance only (klayout-pex 2.5D CC) | udsel/extraction/pex.py |
 | in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 15 of 18 cells draw further Metal3 tracks (up to 16) | issue 12, on the landed library |
 | layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | PRBS7, eye >= 70 %: 133.8 Gb/s pre-layout, 77.9 Gb/s extracted at typ 27 C (0.58); 108.7 / 67.0 Gb/s at slow 125 C (0.62) | docs/eye.md, tests/test_eye.py |
@@ -19,4 +18,4 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 | MOS-only CML family at 1.2 V | mux, latch, divider, driver, bias, converters on CoreSite rows (brief; issue 16) | not built | - |
 | standby of the tie cells | a stated limit and a measured 125 C value in every datasheet (issue 11) | bias, replica, terminations and decap measured on the extracted layout at typ/slow/fast 125 C (tests/test_datasheets.py); udsel_tap and udsel_guard not simulated: the kit models ntap1/ptap1 as resistors without the NWell-substrate junction | datasheets/udsel_tap.md, datasheets/udsel_guard.md |
 | Liberty regenerated in CI | the committed Liberty equals a regeneration in `make test` (issue 11) | one arc per cell re-simulated at typ (tests/test_liberty.py). A full regeneration took 58 min on 2 cores (clean clone, `make library` 67 min in all, every file byte-identical); `make test` takes 30 min on 2 cores, so both do not fit CI's 60 min | tests/test_liberty.py, README |
-| P/N balance of the differential wiring | worst coupling difference <= 0.5 fF to any net and total within 5 % per pair (docs/balance.md; issue 12) | 22 of 43 pairs met; worst: mux4_x1 YB -10.1 fF to TE, mux2l_x1 Z +8.6 fF to TCM, mux2_x1 Z +6.5 fF to VB | docs/balance.md, tests/test_balance.py |
+| P/N balance of the differential wiring | worst coupling difference <= 0.5 fF to any net and total within 5 % per pair (docs/balance.md; issue 12) | 23 of 43 pairs met; worst: mux4_x1 YB -10.1 fF to TE, mux2l_x1 Z +8.6 fF to TCM, mux2_x1 Z +6.5 fF to VB | docs/balance.md, tests/test_balance.py |

@@ -10,7 +10,7 @@ corner (typ, slow, fast) at 27 C and 125 C.
 
 | | |
 |---|---|
-| VCC | 2.5 V (only nominal VCC was simulated) |
+| VCC | 2.5 V nominal; the supply range 2.25 .. 2.75 V at -40 .. 125 C is measured below (Supply range) |
 | VSS | 0 V; every npn13G2 and rppd substrate terminal is VSS |
 | Corners | typ = hbt_typ, mos_tt, res_typ; slow = hbt_wcs, mos_ss, res_wcs; fast = hbt_bcs, mos_ff, res_bcs; each at 27 C and 125 C |
 
@@ -151,8 +151,8 @@ tail unit:
   does converge (mux2_x1, ef_x1, drv_x2 at typ 27 C; mux4_x1 and drv_x4 at several
   corners), Vce with self-heating is 0.00 to 0.02 V lower and the swing is within
   2 %. The numbers here are on the high side.
-* Not covered: VCC tolerance, mismatch / Monte Carlo, layout parasitics, ESD,
-  substrate coupling.
+* Not covered: mismatch / Monte Carlo, layout parasitics, ESD, substrate coupling.
+  VCC tolerance and -40 C: the Supply range section.
 
 ## Measured results
 
@@ -170,35 +170,37 @@ DC operating points of each power state (every input pattern), and the transient
 
 | cell | npn | active | PD, inputs driven | PD, upstream PD | PD + bias PD (all off) | Hi-Z, other driver on | Hi-Z, other on, own inputs' upstream PD | transitions | max | worst device @ condition |
 |---|---|---|---|---|---|---|---|---|---|---|
+| udsel_cmos2cml | 1 | 0.59 | 0.36 | 0.36 | 0.36 | - | - | 1.14 | **1.14** | tr:q1 @ slow 27 C |
+| udsel_ef_x1 | 4 | 1.31 | 0.38 | 0.36 | 0.36 | - | - | 1.35 | **1.35** | tr:q2 @ slow 27 C |
+| udsel_ef_x2 | 4 | 1.31 | 0.38 | 0.36 | 0.36 | - | - | 1.34 | **1.34** | tr:q2 @ slow 27 C |
+| udsel_latch_x1 | 7 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.32 | **1.32** | tr:q6 @ slow 27 C |
 | udsel_mux2_x1 | 7 | 1.32 | 1.06 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
 | udsel_mux2_x2 | 7 | 1.32 | 1.07 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
 | udsel_mux2_x4 | 7 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
-| udsel_mux4_x1 | 21 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
 | udsel_mux2l_x1 | 14 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
-| udsel_latch_x1 | 7 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.32 | **1.32** | tr:q6 @ slow 27 C |
-| udsel_drv_x2 | 3 | 1.23 | 0.36 | - | 0.36 | 0.36 | 0.36 | 1.45 | **1.45** | tr:q3 @ slow 125 C |
+| udsel_mux4_x1 | 21 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
+| udsel_drv_x2 | 3 | 1.22 | 0.36 | - | 0.36 | 0.36 | 0.36 | 1.45 | **1.45** | tr:q3 @ slow 125 C |
 | udsel_drv_x4 | 3 | 1.23 | 0.36 | - | 0.36 | 0.36 | 0.36 | 1.43 | **1.43** | tr:q3 @ slow 125 C |
-| udsel_cmos2cml | 1 | 0.59 | 0.36 | 0.36 | 0.36 | - | - | 1.14 | **1.14** | tr:q1 @ slow 27 C |
-| udsel_ef_x1 | 4 | 1.31 | 0.38 | 0.36 | 0.36 | - | - | 1.35 | **1.35** | tr:q2 @ slow 27 C |
 | udsel_bias | 1 | 0.96 | 0.00 | - | - | - | - | 1.09 | **1.09** | tr:q1 @ slow 27 C |
-| udsel_replica | 4 | 1.20 | 0.37 | - | - | - | - | 1.33 | **1.33** | tr:q4 @ typ 27 C |
+| udsel_replica | 4 | 1.19 | 0.37 | - | - | - | - | 1.33 | **1.33** | tr:q4 @ slow 27 C |
 
 ### Max Vce per cell and corner (V), max over all states and transitions
 
 | cell | typ 27 C | typ 125 C | slow 27 C | slow 125 C | fast 27 C | fast 125 C | max reverse Veb |
 |---|---|---|---|---|---|---|---|
+| udsel_cmos2cml | 1.07 | 0.99 | 1.14 | 1.08 | 1.01 | 0.92 | -0.22 |
+| udsel_ef_x1 | 1.34 | 1.31 | 1.35 | 1.32 | 1.33 | 1.30 | 0.32 |
+| udsel_ef_x2 | 1.34 | 1.28 | 1.34 | 1.29 | 1.33 | 1.27 | 0.14 |
+| udsel_latch_x1 | 1.30 | 1.26 | 1.32 | 1.28 | 1.30 | 1.24 | 0.78 |
 | udsel_mux2_x1 | 1.39 | 1.31 | 1.41 | 1.32 | 1.37 | 1.31 | 0.78 |
 | udsel_mux2_x2 | 1.39 | 1.30 | 1.41 | 1.32 | 1.37 | 1.28 | 0.51 |
 | udsel_mux2_x4 | 1.39 | 1.30 | 1.41 | 1.32 | 1.37 | 1.28 | 0.29 |
-| udsel_mux4_x1 | 1.39 | 1.30 | 1.41 | 1.32 | 1.37 | 1.30 | 0.47 |
 | udsel_mux2l_x1 | 1.39 | 1.30 | 1.41 | 1.32 | 1.37 | 1.30 | 0.60 |
-| udsel_latch_x1 | 1.30 | 1.26 | 1.32 | 1.28 | 1.30 | 1.24 | 0.78 |
+| udsel_mux4_x1 | 1.39 | 1.30 | 1.41 | 1.32 | 1.37 | 1.30 | 0.47 |
 | udsel_drv_x2 | 1.27 | 1.33 | 1.37 | 1.45 | 1.26 | 1.32 | 0.32 |
 | udsel_drv_x4 | 1.26 | 1.31 | 1.36 | 1.43 | 1.24 | 1.30 | 0.16 |
-| udsel_cmos2cml | 1.07 | 0.99 | 1.14 | 1.08 | 1.01 | 0.92 | -0.22 |
-| udsel_ef_x1 | 1.34 | 1.31 | 1.35 | 1.32 | 1.33 | 1.30 | 0.32 |
 | udsel_bias | 1.05 | 0.94 | 1.09 | 0.97 | 1.00 | 0.92 | 0.09 |
-| udsel_replica | 1.33 | 1.24 | 1.33 | 1.19 | 1.31 | 1.25 | 0.16 |
+| udsel_replica | 1.32 | 1.24 | 1.33 | 1.19 | 1.29 | 1.25 | 0.15 |
 
 ### Standby supply current (VCC pin of the cell, PD = VCC), 125 C
 
@@ -206,20 +208,21 @@ Largest of the cell's power-down states (inputs driven, upstream powered down, b
 
 | cell | typ 125 C | slow 125 C | fast 125 C | typ 27 C | limit | active (typ 27 C) | pass |
 |---|---|---|---|---|---|---|---|
-| udsel_mux2_x1 | 1.5 nA | 824 pA | 4.2 nA | 2 pA | 100.0 nA | 1.99 mA | yes |
-| udsel_mux2_x2 | 2.7 nA | 1.4 nA | 8.0 nA | 4 pA | 100.0 nA | 3.97 mA | yes |
-| udsel_mux2_x4 | 5.0 nA | 2.5 nA | 15.4 nA | 8 pA | 100.0 nA | 7.92 mA | yes |
-| udsel_mux4_x1 | 4.4 nA | 2.4 nA | 12.3 nA | 7 pA | 100.0 nA | 5.95 mA | yes |
-| udsel_mux2l_x1 | 2.9 nA | 1.6 nA | 8.3 nA | 4 pA | 100.0 nA | 3.97 mA | yes |
-| udsel_latch_x1 | 1.5 nA | 826 pA | 4.2 nA | 2 pA | 100.0 nA | 1.99 mA | yes |
-| udsel_drv_x2 | 261 pA | 100 pA | 830 pA | 0 pA | 100.0 nA | 0 pA | yes |
-| udsel_drv_x4 | 465 pA | 181 pA | 1.5 nA | 1 pA | 100.0 nA | 0 pA | yes |
 | udsel_cmos2cml | 1.1 nA | 346 pA | 4.0 nA | 3 pA | 100.0 nA | 2.00 mA | yes |
 | udsel_ef_x1 | 2.2 nA | 825 pA | 7.7 nA | 5 pA | 100.0 nA | 3.98 mA | yes |
+| udsel_ef_x2 | 4.2 nA | 1.5 nA | 15.1 nA | 9 pA | 100.0 nA | 7.93 mA | yes |
+| udsel_latch_x1 | 1.5 nA | 826 pA | 4.2 nA | 2 pA | 100.0 nA | 1.99 mA | yes |
+| udsel_mux2_x1 | 1.5 nA | 824 pA | 4.2 nA | 2 pA | 100.0 nA | 1.99 mA | yes |
+| udsel_mux2_x2 | 2.7 nA | 1.4 nA | 8.0 nA | 4 pA | 100.0 nA | 3.97 mA | yes |
+| udsel_mux2_x4 | 5.0 nA | 2.5 nA | 15.4 nA | 8 pA | 100.0 nA | 7.91 mA | yes |
+| udsel_mux2l_x1 | 2.9 nA | 1.6 nA | 8.3 nA | 4 pA | 100.0 nA | 3.97 mA | yes |
+| udsel_mux4_x1 | 4.4 nA | 2.4 nA | 12.3 nA | 7 pA | 100.0 nA | 5.95 mA | yes |
+| udsel_drv_x2 | 261 pA | 100 pA | 830 pA | 0 pA | 100.0 nA | 0 pA | yes |
+| udsel_drv_x4 | 465 pA | 181 pA | 1.5 nA | 1 pA | 100.0 nA | 0 pA | yes |
 | udsel_bias | 1.7 nA | 610 pA | 5.4 nA | 3 pA | 100.0 nA | 2.00 mA | yes |
-| udsel_replica | 2.1 nA | 793 pA | 7.3 nA | 5 pA | 100.0 nA | 3.15 mA | yes |
+| udsel_replica | 2.1 nA | 793 pA | 7.3 nA | 5 pA | 100.0 nA | 3.08 mA | yes |
+| udsel_term100 | 333 pA | 310 pA | 359 pA | 0 pA | 100.0 nA | 0 pA | yes |
 | udsel_term50 | 5.2 nA | 1.7 nA | 17.4 nA | 9 pA | 100.0 nA | 4.01 mA | yes |
-| udsel_term100 | 332 pA | 310 pA | 359 pA | 0 pA | 100.0 nA | 0 pA | yes |
 
 ### Active state: output swing |V(Z_P) - V(Z_N)| (V)
 
@@ -227,40 +230,115 @@ Logic cells: 2 mA x 180 ohm = 0.36 V nominal; drivers: line swing with udsel_ter
 
 | cell | typ 27 C | typ 125 C | slow 27 C | slow 125 C | fast 27 C | fast 125 C | nominal | all patterns right |
 |---|---|---|---|---|---|---|---|---|
-| udsel_mux2_x1 | 0.356 | 0.336 | 0.335 | 0.315 | 0.373 | 0.353 | 0.36 | yes |
-| udsel_mux2_x2 | 0.356 | 0.336 | 0.335 | 0.314 | 0.374 | 0.354 | 0.36 | yes |
-| udsel_mux2_x4 | 0.355 | 0.335 | 0.334 | 0.312 | 0.373 | 0.353 | 0.36 | yes |
-| udsel_mux4_x1 | 0.355 | 0.334 | 0.334 | 0.312 | 0.373 | 0.352 | 0.36 | yes |
-| udsel_mux2l_x1 | 0.356 | 0.336 | 0.335 | 0.313 | 0.373 | 0.353 | 0.36 | yes |
-| udsel_latch_x1 | 0.356 | 0.337 | 0.335 | 0.315 | 0.373 | 0.353 | 0.36 | yes |
-| udsel_drv_x2 | 0.198 | 0.189 | 0.188 | 0.178 | 0.206 | 0.197 | 0.20 | yes |
-| udsel_drv_x4 | 0.198 | 0.188 | 0.187 | 0.176 | 0.206 | 0.196 | 0.20 | yes |
-| udsel_cmos2cml | 0.357 | 0.338 | 0.338 | 0.318 | 0.374 | 0.354 | 0.36 | yes |
+| udsel_cmos2cml | 0.357 | 0.339 | 0.339 | 0.320 | 0.372 | 0.354 | 0.36 | yes |
 | udsel_ef_x1 | 0.360 | 0.360 | 0.360 | 0.360 | 0.360 | 0.360 | 0.36 | yes |
-| udsel_bias | 0.356 | 0.336 | 0.335 | 0.315 | 0.373 | 0.353 | 0.36 | yes |
-| udsel_replica | 0.370 | 0.371 | 0.362 | 0.357 | 0.377 | 0.381 | 0.36 | yes |
-| udsel_term50 | 0.198 | 0.199 | 0.215 | 0.216 | 0.181 | 0.182 | 0.20 | yes |
+| udsel_ef_x2 | 0.360 | 0.360 | 0.360 | 0.360 | 0.360 | 0.360 | 0.36 | yes |
+| udsel_latch_x1 | 0.356 | 0.338 | 0.337 | 0.317 | 0.372 | 0.354 | 0.36 | yes |
+| udsel_mux2_x1 | 0.356 | 0.338 | 0.337 | 0.317 | 0.372 | 0.353 | 0.36 | yes |
+| udsel_mux2_x2 | 0.356 | 0.338 | 0.336 | 0.316 | 0.372 | 0.354 | 0.36 | yes |
+| udsel_mux2_x4 | 0.355 | 0.336 | 0.335 | 0.314 | 0.371 | 0.353 | 0.36 | yes |
+| udsel_mux2l_x1 | 0.355 | 0.337 | 0.336 | 0.315 | 0.371 | 0.353 | 0.36 | yes |
+| udsel_mux4_x1 | 0.355 | 0.336 | 0.335 | 0.314 | 0.371 | 0.352 | 0.36 | yes |
+| udsel_drv_x2 | 0.198 | 0.189 | 0.188 | 0.179 | 0.205 | 0.197 | 0.20 | yes |
+| udsel_drv_x4 | 0.197 | 0.188 | 0.187 | 0.177 | 0.205 | 0.196 | 0.20 | yes |
+| udsel_bias | 0.356 | 0.338 | 0.337 | 0.317 | 0.372 | 0.353 | 0.36 | yes |
+| udsel_replica | 0.364 | 0.367 | 0.356 | 0.353 | 0.369 | 0.376 | 0.36 | yes |
 | udsel_term100 | 0.200 | 0.215 | 0.226 | 0.243 | 0.178 | 0.191 | 0.20 | yes |
+| udsel_term50 | 0.198 | 0.199 | 0.215 | 0.216 | 0.181 | 0.182 | 0.20 | yes |
 
 ### Drivers in Hi-Z: current between the line and the disabled driver's outputs
 
 | cell | typ 27 C | typ 125 C | slow 27 C | slow 125 C | fast 27 C | fast 125 C |
 |---|---|---|---|---|---|---|
-| udsel_drv_x2 | 18 pA | 17.3 nA | 16 pA | 12.8 nA | 26 pA | 22.8 nA |
-| udsel_drv_x4 | 34 pA | 32.8 nA | 31 pA | 23.4 nA | 52 pA | 44.3 nA |
+| udsel_drv_x2 | 17 pA | 18.0 nA | 16 pA | 13.6 nA | 26 pA | 22.9 nA |
+| udsel_drv_x4 | 34 pA | 34.1 nA | 32 pA | 24.9 nA | 52 pA | 44.5 nA |
 
 ### CMOS input levels (measured switching points)
 
-PD: `vil` = highest PD with the cell still at >= 95 % of its active current, `vih` = lowest PD with <= 1 % of it (rising sweep). A (udsel_cmos2cml): levels beyond which Z is >= 90 % of its final value.
+PD: `vil` = highest PD with the cell still at >= 95 % of its active current, `vih` = lowest PD with <= 1 % of it (rising sweep). A (the CMOS input of cmos2cml): levels beyond which Z is >= 90 % of its final value.
 
 | input | typ 27 C | typ 125 C | slow 27 C | slow 125 C | fast 27 C | fast 125 C |
 |---|---|---|---|---|---|---|
+| udsel_cmos2cml PD | 1.26 / 1.54 | 1.28 / 1.61 | 1.23 / 1.49 | 1.25 / 1.56 | 1.27 / 1.60 | 1.31 / 1.66 |
+| udsel_cmos2cml A | 1.14 / 1.18 | 1.13 / 1.22 | 1.15 / 1.19 | 1.15 / 1.22 | 1.13 / 1.18 | 1.12 / 1.22 |
+| udsel_ef_x1 PD | 1.42 / 1.50 | 1.50 / 1.58 | 1.37 / 1.45 | 1.46 / 1.53 | 1.45 / 1.56 | 1.54 / 1.64 |
+| udsel_ef_x2 PD | 1.53 / 1.56 | 1.62 / 1.68 | 1.47 / 1.52 | 1.58 / 1.63 | 1.56 / 1.61 | 1.66 / 1.74 |
+| udsel_latch_x1 PD | 1.26 / 1.54 | 1.28 / 1.61 | 1.23 / 1.49 | 1.25 / 1.56 | 1.27 / 1.60 | 1.30 / 1.66 |
 | udsel_mux2_x1 PD | 1.26 / 1.54 | 1.28 / 1.61 | 1.23 / 1.49 | 1.25 / 1.56 | 1.27 / 1.60 | 1.30 / 1.66 |
 | udsel_mux2_x4 PD | 1.49 / 1.54 | 1.56 / 1.68 | 1.45 / 1.50 | 1.51 / 1.60 | 1.53 / 1.58 | 1.59 / 1.73 |
 | udsel_mux4_x1 PD | 1.44 / 1.50 | 1.50 / 1.63 | 1.41 / 1.46 | 1.46 / 1.58 | 1.47 / 1.57 | 1.52 / 1.69 |
-| udsel_latch_x1 PD | 1.26 / 1.54 | 1.28 / 1.61 | 1.23 / 1.49 | 1.25 / 1.56 | 1.27 / 1.60 | 1.30 / 1.66 |
-| udsel_ef_x1 PD | 1.42 / 1.50 | 1.51 / 1.58 | 1.37 / 1.45 | 1.47 / 1.53 | 1.45 / 1.56 | 1.54 / 1.64 |
-| udsel_cmos2cml PD | 1.26 / 1.54 | 1.28 / 1.61 | 1.23 / 1.49 | 1.25 / 1.56 | 1.27 / 1.60 | 1.31 / 1.66 |
-| udsel_cmos2cml A | 1.14 / 1.18 | 1.13 / 1.22 | 1.15 / 1.19 | 1.15 / 1.22 | 1.13 / 1.18 | 1.12 / 1.22 |
 
 <!-- measured:end -->
+
+## Supply range
+
+The same benches at VCC 2.25, 2.50 and 2.75 V (nominal +- 10 %) and -40, 27 and 125 C at
+every corner; every level of the bench follows VCC (data VCC / VCC - 0.36 V, PD and CMOS
+0 / VCC). Written by `python -m udsel.characterisation.supply_range`;
+`tests/test_supply_range.py` measures the worst conditions again.
+
+<!-- range:begin -->
+_Measured pre-layout (schematic netlists, no parasitics) with ngspice and the ihp-sg13g2 models, `python -m udsel.characterisation.supply_range`: every cell at typ/slow/fast x -40/27/125 C x VCC 2.25/2.50/2.75 V (every level of the bench follows VCC)._
+
+### Max Vce per cell and supply (V), over every corner, temperature, state and transition
+
+Limit 1.6 V (BVceo).
+
+| cell | VCC 2.25 | VCC 2.50 | VCC 2.75 | worst device @ condition (VCC 2.75) | pass |
+|---|---|---|---|---|---|
+| udsel_cmos2cml | 1.13 | 1.19 | 1.28 | dc:q1 @ slow -40 C | yes |
+| udsel_ef_x1 | 1.38 | 1.41 | 1.49 | tr:q3 @ slow 125 C | yes |
+| udsel_ef_x2 | 1.38 | 1.41 | 1.47 | tr:q3 @ slow 125 C | yes |
+| udsel_latch_x1 | 1.37 | 1.37 | 1.37 | tr:q6 @ slow -40 C | yes |
+| udsel_mux2_x1 | 1.47 | 1.46 | 1.45 | tr:q5 @ slow -40 C | yes |
+| udsel_mux2_x2 | 1.47 | 1.46 | 1.45 | tr:q5 @ slow -40 C | yes |
+| udsel_mux2_x4 | 1.47 | 1.46 | 1.45 | tr:q5 @ slow -40 C | yes |
+| udsel_mux2l_x1 | 1.47 | 1.46 | 1.45 | tr:q5 @ slow -40 C | yes |
+| udsel_mux4_x1 | 1.50 | 1.47 | 1.46 | tr:q19 @ slow -40 C | yes |
+| udsel_drv_x2 | 1.32 | 1.45 | 1.58 | tr:q3 @ slow 125 C | yes |
+| udsel_drv_x4 | 1.31 | 1.43 | 1.56 | tr:o_q3 @ slow 125 C | yes |
+| udsel_bias | 1.20 | 1.12 | 1.10 | tr:q1 @ slow -40 C | yes |
+| udsel_replica | 1.28 | 1.37 | 1.46 | tr:q4 @ slow -40 C | yes |
+
+### Active swing per cell and supply, % of the stated swing (min .. max over corners and temperatures)
+
+Limit 80% .. 130% with the right sign for every input pattern (the stated swing: docs/cells.md).
+
+| cell | VCC 2.25 | VCC 2.50 | VCC 2.75 | lowest at | pass |
+|---|---|---|---|---|---|
+| udsel_cmos2cml | 73 .. 88 | 89 .. 107 | 105 .. 126 | VCC 2.25, slow 125 C | **NO** |
+| udsel_ef_x1 | 100 .. 100 | 100 .. 100 | 100 .. 100 | VCC 2.25, slow 125 C | yes |
+| udsel_ef_x2 | 100 .. 100 | 100 .. 100 | 100 .. 100 | VCC 2.25, slow 125 C | yes |
+| udsel_latch_x1 | 69 .. 84 | 88 .. 107 | 104 .. 126 | VCC 2.25, slow -40 C | **NO** |
+| udsel_mux2_x1 | 69 .. 84 | 88 .. 107 | 104 .. 126 | VCC 2.25, slow -40 C | **NO** |
+| udsel_mux2_x2 | 69 .. 84 | 88 .. 107 | 103 .. 126 | VCC 2.25, slow -40 C | **NO** |
+| udsel_mux2_x4 | 69 .. 84 | 87 .. 107 | 102 .. 126 | VCC 2.25, slow -40 C | **NO** |
+| udsel_mux2l_x1 | 69 .. 84 | 88 .. 106 | 103 .. 126 | VCC 2.25, slow -40 C | **NO** |
+| udsel_mux4_x1 | 69 .. 84 | 87 .. 106 | 103 .. 126 | VCC 2.25, slow -40 C | **NO** |
+| udsel_drv_x2 | 74 .. 87 | 89 .. 106 | 105 .. 125 | VCC 2.25, slow 125 C | **NO** |
+| udsel_drv_x4 | 73 .. 87 | 89 .. 105 | 104 .. 125 | VCC 2.25, slow 125 C | **NO** |
+| udsel_bias | 69 .. 84 | 88 .. 107 | 104 .. 126 | VCC 2.25, slow -40 C | **NO** |
+| udsel_replica | 70 .. 87 | 98 .. 105 | 115 .. 121 | VCC 2.25, slow -40 C | **NO** |
+| udsel_term100 | 90 .. 129 | 85 .. 123 | 82 .. 118 | VCC 2.75, fast -40 C | yes |
+| udsel_term50 | 91 .. 108 | 91 .. 108 | 91 .. 108 | VCC 2.25, fast 27 C | yes |
+
+### Standby at 125 C per cell and supply (VCC pin, PD = VCC, max over corners and power-down states)
+
+| cell | VCC 2.25 | VCC 2.50 | VCC 2.75 | limit | pass |
+|---|---|---|---|---|---|
+| udsel_cmos2cml | 3.7 nA | 4.0 nA | 4.2 nA | 100.0 nA | yes |
+| udsel_ef_x1 | 7.1 nA | 7.7 nA | 8.4 nA | 100.0 nA | yes |
+| udsel_ef_x2 | 13.9 nA | 15.1 nA | 16.4 nA | 100.0 nA | yes |
+| udsel_latch_x1 | 3.9 nA | 4.2 nA | 4.5 nA | 100.0 nA | yes |
+| udsel_mux2_x1 | 3.9 nA | 4.2 nA | 4.5 nA | 100.0 nA | yes |
+| udsel_mux2_x2 | 7.4 nA | 8.0 nA | 8.6 nA | 100.0 nA | yes |
+| udsel_mux2_x4 | 14.3 nA | 15.4 nA | 16.6 nA | 100.0 nA | yes |
+| udsel_mux2l_x1 | 7.7 nA | 8.3 nA | 8.9 nA | 100.0 nA | yes |
+| udsel_mux4_x1 | 11.4 nA | 12.3 nA | 13.2 nA | 100.0 nA | yes |
+| udsel_drv_x2 | 794 pA | 830 pA | 870 pA | 100.0 nA | yes |
+| udsel_drv_x4 | 1.4 nA | 1.5 nA | 1.5 nA | 100.0 nA | yes |
+| udsel_bias | 5.2 nA | 5.4 nA | 5.7 nA | 100.0 nA | yes |
+| udsel_replica | 6.7 nA | 7.3 nA | 7.9 nA | 100.0 nA | yes |
+| udsel_term100 | 359 pA | 359 pA | 359 pA | 100.0 nA | yes |
+| udsel_term50 | 17.4 nA | 17.4 nA | 17.4 nA | 100.0 nA | yes |
+<!-- range:end -->

@@ -74,3 +74,17 @@ def tools_sta():
 @pytest.fixture
 def tools_verilator():
     require("verilator")
+
+
+def run_sta_clean(tmp_path: Path, verilog: str, script: str) -> str:
+    """OpenSTA on a netlist (top.v) and a script (its read_verilog/link lines are the
+    caller's); returns the output, which must hold no warning and no error."""
+    import subprocess
+    (tmp_path / "top.v").write_text(verilog)
+    (tmp_path / "run.tcl").write_text(script)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")],
+                       capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    print(out)
+    assert p.returncode == 0 and "Warning" not in out and "Error" not in out, out
+    return out

@@ -23,9 +23,10 @@ def test_netlist_cells_come_from_the_library():
     mod = block.read_verilog()
     assert mod.name == block.TOP
     assert set(mod.cells) <= set(library.ALL)
-    # the demonstrator uses every cell of the library at least once (issue 6)
-    assert sorted(set(library.ALL) - set(mod.cells)) == []
-    assert len(library.ALL) == 18
+    # the demonstrator uses every cell of the library at least once (issue 6); the fillers
+    # are not in the netlist: the flow places them (test_fillers_close_the_gaps)
+    assert sorted(set(library.ALL) - set(mod.cells)) == sorted(block.fillers())
+    assert len(library.ALL) == 22
     taps = sum(i.cell == "udsel_tap" for i in mod.instances)
     guards = sum(i.cell == "udsel_guard" for i in mod.instances)
     assert taps == guards >= 1  # one of each per row (flow.tcl)
@@ -128,6 +129,19 @@ def test_floorplan_rows_are_udsel_sites_alternating(summary):
     # the two bias nets never meet through abutting VB trunks (flow.tcl stops otherwise)
     log = (block.OUT / "openroad.log").read_text()
     assert re.search(r"^VB_ABUT \d+ abutting VB pairs, 0 on different bias nets", log, re.M)
+
+
+def test_fillers_close_the_gaps(summary):
+    """The flow placed the library's fillers (CLASS CORE SPACER) in the rows' gaps: the DEF
+    holds them, and the merged GDS with them is DRC clean and LVS-matched (tests below)."""
+    d = (block.OUT / "or" / f"{block.TOP}.def").read_text()
+    placed = re.findall(r"^\s*- \S+ (udsel_fill\d+) ", d, re.M)
+    log = (block.OUT / "openroad.log").read_text()
+    m = re.search(r"^FILLERS (\d+) placed", log, re.M)
+    assert m and int(m.group(1)) == len(placed) > 0, (m and m.group(0), len(placed))
+    lef = (block.OUT / "udsel.lef").read_text()
+    for f in block.fillers():
+        assert re.search(rf"MACRO {f}\n  CLASS CORE SPACER ;", lef), f
 
 
 def test_routing_stays_on_metal2_to_metal5(summary):

@@ -76,3 +76,32 @@ def test_moved_matched_load_fails_symmetry(built, tmp_path):
     ly.write(str(gds))
     res = check_symmetry(str(gds), cell, _groups(cell))
     assert not res.ok and all("R3/R4" in f for f in res.failures), res.failures
+
+
+FILLERS = [c for c in library.PHYSICAL if load_spec(c).devices == {}]
+
+
+def test_fillers_are_deviceless():
+    assert len(FILLERS) == 4, FILLERS
+
+
+def test_filler_short_fails_lvs(built, tmp_path):
+    """A filler has no device, so its LVS runs abutted to the tap cell (udsel.flow.checks):
+    a Metal1 bar drawn across it from the VSS to the VCC rail is caught there."""
+    import klayout.db as db
+
+    from udsel.flow.checks import beside_tap
+    from udsel.technology.layers import L
+    from udsel.verification.lvs import run_lvs
+
+    cell = FILLERS[0]
+    ly = db.Layout()
+    ly.read(str(GDS_DIR / f"{cell}.gds"))
+    c = ly.cell(cell)
+    c.shapes(ly.layer(*L("Metal1"))).insert(db.DBox(0.1, 0.5, 0.38, 7.3).to_itype(ly.dbu))
+    bad = tmp_path / f"{cell}.gds"
+    ly.write(str(bad))
+    gds, cdl, top = beside_tap(cell, tmp_path / "ok")
+    assert run_lvs(gds, top, cdl, tmp_path / "lvs_ok", timeout=600).match
+    gds, cdl, top = beside_tap(cell, tmp_path / "bad", cell_gds=bad)
+    assert not run_lvs(gds, top, cdl, tmp_path / "lvs_bad", timeout=600).match

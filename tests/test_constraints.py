@@ -7,9 +7,8 @@
   bisection's resolution; a copy of the Liberty with that setup halved fails the check;
 * OpenSTA reads both libraries and reports a latch setup check from the table.
 """
-import subprocess
-
 import pytest
+from conftest import run_sta_clean
 
 from udsel.cells import record
 from udsel.characterisation import constraints
@@ -112,15 +111,14 @@ def test_opensta_reports_latch_setup(lib, tmp_path):
     borrowing) with the library setup time, which equals the table entry at the CK slew
     given (set_clock_transition: an ideal clock has slew 0 otherwise, extrapolated)."""
     from udsel.characterisation.timing import SLEWS
-    (tmp_path / "top.v").write_text("""
+    slew = SLEWS["cml"][1]
+    out = run_sta_clean(tmp_path, """
 module top (input d_p, input d_n, input ck_p, input ck_n, input pd, inout vb,
             output q_p, output q_n);
   udsel_latch_x1 u1 (.D_P(d_p), .D_N(d_n), .CK_P(ck_p), .CK_N(ck_n), .Q_P(q_p), .Q_N(q_n),
                      .VB(vb), .PD(pd));
 endmodule
-""")
-    slew = SLEWS["cml"][1]
-    (tmp_path / "run.tcl").write_text(f"""
+""", f"""
 read_liberty {lib}
 read_verilog {tmp_path / 'top.v'}
 link_design top
@@ -132,11 +130,6 @@ set_output_delay 0 -clock ck [get_ports {{q_p q_n}}]
 report_checks -to u1/D_P -path_delay max -format full_clock_expanded -digits 5
 exit
 """)
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")],
-                       capture_output=True, text=True, timeout=120)
-    out = p.stdout + p.stderr
-    print(out)
-    assert p.returncode == 0 and "Warning" not in out and "Error" not in out, out
     assert "library setup time" in out, out
     line = next(ln for ln in out.splitlines() if "library setup time" in ln)
     shown = abs(float(line.split()[-1]))

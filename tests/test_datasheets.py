@@ -21,7 +21,7 @@ def standby(cell: str, text: str) -> dict | None:
         m = re.search(rf"\| standby current, 125 C \(VCC pin, PD = VCC\) \| ({AMPS}) \| ({AMPS}) \| "
                       rf"({AMPS}) \| limit ({AMPS}) at every corner: (pass|\*\*FAIL\*\*)", text)
         return m and {"values": m.groups()[:3], "limit": m.group(4), "verdict": m.group(5)}
-    if "Standby: not simulated" in text:
+    if "Standby: not simulated" in text or "Standby: nothing to simulate" in text:
         return None
     m = re.search(rf"\| VCC pin, [^|]+ \| ({AMPS}) \| ({AMPS}) \| ({AMPS}) \| limit ({AMPS}): "
                   r"(pass|\*\*FAIL\*\*) \|", text)
@@ -33,8 +33,8 @@ def test_datasheet_states_standby(cell):
     text = (ROOT / "datasheets" / f"{cell}.md").read_text()
     rec = record.load(cell)
     got = standby(cell, text)
-    if rec.layout in ("tap", "guard"):
-        assert got is None, "a tie cell has nothing simulated to report"
+    if rec.layout in ("tap", "guard", "fill"):
+        assert got is None, "a tie cell or filler has nothing simulated to report"
         return
     assert got, f"{cell}: no standby row with typ/slow/fast values and a limit"
     assert got["limit"] == f"{rec.standby * 1e9:.3g} nA"

@@ -199,15 +199,15 @@ def _doc_problems(text: str) -> list[str]:
     out += [f"corner {n}" for n, c in CORNERS.items() if f"MOS {c.mos}" not in text]
     out += [f"table head {h}" for h in (L.TABLE_HEAD, L.CROSS_HEAD) if h not in text]
     rows = L.doc_rows(text)
-    want = list(CELLS) + [c for c in L.physical_cells() if c not in ("udsel_tap", "udsel_guard")] \
-        + list(L.KIT_CELLS)
+    # cells with nothing to simulate: the tie cells (tap, guard) and the fillers (no device)
+    notes = [c for c in L.physical_cells() if record.load(c).layout in ("tap", "guard", "fill")]
+    want = list(CELLS) + [c for c in L.physical_cells() if c not in notes] + list(L.KIT_CELLS)
     for cell in want:
         for corner in CORNERS:
             ln = rows.get((cell, corner))
             if ln is None or "FAILED" in ln or "n/a" in ln:
                 out.append(f"row {cell} {corner}: {ln}")
-    out += [f"note {c}" for c in ("udsel_tap", "udsel_guard")
-            if f"* {c}: not simulated" not in text]
+    out += [f"note {c}" for c in notes if f"* {c}: not simulated" not in text]
     return out
 
 

@@ -24,6 +24,8 @@ from pathlib import Path
 
 import pytest
 
+from udsel.cells import record
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "new_cell"
 CELL = "udsel_ef_x4"
@@ -77,7 +79,7 @@ def scratch(built_library, tmp_path_factory):
 
 def test_cell_is_in_the_library(scratch):
     s, _, listed, _, _ = scratch
-    assert CELL in listed and len(listed) == 19
+    assert CELL in listed and len(listed) == len(record.cells()) + 1
 
 
 def test_lef_has_the_cell(scratch):

@@ -9,9 +9,8 @@
 * OpenSTA times a path from PD through the three-state arcs (the worst: the disable).
 """
 import re
-import subprocess
-
 import pytest
+from conftest import run_sta_clean
 
 from udsel.cells import record
 from udsel.flow.characterise import LIB_DIR
@@ -106,12 +105,11 @@ def test_halved_enable_fails_check(resimulated):
 @pytest.mark.usefixtures("tools_sta")
 @pytest.mark.parametrize("lib", list(LIBS.values()), ids=list(LIBS))
 def test_opensta_times_pd_path(lib, tmp_path):
-    (tmp_path / "top.v").write_text("""
+    out = run_sta_clean(tmp_path, """
 module top (input a_p, input a_n, input pd, inout vb, output z_p, output z_n);
   udsel_drv_x2 u1 (.A_P(a_p), .A_N(a_n), .Z_P(z_p), .Z_N(z_n), .VB(vb), .PD(pd));
 endmodule
-""")
-    (tmp_path / "run.tcl").write_text(f"""
+""", f"""
 read_liberty {lib}
 read_verilog {tmp_path / 'top.v'}
 link_design top
@@ -123,11 +121,6 @@ set_load 0.2 [get_ports {{z_p z_n}}]
 report_checks -from [get_ports pd] -to [get_ports z_p] -path_delay max -digits 5
 exit
 """)
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "run.tcl")],
-                       capture_output=True, text=True, timeout=120)
-    out = p.stdout + p.stderr
-    print(out)
-    assert p.returncode == 0 and "Warning" not in out and "Error" not in out, out
     line = next(ln for ln in out.splitlines() if "u1/Z_P (udsel_drv_x2)" in ln)
     delay = float(line.split()[0])
     text = lib.read_text()

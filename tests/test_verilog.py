@@ -152,7 +152,8 @@ CELLS = {
         Cell("udsel_term100", ["PD"], [], _term, inouts=["Z_P", "Z_N"]),
     ]
 }
-SUPPLY_ONLY = ["udsel_tap", "udsel_guard", "udsel_decap"]
+SUPPLY_ONLY = ["udsel_tap", "udsel_guard", "udsel_decap",
+               "udsel_fill1", "udsel_fill2", "udsel_fill4", "udsel_fill8"]
 
 # ---------------------------------------------------------------- vectors
 
@@ -400,7 +401,7 @@ def module_ports(src: str, powered: bool) -> dict[str, list[tuple[str, str]]]:
 def test_pins_match_contract():
     want = contract()
     dirs_want = directions()
-    assert len(want) == 18  # the library's records
+    assert len(want) == 22  # the library's records
     src = MODEL.read_text()
     for powered in (False, True):
         got = module_ports(src, powered)

@@ -59,6 +59,46 @@ endmodule
 `endcelldefine
 
 `celldefine
+module udsel_fill1 (
+`ifdef USE_POWER_PINS
+    inout VCC,
+    inout VSS
+`endif
+);
+endmodule
+`endcelldefine
+
+`celldefine
+module udsel_fill2 (
+`ifdef USE_POWER_PINS
+    inout VCC,
+    inout VSS
+`endif
+);
+endmodule
+`endcelldefine
+
+`celldefine
+module udsel_fill4 (
+`ifdef USE_POWER_PINS
+    inout VCC,
+    inout VSS
+`endif
+);
+endmodule
+`endcelldefine
+
+`celldefine
+module udsel_fill8 (
+`ifdef USE_POWER_PINS
+    inout VCC,
+    inout VSS
+`endif
+);
+endmodule
+`endcelldefine
+
+`celldefine
 module udsel_decap (
 `ifdef USE_POWER_PINS
     inout VCC,

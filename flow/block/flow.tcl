@@ -10,6 +10,8 @@
 #   UTIL       target row utilisation (default 0.45: the cells are large, routing is over them)
 #   THREADS    OpenROAD threads (default 2)
 #   RCX_RULES  OpenRCX rules (default: the ORFS platform's IHP_rcx_patterns.rules)
+#   FILL_CELLS the library's fillers (CLASS CORE SPACER), placed in the rows' gaps after
+#              detailed placement (default: none)
 #
 # Floorplan rules:
 # * Only UdselSite rows (0.48 x 7.56 um); the kit's CoreSite (3.78 um) is never read, so a
@@ -234,6 +236,18 @@ dict for {y items} $by_row {
 }
 puts "VB_ABUT $vb_abut abutting VB pairs, $vb_short on different bias nets"
 if {$vb_short} { exit 3 }
+
+# fillers in the rows' gaps: rails and pSD run on from cell to cell
+set fills [env_or FILL_CELLS ""]
+if {[llength $fills]} {
+  filler_placement $fills
+  check_placement -verbose
+  set nfill 0
+  foreach inst [$block getInsts] {
+    if {[lsearch -exact $fills [[$inst getMaster] getName]] >= 0} { incr nfill }
+  }
+  puts "FILLERS $nfill placed"
+}
 
 stage power
 set_voltage_domain -power VCC -ground VSS

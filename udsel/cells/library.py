@@ -24,7 +24,8 @@ def build(name: str, tpl: Template, log=print):
     rec = record.load(name)
     if rec.layout != "netlist":
         from . import physical
-        return getattr(physical, f"build_{rec.layout}")(tpl, name=name)
+        extra = {"sites": rec.sites} if rec.sites is not None else {}
+        return getattr(physical, f"build_{rec.layout}")(tpl, name=name, **extra)
     from ..devices.factory import make_device
     from .assemble import build_cell
     from .spec import load_spec

@@ -1,4 +1,4 @@
-"""Physical-only cells: tap (substrate and NWell ties), guard (ptap ring spacer), decap.
+"""Physical-only cells: tap (substrate and NWell ties), guard (ptap ring spacer), fillers, decap.
 
 They are drawn directly on the template: their whole content is ring, ties and one device.
 """
@@ -71,4 +71,26 @@ def build_tap(tpl: Template, name: str, sites=8) -> Built:
     for y in (yv1, yv2):
         shape(ly, c, "Via1", snap(xc - v / 2), snap(y - v / 2), snap(xc + v / 2), snap(y + v / 2))
     shape(ly, c, "Metal2", snap(xc - r["Mn.a"] / 2), snap(yv1 - e), snap(xc + r["Mn.a"] / 2), snap(yv2 + e))
+    return Built(ly, c, W, {"width": W})
+
+
+def build_fill(tpl: Template, name: str, sites=1) -> Built:
+    """A filler: it closes a gap in a row so the rails and the pSD of the ring strips run on.
+
+    Rails (Metal1, pins) and pSD only: no Activ, so no substrate contact of its own. A
+    contacted ring without the Substrate marker (as the logic cells have) would tie VSS to
+    the substrate beside a tap cell and short the tap's ptap1 in LVS (measured on a 4-site
+    filler); the taps and the cells' rings tie the substrate.
+    """
+    W = snap(sites * tpl.site_w)
+    ly = new_layout()
+    c = ly.create_cell(name)
+    pe = tpl.psd_ext
+    shape(ly, c, "pSD", 0, 0, W, tpl.ring_bot[1] + pe)
+    shape(ly, c, "pSD", 0, tpl.ring_top[0] - pe, W, tpl.ring_top[1] + pe)
+    for net, (y0, y1) in (("VSS", tpl.vss_rail), ("VCC", tpl.vcc_rail)):
+        shape(ly, c, "Metal1", 0, y0, W, y1)
+        shape(ly, c, "Metal1.pin", 0, y0, W, y1)
+        label(ly, c, "Metal1.text", net, snap(W / 2), snap((y0 + y1) / 2))
+    shape(ly, c, "prBoundary.boundary", 0, 0, W, tpl.height)
     return Built(ly, c, W, {"width": W})

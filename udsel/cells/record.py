@@ -12,7 +12,8 @@ Record keys (TOML)::
 
     kind     = "logic" | "driver" | "bias" | "termination" | "physical"
     summary  = one line for docs/cells.md
-    layout   = "netlist" (default: placed and routed from the CDL) | "tap" | "guard"
+    layout   = "netlist" (default: placed and routed from the CDL) | "tap" | "guard" | "fill"
+    sites    = width in UdselSite sites of a drawn physical cell (layout tap, guard, fill)
     function = Liberty expression of the _P output ("(D0_P & !S_P) | (D1_P & S_P)")
     latch    = enable input of a latch: the output follows `function` while it is 1
     swing    = V, stated |V(out_P) - V(out_N)| when active
@@ -40,11 +41,11 @@ KINDS = ("physical", "logic", "driver", "bias", "termination")
 DIRS = ("input", "output", "inout")
 ROLES = ("data", "select", "clock", "bias", "power-down", "supply", "line")
 LEVELS = ("data", "select", "cmos")
-LAYOUTS = ("netlist", "tap", "guard")
+LAYOUTS = ("netlist", "tap", "guard", "fill")
 # bench input kinds (udsel.characterisation) by input level
 BENCH_LEVEL = {"data": "data", "select": "sel", "cmos": "cmos"}
-KEYS = {"kind", "summary", "layout", "function", "latch", "swing", "standby", "ports", "bench",
-        "timing"}
+KEYS = {"kind", "summary", "layout", "sites", "function", "latch", "swing", "standby", "ports",
+        "bench", "timing"}
 
 
 class RecordError(ValueError):
@@ -84,6 +85,7 @@ class Record:
     standby: float | None = None
     bench: dict = field(default_factory=dict)
     timing: dict = field(default_factory=dict)
+    sites: int | None = None
 
     # ---- ports
     def port(self, name: str) -> Port:
@@ -265,7 +267,12 @@ def parse_record(path: Path, spec: CellSpec) -> Record:
            f"({spec.path})")
     rec = Record(cell, kind, data["summary"], ports, layout, data.get("function"),
                  data.get("latch"), data.get("swing"), data.get("standby"),
-                 dict(data.get("bench", {})), dict(data.get("timing", {})))
+                 dict(data.get("bench", {})), dict(data.get("timing", {})), data.get("sites"))
+    if rec.sites is not None:
+        _check(cell, layout in ("tap", "guard", "fill"),
+               f"sites = {rec.sites!r} is for a drawn physical cell (layout tap, guard, fill)")
+        _check(cell, isinstance(rec.sites, int) and not isinstance(rec.sites, bool)
+               and rec.sites >= 1, f"sites = {rec.sites!r}, must be a whole number >= 1")
     if kind in ("logic", "driver"):
         _check(cell, rec.function is not None, f"kind {kind} needs a function")
         _check(cell, rec.out is not None, f"kind {kind} needs an output port (dir = output, role = data)")

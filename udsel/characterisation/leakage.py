@@ -379,6 +379,9 @@ def kit_currents(sub: KitSubckt, states: list[KitState], corner: str, temp: floa
 # --------------------------------------------------------------------------
 # physical Udsel cells
 
+NO_DEVICE = "no device"
+
+
 def physical_cells() -> list[str]:
     return [c for c in record.cells() if record.load(c).kind == "physical"]
 
@@ -505,6 +508,9 @@ def collect(cells: list[str] | None = None, jobs: int = MAX_JOBS, log=print) -> 
     subs = {c: kit_subckt(c) for c in KIT_CELLS}
     phys, not_sim = [], {}
     for c in physical_cells():
+        if not load_cell(c).devices:
+            not_sim[c] = NO_DEVICE
+            continue
         try:
             to_ngspice(load_cell(c))
             phys.append(c)
@@ -719,6 +725,10 @@ def render(rep: Report) -> str:
                          "a leakage.")
             out.append(note + ("" if note.endswith(".") else "."))
     for cell, why in sorted(rep.not_simulated.items()):
+        if why == NO_DEVICE:
+            out.append(f"* {cell}: not simulated: the cell holds no device (a filler: rails and "
+                       "pSD only), so it has no VCC-VSS path to measure.")
+            continue
         out.append(f"* {cell}: not simulated: the netlist holds only substrate/well tie devices "
                    f"(`{why}`); the kit's ntap1/ptap1 models are bare resistors to the "
                    f"well/substrate node and carry no junction, so a simulation would show no "

@@ -6,7 +6,9 @@
 match", so the verdict is read from its log and returned (``PexResult.lvs_match``).
 Note that the LVS run inside kpex keeps every MOS finger as its own device, so a
 multi-finger cell reports a mismatch there; the device comparison that counts is
-``compare_to_cdl`` (fingers merged the way the kit LVS combines them).
+``compare_to_cdl`` (fingers merged the way the kit LVS combines them), and
+``kpex_lvs_differences`` sorts what kpex's LVS reports, so a test shows that every
+difference comes from the split fingers.
 
 ``sim_netlist(cell)`` returns the path of an ngspice-ready netlist of the
 extracted cell: kit device subcircuits (npn13G2 c b e bn, rppd 1 2 bn,
@@ -432,3 +434,129 @@ def compare_to_cdl(cell: str, ext: Extracted, cdl: Subckt | None = None) -> Comp
 def merged_subckt(ext: Extracted) -> Subckt:
     """The extracted devices, fingers merged, as a characterisation Subckt (no parasitics)."""
     return Subckt(ext.name, list(ext.pins), merge_mos(ext.devices))
+
+
+@dataclass
+class LvsDifference:
+    """What kpex's LVS step reported for one cell, sorted by cause."""
+    circuit_match: bool
+    layout_mos: dict[str, int]             # MOS class -> devices kpex extracted (one per finger)
+    cdl_fingers: dict[str, int]            # MOS class -> sum of ng over the CDL devices
+    bipolar_resistor_matched: int          # npn13G2 and rppd devices paired, parameters equal
+    mos_unresolved: int                    # MOS devices (either side) left unpaired or differing
+    unpaired_alike: int                    # npn13G2/rppd the matcher left unpaired, found on
+                                           # both sides alike: class, parameters, and the pins
+                                           # and paired nets on their terminals
+    other: list[str]                       # every difference not explained above
+
+    @property
+    def fingers_only(self) -> bool:
+        """Every difference involves the MOS or devices the matcher left unpaired (found
+        alike on both sides), and kpex extracted exactly one MOS device per finger."""
+        return not self.other and self.layout_mos == self.cdl_fingers
+
+
+MOS_CLASSES = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def kpex_lvs_differences(res: PexResult) -> LvsDifference:
+    """Read kpex's LVS database and sort its differences.
+
+    kpex's LVS keeps each finger of a multi-finger MOS as a device of its own, where the CDL
+    (and the kit's LVS, which merges fingers) has one device with ng fingers. The pairing
+    then fails around those devices: fingers and CDL devices left unpaired, the nets that
+    join them reported mismatched, and where a symmetric pair stays ambiguous, its npn13G2
+    or rppd left unpaired too. Such devices are compared as multisets of the two sides: class,
+    parameters, and per terminal the pin or the net the matcher paired ('*' where the net is
+    unresolved), so a device moved to another pin is still told apart. Anything else (a device with other parameters, unpaired
+    devices that differ, a net that touches no MOS, a pin) goes to ``other``; the per-class
+    count of extracted MOS devices is compared with the CDL's finger count.
+    """
+    import klayout.db as db
+    db_path = res.run_dir / f"{res.cell}.lvsdb.gz"
+    if not db_path.exists():
+        raise ExtractionError(f"{res.cell}: kpex wrote no LVS database {db_path}")
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(db_path))
+    xref = lvs.xref()
+    ok = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+    fingers: Counter = Counter()
+    for d in load_cell(res.cell).devices:
+        if d.model in MOS_CLASSES:
+            fingers[d.model] += int(float(d.params.get("ng", "1")))
+    layout_mos: Counter = Counter()
+    for c in lvs.netlist().each_circuit():
+        for d in c.each_device():
+            if d.device_class().name in MOS_CLASSES:
+                layout_mos[d.device_class().name] += 1
+    other: list[str] = []
+    matched = unresolved = 0
+    circuit_match = True
+    loose: dict[bool, list] = {False: [], True: []}     # layout only, schematic only
+
+    def _params(d) -> tuple:
+        return tuple(sorted((p.name, round(d.parameter(p.name), 9))
+                            for p in d.device_class().parameter_definitions()))
+
+    def touches_mos(net) -> bool:
+        return net is not None and any(t.device().device_class().name in MOS_CLASSES
+                                       for t in net.each_terminal())
+
+    def _terminals(d, schematic: bool, resolved: dict) -> tuple:
+        """Per terminal: the schematic name of its net where that net is a pin or one the
+        matcher paired, '*' where it is unresolved."""
+        out = []
+        for i, t in enumerate(d.device_class().terminal_definitions()):
+            n = d.net_for_terminal(i)
+            key = "*"
+            if n is not None:
+                if n.pin_count() > 0:
+                    key = n.name
+                else:
+                    key = resolved[schematic].get(n.expanded_name(), "*")
+            out.append((t.name.lower().rsplit("_", 1)[-1], key))
+        return tuple(out)
+
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        if a is None or b is None:
+            other.append(f"circuit {a.name if a else '-'} / {b.name if b else '-'} unpaired")
+            continue
+        circuit_match &= cp.status() in ok
+        # nets the matcher paired: layout name -> schematic name, schematic name -> itself
+        resolved: dict[bool, dict[str, str]] = {False: {}, True: {}}
+        for np_ in xref.each_net_pair(cp):
+            if np_.status() in ok and np_.first() is not None and np_.second() is not None:
+                resolved[False][np_.first().expanded_name()] = np_.second().name
+                resolved[True][np_.second().expanded_name()] = np_.second().name
+        for dp in xref.each_device_pair(cp):
+            la, sb = dp.first(), dp.second()
+            cls = (la or sb).device_class().name
+            if cls in MOS_CLASSES:
+                unresolved += la is None or sb is None or dp.status() not in ok
+            elif la is None or sb is None:
+                # left unpaired by the matcher: kept aside, compared below by value and by
+                # the pins and resolved nets on its terminals
+                d = la or sb
+                loose[la is None].append((cls.lower(), _params(d),
+                                          _terminals(d, la is None, resolved)))
+            elif dp.status() != db.NetlistCrossReference.Match:
+                other.append(f"{cls} {la.expanded_name()}/{sb.expanded_name()}: {dp.status()}")
+            else:
+                matched += 1
+        for np_ in xref.each_net_pair(cp):
+            if np_.status() in ok:
+                continue
+            la, sb = np_.first(), np_.second()
+            if not (touches_mos(la) or touches_mos(sb)):
+                n = la or sb
+                other.append(f"net {n.name or n.expanded_name()}: {np_.status()}, touches no MOS")
+        for pp in xref.each_pin_pair(cp):
+            if pp.status() not in ok:
+                p = pp.first() or pp.second()
+                other.append(f"pin {p.name()}: {pp.status()}")
+    if Counter(loose[False]) != Counter(loose[True]):
+        other.append(f"non-MOS devices left unpaired differ: layout {sorted(loose[False])}, "
+                     f"schematic {sorted(loose[True])}")
+    return LvsDifference(circuit_match, dict(layout_mos), dict(fingers), matched, unresolved,
+                         len(loose[False]), other)

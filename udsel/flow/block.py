@@ -403,6 +403,13 @@ def coarse_obs(macro: str) -> str:
     return "\n".join(lines[:i0] + out + lines[i1 + 1:]) + ("\n" if macro.endswith("\n") else "")
 
 
+def fillers() -> list[str]:
+    """The library's fillers (records with layout "fill"), widest first for the flow."""
+    from ..cells import record
+    fill = [c for c in record.cells() if record.load(c).layout == "fill"]
+    return sorted(fill, key=lambda c: -record.load(c).sites)
+
+
 def write_block_lef(cells: list[str], gds_dir: Path, path: Path) -> None:
     """LEF of the block's cells, from their GDS (same writer as lef/udsel.lef), OBS coarsened."""
     import klayout.db as db
@@ -483,7 +490,8 @@ def run_openroad(out: Path, threads: int, util: float, log=print) -> dict:
     env = dict(os.environ, PDK="ihp-sg13g2", FLOW_HOME=str(flow_home()),
                TECH_LEF=str(platform_dir() / "lef" / "sg13g2_tech.lef"),
                CELL_LEF=str(out / "udsel.lef"), VERILOG=str(VERILOG), TOP=TOP,
-               OUT_DIR=str(out / "or"), UTIL=str(util), THREADS=str(threads))
+               OUT_DIR=str(out / "or"), UTIL=str(util), THREADS=str(threads),
+               FILL_CELLS=" ".join(fillers()))
     logf = out / "openroad.log"
     with open(logf, "w") as f:
         p = subprocess.run(["openroad", "-exit", "-no_init", str(FLOW_DIR / "flow.tcl")],
@@ -551,7 +559,8 @@ def run_block(*, jobs: int = 2, rebuild: bool = False, drc: bool = True, lvs: bo
         return _S()
 
     mod = read_verilog()
-    cells = mod.cells
+    # the netlist's cells and the fillers, which the flow places in the rows' gaps
+    cells = sorted(set(mod.cells) | set(fillers()))
     summary["cells"] = cells
     summary["instances"] = len(mod.instances)
     with stage("cells"):

@@ -3,7 +3,9 @@
 DRC runs once on a context that holds every neighbour a cell meets in a block: three rows of
 tap | cell | cell | cell | tap, the middle row as drawn and the rows above and below flipped
 about x, so the cell abuts itself and the tap on both sides and shares both rails with a flipped
-row. Zero items in the result database is the only pass. LVS compares against the hand-written netlists/<cell>.cdl; the verdict comes from the log.
+row. Zero items in the result database is the only pass. LVS compares against the hand-written
+netlists/<cell>.cdl (a cell without devices, a filler: abutted to the tap cell, against the tap's
+and its own netlists); the verdict comes from the log.
 """
 from __future__ import annotations
 
@@ -75,11 +77,58 @@ def drc_cell(name: str, log=print) -> bool:
     return ok
 
 
+def beside_tap(name: str, out: Path, cell_gds: Path | None = None) -> tuple[Path, Path, str]:
+    """LVS input for a cell without devices (a filler): the kit's extraction drops a circuit
+    that holds no device, so the cell is compared where it is used, abutted to the tap cell
+    (tap | cell, rails labelled at the top): one VCC net, one VSS net, the tap's ties and
+    nothing else. cell_gds: the layout of the cell (default: the built one), e.g. a damaged
+    copy. Returns (GDS, CDL, top cell)."""
+    import klayout.db as db
+
+    from ..cells import record
+    from ..technology.layers import L
+    from ..verification.context import boundary_box
+
+    tap_name = context_tap()
+    ly = db.Layout()
+    ly.dbu = 0.001
+    for f in (cell_gds or GDS_DIR / f"{name}.gds", GDS_DIR / f"{tap_name}.gds"):
+        ly.read(str(f))
+    cell, tap = ly.cell(name), ly.cell(tap_name)
+    top = ly.create_cell(f"{name}_beside_tap")
+    tb, cb = boundary_box(tap), boundary_box(cell)
+    top.insert(db.CellInstArray(tap.cell_index(), db.Trans(-tb.left, -tb.bottom)))
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(tb.width() - cb.left, -cb.bottom)))
+    from ..technology.template import template
+    tpl = template()
+    txt = ly.layer(*L("Metal1.text"))
+    for net, (y0, y1) in (("VSS", tpl.vss_rail), ("VCC", tpl.vcc_rail)):
+        top.shapes(txt).insert(db.Text(net, db.Trans(tb.width() // 2, round((y0 + y1) / 2 * 1000))))
+    out.mkdir(parents=True, exist_ok=True)
+    gds = out / "beside_tap.gds"
+    ly.write(str(gds))
+    pins = " ".join(record.load(name).pins)
+    cdl = out / "beside_tap.cdl"
+    cdl.write_text(
+        f"* {name} abutted to {tap_name} (udsel.flow.checks.beside_tap)\n"
+        + (NETLIST_DIR / f"{tap_name}.cdl").read_text() + (NETLIST_DIR / f"{name}.cdl").read_text()
+        + f".SUBCKT {top.name} {pins}\nXT VCC VSS {tap_name}\nXC {pins} {name}\n.ENDS {top.name}\n")
+    return gds, cdl, top.name
+
+
 def lvs_cell(name: str, log=print) -> bool:
+    from ..cells.spec import load_spec
     from ..verification.lvs import run_lvs
 
     library.check_name(name)
     ensure_gds([name], log=log)
+    if not load_spec(name).devices:
+        ensure_gds([context_tap()], log=log)
+        gds, cdl, top = beside_tap(name, BUILD / "lvs" / name / "ctx")
+        res = run_lvs(gds, top, cdl, BUILD / "lvs" / name, timeout=600)
+        log(f"udsel lvs {name} (beside the tap, no device of its own): "
+            f"{'PASS' if res.match else 'FAIL'} ({res.summary}; log {res.log_path})")
+        return res.match
     res = run_lvs(GDS_DIR / f"{name}.gds", name, NETLIST_DIR / f"{name}.cdl", BUILD / "lvs" / name,
                   timeout=600)
     log(f"udsel lvs {name}: {'PASS' if res.match else 'FAIL'} ({res.summary}; log {res.log_path})")

@@ -172,7 +172,10 @@ def passive_markdown(cell: str, area: float, standby: dict[str, float] | None) -
     rec = record.load(cell)
     lines = [f"# {cell}", "", f"{rec.summary}. Area {area:.2f} um² (width x 7.56 um, from the "
              "GDS boundary). No logic: no timing, swing or toggle rate.", ""]
-    if standby is None:
+    if standby is None and rec.layout == "fill":
+        lines += ["Standby: nothing to simulate. The cell holds no device: its rails and pSD "
+                  "only (LVS: abutted to the tap cell, udsel.flow.checks).", ""]
+    elif standby is None:
         lines += ["Standby: not simulated. The cell holds only ntap1/ptap1 ties, which the kit "
                   "models as resistors without the NWell-substrate junction, so its extracted "
                   "netlist has no VCC-VSS path to measure.", ""]
@@ -186,6 +189,7 @@ def passive_markdown(cell: str, area: float, standby: dict[str, float] | None) -
                   + " | ".join(_si(standby[k], 'A') for k in STANDBY_CONDS) + f" | {verdict} |", "",
                   "Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, CC), DC "
                   f"operating point; {BENCH[rec.kind]}.", ""]
-    lines.append("Not measured on the extracted layout: resistance values and wake-up time "
-                 "(docs/rppd.md and docs/supply.md give them from the netlists).")
+    if rec.layout != "fill":
+        lines.append("Not measured on the extracted layout: resistance values and wake-up time "
+                     "(docs/rppd.md and docs/supply.md give them from the netlists).")
     return "\n".join(lines) + "\n"

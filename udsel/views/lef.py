@@ -37,6 +37,14 @@ def pin_direction(cell: str, pin: str) -> str:
     return rec.pin_direction(pin).upper()
 
 
+def macro_class(cell: str) -> str:
+    """CORE SPACER for the fillers (a placer's filler step and netlisters know them as
+    physical-only; they are mirror-symmetric both ways, SYMMETRY X Y); CORE for every other
+    cell."""
+    from ..cells import record
+    return "CORE SPACER" if record.load(cell).layout == "fill" else "CORE"
+
+
 def macro_text(ly: db.Layout, cell: db.Cell) -> str:
     dbu = ly.dbu
     bnd = db.Region(cell.begin_shapes_rec(ly.layer(*L("prBoundary.boundary")))).bbox()
@@ -55,8 +63,9 @@ def macro_text(ly: db.Layout, cell: db.Cell) -> str:
             prev = pins.get(t.string)
             reg = hit if prev is None else prev[1] + hit
             pins[t.string] = (lay, reg)
-    lines = [f"MACRO {cell.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", "  FOREIGN "
-             f"{cell.name} 0 0 ;", f"  SIZE {_f(W)} BY {_f(H)} ;", "  SYMMETRY X ;",
+    lines = [f"MACRO {cell.name}", f"  CLASS {macro_class(cell.name)} ;", "  ORIGIN 0 0 ;", "  FOREIGN "
+             f"{cell.name} 0 0 ;", f"  SIZE {_f(W)} BY {_f(H)} ;",
+             f"  SYMMETRY {'X Y' if macro_class(cell.name) == 'CORE SPACER' else 'X'} ;",
              "  SITE UdselSite ;"]
     for name in sorted(pins):
         lay, reg = pins[name]

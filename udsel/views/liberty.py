@@ -67,12 +67,16 @@ def _timing_groups(arc: dict, in_pin: str, in_negated: bool, out_negated: bool,
         out.append(f"{ind}  timing_type : {'falling_edge' if in_negated else 'rising_edge'};")
     else:
         out.append(f"{ind}  timing_sense : {sense};")
-    out += _table("cell_rise", tmpl, rise, ind + "  ")
-    out += _table("rise_transition", tmpl, rtr, ind + "  ")
-    out += _table("cell_fall", tmpl, fall, ind + "  ")
-    out += _table("fall_transition", tmpl, ftr, ind + "  ")
+    out += _delay_tables(tmpl, rise, rtr, fall, ftr, ind + "  ")
     out.append(f"{ind}}}")
     return out
+
+
+def _delay_tables(tmpl: str, rise, rtr, fall, ftr, ind: str) -> list[str]:
+    """cell_rise, rise_transition, cell_fall, fall_transition of one timing group."""
+    return [ln for name, rows in (("cell_rise", rise), ("rise_transition", rtr),
+                                  ("cell_fall", fall), ("fall_transition", ftr))
+            for ln in _table(name, tmpl, rows, ind)]
 
 
 def _ctmpl_name(slews) -> str:
@@ -111,10 +115,7 @@ def _tristate_groups(ts: dict, out_negated: bool, ind: str) -> list[str]:
             rise, fall, rtr, ftr = fall, rise, ftr, rtr
         out += [f"{ind}timing () {{", f'{ind}  related_pin : "PD";',
                 f"{ind}  timing_sense : {sense};", f"{ind}  timing_type : three_state_{kind};"]
-        out += _table("cell_rise", tmpl, rise, ind + "  ")
-        out += _table("rise_transition", tmpl, rtr, ind + "  ")
-        out += _table("cell_fall", tmpl, fall, ind + "  ")
-        out += _table("fall_transition", tmpl, ftr, ind + "  ")
+        out += _delay_tables(tmpl, rise, rtr, fall, ftr, ind + "  ")
         out.append(f"{ind}}}")
     return out
 
@@ -137,6 +138,10 @@ def cell_text(cell: str, area: float, data: dict | None, extra: dict | None = No
     if data is None:
         if rec.kind == "termination":
             out.append(f"{ind}  dont_touch : true;")
+        if rec.layout == "fill":
+            # as the kit marks its own fillers: physical only, never a logic choice
+            out += [f"{ind}  dont_touch : true;", f"{ind}  dont_use : true;",
+                    f"{ind}  is_filler_cell : true;"]
         for p in pins:
             if p in ("VCC", "VSS"):
                 continue

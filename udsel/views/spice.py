@@ -75,6 +75,12 @@ def text(rec: Record, sub: Subckt) -> str:
     if rec.pins != sub.pins:
         raise ValueError(f"{sub.name}: record pins {rec.pins} != CDL pins {sub.pins}")
     head = _header(rec, sub)
+    if not sub.devices:
+        body = ["* No device (a filler): this subcircuit is here so that a netlist placing the",
+                "* cell still resolves.",
+                f".subckt {sub.name} {' '.join(sub.pins)}",
+                f".ends {sub.name}"]
+        return "\n".join(head + body) + "\n"
     if not simulated(sub):
         ties = " ".join(sorted({d.model for d in sub.devices}))
         body = [f"* No simulated device: the cell holds only {ties} well/substrate ties. The kit",

@@ -11,14 +11,18 @@ make library   # creates .venv if missing, builds every cell (build/gds/) and ev
 make test      # the test suite (the CI gate, .ci/run, calls this)
 ```
 
-`make library` builds the 18 cells on two processes (`JOBS=2`), writes `lef/udsel.lef`,
+`make library` builds the 22 cells on two processes (`JOBS=2`), writes `lef/udsel.lef`,
 `docs/cells.md`, `spice/` and `xschem/` (below), then (`udsel characterise`) extracts every cell with klayout-pex and writes
 `lib/udsel_{typ,slow,fast}.lib` (typ 27 C, slow 125 C, fast -40 C; VCC 2.5 V) and `datasheets/`
 from ngspice on the extracted netlists, then the
 reports docs/rppd.md, docs/balance.md, docs/eye.md, docs/leakage.md and docs/supply.md (the
 supply range 2.25 .. 2.75 V, -40 .. 125 C: 405 pre-layout runs, 300 s on 6 jobs here). Measured on a clean
-clone limited to 2 cores (`taskset -c 2,3 make library`, venv included): 67 min, of which the
-characterisation is 58 min; every generated file came out byte-identical to the committed one.
+clone limited to 2 cores (`taskset -c 2,3 make library`, venv included), before the fast corner,
+the latch checks, the three-state arcs and the supply range were added: 67 min, of which the
+characterisation was 58 min; every generated file came out byte-identical to the committed one.
+With them, `udsel characterise` took 1426 s on 6 jobs here from a cache holding typ/slow of five
+cells; a full regeneration of typ and slow reproduced every committed Liberty group of the
+cells it did not change byte for byte.
 Results are cached in `build/char/`, so a second run only rewrites the files. `make test` builds the library once from
 source (both pytest workers share that build) and runs every check; it prints the slowest stages.
 
@@ -80,10 +84,13 @@ The Verilog model (`verilog/udsel.v`) is written by hand and checked against the
 
 ## State (measured, see the tests)
 
-All 18 cells of docs/cells.md are generated from their hand-written netlists by the CP-SAT placer
-and the z3 router, and are kit-DRC clean (`--no_density`) in a context of flipped rows and tap
-cells and kit-LVS clean against `netlists/`; declared pairs and matched groups (two by two:
-R1/R2, R3/R4) are mirror images in the GDS.
+All 18 logic, bias, termination, tie and decap cells of docs/cells.md are generated from their
+hand-written netlists by the CP-SAT placer and the z3 router (tap and guard drawn on the template),
+and, with the four fillers (udsel_fill1/2/4/8: 1, 2, 4, 8 sites, rails and pSD only, LEF CLASS
+CORE SPACER), are kit-DRC clean (`--no_density`) in a context of flipped rows and tap cells and
+kit-LVS clean against `netlists/` (a filler, which has no device, abutted to the tap cell);
+declared pairs and matched groups (two by two: R1/R2, R3/R4) are mirror images in the GDS. The
+demonstrator's flow places the fillers in the rows' gaps (tests/test_block.py).
 A cell's layout does not depend on what else was built in the same process (fresh z3 context per
 route; a test builds one cell twice around another), and GDS carry no timestamps, so
 `lef/udsel.lef` regenerates to the same bytes. Solver times: docs/solver_cost.md.

@@ -57,6 +57,7 @@ edge) and VCC, VSS (Metal2 strap pins).
 | tech | the kit's `sg13g2_tech.lef` (ORFS platform copy) + the block LEF written from `build/gds` |
 | rows | **UdselSite only** (0.48 x 7.56 um); the kit's CoreSite LEF is never read. 10 rows, alternating R0/MX so VSS and VCC rails are shared; the flow stops if any master is not 7.56 um on UdselSite |
 | core / die | 505.92 x 75.60 um core at (4.80, 7.56); die 515.52 x 90.72 um; row utilisation 0.457 (UTIL 0.45 asked; 2234.40 um of cells in 10 rows plus the VBR padding) |
+| fillers | the library's udsel_fill8/4/2/1 (CLASS CORE SPACER) in every gap after detailed placement (`filler_placement`, FILL_CELLS from block.py; measured: 756 placed, FILLERS line in openroad.log); the merged GDS with them: DRC 0, LVS match |
 | end cells | udsel_tap at the left end, udsel_guard at the right end of each row, FIRM before placement |
 | placement | global_placement -density 0.55, detailed_placement, optimize_mirroring, check_placement |
 | power | global_connect VCC/VSS; Metal1 followpins 0.80 um on every row edge (inside the cells' rails: VSS 2 x 0.70, VCC 2 x 0.40); two Metal2 straps (VSS, VCC, 0.80 um) in the guard column, which has no cell Metal2/Metal3, joined to every followpin by Via1; the straps are the VCC/VSS pins |

@@ -11,6 +11,10 @@ Input levels: data = VCC / VCC - 0.36 V, select = one Vbe lower, cmos = 0 / VCC.
 | cell | kind | function | pins (besides VCC, VSS): direction, role, level |
 |---|---|---|---|
 | udsel_decap | physical | thick-oxide MOS decoupling VCC-VSS | - |
+| udsel_fill1 | physical | filler, 1 site (0.48 um): closes a gap in a Udsel row | - |
+| udsel_fill2 | physical | filler, 2 sites (0.96 um): closes a gap in a Udsel row | - |
+| udsel_fill4 | physical | filler, 4 sites (1.92 um): closes a gap in a Udsel row | - |
+| udsel_fill8 | physical | filler, 8 sites (3.84 um): closes a gap in a Udsel row | - |
 | udsel_guard | physical | ptap guard-ring spacer cell | - |
 | udsel_tap | physical | substrate (ptap) and NWell (ntap) ties | - |
 | udsel_cmos2cml | logic | CMOS-to-CML select converter; `Z_P = A` | A (input, data, cmos); Z_P Z_N (output, data); VB (input, bias); PD (input, power-down, cmos) |

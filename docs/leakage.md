@@ -70,6 +70,10 @@ A table to read, not a pass mark: the pre-layout netlists (netlists/*.cdl) and t
 | sg13g2_ebufn_2 | kit | VDD 1.32 V | fast | 1.891 nA | 2.496 nW | 59.32 nA | 78.3 nW |  | A=1 TE_B=1 Z held VSS |
 
 * udsel_decap: DC operating point of the netlist (no PD). The kit's thick-oxide MOS parameters (`sg13g2_moshv_parm.lib`) give the gate tunnelling prefactors iginvlw = 0, igovw = 0, igovdw = 0; every device terminal but the gate is on VSS, so the model has no VCC-VSS path and the value shown is the solver's numerical floor, not a leakage.
+* udsel_fill1: not simulated: the cell holds no device (a filler: rails and pSD only), so it has no VCC-VSS path to measure.
+* udsel_fill2: not simulated: the cell holds no device (a filler: rails and pSD only), so it has no VCC-VSS path to measure.
+* udsel_fill4: not simulated: the cell holds no device (a filler: rails and pSD only), so it has no VCC-VSS path to measure.
+* udsel_fill8: not simulated: the cell holds no device (a filler: rails and pSD only), so it has no VCC-VSS path to measure.
 * udsel_guard: not simulated: the netlist holds only substrate/well tie devices (`udsel_guard.R1: ptap1 is a tie, not simulated`); the kit's ntap1/ptap1 models are bare resistors to the well/substrate node and carry no junction, so a simulation would show no VCC-VSS path by construction.
 * udsel_tap: not simulated: the netlist holds only substrate/well tie devices (`udsel_tap.R1: ntap1 is a tie, not simulated`); the kit's ntap1/ptap1 models are bare resistors to the well/substrate node and carry no junction, so a simulation would show no VCC-VSS path by construction.
 

@@ -13,7 +13,7 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 | in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 15 of 18 cells draw further Metal3 tracks (up to 16) | issue 12, on the landed library |
 | layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | PRBS7, eye >= 70 %: 133.8 Gb/s pre-layout, 77.9 Gb/s extracted at typ 27 C (0.58); 108.7 / 67.0 Gb/s at slow 125 C (0.62) | docs/eye.md, tests/test_eye.py |
 | LEF as shipped in a block | OpenROAD routes with lef/udsel.lef (issue 12) | the demonstrator writes its own coarsened LEF (3321 rectangles in lef/udsel.lef) | udsel/flow/block.py |
-| kit-row abutment | Udsel rows DRC clean against sg13g2_stdcell rows, fillers, ORFS block with the kit's cells (issue 14) | not built | - |
+| kit-row abutment | Udsel rows DRC clean against sg13g2_stdcell rows, an ORFS block with the kit's cells (issue 14) | not built; the fillers exist (udsel_fill1/2/4/8, placed by the demonstrator's own flow, tests/test_block.py) | - |
 | 8:1 serialiser | CML divider, flip-flop, 1.2 V converters, udsel_ser8 block with PRBS7 proof (brief; issue 15) | not built | - |
 | MOS-only CML family at 1.2 V | mux, latch, divider, driver, bias, converters on CoreSite rows (brief; issue 16) | not built | - |
 | standby of the tie cells | a stated limit and a measured 125 C value in every datasheet (issue 11) | bias, replica, terminations and decap measured on the extracted layout at typ/slow/fast 125 C (tests/test_datasheets.py); udsel_tap and udsel_guard not simulated: the kit models ntap1/ptap1 as resistors without the NWell-substrate junction | datasheets/udsel_tap.md, datasheets/udsel_guard.md |

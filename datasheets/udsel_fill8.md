@@ -1,0 +1,6 @@
+# udsel_fill8
+
+filler, 8 sites (3.84 um): closes a gap in a Udsel row. Area 29.03 um² (width x 7.56 um, from the GDS boundary). No logic: no timing, swing or toggle rate.
+
+Standby: nothing to simulate. The cell holds no device: its rails and pSD only (LVS: abutted to the tap cell, udsel.flow.checks).
+

@@ -96,7 +96,8 @@ route; a test builds one cell twice around another), and GDS carry no timestamps
 `lef/udsel.lef` regenerates to the same bytes. Solver times: docs/solver_cost.md.
 
 What `make test` proves, beyond DRC/LVS per cell: extraction (klayout-pex 2.5D CC) keeps the
-devices and adds parasitics (tests/test_extraction.py); ngspice on every extracted logic cell
+devices and adds parasitics, and every difference kpex's own LVS step reports comes from the MOS
+fingers it keeps apart (tests/test_extraction.py); ngspice on every extracted logic cell
 agrees bit for bit with `verilog/udsel.v` at typ, slow and fast, Z in power-down included
 (tests/test_functional.py); one arc of each cell re-simulates within 10 % of each library in
 `lib/`, which OpenSTA reads without a warning (tests/test_liberty.py); the latch cells' setup, hold and minimum CK pulse width and the

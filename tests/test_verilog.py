@@ -141,6 +141,7 @@ CELLS = {
         Cell("udsel_mux4_x1", ["D0", "D1", "D2", "D3", "S0", "S1", "PD"], ["Z_P", "Z_N"], _mux4),
         Cell("udsel_mux2l_x1", ["D0", "D1", "S", "CK", "PD"], ["Z_P", "Z_N"], _mux2l, sequential=True),
         Cell("udsel_latch_x1", ["D", "CK", "PD"], ["Q_P", "Q_N"], _latch, sequential=True),
+        Cell("udsel_latch_x2", ["D", "CK", "PD"], ["Q_P", "Q_N"], _latch, sequential=True),
         Cell("udsel_drv_x2", ["A", "PD"], ["Z_P", "Z_N"], _buf),
         Cell("udsel_drv_x4", ["A", "PD"], ["Z_P", "Z_N"], _buf),
         Cell("udsel_cmos2cml", ["A", "PD"], ["Z_P", "Z_N"], _cmos2cml),
@@ -401,7 +402,7 @@ def module_ports(src: str, powered: bool) -> dict[str, list[tuple[str, str]]]:
 def test_pins_match_contract():
     want = contract()
     dirs_want = directions()
-    assert len(want) == 22  # the library's records
+    assert len(want) == 23  # the library's records
     src = MODEL.read_text()
     for powered in (False, True):
         got = module_ports(src, powered)

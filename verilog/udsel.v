@@ -275,6 +275,38 @@ endmodule
 `endcelldefine
 
 `celldefine
+module udsel_latch_x2 (
+`ifdef USE_POWER_PINS
+    inout  VCC,
+    inout  VSS,
+`endif
+    input  D_P,  input D_N,
+    input  CK_P, input CK_N,
+    output Q_P,  output Q_N,
+    input  VB,
+    input  PD
+);
+    wire d  = `UDSEL_DEC(D_P, D_N);
+    wire ck = `UDSEL_DEC(CK_P, CK_N);
+    reg  q;
+    initial q = 1'bx;
+    // transparent while CK=1, holds while CK=0
+    /* verilator lint_off LATCH */
+    always @(d or ck or PD) begin
+        if (PD !== 1'b0)
+            q = 1'bx;
+        else if (ck === 1'b1)
+            q = d;
+        else if (ck !== 1'b0 && d !== q)
+            q = 1'bx;
+    end
+    /* verilator lint_on LATCH */
+    assign Q_P = `UDSEL_OUTP(PD, q);
+    assign Q_N = `UDSEL_OUTN(PD, q);
+endmodule
+`endcelldefine
+
+`celldefine
 module udsel_drv_x2 (
 `ifdef USE_POWER_PINS
     inout  VCC,

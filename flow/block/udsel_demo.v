@@ -11,9 +11,10 @@
 //   CK_P/CK_N (data level) --udsel_ef_x2--> CKS (select level, retiming-mux clock)
 //   D0..D3 --[u_m01, u_m23: mux2_x1 on S0]--> A, B --[u_m: mux2_x2 on S1]--> M   (4:1 tree)
 //   D0..D3 --[u_m4: mux4_x1 on S0, S1]--> N                 (4:1 in one cell, the direct path)
+//   N --[u_latn: latch_x2 on CKS]--> NQ               (the direct path retimed, at 4 mA)
 //   M --[u_lat: latch_x1, opposite clock phase]--> Q
 //   M, Q --[u_ml: mux2l_x1 on BY, retimed on CKS]--> R
-//   R, N --[u_pre: mux2_x4 on RT]--> P      (RT high: direct path N; x4: it drives both drivers)
+//   R, NQ --[u_pre: mux2_x4 on RT]--> P     (RT high: direct path NQ; x4: it drives both drivers)
 //   P --[u_drv2: drv_x2] + [u_drv4: drv_x4]--> LINE_P/LINE_N (one shared differential line)
 //   LINE: udsel_term50 (2 x 50 ohm to VCC, source end) and udsel_term100 (100 ohm across)
 //
@@ -30,7 +31,7 @@
 // * VBR from u_rep (udsel_replica): a regulated VB such that one Nx=1 tail makes 0.36 V on a
 //   180 ohm load (feedback pair Q2/Q3 against VREF = VCC - 0.36 V). It biases the data-path
 //   logic whose output swing is its own tail current on its own rppd load: mux2_x1, mux2_x2,
-//   mux4_x1, latch_x1, mux2l_x1, mux2_x4.
+//   mux4_x1, latch_x1, latch_x2, mux2l_x1, mux2_x4.
 // udsel_bias and udsel_replica are both VB *sources* (bias: Q1 a diode from VB; replica: Q1's
 // collector/base driven by the follower Q4 of its regulation loop), and neither has a reference
 // input, so one cannot serve as the reference of the other; tied together, two diode-connected
@@ -51,7 +52,7 @@ module udsel_demo (
 );
     wire VB, VBR;
     wire S0_P, S0_N, S1_P, S1_N, BY_P, BY_N, RT_P, RT_N, CKS_P, CKS_N, CKL_P, CKL_N;
-    wire A_P, A_N, B_P, B_N, M_P, M_N, N_P, N_N, Q_P, Q_N, R_P, R_N, P_P, P_N;
+    wire A_P, A_N, B_P, B_N, M_P, M_N, N_P, N_N, Q_P, Q_N, R_P, R_N, P_P, P_N, NQ_P, NQ_N;
 
     // tail bias: fixed-current VB and swing-regulated VBR
     udsel_bias    u_bias (.VB(VB), .PD(PD));
@@ -88,8 +89,12 @@ module udsel_demo (
                           .S_P(BY_P), .S_N(BY_N), .CK_P(CKS_P), .CK_N(CKS_N),
                           .Z_P(R_P), .Z_N(R_N), .VB(VBR), .PD(PD));
 
-    // pre-driver: retimed tree path or direct mux4 path
-    udsel_mux2_x4 u_pre (.D0_P(R_P), .D0_N(R_N), .D1_P(N_P), .D1_N(N_N),
+    // the direct path retimed by the 4 mA latch on the retiming clock
+    udsel_latch_x2 u_latn (.D_P(N_P), .D_N(N_N), .CK_P(CKS_P), .CK_N(CKS_N),
+                           .Q_P(NQ_P), .Q_N(NQ_N), .VB(VBR), .PD(PD));
+
+    // pre-driver: retimed tree path or retimed direct path
+    udsel_mux2_x4 u_pre (.D0_P(R_P), .D0_N(R_N), .D1_P(NQ_P), .D1_N(NQ_N),
                          .S_P(RT_P), .S_N(RT_N), .Z_P(P_P), .Z_N(P_N), .VB(VBR), .PD(PD));
 
     // two line drivers on one line, and its terminations

@@ -11,7 +11,7 @@ make library   # creates .venv if missing, builds every cell (build/gds/) and ev
 make test      # the test suite (the CI gate, .ci/run, calls this)
 ```
 
-`make library` builds the 22 cells on two processes (`JOBS=2`), writes `lef/udsel.lef`,
+`make library` builds the 23 cells on two processes (`JOBS=2`), writes `lef/udsel.lef`,
 `docs/cells.md`, `spice/` and `xschem/` (below), then (`udsel characterise`) extracts every cell with klayout-pex and writes
 `lib/udsel_{typ,slow,fast}.lib` (typ 27 C, slow 125 C, fast -40 C; VCC 2.5 V) and `datasheets/`
 from ngspice on the extracted netlists, then the
@@ -84,7 +84,7 @@ The Verilog model (`verilog/udsel.v`) is written by hand and checked against the
 
 ## State (measured, see the tests)
 
-All 18 logic, bias, termination, tie and decap cells of docs/cells.md are generated from their
+All 19 logic, bias, termination, tie and decap cells of docs/cells.md are generated from their
 hand-written netlists by the CP-SAT placer and the z3 router (tap and guard drawn on the template),
 and, with the four fillers (udsel_fill1/2/4/8: 1, 2, 4, 8 sites, rails and pSD only, LEF CLASS
 CORE SPACER), are kit-DRC clean (`--no_density`) in a context of flipped rows and tap cells and

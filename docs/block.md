@@ -15,8 +15,8 @@ below comes from it).
 builds, abstracts, merges and includes in the LVS reference exactly the modules instantiated
 there. `flow.tcl` takes the number of rows from the number of `udsel_tap` instances.
 
-The block instantiates **every cell of the library** (`udsel.cells.library.ALL`, 18 cells,
-43 instances); `tests/test_block.py` asserts it.
+The block instantiates **every cell of the library** (`udsel.cells.library.ALL`: 19 cells, 44
+instances, and the four fillers, which the flow places); `tests/test_block.py` asserts it.
 
 | function | instances | bias net |
 |---|---|---|
@@ -26,8 +26,9 @@ The block instantiates **every cell of the library** (`udsel.cells.library.ALL`,
 | clock CK_P/CK_N (data level) to select level, one follower per clocked cell | udsel_ef_x1 (latch clock CKL), udsel_ef_x2 (retiming-mux clock CKS) | VB |
 | 4:1 mux tree D0..D3 -> M (retimed path) | 2 x udsel_mux2_x1 (S0), udsel_mux2_x2 (S1) | VBR |
 | 4:1 in one cell D0..D3 -> N (direct path, same selection S0/S1) | udsel_mux4_x1 | VBR |
+| the direct path retimed: N -> NQ on the retiming clock CKS | udsel_latch_x2 | VBR |
 | retiming: half-cycle latch of M, retiming mux M/Q on BY | udsel_latch_x1 (CKL swapped), udsel_mux2l_x1 (CKS) | VBR |
-| pre-driver: retimed R or direct N on RT, drives both drivers | udsel_mux2_x4 | VBR |
+| pre-driver: retimed R or retimed direct NQ on RT, drives both drivers | udsel_mux2_x4 | VBR |
 | two line drivers on one differential line LINE_P/LINE_N | udsel_drv_x2, udsel_drv_x4 | VB |
 | line terminations | udsel_term50 (2 x 50 ohm to VCC), udsel_term100 (100 ohm across) | - |
 | per row: tap at the left end, guard at the right end; decaps placed | 10 x udsel_tap, 10 x udsel_guard, 4 x udsel_decap | - |

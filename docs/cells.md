@@ -21,6 +21,7 @@ Input levels: data = VCC / VCC - 0.36 V, select = one Vbe lower, cmos = 0 / VCC.
 | udsel_ef_x1 | logic | emitter-follower pair (level shift); `Z_P = A_P` | A_P A_N (input, data, data); Z_P Z_N (output, data); VB (input, bias); PD (input, power-down, cmos) |
 | udsel_ef_x2 | logic | emitter-follower pair, Nx=2, twice the current; `Z_P = A_P` | A_P A_N (input, data, data); Z_P Z_N (output, data); VB (input, bias); PD (input, power-down, cmos) |
 | udsel_latch_x1 | logic | CML D latch; `Q_P = D_P, latched: follows while CK = 1` | D_P D_N (input, data, data); CK_P CK_N (input, clock, select); Q_P Q_N (output, data); VB (input, bias); PD (input, power-down, cmos) |
+| udsel_latch_x2 | logic | CML D latch, npn13G2 Nx=2, twice the current; `Q_P = D_P, latched: follows while CK = 1` | D_P D_N (input, data, data); CK_P CK_N (input, clock, select); Q_P Q_N (output, data); VB (input, bias); PD (input, power-down, cmos) |
 | udsel_mux2_x1 | logic | 2:1 CML mux, npn13G2 Nx=1; `Z_P = (D0_P & !S_P) \| (D1_P & S_P)` | D0_P D0_N (input, data, data); D1_P D1_N (input, data, data); S_P S_N (input, select, select); Z_P Z_N (output, data); VB (input, bias); PD (input, power-down, cmos) |
 | udsel_mux2_x2 | logic | 2:1 CML mux, npn13G2 Nx=2; `Z_P = (D0_P & !S_P) \| (D1_P & S_P)` | D0_P D0_N (input, data, data); D1_P D1_N (input, data, data); S_P S_N (input, select, select); Z_P Z_N (output, data); VB (input, bias); PD (input, power-down, cmos) |
 | udsel_mux2_x4 | logic | 2:1 CML mux, npn13G2 Nx=4; `Z_P = (D0_P & !S_P) \| (D1_P & S_P)` | D0_P D0_N (input, data, data); D1_P D1_N (input, data, data); S_P S_N (input, select, select); Z_P Z_N (output, data); VB (input, bias); PD (input, power-down, cmos) |

@@ -26,6 +26,9 @@ A table to read, not a pass mark: the pre-layout netlists (netlists/*.cdl) and t
 | udsel_latch_x1 | logic | VCC 2.5 V | typ | 2.297 pA | 5.743 pW | 1.5 nA | 3.749 nW | 100 nA | PD, bias PD |
 | udsel_latch_x1 | logic | VCC 2.5 V | slow | 484.2 fA | 1.21 pW | 825.8 pA | 2.065 nW | 100 nA | PD, bias PD |
 | udsel_latch_x1 | logic | VCC 2.5 V | fast | 15.27 pA | 38.17 pW | 4.228 nA | 10.57 nW | 100 nA | PD, bias PD |
+| udsel_latch_x2 | logic | VCC 2.5 V | typ | 4.322 pA | 10.81 pW | 2.728 nA | 6.819 nW | 100 nA | PD, bias PD |
+| udsel_latch_x2 | logic | VCC 2.5 V | slow | 803.6 fA | 2.009 pW | 1.422 nA | 3.555 nW | 100 nA | PD, bias PD |
+| udsel_latch_x2 | logic | VCC 2.5 V | fast | 29.2 pA | 73 pW | 8.019 nA | 20.05 nW | 100 nA | PD, bias PD |
 | udsel_mux2_x1 | logic | VCC 2.5 V | typ | 2.24 pA | 5.6 pW | 1.497 nA | 3.742 nW | 100 nA | PD, bias PD |
 | udsel_mux2_x1 | logic | VCC 2.5 V | slow | 458.1 fA | 1.145 pW | 823.5 pA | 2.059 nW | 100 nA | PD, bias PD |
 | udsel_mux2_x1 | logic | VCC 2.5 V | fast | 15.14 pA | 37.86 pW | 4.223 nA | 10.56 nW | 100 nA | PD, bias PD |

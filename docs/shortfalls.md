@@ -18,4 +18,4 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 | MOS-only CML family at 1.2 V | mux, latch, divider, driver, bias, converters on CoreSite rows (brief; issue 16) | not built | - |
 | standby of the tie cells | a stated limit and a measured 125 C value in every datasheet (issue 11) | bias, replica, terminations and decap measured on the extracted layout at typ/slow/fast 125 C (tests/test_datasheets.py); udsel_tap and udsel_guard not simulated: the kit models ntap1/ptap1 as resistors without the NWell-substrate junction | datasheets/udsel_tap.md, datasheets/udsel_guard.md |
 | Liberty regenerated in CI | the committed Liberty equals a regeneration in `make test` (issue 11) | one arc per cell re-simulated at typ (tests/test_liberty.py). A full regeneration took 58 min on 2 cores (clean clone, `make library` 67 min in all, every file byte-identical); `make test` takes 30 min on 2 cores, so both do not fit CI's 60 min | tests/test_liberty.py, README |
-| P/N balance of the differential wiring | worst coupling difference <= 0.5 fF to any net and total within 5 % per pair (docs/balance.md; issue 12) | 23 of 43 pairs met; worst: mux4_x1 YB -10.1 fF to TE, mux2l_x1 Z +8.6 fF to TCM, mux2_x1 Z +6.5 fF to VB | docs/balance.md, tests/test_balance.py |
+| P/N balance of the differential wiring | worst coupling difference <= 0.5 fF to any net and total within 5 % per pair (docs/balance.md; issue 12) | 25 of 46 pairs met; worst: latch_x2 Q -12.7 fF to VB, mux4_x1 YB -10.1 fF to TE, mux2l_x1 Z +8.6 fF to TCM | docs/balance.md, tests/test_balance.py |

@@ -174,6 +174,7 @@ DC operating points of each power state (every input pattern), and the transient
 | udsel_ef_x1 | 4 | 1.31 | 0.38 | 0.36 | 0.36 | - | - | 1.35 | **1.35** | tr:q2 @ slow 27 C |
 | udsel_ef_x2 | 4 | 1.31 | 0.38 | 0.36 | 0.36 | - | - | 1.34 | **1.34** | tr:q2 @ slow 27 C |
 | udsel_latch_x1 | 7 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.32 | **1.32** | tr:q6 @ slow 27 C |
+| udsel_latch_x2 | 7 | 1.32 | 1.09 | 0.36 | 0.36 | - | - | 1.32 | **1.32** | tr:q6 @ slow 27 C |
 | udsel_mux2_x1 | 7 | 1.32 | 1.06 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
 | udsel_mux2_x2 | 7 | 1.32 | 1.07 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
 | udsel_mux2_x4 | 7 | 1.32 | 1.08 | 0.36 | 0.36 | - | - | 1.41 | **1.41** | tr:q5 @ slow 27 C |
@@ -192,6 +193,7 @@ DC operating points of each power state (every input pattern), and the transient
 | udsel_ef_x1 | 1.34 | 1.31 | 1.35 | 1.32 | 1.33 | 1.30 | 0.32 |
 | udsel_ef_x2 | 1.34 | 1.28 | 1.34 | 1.29 | 1.33 | 1.27 | 0.14 |
 | udsel_latch_x1 | 1.30 | 1.26 | 1.32 | 1.28 | 1.30 | 1.24 | 0.78 |
+| udsel_latch_x2 | 1.30 | 1.25 | 1.32 | 1.28 | 1.30 | 1.23 | 0.51 |
 | udsel_mux2_x1 | 1.39 | 1.31 | 1.41 | 1.32 | 1.37 | 1.31 | 0.78 |
 | udsel_mux2_x2 | 1.39 | 1.30 | 1.41 | 1.32 | 1.37 | 1.28 | 0.51 |
 | udsel_mux2_x4 | 1.39 | 1.30 | 1.41 | 1.32 | 1.37 | 1.28 | 0.29 |
@@ -212,6 +214,7 @@ Largest of the cell's power-down states (inputs driven, upstream powered down, b
 | udsel_ef_x1 | 2.2 nA | 825 pA | 7.7 nA | 5 pA | 100.0 nA | 3.98 mA | yes |
 | udsel_ef_x2 | 4.2 nA | 1.5 nA | 15.1 nA | 9 pA | 100.0 nA | 7.93 mA | yes |
 | udsel_latch_x1 | 1.5 nA | 826 pA | 4.2 nA | 2 pA | 100.0 nA | 1.99 mA | yes |
+| udsel_latch_x2 | 2.7 nA | 1.4 nA | 8.0 nA | 4 pA | 100.0 nA | 3.97 mA | yes |
 | udsel_mux2_x1 | 1.5 nA | 824 pA | 4.2 nA | 2 pA | 100.0 nA | 1.99 mA | yes |
 | udsel_mux2_x2 | 2.7 nA | 1.4 nA | 8.0 nA | 4 pA | 100.0 nA | 3.97 mA | yes |
 | udsel_mux2_x4 | 5.0 nA | 2.5 nA | 15.4 nA | 8 pA | 100.0 nA | 7.91 mA | yes |
@@ -234,6 +237,7 @@ Logic cells: 2 mA x 180 ohm = 0.36 V nominal; drivers: line swing with udsel_ter
 | udsel_ef_x1 | 0.360 | 0.360 | 0.360 | 0.360 | 0.360 | 0.360 | 0.36 | yes |
 | udsel_ef_x2 | 0.360 | 0.360 | 0.360 | 0.360 | 0.360 | 0.360 | 0.36 | yes |
 | udsel_latch_x1 | 0.356 | 0.338 | 0.337 | 0.317 | 0.372 | 0.354 | 0.36 | yes |
+| udsel_latch_x2 | 0.356 | 0.338 | 0.336 | 0.317 | 0.372 | 0.354 | 0.36 | yes |
 | udsel_mux2_x1 | 0.356 | 0.338 | 0.337 | 0.317 | 0.372 | 0.353 | 0.36 | yes |
 | udsel_mux2_x2 | 0.356 | 0.338 | 0.336 | 0.316 | 0.372 | 0.354 | 0.36 | yes |
 | udsel_mux2_x4 | 0.355 | 0.336 | 0.335 | 0.314 | 0.371 | 0.353 | 0.36 | yes |
@@ -264,6 +268,7 @@ PD: `vil` = highest PD with the cell still at >= 95 % of its active current, `vi
 | udsel_ef_x1 PD | 1.42 / 1.50 | 1.50 / 1.58 | 1.37 / 1.45 | 1.46 / 1.53 | 1.45 / 1.56 | 1.54 / 1.64 |
 | udsel_ef_x2 PD | 1.53 / 1.56 | 1.62 / 1.68 | 1.47 / 1.52 | 1.58 / 1.63 | 1.56 / 1.61 | 1.66 / 1.74 |
 | udsel_latch_x1 PD | 1.26 / 1.54 | 1.28 / 1.61 | 1.23 / 1.49 | 1.25 / 1.56 | 1.27 / 1.60 | 1.30 / 1.66 |
+| udsel_latch_x2 PD | 1.38 / 1.50 | 1.42 / 1.58 | 1.34 / 1.45 | 1.38 / 1.53 | 1.40 / 1.56 | 1.45 / 1.64 |
 | udsel_mux2_x1 PD | 1.26 / 1.54 | 1.28 / 1.61 | 1.23 / 1.49 | 1.25 / 1.56 | 1.27 / 1.60 | 1.30 / 1.66 |
 | udsel_mux2_x4 PD | 1.49 / 1.54 | 1.56 / 1.68 | 1.45 / 1.50 | 1.51 / 1.60 | 1.53 / 1.58 | 1.59 / 1.73 |
 | udsel_mux4_x1 PD | 1.44 / 1.50 | 1.50 / 1.63 | 1.41 / 1.46 | 1.46 / 1.58 | 1.47 / 1.57 | 1.52 / 1.69 |
@@ -290,6 +295,7 @@ Limit 1.6 V (BVceo).
 | udsel_ef_x1 | 1.38 | 1.41 | 1.49 | tr:q3 @ slow 125 C | yes |
 | udsel_ef_x2 | 1.38 | 1.41 | 1.47 | tr:q3 @ slow 125 C | yes |
 | udsel_latch_x1 | 1.37 | 1.37 | 1.37 | tr:q6 @ slow -40 C | yes |
+| udsel_latch_x2 | 1.37 | 1.37 | 1.37 | tr:q6 @ slow -40 C | yes |
 | udsel_mux2_x1 | 1.47 | 1.46 | 1.45 | tr:q5 @ slow -40 C | yes |
 | udsel_mux2_x2 | 1.47 | 1.46 | 1.45 | tr:q5 @ slow -40 C | yes |
 | udsel_mux2_x4 | 1.47 | 1.46 | 1.45 | tr:q5 @ slow -40 C | yes |
@@ -310,6 +316,7 @@ Limit 80% .. 130% with the right sign for every input pattern (the stated swing:
 | udsel_ef_x1 | 100 .. 100 | 100 .. 100 | 100 .. 100 | VCC 2.25, slow 125 C | yes |
 | udsel_ef_x2 | 100 .. 100 | 100 .. 100 | 100 .. 100 | VCC 2.25, slow 125 C | yes |
 | udsel_latch_x1 | 69 .. 84 | 88 .. 107 | 104 .. 126 | VCC 2.25, slow -40 C | **NO** |
+| udsel_latch_x2 | 69 .. 84 | 88 .. 107 | 103 .. 126 | VCC 2.25, slow -40 C | **NO** |
 | udsel_mux2_x1 | 69 .. 84 | 88 .. 107 | 104 .. 126 | VCC 2.25, slow -40 C | **NO** |
 | udsel_mux2_x2 | 69 .. 84 | 88 .. 107 | 103 .. 126 | VCC 2.25, slow -40 C | **NO** |
 | udsel_mux2_x4 | 69 .. 84 | 87 .. 107 | 102 .. 126 | VCC 2.25, slow -40 C | **NO** |
@@ -330,6 +337,7 @@ Limit 80% .. 130% with the right sign for every input pattern (the stated swing:
 | udsel_ef_x1 | 7.1 nA | 7.7 nA | 8.4 nA | 100.0 nA | yes |
 | udsel_ef_x2 | 13.9 nA | 15.1 nA | 16.4 nA | 100.0 nA | yes |
 | udsel_latch_x1 | 3.9 nA | 4.2 nA | 4.5 nA | 100.0 nA | yes |
+| udsel_latch_x2 | 7.5 nA | 8.0 nA | 8.6 nA | 100.0 nA | yes |
 | udsel_mux2_x1 | 3.9 nA | 4.2 nA | 4.5 nA | 100.0 nA | yes |
 | udsel_mux2_x2 | 7.4 nA | 8.0 nA | 8.6 nA | 100.0 nA | yes |
 | udsel_mux2_x4 | 14.3 nA | 15.4 nA | 16.6 nA | 100.0 nA | yes |

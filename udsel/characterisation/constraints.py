@@ -80,10 +80,6 @@ def sensitising(cell: str, base: str) -> dict[str, int]:
                           f"the output (function {rec.function!r})")
 
 
-def _ramp(t0: float, r: float, a: float, b: float) -> list[tuple[float, float]]:
-    return [(t0, a), (t0 + r, b)]
-
-
 def _pwl(points: list[tuple[float, float]]) -> str:
     pts, last = [], -1.0
     for t, v in points:

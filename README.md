@@ -25,6 +25,7 @@ cells; a full regeneration of typ and slow reproduced every committed Liberty gr
 cells it did not change byte for byte.
 Results are cached in `build/char/`, so a second run only rewrites the files. `make test` builds the library once from
 source (both pytest workers share that build) and runs every check; it prints the slowest stages.
+Measured: `.ci/run` on a clean clone pinned to 2 cores (venv included) took 1601 s, 505 passed.
 
 A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2` and the tools KLayout, ngspice, Icarus Verilog, Verilator, OpenROAD on PATH.
@@ -40,7 +41,8 @@ udsel build [CELL ...] [--all] [--views] [--rules FILE] [-j N]
 udsel characterise [CELL ...] [--jobs N]   # Liberty + datasheets; named cells only: the
                     # others' Liberty groups are kept as committed
 udsel drc CELL      # kit DRC, --no_density, between tap cells and in an abutment array
-udsel lvs CELL      # kit LVS against netlists/<cell>.cdl (verdict read from the log)
+udsel lvs CELL      # kit LVS against netlists/<cell>.cdl (verdict read from the log);
+                    # a cell without devices (a filler) abutted to the tap cell
 udsel rules         # the rule table in use, name -> um, as JSON (from the kit's DRC deck)
 udsel list
 ```

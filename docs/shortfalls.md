@@ -10,12 +10,12 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 | swing over the supply range | active swing 80 .. 130 % of the stated swing at VCC 2.25 to 2.75 V, -40 to 125 C (issue 13; docs/supply.md) | 69 to 74 % at VCC 2.25 V (lowest at slow -40 C) in every tail-biased cell: udsel_bias sets the tail current from VCC through R1, so the swing follows VCC (88 % at 2.50 V, up to 126 % at 2.75 V). Over the same range Vce stays <= 1.58 V (BVceo 1.6 V) and standby <= 17.4 nA at 125 C: met | docs/supply.md (Supply range), tests/test_supply_range.py |
 | dynamic power in Liberty | internal power of every arc (issue 13) | none in lib/; the drivers' PD enable/disable arcs (tests/test_tristate.py) and static power by PD state (leakage_power when PD / !PD, tests/test_liberty.py) are there | lib/udsel_typ.lib |
 | wire resistance | datasheets and Liberty from RC extraction (issue 13) | capacitance only (klayout-pex 2.5D CC) | udsel/extraction/pex.py |
-| in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 15 of 18 cells draw further Metal3 tracks (up to 16) | issue 12, on the landed library |
+| in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 16 of 23 cells draw further Metal3 tracks (up to 15 distinct tracks, udsel_mux2l_x1; counted on the built GDS, 2026-12-16) | build/gds, issue 12 |
 | layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | PRBS7, eye >= 70 %: 133.8 Gb/s pre-layout, 77.9 Gb/s extracted at typ 27 C (0.58); 108.7 / 67.0 Gb/s at slow 125 C (0.62) | docs/eye.md, tests/test_eye.py |
-| LEF as shipped in a block | OpenROAD routes with lef/udsel.lef (issue 12) | the demonstrator writes its own coarsened LEF (3321 rectangles in lef/udsel.lef) | udsel/flow/block.py |
+| LEF as shipped in a block | OpenROAD routes with lef/udsel.lef (issue 12) | the demonstrator writes its own coarsened LEF (3553 rectangles in lef/udsel.lef) | udsel/flow/block.py |
 | kit-row abutment | Udsel rows DRC clean against sg13g2_stdcell rows, an ORFS block with the kit's cells (issue 14) | not built; the fillers exist (udsel_fill1/2/4/8, placed by the demonstrator's own flow, tests/test_block.py) | - |
 | 8:1 serialiser | CML divider, flip-flop, 1.2 V converters, udsel_ser8 block with PRBS7 proof (brief; issue 15) | not built | - |
 | MOS-only CML family at 1.2 V | mux, latch, divider, driver, bias, converters on CoreSite rows (brief; issue 16) | not built | - |
 | standby of the tie cells | a stated limit and a measured 125 C value in every datasheet (issue 11) | bias, replica, terminations and decap measured on the extracted layout at typ/slow/fast 125 C (tests/test_datasheets.py); udsel_tap and udsel_guard not simulated: the kit models ntap1/ptap1 as resistors without the NWell-substrate junction | datasheets/udsel_tap.md, datasheets/udsel_guard.md |
-| Liberty regenerated in CI | the committed Liberty equals a regeneration in `make test` (issue 11) | one arc per cell re-simulated at typ (tests/test_liberty.py). A full regeneration took 58 min on 2 cores (clean clone, `make library` 67 min in all, every file byte-identical); `make test` takes 30 min on 2 cores, so both do not fit CI's 60 min | tests/test_liberty.py, README |
+| Liberty regenerated in CI | the committed Liberty equals a regeneration in `make test` (issue 11) | one arc per cell re-simulated at every corner (tests/test_liberty.py), one setup per latch cell (tests/test_constraints.py), one enable/disable point per driver (tests/test_tristate.py). A full typ+slow regeneration took 58 min on 2 cores (clean clone, before the fast corner, the checks and the three-state arcs, which add to it); here a typ+slow regeneration reproduced every unchanged cell's group byte for byte; `make test` takes 23-26 min on 2 cores, so both do not fit CI's 60 min | tests/test_liberty.py, README |
 | P/N balance of the differential wiring | worst coupling difference <= 0.5 fF to any net and total within 5 % per pair (docs/balance.md; issue 12) | 25 of 46 pairs met; worst: latch_x2 Q -12.7 fF to VB, mux4_x1 YB -10.1 fF to TE, mux2l_x1 Z +8.6 fF to TCM | docs/balance.md, tests/test_balance.py |

@@ -41,8 +41,8 @@ import numpy as np
 
 from ..cells import record
 from .spice import run_deck
-from .timing import (FRACTION, SLEWS, CellTiming, Condition, TIMING, _level, _source, _subckts,
-                     deck, loads_for)
+from .timing import (FRACTION, SLEWS, CellTiming, Condition, TIMING, _level, _pwl, _source,
+                     _subckts, deck, loads_for)
 
 EVAL = 0.1          # ns after the closing CK crossing from which the value must be held
 WINDOW = 0.3        # ns: the run ends this long after the closing CK crossing
@@ -80,15 +80,6 @@ def sensitising(cell: str, base: str) -> dict[str, int]:
                           f"the output (function {rec.function!r})")
 
 
-def _pwl(points: list[tuple[float, float]]) -> str:
-    pts, last = [], -1.0
-    for t, v in points:
-        t = max(t, last + 1e-6)
-        pts.append(f"{t:.6g}n {v:.6g}")
-        last = t
-    return "PWL(" + " ".join(pts) + ")"
-
-
 def _wire(t: CellTiming, base: str, bit_pts: list[tuple[float, int | float]]) -> list[str]:
     """Sources of one input from a list of (time, bit) points (linear between them)."""
     kind = t.inputs[base]
@@ -96,7 +87,7 @@ def _wire(t: CellTiming, base: str, bit_pts: list[tuple[float, int | float]]) ->
     for pol in ("P", "N"):
         pts = [(tt, _level(kind, 1, pol == "P") * b + _level(kind, 0, pol == "P") * (1 - b))
                for tt, b in bit_pts]
-        out += _source(base, pol, kind, _pwl(pts))
+        out += _source(base, pol, kind, f"PWL({_pwl(pts)})")
     return out
 
 

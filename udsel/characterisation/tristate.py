@@ -24,8 +24,8 @@ import math
 import numpy as np
 
 from .spice import VCC, run_deck
-from .timing import (FRACTION, SLEWS, CellTiming, Condition, TIMING, _level, _source, _subckts,
-                     deck, loads_for)
+from .timing import (FRACTION, SLEWS, CellTiming, Condition, TIMING, _level, _pwl, _source,
+                     _subckts, deck, loads_for)
 
 OFF = 10.0      # ns in power-down before each enable
 ON = 4.0        # ns after an enable before the next disable
@@ -38,10 +38,6 @@ class TristateError(RuntimeError):
 
 def pd_slews() -> tuple[float, ...]:
     return SLEWS["cmos"]
-
-
-def _pwl(points: list[tuple[float, float]]) -> str:
-    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
 
 def _cross(tt, v, level: float, t0: float, t1: float) -> float:
@@ -74,8 +70,8 @@ def simulate(t: CellTiming, cond: Condition, pd_slew: float, load: float,
         p = pol == "P"
         hi, lo = _level("data", 1, p), _level("data", 0, p)
         a = [(0, hi), (a_fall, hi), (a_fall + ra, lo), (a_rise, lo), (a_rise + ra, hi)]
-        lines += _source(base, pol, t.inputs[base], _pwl(a))
-    lines.append(f"Vpd pd 0 {_pwl(pd)}")
+        lines += _source(base, pol, t.inputs[base], f"PWL({_pwl(a)})")
+    lines.append(f"Vpd pd 0 PWL({_pwl(pd)})")
     d = deck(t, cond, load, lines, tstop, STEP)
     tables: dict = {}
     run_deck(d, subs or _subckts(t), collect=("wave.txt",), tables=tables, timeout=1800)

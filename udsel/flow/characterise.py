@@ -90,47 +90,51 @@ def _cached(path: Path, key: str, force: bool) -> dict | None:
     return None
 
 
+def _memo(path: Path, key: str, force: bool, head: dict, compute) -> dict:
+    """The result cached at ``path`` when its key matches; otherwise ``compute()`` (a dict),
+    timed and written there behind ``head`` (cell, condition, ...)."""
+    d = _cached(path, key, force)
+    if d is not None:
+        return d
+    t0 = time.monotonic()
+    d = {"key": key, **head, **compute()}
+    d["seconds"] = round(time.monotonic() - t0, 1)
+    atomic_write(path, json.dumps(d, indent=1))
+    return d
+
+
+def _log(s: str) -> None:
+    print(s, flush=True)
+
+
 def characterise_cached(cell: str, cond: str, force: bool = False) -> dict:
     """NLDM tables, pin capacitances, swing and currents of a cell at one condition."""
     from ..characterisation import timing
-    path = CHAR_DIR / f"{cell}_{cond}.json"
-    key = _key(cell)
-    data = _cached(path, key, force)
-    if data is not None:
-        return data
-    t0 = time.monotonic()
-    r = timing.characterise(timing.TIMING[cell], timing.CONDITIONS[cond],
-                            log=lambda s: print(s, flush=True))
-    data = {"key": key, "cell": cell, "cond": cond, "seconds": round(time.monotonic() - t0, 1),
-            "arcs": {k: asdict(v) for k, v in r.arcs.items()}, "pin_cap": r.pin_cap,
-            "swing": r.swing, "tail": r.tail, "icc": r.icc}
-    atomic_write(path, json.dumps(data, indent=1))
-    return data
+
+    def compute() -> dict:
+        r = timing.characterise(timing.TIMING[cell], timing.CONDITIONS[cond], log=_log)
+        return {"arcs": {k: asdict(v) for k, v in r.arcs.items()}, "pin_cap": r.pin_cap,
+                "swing": r.swing, "tail": r.tail, "icc": r.icc}
+    return _memo(CHAR_DIR / f"{cell}_{cond}.json", _key(cell), force,
+                 {"cell": cell, "cond": cond}, compute)
 
 
 def bench_cached(cell: str, cond: str, swing: float, force: bool = False) -> dict:
     """Datasheet benches of a cell at one condition: standby, wake-up, toggle rate."""
     from ..characterisation import timing
     from ..views.datasheet import DS_CONDS
-    path = CHAR_DIR / f"{cell}_{cond}_ds.json"
-    key = _key(cell) + "-ds2"
-    d = _cached(path, key, force)
-    if d is not None:
+
+    def compute() -> dict:
+        t = timing.TIMING[cell]
+        c = timing.Condition(cond, *DS_CONDS[cond])
+        d = timing.standby_and_wakeup(t, c, log=_log)
+        if cond in CONDS:
+            load = timing.loads_for(t)[1]
+            d["toggle"] = timing.toggle_rate(t, c, load, dc_swing=swing, log=_log)
+            d["toggle_load_pf"] = load
         return d
-    t = timing.TIMING[cell]
-    corner, temp = DS_CONDS[cond]
-    c = timing.Condition(cond, corner, temp)
-    t0 = time.monotonic()
-    log = lambda s: print(s, flush=True)  # noqa: E731
-    d = {"key": key, "cell": cell, "cond": cond}
-    d.update(timing.standby_and_wakeup(t, c, log=log))
-    if cond in CONDS:
-        load = timing.loads_for(t)[1]
-        d["toggle"] = timing.toggle_rate(t, c, load, dc_swing=swing, log=log)
-        d["toggle_load_pf"] = load
-    d["seconds"] = round(time.monotonic() - t0, 1)
-    atomic_write(path, json.dumps(d, indent=1))
-    return d
+    return _memo(CHAR_DIR / f"{cell}_{cond}_ds.json", _key(cell) + "-ds2", force,
+                 {"cell": cell, "cond": cond}, compute)
 
 
 def standby_cached(cell: str, cond: str, force: bool = False) -> dict:
@@ -138,52 +142,30 @@ def standby_cached(cell: str, cond: str, force: bool = False) -> dict:
     from ..characterisation import timing
     from ..extraction import pex
     from ..views.datasheet import DS_CONDS
-    path = CHAR_DIR / f"{cell}_{cond}_standby.json"
     key = hashlib.sha256(pex.extract(cell).spice.read_bytes()).hexdigest()[:16] + "-sb1"
-    d = _cached(path, key, force)
-    if d is not None:
-        return d
-    corner, temp = DS_CONDS[cond]
-    d = {"key": key, "cell": cell, "cond": cond}
-    d.update(timing.standby_static(cell, timing.Condition(cond, corner, temp),
-                                   log=lambda s: print(s, flush=True)))
-    atomic_write(path, json.dumps(d, indent=1))
-    return d
+    return _memo(CHAR_DIR / f"{cell}_{cond}_standby.json", key, force,
+                 {"cell": cell, "cond": cond},
+                 lambda: timing.standby_static(cell, timing.Condition(cond, *DS_CONDS[cond]),
+                                               log=_log))
 
 
 def checks_cached(cell: str, cond: str, base: str, force: bool = False) -> dict:
     """Setup/hold (and for the first input the CK pulse width) of one input of a latch cell."""
     from ..characterisation import constraints, timing
-    path = CHAR_DIR / f"{cell}_{cond}_checks_{base}.json"
     key = _key(cell) + "-" + hashlib.sha256(
         json.dumps(constraints.criterion(), sort_keys=True).encode()).hexdigest()[:8]
-    d = _cached(path, key, force)
-    if d is not None:
-        return d
-    t0 = time.monotonic()
-    d = {"key": key, "cell": cell, "cond": cond, "input": base}
-    d.update(constraints.input_checks(cell, timing.CONDITIONS[cond], base,
-                                      log=lambda s: print(s, flush=True)))
-    d["seconds"] = round(time.monotonic() - t0, 1)
-    atomic_write(path, json.dumps(d, indent=1))
-    return d
+    return _memo(CHAR_DIR / f"{cell}_{cond}_checks_{base}.json", key, force,
+                 {"cell": cell, "cond": cond, "input": base},
+                 lambda: constraints.input_checks(cell, timing.CONDITIONS[cond], base, log=_log))
 
 
 def tristate_cached(cell: str, cond: str, force: bool = False) -> dict:
     """Enable/disable (three-state) tables of a driver at one condition."""
     from ..characterisation import timing, tristate
-    path = CHAR_DIR / f"{cell}_{cond}_tristate.json"
     key = _key(cell) + f"-ts{tristate.OFF:g}-{tristate.ON:g}-{tristate.STEP:g}"
-    d = _cached(path, key, force)
-    if d is not None:
-        return d
-    t0 = time.monotonic()
-    d = {"key": key, "cell": cell, "cond": cond}
-    d.update(tristate.characterise(cell, timing.CONDITIONS[cond],
-                                   log=lambda s: print(s, flush=True)))
-    d["seconds"] = round(time.monotonic() - t0, 1)
-    atomic_write(path, json.dumps(d, indent=1))
-    return d
+    return _memo(CHAR_DIR / f"{cell}_{cond}_tristate.json", key, force,
+                 {"cell": cell, "cond": cond},
+                 lambda: tristate.characterise(cell, timing.CONDITIONS[cond], log=_log))
 
 
 def drivers(cells: list[str]) -> list[str]:
@@ -279,6 +261,7 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
             f"{c} {k}: {e}" for (c, k), e in failed.items()))
     results = {cond: {c: characterise_cached(c, cond) for c in cells} for cond in CONDS}
     checks = {cond: {c: cell_checks(c, cond) for c in cells} for cond in CONDS}
+    tristates = {cond: {c: tristate_cached(c, cond) for c in drivers(cells)} for cond in CONDS}
     ds_jobs = [("ds", c, k, (results[k if k in CONDS else "typ"][c]["swing"], force))
                for c in cells for k in datasheet.DS_CONDS]
     ds_jobs += [("standby", c, k, force) for c in passive if simulated(c)
@@ -296,14 +279,14 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
     for c in cells:
         ds = {k: bench_cached(c, k, 0.0) for k in datasheet.DS_CONDS}
         res = {k: results[k][c] for k in CONDS}
+        ts = {k: tristates[k][c] for k in CONDS} if c in tristates["typ"] else None
         texts[DS_DIR / f"{c}.md"] = datasheet.markdown(
-            c, res, ds, areas[c], helpers, {k: checks[k][c] for k in CONDS},
-            {k: tristate_cached(c, k) for k in CONDS} if c in drivers(cells) else None)
+            c, res, ds, areas[c], helpers, {k: checks[k][c] for k in CONDS}, ts)
         for k in CONDS:
             # supply current: the larger of the VCC- and VSS-pin currents (a driver's tail
             # current enters through the line, from the termination)
             extras[k][c] = {"pd_cap_pf": ds[k]["pd_cap_pf"], "checks": checks[k][c],
-                            "tristate": tristate_cached(c, k) if c in drivers(cells) else None,
+                            "tristate": ts[k] if ts else None,
                             "standby": max(ds[k]["standby"], ds[k]["standby_vss"]) * VCC,
                             "active": max(ds[k]["active_icc"], ds[k]["active_tail"]) * VCC}
     for c in passive:

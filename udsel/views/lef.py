@@ -63,10 +63,10 @@ def macro_text(ly: db.Layout, cell: db.Cell) -> str:
             prev = pins.get(t.string)
             reg = hit if prev is None else prev[1] + hit
             pins[t.string] = (lay, reg)
-    lines = [f"MACRO {cell.name}", f"  CLASS {macro_class(cell.name)} ;", "  ORIGIN 0 0 ;", "  FOREIGN "
+    cls = macro_class(cell.name)
+    lines = [f"MACRO {cell.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", "  FOREIGN "
              f"{cell.name} 0 0 ;", f"  SIZE {_f(W)} BY {_f(H)} ;",
-             f"  SYMMETRY {'X Y' if macro_class(cell.name) == 'CORE SPACER' else 'X'} ;",
-             "  SITE UdselSite ;"]
+             f"  SYMMETRY {'X Y' if cls == 'CORE SPACER' else 'X'} ;", "  SITE UdselSite ;"]
     for name in sorted(pins):
         lay, reg = pins[name]
         use = {"VCC": "POWER", "VSS": "GROUND"}.get(name, "SIGNAL")

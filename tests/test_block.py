@@ -86,35 +86,17 @@ def test_substrate_view_only_drops_a_vss_tie():
     assert block.substrate_view(".SUBCKT a Z VSS\nR1 Z VSS rppd w=1u l=1u\n.ENDS a\n") is None
 
 
-def test_coarse_obs_keeps_pins_and_size():
-    macro = textwrap.dedent("""\
-        MACRO m
-          SIZE 20.000 BY 7.560 ;
-          PIN VB
-            USE SIGNAL ;
-            PORT
-              LAYER Metal3 ;
-                RECT 0.000 0.530 20.000 0.730 ;
-            END
-          END VB
-          OBS
-            LAYER Metal1 ;
-              RECT 1.000 1.000 2.000 2.000 ;
-            LAYER Metal2 ;
-              RECT 1.000 0.100 2.000 7.400 ;
-              RECT 5.000 1.000 6.000 2.000 ;
-            LAYER Metal3 ;
-              RECT 3.000 2.210 9.000 2.410 ;
-          END
-        END m
-        """)
-    out = block.coarse_obs(macro)
-    assert "SIZE 20.000 BY 7.560" in out
-    assert "RECT 8.800 0.530 11.200 0.730" in out          # pin window at the centre
-    assert "RECT 0.000 0.530 8.800 0.730" in out           # the rest of the trunk is OBS
-    assert "RECT 0.000 0.700 20.000 7.160" in out          # Metal1 between the rails
-    assert "RECT 1.000 0.100 6.000 7.400" in out           # Metal2 bounding box
-    assert "RECT 3.000 2.210 9.000 2.410" in out           # Metal3 OBS exact
+def test_stale_shipped_lef_is_refused(built_library, tmp_path):
+    """The block reads lef/udsel.lef unchanged, after checking it is the abstract of the GDS it
+    merges; a copy with one pin rectangle moved is refused, naming the cell."""
+    from udsel.flow.build import GDS_DIR, LEF_PATH
+    block.check_shipped_lef(["udsel_mux2_x1", "udsel_tap"], GDS_DIR)
+    text = LEF_PATH.read_text()
+    m = re.search(r"(MACRO udsel_mux2_x1\n(?:.*\n)*?\s+PIN D0_P\n(?:.*\n)*?\s+RECT )([0-9.]+)", text)
+    bad = tmp_path / "udsel.lef"
+    bad.write_text(text[: m.start(2)] + f"{float(m.group(2)) + 0.48:.3f}" + text[m.end(2):])
+    with pytest.raises(block.BlockError, match="udsel_mux2_x1"):
+        block.check_shipped_lef(["udsel_mux2_x1", "udsel_tap"], GDS_DIR, bad)
 
 
 # ---------------------------------------------------------------- the flow (one run)
@@ -139,9 +121,25 @@ def test_fillers_close_the_gaps(summary):
     log = (block.OUT / "openroad.log").read_text()
     m = re.search(r"^FILLERS (\d+) placed", log, re.M)
     assert m and int(m.group(1)) == len(placed) > 0, (m and m.group(0), len(placed))
-    lef = (block.OUT / "udsel.lef").read_text()
+    from udsel.flow.build import LEF_PATH
+    lef = LEF_PATH.read_text()
     for f in block.fillers():
         assert re.search(rf"MACRO {f}\n  CLASS CORE SPACER ;", lef), f
+
+
+def test_block_reads_the_shipped_lef(summary):
+    """OpenROAD and the merge read lef/udsel.lef as committed (its hash in the summary), and
+    pin access and detailed routing times are stated in the log."""
+    import hashlib
+    from udsel.flow.build import LEF_PATH
+    assert summary["lef"]["path"] == "lef/udsel.lef"
+    assert summary["lef"]["sha256"] == hashlib.sha256(LEF_PATH.read_bytes()).hexdigest()
+    log = (block.OUT / "openroad.log").read_text()
+    m = re.search(r"^CELL_LEF (\S+)$", log, re.M)
+    assert m and Path(m.group(1)).resolve() == LEF_PATH.resolve(), m and m.group(0)
+    fp = summary["floorplan"]
+    assert fp["pin_access_s"] >= 0 and fp["detailed_route_s"] > 0, fp
+    print(f"pin access {fp['pin_access_s']:.0f} s, detailed routing {fp['detailed_route_s']:.1f} s")
 
 
 def test_routing_stays_on_metal2_to_metal5(summary):

@@ -74,3 +74,63 @@ def test_every_cell_has_its_pins(built):
 
         for p in load_spec(cell).ports:
             assert (cell, p) in pins, f"{cell}: pin {p} missing from the LEF"
+
+
+def lef_shapes(text: str) -> dict[str, dict[str, list[tuple[float, ...]]]]:
+    """macro -> layer -> every PIN and OBS rectangle on it."""
+    out: dict = {}
+    macro = layer = None
+    for line in text.splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            macro = t[1]
+            out[macro] = {}
+        elif t[0] == "LAYER" and macro:
+            layer = t[1]
+        elif t[0] == "RECT" and macro:
+            out[macro].setdefault(layer, []).append(tuple(map(float, t[1:5])))
+        elif t[0] == "END" and len(t) > 1 and t[1] == macro:
+            macro = None
+    return out
+
+
+def metal_not_covered(lef_text: str) -> list[str]:
+    """Metal1..Metal3 of each built cell that no PIN or OBS rectangle of its macro covers
+    (a router would not see it)."""
+    bad = []
+    for macro, layers in lef_shapes(lef_text).items():
+        ly = db.Layout()
+        ly.read(str(GDS_DIR / f"{macro}.gds"))
+        c = ly.cell(macro)
+        for lay in ("Metal1", "Metal2", "Metal3"):
+            metal = db.Region(c.begin_shapes_rec(ly.layer(*L(lay))))
+            cover = db.Region()
+            for r in layers.get(lay, []):
+                cover.insert(db.DBox(*r).to_itype(ly.dbu))
+            left = metal - cover
+            if not left.is_empty():
+                bad.append(f"{macro} {lay}: {left.bbox().to_dtype(ly.dbu)}")
+    return bad
+
+
+def test_abstract_covers_all_metal_with_few_rectangles(built):
+    """The shipped abstract: one Metal1 and one Metal2 OBS rectangle per cell, every signal pin
+    at most PIN_WINDOW long, and every Metal1..Metal3 shape of the GDS under a PIN or OBS
+    rectangle; a copy without one Metal3 OBS rectangle is caught."""
+    from udsel.views.lef import PIN_WINDOW
+    text = LEF_PATH.read_text()
+    assert metal_not_covered(text) == []
+    for macro, body in re.findall(r"^MACRO (\w+)\n(.*?)^END \1$", text, re.S | re.M):
+        obs = body[body.index("  OBS"):]
+        for lay in ("Metal1", "Metal2"):
+            part = re.search(rf"LAYER {lay} ;\n((?:\s+RECT .*\n)*)", obs)
+            assert part is None or part.group(1).count("RECT") == 1, (macro, lay)
+        for (m, pin), rects in parse_pins(text).items():
+            if m == macro and pin not in ("VCC", "VSS"):
+                assert all(r[3] - r[1] <= PIN_WINDOW + 1e-6 for r in rects), (macro, pin)
+    assert text.count("RECT") < 1000, text.count("RECT")
+    m = re.search(r"(MACRO udsel_mux2_x1\n(?:.*\n)*?  OBS\n(?:.*\n)*?    LAYER Metal3 ;\n)(\s+RECT .*\n)", text)
+    damaged = text[: m.start(2)] + text[m.end(2):]
+    assert metal_not_covered(damaged) != []

@@ -4,7 +4,7 @@
 #
 # Environment:
 #   TECH_LEF   the kit's tech LEF ($FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_tech.lef)
-#   CELL_LEF   the Udsel LEF written from the built cells (SITE UdselSite, CLASS CORE macros)
+#   CELL_LEF   the library LEF as shipped, lef/udsel.lef (SITE UdselSite, CLASS CORE macros)
 #   VERILOG    the block's structural netlist;  TOP  its module name
 #   OUT_DIR    where DEF, ODB and reports go
 #   UTIL       target row utilisation (default 0.45: the cells are large, routing is over them)
@@ -59,6 +59,7 @@ set_thread_count $threads
 stage read
 read_lef $tech_lef
 read_lef $cell_lef
+puts "CELL_LEF $cell_lef"
 read_verilog $verilog
 link_design $top
 
@@ -268,7 +269,8 @@ set_global_routing_layer_adjustment Metal2 0.5
 set_global_routing_layer_adjustment Metal3 0.3
 set_global_routing_layer_adjustment Metal4-Metal5 0.1
 global_route -congestion_iterations 50 -verbose
-detailed_route -output_drc $out/route_drc.rpt -verbose [env_or DRT_VERBOSE 0]
+stage detailed_route
+detailed_route -output_drc $out/route_drc.rpt -verbose [env_or DRT_VERBOSE 1]
 set drv [detailed_route_num_drvs]
 puts "ROUTE_DRVS $drv"
 

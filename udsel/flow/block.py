@@ -1,8 +1,9 @@
-"""The udsel_demo block: cells -> LEF -> OpenROAD (flow/block/flow.tcl) -> merged GDS -> DRC, LVS, STA.
+"""The udsel_demo block: cells -> lef/udsel.lef -> OpenROAD (flow/block/flow.tcl) -> merged GDS -> DRC, LVS, STA.
 
 The cell list comes from one place, the block's structural Verilog (flow/block/udsel_demo.v):
 every module instantiated there is built (if its GDS is missing or older than its netlist),
-abstracted into the block's LEF, merged into the GDS and included in the LVS reference netlist.
+checked against the library's LEF as shipped (lef/udsel.lef, which OpenROAD then reads
+unchanged), merged into the GDS and included in the LVS reference netlist.
 
     python -m udsel.flow.block [--jobs N] [--rebuild] [--skip-drc] [--skip-lvs]
 
@@ -11,6 +12,7 @@ Every stage prints its wall time; the summary is written to build/block/summary.
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -22,7 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
 
-from .build import BUILD, GDS_DIR, ROOT
+from .build import BUILD, GDS_DIR, LEF_PATH, ROOT
 
 FLOW_DIR = ROOT / "flow" / "block"
 VERILOG = FLOW_DIR / "udsel_demo.v"
@@ -333,76 +335,6 @@ def min_area_patches(ly, topc, log=print) -> dict[str, int]:
 
 
 # ----------------------------------------------------------------------------- LEF
-COARSE_OBS = ("Metal1", "Metal2")
-PIN_WINDOW = 2.4  # um of each Metal3 signal pin offered to the router (5 Metal4 tracks)
-
-
-def coarse_obs(macro: str) -> str:
-    """The block's view of a macro: Metal1/Metal2 OBS as one rectangle each, Metal3 OBS exact.
-
-    The library LEF lists every Metal1/Metal2 shape (thousands of trapezoid pieces per cell);
-    TritonRoute's pin-access search checks each candidate against all of them and takes tens of
-    minutes. The block routes over the cells on Metal3..Metal5 only, so covering the cell's
-    Metal1 between the rails (y 0.70..7.16) and the bounding box of its Metal2 loses nothing:
-    pins are reached on Metal3 (Via3 from Metal4). Long Metal3 pins (PD and VB run 60..180 um)
-    gave hundreds of access points each, so only a PIN_WINDOW piece at the pin's centre stays
-    PIN and the rest of the trunk is Metal3 OBS: the metal is the same, the router cannot cross
-    it, and it reaches the pin where it is offered. SITE, SIZE and pin names are unchanged.
-    """
-    lines = macro.splitlines()
-    try:
-        i0 = lines.index("  OBS")
-    except ValueError:
-        return macro
-    i1 = lines.index("  END", i0)
-    layers: dict[str, list[tuple[float, ...]]] = {}
-    cur = None
-    for ln in lines[i0 + 1:i1]:
-        s = ln.split()
-        if s[0] == "LAYER":
-            cur = s[1]
-            layers.setdefault(cur, [])
-        elif s[0] == "RECT":
-            layers[cur].append(tuple(float(v) for v in s[1:5]))
-    # signal pins: keep a PIN_WINDOW um piece around the centre, the rest becomes Metal3 OBS
-    pin_obs: list[tuple[float, ...]] = []
-    new_lines = []
-    in_signal = False
-    for ln in lines[:i0]:
-        s = ln.split()
-        if s[:1] == ["USE"]:
-            in_signal = s[1] == "SIGNAL"
-        if in_signal and s[:1] == ["RECT"]:
-            x0, y0, x1, y1 = (float(v) for v in s[1:5])
-            if x1 - x0 > PIN_WINDOW + 0.01:
-                xc = round((x0 + x1) / 2 / 0.005) * 0.005
-                a, b = xc - PIN_WINDOW / 2, xc + PIN_WINDOW / 2
-                pin_obs += [(x0, y0, a, y1), (b, y0, x1, y1)]
-                ln = ln[: ln.index("RECT")] + "RECT " + " ".join(f"{v:.3f}" for v in (a, y0, b, y1)) + " ;"
-        new_lines.append(ln)
-    lines = new_lines + lines[i0:]
-    if pin_obs:
-        layers.setdefault("Metal3", []).extend(pin_obs)
-    size = next(ln for ln in lines if ln.strip().startswith("SIZE")).split()
-    w, h = float(size[1]), float(size[3])
-    out = ["  OBS"]
-    for lay, rects in layers.items():
-        if not rects:
-            continue
-        out.append(f"    LAYER {lay} ;")
-        if lay == "Metal1":
-            from ..technology.template import template
-            t = template()
-            rects = [(0.0, t.vss_rail[1], w, t.vcc_rail[0])]
-        elif lay in COARSE_OBS:
-            rects = [(min(r[0] for r in rects), min(r[1] for r in rects),
-                      max(r[2] for r in rects), max(r[3] for r in rects))]
-        for r in rects:
-            out.append("      RECT " + " ".join(f"{v:.3f}" for v in r) + " ;")
-    out.append("  END")
-    return "\n".join(lines[:i0] + out + lines[i1 + 1:]) + ("\n" if macro.endswith("\n") else "")
-
-
 def fillers() -> list[str]:
     """The library's fillers (records with layout "fill"), widest first for the flow."""
     from ..cells import record
@@ -410,22 +342,27 @@ def fillers() -> list[str]:
     return sorted(fill, key=lambda c: -record.load(c).sites)
 
 
-def write_block_lef(cells: list[str], gds_dir: Path, path: Path) -> None:
-    """LEF of the block's cells, from their GDS (same writer as lef/udsel.lef), OBS coarsened."""
+def check_shipped_lef(cells: list[str], gds_dir: Path, lef: Path = LEF_PATH) -> None:
+    """The block reads lef/udsel.lef as shipped; it must be the abstract of the GDS the block
+    merges: each used macro is rewritten from ``gds_dir`` and compared with the shipped one."""
     import klayout.db as db
 
-    from ..views.lef import library_lef, macro_text
-    from .build import atomic_write
-
-    macros = []
+    from ..views.lef import macro_text
+    if not lef.exists():
+        raise BlockError(f"{lef}: missing; run `udsel build --all --views`")
+    text = lef.read_text()
+    stale = []
     for n in sorted(cells):
         ly = db.Layout()
         ly.read(str(gds_dir / f"{n}.gds"))
         c = ly.cell(n)
         if c is None:
             raise BlockError(f"{gds_dir / (n + '.gds')}: no cell {n}")
-        macros.append(coarse_obs(macro_text(ly, c)))
-    atomic_write(path, library_lef(macros))
+        if macro_text(ly, c) not in text:
+            stale.append(n)
+    if stale:
+        raise BlockError(f"{lef}: the macros of {', '.join(stale)} differ from the built cells; "
+                         "run `udsel build --all --views`")
 
 
 # ----------------------------------------------------------------------------- driver
@@ -489,7 +426,7 @@ def ensure_cells(cells: list[str], jobs: int, rebuild: bool, log=print) -> dict[
 def run_openroad(out: Path, threads: int, util: float, log=print) -> dict:
     env = dict(os.environ, PDK="ihp-sg13g2", FLOW_HOME=str(flow_home()),
                TECH_LEF=str(platform_dir() / "lef" / "sg13g2_tech.lef"),
-               CELL_LEF=str(out / "udsel.lef"), VERILOG=str(VERILOG), TOP=TOP,
+               CELL_LEF=str(LEF_PATH), VERILOG=str(VERILOG), TOP=TOP,
                OUT_DIR=str(out / "or"), UTIL=str(util), THREADS=str(threads),
                FILL_CELLS=" ".join(fillers()))
     logf = out / "openroad.log"
@@ -504,9 +441,24 @@ def run_openroad(out: Path, threads: int, util: float, log=print) -> dict:
         tail = "\n".join(text.splitlines()[-15:])
         raise BlockError(f"openroad failed (exit {p.returncode}); see {logf}\n{tail}")
     fp = json.loads((out / "or" / "floorplan.json").read_text())
+    fp.update(route_times(text))
     if fp["route_drvs"] != 0:
         raise BlockError(f"detailed routing left {fp['route_drvs']} violations; see {out / 'or' / 'route_drc.rpt'}")
     return fp
+
+
+def route_times(log_text: str) -> dict[str, float]:
+    """Pin access (TritonRoute's elapsed time after "Complete pin access") and the whole
+    detailed routing (the flow's STAGE line), seconds, from openroad.log."""
+    out = {}
+    m = re.search(r"Complete pin access\.\n.*?elapsed time = (\d+):(\d+):(\d+)", log_text)
+    if m:
+        h, mi, se = map(int, m.groups())
+        out["pin_access_s"] = float(h * 3600 + mi * 60 + se)
+    m = re.search(r"^STAGE detailed_route ([\d.]+) s$", log_text, re.M)
+    if m:
+        out["detailed_route_s"] = float(m.group(1))
+    return out
 
 
 def run_sta(out: Path, log=print) -> dict | None:
@@ -570,12 +522,14 @@ def run_block(*, jobs: int = 2, rebuild: bool = False, drc: bool = True, lvs: bo
         snap.mkdir(parents=True, exist_ok=True)
         for c in cells:
             shutil.copy2(GDS_DIR / f"{c}.gds", snap / f"{c}.gds")
-        write_block_lef(cells, snap, OUT / "udsel.lef")
+        check_shipped_lef(cells, snap)
+        summary["lef"] = {"path": str(LEF_PATH.relative_to(ROOT)),
+                          "sha256": hashlib.sha256(LEF_PATH.read_bytes()).hexdigest()}
     with stage("openroad"):
         summary["floorplan"] = run_openroad(OUT, jobs, util, log)
     with stage("merge"):
         m = merge_gds(OUT / "or" / f"{TOP}.def",
-                      [platform_dir() / "lef" / "sg13g2_tech.lef", OUT / "udsel.lef"],
+                      [platform_dir() / "lef" / "sg13g2_tech.lef", LEF_PATH],
                       cells, snap, OUT / f"{TOP}.gds", platform_dir() / "sg13g2.map", log=log)
         log(f"    {OUT / (TOP + '.gds')}: {m['cells']} cells")
     ref = write_reference_cdl(mod, OUT / f"{TOP}_ref.cdl")

@@ -1,8 +1,14 @@
 """LEF abstract of the library, written from the built GDS so that pins sit on their shapes.
 
-Signal pins are the Metal3 trunks carrying Metal3.pin; supplies are the Metal1 rails. Everything
-else on Metal1..Metal3 becomes OBS. Numbers are printed with fixed precision and cells sorted,
-so regenerating gives the same bytes.
+Signal pins are the Metal3 trunks carrying Metal3.pin; supplies are the Metal1 rails. The rest
+of Metal1..Metal3 is OBS, drawn as a router needs it, not shape by shape: a LEF listing every
+Metal1/Metal2 piece (3553 rectangles for 23 cells) kept TritonRoute's pin access over 15 minutes
+in the demonstrator (measured, killed), while the router only uses Metal3 and up over a cell.
+So Metal1 between the rails and the bounding box of the Metal2 are one OBS rectangle each, the
+Metal3 OBS is exact, and a long Metal3 signal pin (PD and VB run the whole cell) is offered as a
+PIN_WINDOW piece at its centre, the rest of its trunk Metal3 OBS (the same metal; the router
+reaches the pin where it is offered). Numbers are printed with fixed precision and cells
+sorted, so regenerating gives the same bytes.
 """
 from __future__ import annotations
 
@@ -12,6 +18,8 @@ from ..technology.layers import L
 from ..technology.template import HEIGHT, SITE_W
 
 ROUTE_LAYERS = ("Metal1", "Metal2", "Metal3")
+PIN_WINDOW = 2.4  # um of each Metal3 signal pin offered to a router (5 Metal4 tracks)
+GRID = 0.005
 
 
 def _f(v: float) -> str:
@@ -67,6 +75,7 @@ def macro_text(ly: db.Layout, cell: db.Cell) -> str:
     lines = [f"MACRO {cell.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", "  FOREIGN "
              f"{cell.name} 0 0 ;", f"  SIZE {_f(W)} BY {_f(H)} ;",
              f"  SYMMETRY {'X Y' if cls == 'CORE SPACER' else 'X'} ;", "  SITE UdselSite ;"]
+    pin_rest: list[tuple[float, ...]] = []          # Metal3 of a pin outside its window
     for name in sorted(pins):
         lay, reg = pins[name]
         use = {"VCC": "POWER", "VSS": "GROUND"}.get(name, "SIGNAL")
@@ -76,6 +85,12 @@ def macro_text(ly: db.Layout, cell: db.Cell) -> str:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {lay} ;"]
         for r in _rects(reg, dbu):
+            if use == "SIGNAL":
+                r, rest = pin_window(r)
+                if rest and lay != "Metal3":
+                    raise ValueError(f"{cell.name}: pin {name} on {lay} is longer than "
+                                     f"{PIN_WINDOW} um; only Metal3 pins are windowed")
+                pin_rest += rest
             lines.append("        RECT " + " ".join(_f(v) for v in r) + " ;")
         lines += ["    END", f"  END {name}"]
     lines.append("  OBS")
@@ -84,13 +99,39 @@ def macro_text(ly: db.Layout, cell: db.Cell) -> str:
         for _, (pl, preg) in pins.items():
             if pl == lay:
                 reg -= preg
-        rects = _rects(reg, dbu)
-        if rects:
-            lines.append(f"    LAYER {lay} ;")
-            for r in rects:
-                lines.append("      RECT " + " ".join(_f(v) for v in r) + " ;")
+        rects = _rects(reg, dbu) + (pin_rest if lay == "Metal3" else [])
+        if not rects:
+            continue
+        if lay == "Metal1":
+            from ..technology.template import template
+            t = template()
+            band = (0.0, t.vss_rail[1], W, t.vcc_rail[0])
+            out = [r for r in rects if r[1] < band[1] - 1e-9 or r[3] > band[3] + 1e-9]
+            if out:
+                raise ValueError(f"{cell.name}: Metal1 {out[0]} outside the band between the "
+                                 f"rails (y {band[1]} .. {band[3]}), which its OBS covers")
+            rects = [band]
+        elif lay == "Metal2":
+            rects = [(min(r[0] for r in rects), min(r[1] for r in rects),
+                      max(r[2] for r in rects), max(r[3] for r in rects))]
+        else:
+            rects = sorted(rects)
+        lines.append(f"    LAYER {lay} ;")
+        for r in rects:
+            lines.append("      RECT " + " ".join(_f(v) for v in r) + " ;")
     lines += ["  END", f"END {cell.name}", ""]
     return "\n".join(lines)
+
+
+def pin_window(r: tuple[float, ...]) -> tuple[tuple[float, ...], list[tuple[float, ...]]]:
+    """A horizontal pin rectangle longer than PIN_WINDOW: its PIN_WINDOW piece at the centre
+    (on the 5 nm grid) and the two pieces beside it; shorter ones unchanged."""
+    x0, y0, x1, y1 = r
+    if x1 - x0 <= PIN_WINDOW + 0.01:
+        return r, []
+    xc = round((x0 + x1) / 2 / GRID) * GRID
+    a, b = round(xc - PIN_WINDOW / 2, 3), round(xc + PIN_WINDOW / 2, 3)
+    return (a, y0, b, y1), [(x0, y0, a, y1), (b, y0, x1, y1)]
 
 
 def library_lef(macros: list[str]) -> str:

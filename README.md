@@ -95,7 +95,9 @@ declared pairs and matched groups (two by two: R1/R2, R3/R4) are mirror images i
 demonstrator's flow places the fillers in the rows' gaps (tests/test_block.py).
 A cell's layout does not depend on what else was built in the same process (fresh z3 context per
 route; a test builds one cell twice around another), and GDS carry no timestamps, so
-`lef/udsel.lef` regenerates to the same bytes. Solver times: docs/solver_cost.md.
+`lef/udsel.lef` regenerates to the same bytes; it is a router's abstract (pins, one Metal1 and
+one Metal2 OBS rectangle per cell, Metal3 exact; every shape of the GDS covered) that the
+demonstrator's OpenROAD run reads as shipped (docs/block.md). Solver times: docs/solver_cost.md.
 
 What `make test` proves, beyond DRC/LVS per cell: extraction (klayout-pex 2.5D CC) keeps the
 devices and adds parasitics, and every difference kpex's own LVS step reports comes from the MOS

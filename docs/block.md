@@ -55,7 +55,7 @@ edge) and VCC, VSS (Metal2 strap pins).
 
 | item | value |
 |---|---|
-| tech | the kit's `sg13g2_tech.lef` (ORFS platform copy) + the block LEF written from `build/gds` |
+| tech | the kit's `sg13g2_tech.lef` (ORFS platform copy) + the library's `lef/udsel.lef` as shipped (checked against the built GDS first) |
 | rows | **UdselSite only** (0.48 x 7.56 um); the kit's CoreSite LEF is never read. 10 rows, alternating R0/MX so VSS and VCC rails are shared; the flow stops if any master is not 7.56 um on UdselSite |
 | core / die | 505.92 x 75.60 um core at (4.80, 7.56); die 515.52 x 90.72 um; row utilisation 0.457 (UTIL 0.45 asked; 2234.40 um of cells in 10 rows plus the VBR padding) |
 | fillers | the library's udsel_fill8/4/2/1 (CLASS CORE SPACER) in every gap after detailed placement (`filler_placement`, FILL_CELLS from block.py; measured: 756 placed, FILLERS line in openroad.log); the merged GDS with them: DRC 0, LVS match |
@@ -67,13 +67,17 @@ edge) and VCC, VSS (Metal2 strap pins).
 | VB, VBR | two bias nets, each with one source; cells of VBR padded one site each side, no abutment across nets (checked); the router joins each net (LVS confirms two nets) |
 | parasitics | OpenRCX with the platform's `IHP_rcx_patterns.rules` -> SPEF for STA |
 
-Block LEF (`build/block/udsel.lef`, written by `udsel.flow.block.write_block_lef` with the
-library's LEF writer): the library LEF lists every Metal1/Metal2 piece of a cell (thousands of
-trapezoids), and TritonRoute's pin-access search took over 15 minutes on it (killed). The block
-LEF covers Metal1 between the rails and the Metal2 bounding box with one OBS rectangle each
-(routing over the cells is Metal3..Metal5 anyway), keeps Metal3 OBS exact, and offers each
-long Metal3 signal pin only as a 2.4 um window at its centre (the rest of the trunk becomes
-Metal3 OBS: same metal, the router cannot cross it). Pin access then takes 1 s.
+Cell LEF: `lef/udsel.lef`, read unchanged (`CELL_LEF` line in openroad.log, its SHA-256 in
+summary.json). Before OpenROAD runs, `check_shipped_lef` rewrites each used macro from the GDS
+the block merges and stops if the shipped one differs (a stale LEF is refused, naming the cell;
+tests/test_block.py). The library LEF is a router's abstract (udsel.views.lef): an earlier LEF
+listing every Metal1/Metal2 piece (3553 rectangles) kept TritonRoute's pin access over 15
+minutes (killed), so Metal1 between the rails and the bounding box of the Metal2 are one OBS
+rectangle each (routing over the cells is Metal3..Metal5 anyway), Metal3 OBS is exact, and each
+long Metal3 signal pin is offered as a 2.4 um window at its centre (the rest of the trunk is
+Metal3 OBS: same metal, the router cannot cross it). 580 rectangles for 23 cells; every
+Metal1..Metal3 shape of each GDS lies under one of them (tests/test_lef.py). Measured in the
+block (2026-12-16, summary.json): pin access 1 s, detailed routing 2.7 s, 0 violations.
 
 Merge (`merge_gds`, KLayout Python): DEF read with the ORFS platform's `sg13g2.map` (wires x/0,
 block pins x/2 with x/25 labels), every macro cell emptied and filled with the cell's own GDS
@@ -115,7 +119,7 @@ SIGSEGV in a worker thread inside sg13g2_maximal and gave no verdict):
 
 | stage | time |
 |---|---|
-| block LEF from 18 GDS | 0.4 s |
+| block LEF from 18 GDS (now: lef/udsel.lef checked against 23 GDS, 0.2 s) | 0.4 s |
 | OpenROAD (floorplan, place, power, route, RCX, DEF) | 4.7 s |
 | merge DEF + GDS | 0.2 s |
 | kit DRC, `--no_density`, mp=1 | 200.9 s: **0 errors** in 862 rule categories |

@@ -10,9 +10,8 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 | swing over the supply range | active swing 80 .. 130 % of the stated swing at VCC 2.25 to 2.75 V, -40 to 125 C (issue 13; docs/supply.md) | 69 to 74 % at VCC 2.25 V (lowest at slow -40 C) in every tail-biased cell: udsel_bias sets the tail current from VCC through R1, so the swing follows VCC (88 % at 2.50 V, up to 126 % at 2.75 V). Over the same range Vce stays <= 1.58 V (BVceo 1.6 V) and standby <= 17.4 nA at 125 C: met | docs/supply.md (Supply range), tests/test_supply_range.py |
 | dynamic power in Liberty | internal power of every arc (issue 13) | none in lib/; the drivers' PD enable/disable arcs (tests/test_tristate.py) and static power by PD state (leakage_power when PD / !PD, tests/test_liberty.py) are there | lib/udsel_typ.lib |
 | wire resistance | datasheets and Liberty from RC extraction (issue 13) | capacitance only (klayout-pex 2.5D CC) | udsel/extraction/pex.py |
-| in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 16 of 23 cells draw further Metal3 tracks (up to 15 distinct tracks, udsel_mux2l_x1; counted on the built GDS, 2026-12-16) | build/gds, issue 12 |
+| in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 16 of 23 cells draw further Metal3 tracks (up to 15 distinct tracks, udsel_mux2l_x1; counted on the built GDS, 2026-12-16), so lef/udsel.lef has Metal3 OBS beyond the VB track and a block router has Metal4 and up over those rows | build/gds, issue 12 |
 | layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | PRBS7, eye >= 70 %: 133.8 Gb/s pre-layout, 77.9 Gb/s extracted at typ 27 C (0.58); 108.7 / 67.0 Gb/s at slow 125 C (0.62) | docs/eye.md, tests/test_eye.py |
-| LEF as shipped in a block | OpenROAD routes with lef/udsel.lef (issue 12) | the demonstrator writes its own coarsened LEF (3553 rectangles in lef/udsel.lef) | udsel/flow/block.py |
 | kit-row abutment | Udsel rows DRC clean against sg13g2_stdcell rows, an ORFS block with the kit's cells (issue 14) | not built; the fillers exist (udsel_fill1/2/4/8, placed by the demonstrator's own flow, tests/test_block.py) | - |
 | 8:1 serialiser | CML divider, flip-flop, 1.2 V converters, udsel_ser8 block with PRBS7 proof (brief; issue 15) | not built | - |
 | MOS-only CML family at 1.2 V | mux, latch, divider, driver, bias, converters on CoreSite rows (brief; issue 16) | not built | - |

@@ -8,10 +8,10 @@
 |   Q1's base now on pin S_P, Q5's on D0_P (select/data swapped)      |   (device mismatch Q1, Q5)    |
 | udsel_mux2_x1: Via1 joining MPI2's gate Metal1 to the PD stub       | kit LVS vs netlists/*.cdl     |
 |   removed (GDS): a floating PD-driven gate                          |   (net and device mismatch)   |
-| udsel_mux2_x1: D0_P Metal2 stub (with its vias) moved to 0.16 um    | kit DRC of the cell in context|
-|   from the E0 Metal2 (M2.b = 0.21 um) (GDS)                         |   (M2.b, also M2.e)           |
-| udsel_mux2_x1: Q2 of *.pair Q1 Q2 moved 5 nm in x (GDS); DRC and    | symmetry check only           |
-|   LVS still pass on that copy                                       |   (check_symmetry)            |
+| udsel_mux2_x1: a signal's Metal2 stub (with its vias) moved to      | kit DRC of the cell in context|
+|   0.16 um from another net's Metal2 beside it (M2.b = 0.21 um) (GDS)|   (M2.b)                      |
+| udsel_mux2_x1: the outermost pair half moved 5 nm outwards (GDS);   | symmetry check only           |
+|   DRC and LVS still pass on that copy                               |   (check_symmetry)            |
 
 The undamaged cells are LVS clean (tests/test_cells.py::test_lvs, not repeated here). Faults planted
 elsewhere: floating PD gate in the netlist, pin order, tail base only pulled low, cut tail
@@ -221,35 +221,58 @@ def test_lvs_catches_floating_pd_gate_in_layout(built_library, tmp_path):
     assert [ref for _, ref in devs] == ["PI2"], devs                           # MPI2
 
 
+def _beside(stub: db.Polygon, others: db.Region, near_nm: int) -> int | None:
+    """Signed x distance (nm) from a Metal2 shape to the nearest Metal2 of another net beside it
+    (overlapping it in y) within near_nm: + to the right, - to the left; None if there is none."""
+    b = stub.bbox()
+    near = others.interacting(db.Region(b.enlarged(near_nm, 0)))
+    cand = [p.bbox().left - b.right for p in near.each() if p.bbox().left >= b.right]
+    cand += [-(b.left - p.bbox().right) for p in near.each() if p.bbox().right <= b.left]
+    cand = [c for c in cand if abs(c) <= near_nm]
+    return min(cand, key=abs) if cand else None
+
+
 def test_drc_catches_metal2_spacing_in_layout(built_library, tmp_path):
     """Fault: a Metal2 spacing violation in the layout of udsel_mux2_x1. Shape: the Metal2 stub
-    of D0_P (Q1's base, with its Via1 and Via2 so that nothing else changes) moved in x towards
-    the Metal2 of E0 (Q1/Q2 emitters) until they are M2.b - 0.05 um apart. Check: the kit DRC of
-    the cell in its context (udsel.flow.checks.context_gds) reports M2.b (measured: 4 M2.b items
-    and 2 M2.e, the spacing to a Metal2 wider than 0.39 um, 0.24 um: E0 is such a line). The same
-    context of the built cell is DRC clean (tests/test_cells.py::test_drc)."""
+    of a signal net (the first of D0_P, D0_N, D1_P ... whose stub has a Metal2 of another net
+    beside it within 1 um; its Via1 and Via2 move with it, so nothing else changes) moved in x
+    towards that neighbour until they are M2.b - 0.05 um apart. Check: the kit DRC of the cell
+    in its context (udsel.flow.checks.context_gds) reports M2.b. The same context of the built
+    cell is DRC clean (tests/test_cells.py::test_drc)."""
     rule = round(load_rules()["Mn.b"] * 1000)              # M2.b = Mn.b, in nm
     target = rule - 50
+    near_nm = 1000
     ly, top = _load()
     l2n, lay, circ = _nets(ly, top)
-    [stub] = list(_shapes(l2n, lay, circ, "D0_P", "Metal2").each())
-    others = db.Region()
-    for n in circ.each_net():
-        if n.expanded_name() != "D0_P":
-            others += l2n.shapes_of_net(n, lay["Metal2"], True)
+
+    def others_of(net: str) -> db.Region:
+        out = db.Region()
+        for n in circ.each_net():
+            if n.expanded_name() != net:
+                out += l2n.shapes_of_net(n, lay["Metal2"], True)
+        return out
+
+    pick = None
+    for net in ("D0_P", "D0_N", "D1_P", "D1_N", "S_P", "S_N", "Z_P", "Z_N"):
+        shapes = list(_shapes(l2n, lay, circ, net, "Metal2").each())
+        if len(shapes) != 1:
+            continue
+        d = _beside(shapes[0], others_of(net), near_nm)
+        if d is not None and abs(d) >= rule:
+            pick = (net, shapes[0], d)
+            break
+    assert pick, "no signal stub of udsel_mux2_x1 has another net's Metal2 beside it"
+    net, stub, d = pick
+    others = others_of(net)
 
     def gap() -> int:
-        """Distance of D0_P's Metal2 to the nearest Metal2 of another net, in nm."""
-        s = _shapes(l2n, lay, circ, "D0_P", "Metal2")
-        return min(ep.distance() for ep in s.separation_check(others, rule + 100).each())
+        """Distance of the net's Metal2 to the nearest Metal2 of another net, in nm."""
+        s = _shapes(l2n, lay, circ, net, "Metal2")
+        return min(ep.distance() for ep in s.separation_check(others, near_nm).each())
 
     before = gap()
     assert before >= rule
-    # the neighbour: nearest other-net Metal2 to the right (E0), its left edge
-    near = others.interacting(db.Region(stub.bbox().enlarged(rule + 100, 0)))
-    right = min(p.bbox().left for p in near.each() if p.bbox().left >= stub.bbox().right)
-    dx = right - stub.bbox().right - target
-    assert dx > 0
+    dx = d - target if d > 0 else d + target
     moved = 0
     for name in ("Metal2", "Via1", "Via2"):
         li = ly.layer(*L(name))
@@ -258,27 +281,35 @@ def test_drc_catches_metal2_spacing_in_layout(built_library, tmp_path):
             if hit:
                 s.transform(db.Trans(dx, 0))
                 moved += 1
-    assert moved == 3                                      # the stub and its two vias
-    # the damage is real: D0_P is still one net from Q1's base to its pin, now target from E0
+    assert moved == 3, moved                               # the stub and its two vias
+    # the damage is real: the net is still one net from its device to its pin, now target away
     l2n, lay, circ = _nets(ly, top)
-    assert _shapes(l2n, lay, circ, "D0_P", "Metal2").count() == 1
-    assert gap() == target < rule, (before, gap())
+    assert _shapes(l2n, lay, circ, net, "Metal2").count() == 1
+    assert gap() == target < rule, (net, before, gap())
     bad = tmp_path / f"{MUX}.gds"
     ly.write(str(bad))
-    r = _context_drc(bad, tmp_path / "drc", f"with the D0_P Metal2 stub {target} nm from E0")
+    r = _context_drc(bad, tmp_path / "drc", f"with the {net} Metal2 stub {target} nm from another net")
     assert r.errors.get("M2.b", 0) >= 1, r.errors
 
 
 def test_only_symmetry_catches_pair_moved_off_mirror(built_library, tmp_path):
-    """Fault: a pair no longer mirrored in the layout of udsel_mux2_x1. Shape: the instance of
-    Q2 (of *.pair Q1 Q2) moved 5 nm (one grid step) in x. Check: udsel.verification.symmetry.
-    check_symmetry reports pair Q1/Q2 (and no other pair), while the kit DRC in context and kit
-    LVS still pass on the same damaged copy: only the symmetry check catches it."""
+    """Fault: a pair no longer mirrored in the layout of udsel_mux2_x1. Shape: the pair half
+    nearest the cell's right edge moved 5 nm (one grid step) outwards, towards the cell's own
+    side ring (a half moved the other way, or an inner half, cuts or overlaps a neighbour's pSD
+    or its routing vias: measured, the DRC then reports pSD.b/pSD.l or V1.c1). Check:
+    udsel.verification.symmetry.check_symmetry reports that pair (and no other), while the kit
+    DRC in context and kit LVS still pass on the same damaged copy: only the symmetry check
+    catches it."""
     spec = load_spec(MUX)
-    assert ("Q1", "Q2") in spec.pairs
     ly, top = _load()
-    q2 = ly.cell(f"{MUX}_Q2").cell_index()
-    [inst] = [i for i in top.each_inst() if i.cell_index == q2]
+    x_of = {}
+    for i in top.each_inst():
+        name = i.cell.name.removeprefix(f"{MUX}_")
+        x_of[name] = i.bbox().right
+    a, b = max(spec.pairs, key=lambda p: max(x_of[p[0]], x_of[p[1]]))
+    half = a if x_of[a] > x_of[b] else b
+    q = ly.cell(f"{MUX}_{half}").cell_index()
+    [inst] = [i for i in top.each_inst() if i.cell_index == q]
     before = inst.trans
     inst.transform(db.Trans(5, 0))
     assert inst.trans != before and inst.trans.disp.x == before.disp.x + 5
@@ -287,10 +318,10 @@ def test_only_symmetry_catches_pair_moved_off_mirror(built_library, tmp_path):
     good = check_symmetry(str(GDS_DIR / f"{MUX}.gds"), MUX, spec.pairs, axis=spec.axis)
     assert good.ok, good.failures                          # the undamaged cell is a mirror image
     res = check_symmetry(str(bad), MUX, spec.pairs, axis=spec.axis)
-    print("symmetry of the damaged copy:\n" + "\n".join(res.failures))
+    print(f"symmetry of the damaged copy ({half} moved 5 nm):\n" + "\n".join(res.failures))
     assert not res.ok
-    assert res.failures and all("pair Q1/Q2" in f for f in res.failures), res.failures
-    d = _context_drc(bad, tmp_path / "drc", "with Q2 moved 5 nm")
+    assert res.failures and all(f"pair {a}/{b}" in f for f in res.failures), res.failures
+    d = _context_drc(bad, tmp_path / "drc", f"with {half} moved 5 nm")
     assert d.clean, d.violations
-    r, nets, devs = _lvs(bad, tmp_path / "lvs", "with Q2 moved 5 nm")
+    r, nets, devs = _lvs(bad, tmp_path / "lvs", f"with {half} moved 5 nm")
     assert r.match, r.summary

@@ -5,7 +5,10 @@
 * regenerating the files is not cheap (about 10^2 ngspice transients), so instead one arc
   per characterised cell and corner is re-simulated on the extracted netlist (middle slew
   and load) and must lie within 10 % of its table entry (cell_rise and cell_fall);
-* a Liberty copy with that delay halved fails the same check.
+* a Liberty copy with that delay halved fails the same check;
+* the same re-simulation gives the switching energy of that point, which must lie within
+  10 % of the internal_power entry (rise_power and fall_power; a copy with one doubled fails);
+  every arc has its internal_power group on the _P output, none on the _N output.
 The files are written by `udsel characterise` (udsel.flow.characterise).
 """
 import re
@@ -15,13 +18,16 @@ from pathlib import Path
 import pytest
 
 from udsel.flow.characterise import LIB_DIR
-from udsel.views.liberty import read_arc
+from udsel.views.liberty import read_arc, read_power
 
 TYP = LIB_DIR / "udsel_typ.lib"
 SLOW = LIB_DIR / "udsel_slow.lib"
 FAST = LIB_DIR / "udsel_fast.lib"
 LIBS = {"typ": TYP, "slow": SLOW, "fast": FAST}
 TOL = 0.10
+# pJ: below this an energy is compared absolutely (the trapezoid sum over a slot of a current
+# that is static to 1e-9 of itself is not resolved better than about 1e-5 pJ)
+E_FLOOR = 1e-4
 
 VERILOG = """
 module top (input d0_p, input d0_n, input d1_p, input d1_n, input s_p, input s_n,
@@ -74,15 +80,23 @@ exit
 
 
 def check_point(text: str, cell: str, measured: dict[str, float], arc_pin: str,
-                out_pin: str, i: int, j: int, tol: float = TOL) -> list[str]:
+                out_pin: str, i: int, j: int, tol: float = TOL, power: bool = False) -> list[str]:
+    """Table entries (delays; with ``power`` the internal energies) against the re-simulation."""
     fails = []
-    for table in ("cell_rise", "cell_fall"):
-        v = read_arc(text, cell, out_pin, arc_pin, table)[i][j]
+    tables, read, unit, floor = ((("rise_power", "fall_power"), read_power, "pJ", E_FLOOR) if power
+                                 else (("cell_rise", "cell_fall"), read_arc, "ns", 0.0))
+    for table in tables:
+        v = read(text, cell, out_pin, arc_pin, table)[i][j]
         m = measured[table]
-        if abs(v - m) > tol * abs(m):
-            fails.append(f"{cell} {arc_pin}->{out_pin} {table}: table {v:.5g} ns, "
-                         f"ngspice {m:.5g} ns")
+        if abs(v - m) > max(tol * abs(m), floor):
+            fails.append(f"{cell} {arc_pin}->{out_pin} {table}: table {v:.5g} {unit}, "
+                         f"ngspice {m:.5g} {unit}")
     return fails
+
+
+def check_power(text: str, cell: str, measured: dict[str, float], arc_pin: str,
+                out_pin: str, i: int, j: int) -> list[str]:
+    return check_point(text, cell, measured, arc_pin, out_pin, i, j, power=True)
 
 
 def _first_arc(cell: str):
@@ -127,27 +141,70 @@ def test_tables_match_resimulation(resimulated, cond):
     for cell, (arc, pin, out, meas) in res.items():
         print(cond, cell, pin, out, meas)
         fails += check_point(text, cell, meas, pin, out, 1, 1)
+        fails += check_power(text, cell, meas, pin, out, 1, 1)
     assert not fails, fails
+
+
+def _scaled_middle(text: str, cell: str, out: str, anchor: str, table: str, f) -> str:
+    """A copy of the Liberty text with the middle entry of the first ``table`` after ``anchor``
+    in the output pin ``out`` of ``cell`` replaced by f(entry)."""
+    start = text.index(f"cell ({cell}) {{")
+    start = text.index(f"pin ({out}) {{", start)
+    start = text.index(anchor, start)
+    start = text.index(f"{table} (", start)
+    end = text.index(");", start)
+    rows = re.findall(r'"([^"]*)"', text[start:end])
+    vals = [float(x) for x in rows[1].split(",")]
+    vals[1] = f(vals[1])
+    new_row = ", ".join(f"{v:.6g}" for v in vals)
+    return text[:start] + text[start:end].replace(f'"{rows[1]}"', f'"{new_row}"', 1) + text[end:]
+
+
+def test_doubled_energy_fails_check(resimulated):
+    text, res = resimulated["typ"]
+    cell = "udsel_mux2_x1"
+    arc, pin, out, meas = res[cell]
+    bad = _scaled_middle(text, cell, out, "internal_power () {", "rise_power",
+                         lambda v: 2 * v + (10 * E_FLOOR if abs(v) < E_FLOOR else 0))
+    assert not check_power(text, cell, meas, pin, out, 1, 1)
+    assert check_power(bad, cell, meas, pin, out, 1, 1)
+
+
+@pytest.mark.parametrize("lib", list(LIBS.values()), ids=list(LIBS))
+def test_internal_power_on_every_arc(lib):
+    """One internal_power group per arc, on the _P output, related to the _P input (CMOS:
+    the pin), a 3x3 rise and fall table each; the _N output carries none."""
+    from udsel.characterisation.timing import TIMING
+    from udsel.views.liberty import cell_groups
+    text = lib.read_text()
+    groups = cell_groups(text)
+    for cell in _cells_with_arcs(text):
+        t = TIMING[cell]
+        g = groups[cell]
+        n_part = g[g.index(f"pin ({t.out}_N) {{"):]
+        assert "internal_power" not in n_part, cell
+        for arc in t.arcs:
+            pin = arc if t.inputs[arc] == "cmos" else f"{arc}_P"
+            for table in ("rise_power", "fall_power"):
+                vals = read_power(text, cell, f"{t.out}_P", pin, table)
+                assert len(vals) == 3 and all(len(r) == 3 for r in vals), (cell, arc, table)
+    bad = text.replace("internal_power () {", "internal_powerX () {", 1)
+    with pytest.raises(KeyError):
+        for cell in _cells_with_arcs(bad):
+            t = TIMING[cell]
+            for arc in t.arcs:
+                read_power(bad, cell, f"{t.out}_P",
+                           arc if t.inputs[arc] == "cmos" else f"{arc}_P", "rise_power")
 
 
 def test_halved_delay_fails_check(resimulated):
     text, res = resimulated["typ"]
     cell = "udsel_mux2_x1"
     arc, pin, out, meas = res[cell]
-    # halve the middle cell_rise entry of that arc in a copy of the Liberty text
-    start = text.index(f"cell ({cell}) {{")
-    start = text.index(f"pin ({out}) {{", start)
-    start = text.index(f'related_pin : "{pin}";', start)
-    start = text.index("cell_rise (", start)
-    end = text.index(");", start)
-    rows = re.findall(r'"([^"]*)"', text[start:end])
-    vals = [float(x) for x in rows[1].split(",")]
-    vals[1] /= 2
-    new_row = ", ".join(f"{v:.6g}" for v in vals)
-    seg = text[start:end].replace(f'"{rows[1]}"', f'"{new_row}"', 1)
-    bad = text[:start] + seg + text[end:]
+    bad = _scaled_middle(text, cell, out, f'related_pin : "{pin}";', "cell_rise", lambda v: v / 2)
     assert bad != text
-    assert read_arc(bad, cell, out, pin, "cell_rise")[1][1] == pytest.approx(vals[1], rel=1e-5)
+    half = read_arc(text, cell, out, pin, "cell_rise")[1][1] / 2
+    assert read_arc(bad, cell, out, pin, "cell_rise")[1][1] == pytest.approx(half, rel=1e-5)
     assert not check_point(text, cell, meas, pin, out, 1, 1)
     assert check_point(bad, cell, meas, pin, out, 1, 1)
 
@@ -199,3 +256,26 @@ def test_opensta_reads_all_without_warning(tmp_path):
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "bad.tcl")],
                        capture_output=True, text=True, timeout=120)
     assert "Warning" in p.stdout + p.stderr or "Error" in p.stdout + p.stderr, p.stdout + p.stderr
+
+
+def test_group_regenerates_byte_for_byte(built_library, tmp_path, monkeypatch):
+    """One cell's group at typ, simulated afresh (every table, the static power and PD
+    capacitance from the datasheet benches) in an empty result cache, equals the committed
+    group byte for byte: the library in lib/ is what the sources and the layout make now.
+    (All cells at all corners take about two hours of ngspice, more than CI has: docs/shortfalls.md.)
+    A group with one digit changed is told apart."""
+    from udsel.flow import characterise
+    from udsel.views.liberty import cell_groups
+    monkeypatch.setattr(characterise, "CHAR_DIR", tmp_path / "char")
+    cell = "udsel_mux2_x1"
+    committed = cell_groups(TYP.read_text())[cell]
+    fresh = characterise.regenerate_group(cell, "typ")
+
+    def differences(a: str, b: str) -> list[str]:
+        out = [f"committed: {x}\nfresh:     {y}" for x, y in zip(a.splitlines(), b.splitlines())
+               if x != y]
+        return out if len(a.splitlines()) == len(b.splitlines()) else out + ["line counts differ"]
+    assert differences(committed, fresh) == [], "\n".join(differences(committed, fresh)[:10])
+    i = committed.index("cell_rise")
+    damaged = committed[:i] + committed[i:].replace("0.0", "0.1", 1)
+    assert damaged != committed and differences(damaged, fresh) != []

@@ -281,7 +281,14 @@ def simulate(t: CellTiming, cond: Condition, slew: float, load: float,
     w["_events"] = sch.events
     w["_slot"] = sch.slot
     w["_ramps"] = ramps
+    w["_supply"] = supply_vector(t)
     return w
+
+
+def supply_vector(t: CellTiming) -> str:
+    """The waveform of the pin the cell's supply current flows through: VCC, or for a driver
+    the VSS pin (its tail current enters through the line, from the termination)."""
+    return "ivss" if t.kind == "driver" else "ivcc"
 
 
 # --------------------------------------------------------------------------
@@ -313,6 +320,7 @@ class Edge:
     v_before: float
     v_after: float
     t_in: float
+    energy: float = float("nan")   # pJ drawn from the supply beyond the static current
 
 
 def measure_edges(w) -> list[Edge]:
@@ -333,8 +341,20 @@ def measure_edges(w) -> list[Edge]:
         l20, l80 = lo + 0.2 * (hi - lo), lo + 0.8 * (hi - lo)
         a = _cross(w, "dout", l20 if out_rise else l80, t0, t0 + slot, out_rise)
         b = _cross(w, "dout", l80 if out_rise else l20, t0, t0 + slot, out_rise)
-        out.append(Edge(tg.measure, in_rise, out_rise, t_out - t_in, b - a, vb, va, t_in))
+        out.append(Edge(tg.measure, in_rise, out_rise, t_out - t_in, b - a, vb, va, t_in,
+                        switching_energy(w, w.get("_supply", "ivcc"), t0 - 0.005, t_out,
+                                         t0 + slot - 0.005)))
     return out
+
+
+def switching_energy(w, vec: str, t_a: float, t_x: float, t_b: float) -> float:
+    """pJ: VCC x the charge through the supply pin over [t_a, t_b] ns beyond the static
+    current, which is the value at t_a until the output crossing t_x and the value at t_b
+    after it (a cell's static current may differ between its two states)."""
+    tt, ii = w["time"], w[vec]
+    m = (tt >= t_a * 1e-9) & (tt <= t_b * 1e-9)
+    base = np.where(tt[m] < t_x * 1e-9, _at(w, vec, t_a), _at(w, vec, t_b))
+    return float(np.trapezoid(ii[m] - base, tt[m])) * VCC * 1e12
 
 
 def input_cap(w, base: str, kind: str) -> float:
@@ -370,6 +390,8 @@ class ArcTable:
     rise_transition: list[list[float]]
     fall_transition: list[list[float]]
     edge: bool = False                  # rising_edge of the enable (latches)
+    rise_power: list[list[float]] = field(default_factory=list)   # pJ per output edge
+    fall_power: list[list[float]] = field(default_factory=list)
 
 
 @dataclass
@@ -446,7 +468,8 @@ def characterise(t: CellTiming, cond: Condition, log=print,
                              tuple(idx), tuple(loads),
                              tab(True, "delay"), tab(False, "delay"),
                              tab(True, "transition"), tab(False, "transition"),
-                             edge=arc in t.edge_arcs)
+                             edge=arc in t.edge_arcs,
+                             rise_power=tab(True, "energy"), fall_power=tab(False, "energy"))
     return CellResult(t.cell, cond.name, arcs, caps, swing, tail, icc,
                       time.monotonic() - t_start)
 
@@ -462,7 +485,9 @@ def resimulate_point(cell: str, cond_name: str, arc: str, i: int, j: int,
     w = simulate(t, cond, cml, loads[j], cmos_slew=cmos)
     edges = [e for e in measure_edges(w) if e.arc == arc]
     return {"cell_rise": max(e.delay for e in edges if e.out_rise),
-            "cell_fall": max(e.delay for e in edges if not e.out_rise)}
+            "cell_fall": max(e.delay for e in edges if not e.out_rise),
+            "rise_power": max(e.energy for e in edges if e.out_rise),
+            "fall_power": max(e.energy for e in edges if not e.out_rise)}
 
 
 # --------------------------------------------------------------------------

@@ -115,7 +115,7 @@ def characterise_cached(cell: str, cond: str, force: bool = False) -> dict:
         r = timing.characterise(timing.TIMING[cell], timing.CONDITIONS[cond], log=_log)
         return {"arcs": {k: asdict(v) for k, v in r.arcs.items()}, "pin_cap": r.pin_cap,
                 "swing": r.swing, "tail": r.tail, "icc": r.icc}
-    return _memo(CHAR_DIR / f"{cell}_{cond}.json", _key(cell), force,
+    return _memo(CHAR_DIR / f"{cell}_{cond}.json", _key(cell) + "-e1", force,
                  {"cell": cell, "cond": cond}, compute)
 
 
@@ -166,6 +166,28 @@ def tristate_cached(cell: str, cond: str, force: bool = False) -> dict:
     return _memo(CHAR_DIR / f"{cell}_{cond}_tristate.json", key, force,
                  {"cell": cell, "cond": cond},
                  lambda: tristate.characterise(cell, timing.CONDITIONS[cond], log=_log))
+
+
+def lib_extra(ds: dict, checks: dict | None, tristate: dict | None) -> dict:
+    """What a cell's Liberty group carries beside its delay tables, from its datasheet benches:
+    PD capacitance, static power by PD state (the larger of the VCC- and VSS-pin currents x
+    VCC: a driver's tail current enters through the line, from the termination), the latch
+    checks and the three-state arcs."""
+    from ..characterisation.spice import VCC
+    return {"pd_cap_pf": ds["pd_cap_pf"], "checks": checks, "tristate": tristate,
+            "standby": max(ds["standby"], ds["standby_vss"]) * VCC,
+            "active": max(ds["active_icc"], ds["active_tail"]) * VCC}
+
+
+def regenerate_group(cell: str, cond: str) -> str:
+    """The Liberty group of a cell at one condition from its cached (or, in an empty CHAR_DIR,
+    freshly simulated) results, as ``run`` writes it into lib/."""
+    from ..views import liberty
+    res = characterise_cached(cell, cond)
+    ds = bench_cached(cell, cond, res["swing"])
+    ts = tristate_cached(cell, cond) if record.load(cell).kind == "driver" else None
+    extra = lib_extra(ds, cell_checks(cell, cond), ts)
+    return "\n".join(liberty.cell_text(cell, area(cell), res, extra)) + "\n"
 
 
 def drivers(cells: list[str]) -> list[str]:
@@ -271,7 +293,6 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
         raise CharacteriseError("datasheet benches failed: " + "; ".join(
             f"{c} {k}: {e}" for (c, k), e in failed.items()))
     from ..characterisation.benches import BIAS_SOURCE, LINE_TERMINATION
-    from ..characterisation.spice import VCC
     helpers = {h: helper_source(h) for h in (BIAS_SOURCE, LINE_TERMINATION)}
     areas = {c: area(c) for c in cells + passive}
     extras: dict[str, dict[str, dict]] = {k: {} for k in CONDS}
@@ -283,12 +304,7 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
         texts[DS_DIR / f"{c}.md"] = datasheet.markdown(
             c, res, ds, areas[c], helpers, {k: checks[k][c] for k in CONDS}, ts)
         for k in CONDS:
-            # supply current: the larger of the VCC- and VSS-pin currents (a driver's tail
-            # current enters through the line, from the termination)
-            extras[k][c] = {"pd_cap_pf": ds[k]["pd_cap_pf"], "checks": checks[k][c],
-                            "tristate": ts[k] if ts else None,
-                            "standby": max(ds[k]["standby"], ds[k]["standby_vss"]) * VCC,
-                            "active": max(ds[k]["active_icc"], ds[k]["active_tail"]) * VCC}
+            extras[k][c] = lib_extra(ds[k], checks[k][c], ts[k] if ts else None)
     for c in passive:
         sb = ({k: standby_cached(c, cond)["standby"] for k, cond in datasheet.STANDBY_CONDS.items()}
               if simulated(c) else None)

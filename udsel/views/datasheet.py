@@ -93,6 +93,11 @@ def markdown(cell: str, res: dict[str, dict], ds: dict[str, dict], area: float,
         lines.append(row(f"output transition from {arc}, rise / fall", per(
             lambda c: f"{_ps(res[c]['arcs'][arc]['rise_transition'][1][1])} / "
                       f"{_ps(res[c]['arcs'][arc]['fall_transition'][1][1])} ps"), "20-80 %"))
+    for arc in t.arcs:
+        lines.append(row(f"switching energy from {arc}, rise / fall", per(
+            lambda c: f"{res[c]['arcs'][arc]['rise_power'][1][1] * 1e3:.2f} / "
+                      f"{res[c]['arcs'][arc]['fall_power'][1][1] * 1e3:.2f} fJ"),
+            "per output edge beyond the static current (Liberty internal_power)"))
     for base in typ["pin_cap"]:
         pin = base if t.inputs[base] == "cmos" else f"{base}_P / {base}_N"
         lines.append(row(f"input capacitance {pin}",

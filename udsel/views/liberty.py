@@ -79,6 +79,19 @@ def _delay_tables(tmpl: str, rise, rtr, fall, ftr, ind: str) -> list[str]:
             for ln in _table(name, tmpl, rows, ind)]
 
 
+def _ptmpl_name(slews, loads) -> str:
+    return "p_" + "_".join(f"{x:g}".replace(".", "p") for x in (*slews, *loads))
+
+
+def _power_group(arc: dict, in_pin: str, ind: str) -> list[str]:
+    """Internal energy of one differential output edge (pJ), on the _P output only and related
+    to the _P input only: the _N pins switch in the same edge, so a tool counts it once."""
+    tmpl = _ptmpl_name(arc["slews"], arc["loads"])
+    return ([f"{ind}internal_power () {{", f'{ind}  related_pin : "{in_pin}";']
+            + _table("rise_power", tmpl, arc["rise_power"], ind + "  ")
+            + _table("fall_power", tmpl, arc["fall_power"], ind + "  ") + [f"{ind}}}"])
+
+
 def _ctmpl_name(slews) -> str:
     return "c_" + "_".join(f"{x:g}".replace(".", "p") for x in slews)
 
@@ -197,6 +210,8 @@ def cell_text(cell: str, area: float, data: dict | None, extra: dict | None = No
                 [(f"{arc_name}_P", False), (f"{arc_name}_N", True)]
             for ip, neg in in_pins:
                 out += _timing_groups(arc, ip, neg, pol == "N", ind + "    ")
+            if pol == "P":
+                out += _power_group(arc, in_pins[0][0], ind + "    ")
         if extra.get("tristate"):
             out += _tristate_groups(extra["tristate"], pol == "N", ind + "    ")
         out.append(f"{ind}  }}")
@@ -238,6 +253,14 @@ HEADER = """/*
  * to both outputs, tables over the PD transition (20-80 % of 0..VCC) and the load; delay
  * from PD = VCC/2 to the differential line voltage at 50 % of its driven value, transition
  * 20-80 % of that step, after {ts_off} ns in power-down (udsel.characterisation.tristate).
+ * Internal power: rise_power / fall_power (pJ, over input transition x load) is the energy
+ * one differential output edge draws from the supply beyond the static current: VCC x the
+ * charge through the VCC pin (drivers: the VSS pin, whose tail current enters through the
+ * line) from the input edge to the end of its slot, less the static current of the state
+ * before the output crossing and of the state after it.  It is given on the _P output
+ * related to the _P input only (the _N pins switch in the same edge: one edge is counted
+ * once).  It may be negative: CML draws a constant tail current, and during an edge the
+ * current through the loads can dip below it (the output capacitance then supplies it).
  * VB pin capacitance is not characterised.  Static power by PD state (nW: the larger of the VCC-
  * and VSS-pin currents x VCC, DC operating points of the datasheet benches; a driver's tail
  * current enters through the line): leakage_power when "!PD" is the active cell's static
@@ -247,6 +270,17 @@ HEADER = """/*
  * Area = cell width (GDS boundary 189/4) x 7.56 um.
  */
 """
+
+
+def _templates(group: str, name, var1: str, indices) -> list[str]:
+    """Two-index (input transition x output load) templates of one kind, sorted."""
+    out = []
+    for slews, loads in sorted(indices):
+        out += [f"  {group} ({name(slews, loads)}) {{", f"    variable_1 : {var1};",
+                "    variable_2 : total_output_net_capacitance;",
+                f'    index_1 ("{_fmt_list(slews)}");', f'    index_2 ("{_fmt_list(loads)}");',
+                "  }"]
+    return out
 
 
 def library_text(cond: str, results: dict[str, dict], extras: dict[str, dict],
@@ -297,12 +331,12 @@ def library_text(cond: str, results: dict[str, dict], extras: dict[str, dict],
         ts = (extras.get(cell) or {}).get("tristate")
         if ts:
             tmpls.add((tuple(ts["slews"]), tuple(ts["loads"])))
-    for slews, loads in sorted(tmpls):
-        out += [f"  lu_table_template ({_tmpl_name(slews, loads)}) {{",
-                "    variable_1 : input_net_transition;",
-                "    variable_2 : total_output_net_capacitance;",
-                f'    index_1 ("{_fmt_list(slews)}");', f'    index_2 ("{_fmt_list(loads)}");',
-                "  }"]
+    out += _templates("lu_table_template", _tmpl_name, "input_net_transition", tmpls)
+    ptmpls = templates_of(kept, "power_lut_template") if keep else set()
+    for data in results.values():
+        for arc in data["arcs"].values():
+            ptmpls.add((tuple(arc["slews"]), tuple(arc["loads"])))
+    out += _templates("power_lut_template", _ptmpl_name, "input_transition_time", ptmpls)
     ctmpls = constraint_templates_of(kept) if keep else set()
     for cell in results:
         checks = (extras.get(cell) or {}).get("checks")
@@ -345,13 +379,29 @@ def cell_groups(text: str) -> dict[str, str]:
     return out
 
 
-def templates_of(text: str) -> set[tuple[tuple[float, ...], tuple[float, ...]]]:
-    """(index_1, index_2) of every lu_table_template of a library text."""
+def templates_of(text: str, group: str = "lu_table_template"
+                 ) -> set[tuple[tuple[float, ...], tuple[float, ...]]]:
+    """(index_1, index_2) of every two-index template (``group``: lu_table_template or
+    power_lut_template) of a library text."""
     out = set()
-    for m in re.finditer(r'lu_table_template \(\w+\) \{.*?index_1 \("([^"]*)"\);\s*'
+    for m in re.finditer(group + r' \(\w+\) \{.*?index_1 \("([^"]*)"\);\s*'
                          r'index_2 \("([^"]*)"\);', text, re.S):
         out.add(tuple(tuple(float(x) for x in g.split(",")) for g in m.groups()))
     return out
+
+
+def read_power(text: str, cell: str, out_pin: str, related: str, table: str) -> list[list[float]]:
+    """The values of rise_power or fall_power of the internal_power group of a pin."""
+    i = text.index(f"cell ({cell}) {{")
+    i = text.index(f"pin ({out_pin}) {{", i)
+    end = text.index("\n    }", i)
+    for m in re.finditer(r"internal_power \(\) \{(.*?)\n      \}", text[i:end], re.S):
+        g = m.group(1)
+        if f'related_pin : "{related}";' in g:
+            body = g[g.index(f"{table} ("):]
+            body = body[body.index("values (") + 8:body.index(");")]
+            return [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', body)]
+    raise KeyError(f"{cell} {out_pin}: no internal_power group related to {related}")
 
 
 def constraint_templates_of(text: str) -> set[tuple[float, ...]]:

@@ -22,7 +22,11 @@ the latch checks, the three-state arcs and the supply range were added: 67 min, 
 characterisation was 58 min; every generated file came out byte-identical to the committed one.
 With them, `udsel characterise` took 1426 s on 6 jobs here from a cache holding typ/slow of five
 cells; a full regeneration of typ and slow reproduced every committed Liberty group of the
-cells it did not change byte for byte.
+cells it did not change byte for byte. From an empty cache, with the internal power, it took
+3270 s on 8 jobs here (2026-12-17); every delay, transition, check and static-power entry came
+out as committed, and one stale datasheet figure was corrected (udsel_mux2_x1's typ toggle rate:
+32.3 GHz, between its slow 30.1 and fast 35.0 GHz; the committed 44.9 GHz did not reproduce from
+an empty cache).
 Results are cached in `build/char/`, so a second run only rewrites the files. `make test` builds the library once from
 source (both pytest workers share that build) and runs every check; it prints the slowest stages.
 Measured: `.ci/run` on a clean clone pinned to 2 cores (venv included) took 1601 s, 505 passed.
@@ -104,12 +108,15 @@ devices and adds parasitics, and every difference kpex's own LVS step reports co
 fingers it keeps apart (tests/test_extraction.py); ngspice on every extracted logic cell
 agrees bit for bit with `verilog/udsel.v` at typ, slow and fast, Z in power-down included
 (tests/test_functional.py); one arc of each cell re-simulates within 10 % of each library in
-`lib/`, which OpenSTA reads without a warning (tests/test_liberty.py); the latch cells' setup, hold and minimum CK pulse width and the
+`lib/`, which OpenSTA reads without a warning, and so does its internal power (the energy of
+an output edge beyond the static current, rise_power/fall_power on every arc; a doubled entry
+is caught) (tests/test_liberty.py); the latch cells' setup, hold and minimum CK pulse width and the
 drivers' PD enable/disable (three-state) arcs are in `lib/`, one point of each measured again
 and timed by OpenSTA (tests/test_constraints.py, tests/test_tristate.py); the demonstrator block `udsel_demo` (every cell) goes through OpenROAD
 and its merged GDS is DRC clean and LVS matches (tests/test_block.py, docs/block.md); no cell
 equals a kit cell in Activ/GatPoly/Metal1 (tests/test_xor.py); and each damaged copy or planted
 fault (spacing cut, only contact removed, inputs swapped, LEF pin moved, Liberty delay halved,
+Liberty energy doubled,
 floating PD gate, tail cut, select/data swapped, termination contact removed; in the layout:
 select/data labels swapped, a PD gate's via removed, a Metal2 spacing cut, a pair half moved by
 5 nm) is caught (tests/test_faults.py and the tests named in its docstring). Also measured in

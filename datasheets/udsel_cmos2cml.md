@@ -11,6 +11,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | static power, active | 5 mW | 4.16 mW | 5.8 mW | the larger of the VCC- and VSS-pin currents x VCC |
 | delay A -> Z, rise / fall | 730.2 / 719.6 ps | 988.7 / 978.9 ps | 558.9 / 558.4 ps | slew 0.2 ns, load 0.02 pF, positive unate |
 | output transition from A, rise / fall | 738.5 / 269.9 ps | 1134.3 / 411.5 ps | 501.8 / 194.4 ps | 20-80 % |
+| switching energy from A, rise / fall | -2960.62 / 161.33 fJ | -3966.18 / 70.70 fJ | -2136.41 / 176.00 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A | 5.5 fF | 5.4 fF | 5.7 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | 0.6 GHz | 0.4 GHz | 0.8 GHz | sine on A, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 1.01 nA | 337 pA | 3.76 nA | limit 100 nA at every corner: pass; typ 27 C: 3.94 pA, fast -40 C: 2.52 pA |

@@ -11,6 +11,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | static power, active | 9.98 mW | 8.3 mW | 11.6 mW | the larger of the VCC- and VSS-pin currents x VCC (a driver's tail current enters through the line, from the termination) |
 | delay A -> Z, rise / fall | 9.8 / 9.8 ps | 11.2 / 11.2 ps | 8.7 / 8.7 ps | slew 0.04 ns, load 0.2 pF, positive unate |
 | output transition from A, rise / fall | 21.3 / 21.3 ps | 24.2 / 24.2 ps | 18.6 / 18.6 ps | 20-80 % |
+| switching energy from A, rise / fall | 0.23 / 0.21 fJ | 0.04 / 0.03 fJ | 0.24 / 0.22 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A_P / A_N | 16.8 fF | 22.2 fF | 13.6 fF | charge over an edge |
 | enable time (PD falls -> line at 50 %), Z -> 1 / Z -> 0 | 368.2 / 368.2 ps | 508.7 / 508.7 ps | 279.0 / 279.0 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
 | disable time (PD rises -> line at 50 %), 0 -> Z / 1 -> Z | 1880.9 / 1880.9 ps | 2714.1 / 2714.7 ps | 1376.4 / 1376.4 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |

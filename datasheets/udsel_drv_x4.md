@@ -11,6 +11,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | static power, active | 19.9 mW | 16.5 mW | 23.2 mW | the larger of the VCC- and VSS-pin currents x VCC (a driver's tail current enters through the line, from the termination) |
 | delay A -> Z, rise / fall | 6.1 / 6.1 ps | 7.0 / 7.0 ps | 5.3 / 5.3 ps | slew 0.04 ns, load 0.2 pF, positive unate |
 | output transition from A, rise / fall | 17.5 / 17.5 ps | 20.2 / 20.2 ps | 15.0 / 15.0 ps | 20-80 % |
+| switching energy from A, rise / fall | 0.11 / 0.12 fJ | -0.07 / -0.05 fJ | 0.08 / 0.08 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A_P / A_N | 33.3 fF | 43.9 fF | 27.0 fF | charge over an edge |
 | enable time (PD falls -> line at 50 %), Z -> 1 / Z -> 0 | 360.1 / 360.1 ps | 461.9 / 461.9 ps | 273.0 / 273.0 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
 | disable time (PD rises -> line at 50 %), 0 -> Z / 1 -> Z | 3695.3 / 3695.3 ps | 4861.6 / 4861.5 ps | 2680.7 / 2680.7 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |

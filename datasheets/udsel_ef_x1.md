@@ -11,6 +11,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | static power, active | 9.98 mW | 8.3 mW | 11.6 mW | the larger of the VCC- and VSS-pin currents x VCC |
 | delay A -> Z, rise / fall | 1.6 / 1.6 ps | 2.1 / 2.1 ps | 1.2 / 1.2 ps | slew 0.04 ns, load 0.02 pF, positive unate |
 | output transition from A, rise / fall | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 20-80 % |
+| switching energy from A, rise / fall | -3.25 / 3.26 fJ | -2.55 / 2.61 fJ | -3.12 / 3.23 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A_P / A_N | 2.2 fF | 2.5 fF | 2.0 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | > 64 GHz | sine on A, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 2.08 nA | 809 pA | 7.24 nA | limit 100 nA at every corner: pass; typ 27 C: 13 pA, fast -40 C: 9.17 pA |

@@ -11,6 +11,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | static power, active | 19.9 mW | 16.5 mW | 23.2 mW | the larger of the VCC- and VSS-pin currents x VCC |
 | delay A -> Z, rise / fall | 1.1 / 1.1 ps | 1.5 / 1.5 ps | 0.8 / 0.8 ps | slew 0.04 ns, load 0.02 pF, positive unate |
 | output transition from A, rise / fall | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 20-80 % |
+| switching energy from A, rise / fall | -6.10 / 6.10 fJ | -6.11 / 6.06 fJ | -6.48 / 6.67 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A_P / A_N | 4.2 fF | 4.9 fF | 3.8 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | > 64 GHz | sine on A, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 3.98 nA | 1.47 nA | 14.2 nA | limit 100 nA at every corner: pass; typ 27 C: 18.2 pA, fast -40 C: 9.85 pA |

@@ -13,6 +13,8 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | delay CK -> Q (CK rising edge), rise / fall | 10.2 / 8.5 ps | 12.6 / 10.6 ps | 8.4 / 7.0 ps | slew 0.04 ns, load 0.02 pF, edge |
 | output transition from D, rise / fall | 19.0 / 18.3 ps | 21.8 / 21.2 ps | 16.5 / 15.8 ps | 20-80 % |
 | output transition from CK, rise / fall | 15.2 / 14.6 ps | 17.0 / 16.9 ps | 13.5 / 12.8 ps | 20-80 % |
+| switching energy from D, rise / fall | -5.81 / 5.82 fJ | -5.08 / 5.13 fJ | -6.24 / 6.21 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from CK, rise / fall | -7.82 / 3.46 fJ | -8.91 / 1.01 fJ | -7.33 / 4.69 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance D_P / D_N | 9.5 fF | 12.0 fF | 7.9 fF | charge over an edge |
 | input capacitance CK_P / CK_N | 8.9 fF | 11.6 fF | 7.2 fF | charge over an edge |
 | setup D -> CK falling, rise / fall | 7.5 / 7.8 ps | 8.4 / 9.0 ps | 6.6 / 6.6 ps | CK slew 0.04 ns, D slew 0.04 ns |

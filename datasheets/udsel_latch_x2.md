@@ -13,6 +13,8 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | delay CK -> Q (CK rising edge), rise / fall | 8.2 / 8.1 ps | 10.0 / 10.0 ps | 6.8 / 6.7 ps | slew 0.04 ns, load 0.02 pF, edge |
 | output transition from D, rise / fall | 18.7 / 18.2 ps | 21.4 / 21.0 ps | 16.3 / 15.6 ps | 20-80 % |
 | output transition from CK, rise / fall | 15.1 / 14.6 ps | 17.0 / 16.6 ps | 13.5 / 12.9 ps | 20-80 % |
+| switching energy from D, rise / fall | -19.78 / 19.54 fJ | -16.38 / 16.27 fJ | -22.76 / 22.46 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from CK, rise / fall | -26.45 / 11.83 fJ | -20.58 / 11.12 fJ | -29.61 / 14.09 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance D_P / D_N | 18.9 fF | 23.8 fF | 15.8 fF | charge over an edge |
 | input capacitance CK_P / CK_N | 16.9 fF | 22.3 fF | 13.4 fF | charge over an edge |
 | setup D -> CK falling, rise / fall | 6.9 / 6.6 ps | 8.1 / 7.8 ps | 5.8 / 5.8 ps | CK slew 0.04 ns, D slew 0.04 ns |

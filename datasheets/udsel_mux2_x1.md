@@ -15,10 +15,13 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | output transition from D0, rise / fall | 18.0 / 17.8 ps | 20.7 / 20.3 ps | 15.6 / 15.4 ps | 20-80 % |
 | output transition from D1, rise / fall | 18.2 / 18.1 ps | 20.9 / 20.6 ps | 15.8 / 15.7 ps | 20-80 % |
 | output transition from S, rise / fall | 19.6 / 18.1 ps | 22.3 / 20.4 ps | 17.1 / 15.9 ps | 20-80 % |
+| switching energy from D0, rise / fall | -2.34 / 3.21 fJ | 2.48 / 0.34 fJ | -3.80 / 4.05 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D1, rise / fall | 2.86 / 0.17 fJ | 4.89 / -0.80 fJ | 2.73 / 0.17 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S, rise / fall | 16.16 / 9.50 fJ | 16.73 / 6.94 fJ | 14.24 / 8.25 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance D0_P / D0_N | 9.6 fF | 12.1 fF | 8.0 fF | charge over an edge |
 | input capacitance D1_P / D1_N | 9.4 fF | 11.9 fF | 7.8 fF | charge over an edge |
 | input capacitance S_P / S_N | 9.3 fF | 11.7 fF | 7.6 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 44.9 GHz | 30.1 GHz | 35.0 GHz | sine on D0, load 0.02 pF |
+| max toggle rate (swing -> 70 %) | 32.3 GHz | 30.1 GHz | 35.0 GHz | sine on D0, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 1.32 nA | 810 pA | 3.39 nA | limit 100 nA at every corner: pass; typ 27 C: 19.3 pA, fast -40 C: 16.1 pA |
 | wake-up time (PD falls -> output within 10 %) | 1.04 ns | 1.60 ns | 0.68 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 23.3 fF | 22.4 fF | 24.2 fF | charge over the PD edge |

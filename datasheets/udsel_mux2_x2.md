@@ -15,6 +15,9 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | output transition from D0, rise / fall | 15.5 / 16.7 ps | 18.0 / 19.1 ps | 13.2 / 14.4 ps | 20-80 % |
 | output transition from D1, rise / fall | 15.6 / 16.7 ps | 18.0 / 19.1 ps | 13.3 / 14.4 ps | 20-80 % |
 | output transition from S, rise / fall | 14.4 / 16.0 ps | 16.4 / 17.9 ps | 12.8 / 14.0 ps | 20-80 % |
+| switching energy from D0, rise / fall | 54.50 / -53.63 fJ | 47.67 / -47.22 fJ | 54.08 / -53.19 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D1, rise / fall | 53.51 / -52.18 fJ | 47.58 / -45.90 fJ | 52.87 / -51.74 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S, rise / fall | 56.10 / -48.79 fJ | 48.49 / -44.11 fJ | 53.63 / -47.95 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance D0_P / D0_N | 18.5 fF | 23.7 fF | 15.3 fF | charge over an edge |
 | input capacitance D1_P / D1_N | 18.8 fF | 24.0 fF | 15.6 fF | charge over an edge |
 | input capacitance S_P / S_N | 18.1 fF | 23.0 fF | 14.9 fF | charge over an edge |

@@ -15,6 +15,9 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | output transition from D0, rise / fall | 15.4 / 15.9 ps | 17.8 / 18.3 ps | 13.2 / 13.7 ps | 20-80 % |
 | output transition from D1, rise / fall | 15.6 / 15.9 ps | 17.9 / 18.3 ps | 13.3 / 13.7 ps | 20-80 % |
 | output transition from S, rise / fall | 14.8 / 15.1 ps | 16.8 / 17.4 ps | 12.9 / 13.1 ps | 20-80 % |
+| switching energy from D0, rise / fall | 44.65 / -44.50 fJ | 37.77 / -37.36 fJ | 45.63 / -45.65 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D1, rise / fall | 38.15 / -36.17 fJ | 34.09 / -30.79 fJ | 38.63 / -37.05 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S, rise / fall | 49.41 / -28.27 fJ | 41.12 / -25.68 fJ | 48.15 / -29.41 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance D0_P / D0_N | 36.8 fF | 46.7 fF | 30.6 fF | charge over an edge |
 | input capacitance D1_P / D1_N | 36.4 fF | 46.3 fF | 30.2 fF | charge over an edge |
 | input capacitance S_P / S_N | 35.5 fF | 45.2 fF | 29.2 fF | charge over an edge |

@@ -17,6 +17,10 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | output transition from CK, rise / fall | 20.8 / 21.2 ps | 23.0 / 23.3 ps | 18.9 / 19.2 ps | 20-80 % |
 | output transition from D1, rise / fall | 20.5 / 20.1 ps | 23.6 / 23.2 ps | 18.4 / 17.8 ps | 20-80 % |
 | output transition from S, rise / fall | 19.9 / 20.6 ps | 22.8 / 23.6 ps | 17.8 / 18.2 ps | 20-80 % |
+| switching energy from D0, rise / fall | -15.02 / 14.93 fJ | -14.51 / 14.19 fJ | -14.64 / 14.51 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from CK, rise / fall | 12.32 / 18.26 fJ | 22.54 / 28.30 fJ | 5.46 / 11.92 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D1, rise / fall | -14.54 / 14.73 fJ | -13.85 / 14.14 fJ | -14.19 / 14.24 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S, rise / fall | -13.75 / 16.31 fJ | -12.46 / 16.18 fJ | -13.86 / 15.23 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance D0_P / D0_N | 9.5 fF | 12.0 fF | 8.0 fF | charge over an edge |
 | input capacitance D1_P / D1_N | 9.6 fF | 12.0 fF | 8.1 fF | charge over an edge |
 | input capacitance S_P / S_N | 9.7 fF | 12.2 fF | 8.1 fF | charge over an edge |

@@ -21,6 +21,12 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | output transition from D2, rise / fall | 11.1 / 11.4 ps | 14.1 / 14.4 ps | 9.5 / 9.6 ps | 20-80 % |
 | output transition from S0, rise / fall | 11.9 / 12.4 ps | 14.6 / 15.3 ps | 10.0 / 10.4 ps | 20-80 % |
 | output transition from S1, rise / fall | 17.4 / 17.4 ps | 19.4 / 19.4 ps | 15.4 / 15.5 ps | 20-80 % |
+| switching energy from D0, rise / fall | 18.08 / -18.07 fJ | 15.99 / -15.86 fJ | 18.42 / -18.46 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D1, rise / fall | 18.88 / -17.35 fJ | 16.48 / -14.90 fJ | 19.48 / -17.84 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D3, rise / fall | -2.42 / 2.53 fJ | -2.18 / 2.33 fJ | -2.67 / 2.69 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D2, rise / fall | -2.14 / 2.46 fJ | -1.76 / 2.30 fJ | -2.44 / 2.60 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S0, rise / fall | 62.08 / 67.66 fJ | 62.83 / 67.86 fJ | 56.51 / 62.46 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S1, rise / fall | 0.17 / 0.37 fJ | 0.15 / 0.31 fJ | 0.17 / 0.38 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance D0_P / D0_N | 9.4 fF | 11.9 fF | 7.9 fF | charge over an edge |
 | input capacitance D1_P / D1_N | 9.7 fF | 12.2 fF | 8.1 fF | charge over an edge |
 | input capacitance D2_P / D2_N | 9.5 fF | 12.0 fF | 8.0 fF | charge over an edge |

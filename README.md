@@ -29,7 +29,9 @@ out as committed, and one stale datasheet figure was corrected (udsel_mux2_x1's 
 an empty cache).
 Results are cached in `build/char/`, so a second run only rewrites the files. `make test` builds the library once from
 source (both pytest workers share that build) and runs every check; it prints the slowest stages.
-Measured: `.ci/run` on a clean clone pinned to 2 cores (venv included) took 1601 s, 505 passed.
+Measured: `.ci/run` on a clean clone pinned to 2 cores (venv included) took 2294 s, 512 passed
+(2026-12-17, with a characterisation running on the other six cores; 1601 s for 505 tests on
+an otherwise idle machine the day before).
 
 A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2` and the tools KLayout, ngspice, Icarus Verilog, Verilator, OpenROAD on PATH.

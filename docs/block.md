@@ -131,14 +131,18 @@ Before the re-routing, on two cores (`taskset -c 2,3`, as CI): total 270.2 s (DR
 48.2 s). DRC is the whole cost; `--mp=2` on two cores gave 239.2 s, so the flow keeps mp=1.
 
 STA (`flow/block/sta.tcl`, OpenSTA, SPEF from OpenRCX, CK_P a 0.2 ns clock, selects/PD false
-paths, 0.1 pF on the line) with `lib/udsel_typ.lib` and `lib/udsel_slow.lib`, which now hold
-all 18 cells (no black boxes):
+paths, 0.1 pF on the line) with `lib/udsel_typ.lib` and `lib/udsel_slow.lib`, which hold
+every cell (no black boxes):
 
 | corner | WNS | TNS | constrained paths | D0_P -> LINE_P (unconstrained arrival) |
 |---|---|---|---|---|
-| typ | +0.0186 ns | 0.0000 ns | 2 | 0.1104 ns |
-| slow | 0.0000 ns | 0.0000 ns | 2 | 0.1369 ns |
+| typ | 0.0000 ns | 0.0000 ns | 10 | 0.1105 ns |
+| slow | -0.0048 ns | -0.0070 ns | 10 | 0.1370 ns |
 
-The worst path at slow is the half-cycle one (u_lat on the falling CK -> u_ml -> u_pre -> u_drv4
--> LINE_P); it meets the 0.2 ns clock with no margin at slow (before the re-routing it missed by
-2.8 ps). `test_sta_when_liberty_exists` checks that the paths are timed, not the slack.
+Measured again 2026-12-17 (23 cells, lef/udsel.lef as shipped, the Liberty with internal power;
+summary.json of the `make test` run): the worst path at slow is still the half-cycle one (u_lat
+on the falling CK -> u_ml -> u_pre -> u_drv4 -> LINE_P), now 4.8 ps short of the 0.2 ns clock
+(LINE_N 2.1 ps); at typ the worst path (D0_P -> u_ml) meets it with no margin. Stage times of
+that run (six pytest workers beside it): LEF check 0.3 s, OpenROAD 7.0 s (pin access 2 s,
+detailed routing 4.3 s), merge 0.3 s, DRC 200.2 s (0 errors), LVS 31.1 s (match).
+`test_sta_when_liberty_exists` checks that the paths are timed, not the slack.

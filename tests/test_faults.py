@@ -257,13 +257,13 @@ def test_drc_catches_metal2_spacing_in_layout(built_library, tmp_path):
         shapes = list(_shapes(l2n, lay, circ, net, "Metal2").each())
         if len(shapes) != 1:
             continue
-        d = _beside(shapes[0], others_of(net), near_nm)
+        others = others_of(net)
+        d = _beside(shapes[0], others, near_nm)
         if d is not None and abs(d) >= rule:
-            pick = (net, shapes[0], d)
+            pick = (net, shapes[0], d, others)
             break
     assert pick, "no signal stub of udsel_mux2_x1 has another net's Metal2 beside it"
-    net, stub, d = pick
-    others = others_of(net)
+    net, stub, d, others = pick
 
     def gap() -> int:
         """Distance of the net's Metal2 to the nearest Metal2 of another net, in nm."""

@@ -22,23 +22,32 @@ def test_lef_reproducible(built):
     assert text == LEF_PATH.read_text(), "lef/udsel.lef differs from a regeneration: run make library"
 
 
-def parse_pins(text: str):
-    """{(macro, pin): [(layer, x0, y0, x1, y1)]} from LEF text."""
-    out, macro, pin, layer = {}, None, None, None
+def lef_rects(text: str):
+    """Every RECT of a LEF text as (macro, pin or None for OBS, layer, (x0, y0, x1, y1))."""
+    macro = pin = layer = None
     for line in text.splitlines():
         t = line.split()
         if not t:
             continue
         if t[0] == "MACRO":
-            macro = t[1]
+            macro, pin = t[1], None
         elif t[0] == "PIN" and macro:
             pin = t[1]
-        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
+        elif t[0] == "END" and len(t) > 1 and t[1] in (pin, macro):
             pin = None
-        elif t[0] == "LAYER" and pin:
+            macro = None if t[1] == macro else macro
+        elif t[0] == "LAYER" and macro:
             layer = t[1]
-        elif t[0] == "RECT" and pin:
-            out.setdefault((macro, pin), []).append((layer, *map(float, t[1:5])))
+        elif t[0] == "RECT" and macro:
+            yield macro, pin, layer, tuple(map(float, t[1:5]))
+
+
+def parse_pins(text: str):
+    """{(macro, pin): [(layer, x0, y0, x1, y1)]} from LEF text."""
+    out: dict = {}
+    for macro, pin, layer, r in lef_rects(text):
+        if pin:
+            out.setdefault((macro, pin), []).append((layer, *r))
     return out
 
 
@@ -79,20 +88,8 @@ def test_every_cell_has_its_pins(built):
 def lef_shapes(text: str) -> dict[str, dict[str, list[tuple[float, ...]]]]:
     """macro -> layer -> every PIN and OBS rectangle on it."""
     out: dict = {}
-    macro = layer = None
-    for line in text.splitlines():
-        t = line.split()
-        if not t:
-            continue
-        if t[0] == "MACRO":
-            macro = t[1]
-            out[macro] = {}
-        elif t[0] == "LAYER" and macro:
-            layer = t[1]
-        elif t[0] == "RECT" and macro:
-            out[macro].setdefault(layer, []).append(tuple(map(float, t[1:5])))
-        elif t[0] == "END" and len(t) > 1 and t[1] == macro:
-            macro = None
+    for macro, _, layer, r in lef_rects(text):
+        out.setdefault(macro, {}).setdefault(layer, []).append(r)
     return out
 
 
@@ -122,15 +119,17 @@ def test_abstract_covers_all_metal_with_few_rectangles(built):
     from udsel.views.lef import PIN_WINDOW
     text = LEF_PATH.read_text()
     assert metal_not_covered(text) == []
+    pins = parse_pins(text)
     for macro, body in re.findall(r"^MACRO (\w+)\n(.*?)^END \1$", text, re.S | re.M):
         obs = body[body.index("  OBS"):]
         for lay in ("Metal1", "Metal2"):
             part = re.search(rf"LAYER {lay} ;\n((?:\s+RECT .*\n)*)", obs)
             assert part is None or part.group(1).count("RECT") == 1, (macro, lay)
-        for (m, pin), rects in parse_pins(text).items():
+        for (m, pin), rects in pins.items():
             if m == macro and pin not in ("VCC", "VSS"):
                 assert all(r[3] - r[1] <= PIN_WINDOW + 1e-6 for r in rects), (macro, pin)
-    assert text.count("RECT") < 1000, text.count("RECT")
+    n_rects = sum(1 for _ in lef_rects(text))
+    assert n_rects < 1000, n_rects
     m = re.search(r"(MACRO udsel_mux2_x1\n(?:.*\n)*?  OBS\n(?:.*\n)*?    LAYER Metal3 ;\n)(\s+RECT .*\n)", text)
     damaged = text[: m.start(2)] + text[m.end(2):]
     assert metal_not_covered(damaged) != []

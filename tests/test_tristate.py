@@ -8,13 +8,12 @@
   does for the data arcs); a copy with that enable delay halved fails the check;
 * OpenSTA times a path from PD through the three-state arcs (the worst: the disable).
 """
-import re
 import pytest
 from conftest import run_sta_clean
 
 from udsel.cells import record
 from udsel.flow.characterise import LIB_DIR
-from udsel.views.liberty import read_arc
+from udsel.views.liberty import pin_group, read_arc, table_values
 
 TYP = LIB_DIR / "udsel_typ.lib"
 LIBS = {c: LIB_DIR / f"udsel_{c}.lib" for c in ("typ", "slow", "fast")}
@@ -23,19 +22,7 @@ TOL = 0.10
 
 
 def _group(text: str, cell: str, pin: str, kind: str) -> str:
-    i = text.index(f"cell ({cell}) {{")
-    i = text.index(f"pin ({pin}) {{", i)
-    end = text.index("\n    }", i)
-    for m in re.finditer(r"timing \(\) \{(.*?)\n      \}", text[i:end], re.S):
-        if f"timing_type : three_state_{kind};" in m.group(1):
-            return m.group(0)
-    raise KeyError(f"{cell} {pin}: no three_state_{kind} arc")
-
-
-def _table(group: str, name: str) -> list[list[float]]:
-    body = group[group.index(f"{name} ("):]
-    body = body[body.index("values (") + 8:body.index(");")]
-    return [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', body)]
+    return pin_group(text, cell, pin, "timing", f"timing_type : three_state_{kind};")
 
 
 def test_drivers_known():
@@ -50,10 +37,10 @@ def test_every_driver_output_has_both_arcs(lib):
             gp, gn = (_group(text, cell, f"Z_{p}", kind) for p in "PN")
             assert 'related_pin : "PD";' in gp
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                t = _table(gp, name)
+                t = table_values(gp, name)
                 assert len(t) == 3 and all(len(r) == 3 and all(v > 0 for v in r) for r in t)
-            assert _table(gn, "cell_rise") == _table(gp, "cell_fall")
-            assert _table(gn, "cell_fall") == _table(gp, "cell_rise")
+            assert table_values(gn, "cell_rise") == table_values(gp, "cell_fall")
+            assert table_values(gn, "cell_fall") == table_values(gp, "cell_rise")
 
 
 @pytest.fixture(scope="module")
@@ -75,7 +62,7 @@ EDGES = {("enable", "cell_rise"): "en_z1", ("enable", "cell_fall"): "en_z0",
 def _fails(text: str, cell: str, meas: dict) -> list[str]:
     out = []
     for (kind, name), edge in EDGES.items():
-        v = _table(_group(text, cell, "Z_P", kind), name)[1][1]
+        v = table_values(_group(text, cell, "Z_P", kind), name)[1][1]
         m = meas[edge]["delay"]
         if abs(v - m) > TOL * abs(m):
             out.append(f"{cell} {kind} {name}: table {v:.5g} ns, ngspice {m:.5g} ns")
@@ -92,7 +79,7 @@ def test_halved_enable_fails_check(resimulated):
     text = TYP.read_text()
     cell = DRIVERS[0]
     g = _group(text, cell, "Z_P", "enable")
-    t = _table(g, "cell_rise")
+    t = table_values(g, "cell_rise")
     row = ", ".join(f"{v:.6g}" for v in t[1])
     t[1][1] /= 2
     g2 = g.replace(f'"{row}"', '"' + ", ".join(f"{v:.6g}" for v in t[1]) + '"', 1)
@@ -124,7 +111,7 @@ exit
     line = next(ln for ln in out.splitlines() if "u1/Z_P (udsel_drv_x2)" in ln)
     delay = float(line.split()[0])
     text = lib.read_text()
-    tabs = {(k, n): _table(_group(text, "udsel_drv_x2", "Z_P", k), n)[1][1]
+    tabs = {(k, n): table_values(_group(text, "udsel_drv_x2", "Z_P", k), n)[1][1]
             for k in ("enable", "disable") for n in ("cell_rise", "cell_fall")}
     # the worst PD arc at PD slew 0.2 ns and load 0.2 pF (the middle of both indices): the
     # disable (the slow power-down sequence opens the tail after the base tie)

@@ -342,7 +342,7 @@ def measure_edges(w) -> list[Edge]:
         a = _cross(w, "dout", l20 if out_rise else l80, t0, t0 + slot, out_rise)
         b = _cross(w, "dout", l80 if out_rise else l20, t0, t0 + slot, out_rise)
         out.append(Edge(tg.measure, in_rise, out_rise, t_out - t_in, b - a, vb, va, t_in,
-                        switching_energy(w, w.get("_supply", "ivcc"), t0 - 0.005, t_out,
+                        switching_energy(w, w["_supply"], t0 - 0.005, t_out,
                                          t0 + slot - 0.005)))
     return out
 

@@ -2,8 +2,9 @@
 
 Signal pins are the Metal3 trunks carrying Metal3.pin; supplies are the Metal1 rails. The rest
 of Metal1..Metal3 is OBS, drawn as a router needs it, not shape by shape: a LEF listing every
-Metal1/Metal2 piece (3553 rectangles for 23 cells) kept TritonRoute's pin access over 15 minutes
-in the demonstrator (measured, killed), while the router only uses Metal3 and up over a cell.
+Metal1/Metal2 piece kept TritonRoute's pin access over 15 minutes in the demonstrator (measured
+on the 18-cell library, killed; the 23-cell one had 3394 rectangles), while the router only uses
+Metal3 and up over a cell.
 So Metal1 between the rails and the bounding box of the Metal2 are one OBS rectangle each, the
 Metal3 OBS is exact, and a long Metal3 signal pin (PD and VB run the whole cell) is offered as a
 PIN_WINDOW piece at its centre, the rest of its trunk Metal3 OBS (the same metal; the router

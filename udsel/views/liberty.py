@@ -365,9 +365,13 @@ def read_arc(text: str, cell: str, out_pin: str, related: str, table: str) -> li
     i = text.index(f"cell ({cell}) {{")
     i = text.index(f"pin ({out_pin}) {{", i)
     i = text.index(f'related_pin : "{related}";', i)
-    i = text.index(f"{table} (", i)
-    j = text.index(");", i)
-    body = text[text.index("values (", i) + 8:j]
+    return table_values(text[i:], table)
+
+
+def table_values(text: str, table: str) -> list[list[float]]:
+    """The rows of the first table ``table`` (cell_rise, rise_power ...) in a Liberty text."""
+    i = text.index(f"{table} (")
+    body = text[text.index("values (", i) + 8:text.index(");", i)]
     return [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', body)]
 
 
@@ -390,18 +394,21 @@ def templates_of(text: str, group: str = "lu_table_template"
     return out
 
 
+def pin_group(text: str, cell: str, pin: str, group: str, *lines: str) -> str:
+    """The body of the first ``group`` (timing, internal_power) of a pin that holds all ``lines``."""
+    i = text.index(f"cell ({cell}) {{")
+    i = text.index(f"pin ({pin}) {{", i)
+    end = text.index("\n    }", i)
+    for m in re.finditer(group + r" \(\) \{(.*?)\n      \}", text[i:end], re.S):
+        if all(ln in m.group(1) for ln in lines):
+            return m.group(1)
+    raise KeyError(f"{cell} {pin}: no {group} group with {' '.join(lines)}")
+
+
 def read_power(text: str, cell: str, out_pin: str, related: str, table: str) -> list[list[float]]:
     """The values of rise_power or fall_power of the internal_power group of a pin."""
-    i = text.index(f"cell ({cell}) {{")
-    i = text.index(f"pin ({out_pin}) {{", i)
-    end = text.index("\n    }", i)
-    for m in re.finditer(r"internal_power \(\) \{(.*?)\n      \}", text[i:end], re.S):
-        g = m.group(1)
-        if f'related_pin : "{related}";' in g:
-            body = g[g.index(f"{table} ("):]
-            body = body[body.index("values (") + 8:body.index(");")]
-            return [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', body)]
-    raise KeyError(f"{cell} {out_pin}: no internal_power group related to {related}")
+    return table_values(pin_group(text, cell, out_pin, "internal_power",
+                                   f'related_pin : "{related}";'), table)
 
 
 def constraint_templates_of(text: str) -> set[tuple[float, ...]]:
@@ -414,12 +421,7 @@ def constraint_templates_of(text: str) -> set[tuple[float, ...]]:
 def read_constraint(text: str, cell: str, pin: str, related: str, timing_type: str,
                     table: str) -> list[float]:
     """The values of a constraint table (rise_constraint, fall_constraint) of a pin."""
-    i = text.index(f"cell ({cell}) {{")
-    i = text.index(f"pin ({pin}) {{", i)
-    end = text.index("\n    }", i)
-    for m in re.finditer(r"timing \(\) \{(.*?)\n      \}", text[i:end], re.S):
-        g = m.group(1)
-        if f'related_pin : "{related}";' in g and f"timing_type : {timing_type};" in g:
-            v = re.search(table + r' \(\w+\) \{ values \("([^"]*)"\); \}', g)
-            return [float(x) for x in v.group(1).split(",")]
-    raise KeyError(f"{cell} {pin}: no {timing_type} group related to {related}")
+    g = pin_group(text, cell, pin, "timing", f'related_pin : "{related}";',
+                   f"timing_type : {timing_type};")
+    v = re.search(table + r' \(\w+\) \{ values \("([^"]*)"\); \}', g)
+    return [float(x) for x in v.group(1).split(",")]

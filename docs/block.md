@@ -70,12 +70,12 @@ edge) and VCC, VSS (Metal2 strap pins).
 Cell LEF: `lef/udsel.lef`, read unchanged (`CELL_LEF` line in openroad.log, its SHA-256 in
 summary.json). Before OpenROAD runs, `check_shipped_lef` rewrites each used macro from the GDS
 the block merges and stops if the shipped one differs (a stale LEF is refused, naming the cell;
-tests/test_block.py). The library LEF is a router's abstract (udsel.views.lef): an earlier LEF
-listing every Metal1/Metal2 piece (3553 rectangles) kept TritonRoute's pin access over 15
-minutes (killed), so Metal1 between the rails and the bounding box of the Metal2 are one OBS
+tests/test_block.py). The library LEF is a router's abstract (udsel.views.lef): a LEF listing
+every Metal1/Metal2 piece kept TritonRoute's pin access over 15 minutes on the 18-cell library
+(killed; for the 23 cells such a LEF held 3394 rectangles), so Metal1 between the rails and the bounding box of the Metal2 are one OBS
 rectangle each (routing over the cells is Metal3..Metal5 anyway), Metal3 OBS is exact, and each
 long Metal3 signal pin is offered as a 2.4 um window at its centre (the rest of the trunk is
-Metal3 OBS: same metal, the router cannot cross it). 580 rectangles for 23 cells; every
+Metal3 OBS: same metal, the router cannot cross it). 421 rectangles for 23 cells; every
 Metal1..Metal3 shape of each GDS lies under one of them (tests/test_lef.py). Measured in the
 block (2026-12-16, summary.json): pin access 1 s, detailed routing 2.7 s, 0 violations.
 

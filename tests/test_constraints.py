@@ -5,7 +5,9 @@
 * one setup point per latch cell (typ, middle CK slew, rising input) is measured again on
   the extracted layout by the same bisection and must equal the table within the
   bisection's resolution; a copy of the Liberty with that setup halved fails the check;
-* OpenSTA reads both libraries and reports a latch setup check from the table.
+* OpenSTA reads both libraries and reports a latch setup check from the table;
+* the search started from a hint (the committed value, as `udsel characterise` starts it)
+  returns what a plain bisection returns, for any hint.
 """
 import pytest
 from conftest import run_sta_clean
@@ -61,6 +63,57 @@ def test_every_latch_pin_has_checks(lib):
         assert f"min_pulse_width_low : " in g[g.index(f"pin ({ck}_N)"):]
 
 
+def _plain_bisection(ok, lo: float, hi: float) -> float:
+    """The search as it was before hints (kept here as the reference)."""
+    assert ok(hi) and not ok(lo)
+    while hi - lo > constraints.RESOLUTION:
+        mid = (lo + hi) / 2
+        if ok(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def _trusting(lo: float, hi: float, hint: float) -> float:
+    """A damaged search: the grid point of the hint, never simulated."""
+    while hi - lo > constraints.RESOLUTION:
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if hint <= mid + constraints.RESOLUTION / 4 else (mid, hi)
+    return hi
+
+
+def test_hinted_search_equals_bisection():
+    """A search started from a hint (udsel characterise gives the committed Liberty's value)
+    returns the very float of a plain bisection for any monotone criterion and any hint:
+    exact, near, far, outside the bracket or none. An exact hint costs 3 runs, not 12. A
+    search that took a hint on trust (its grid point, unverified) is told apart."""
+    import random
+    rnd = random.Random(11)
+    lo, hi = constraints.BRACKET
+    runs = {"exact": [], "none": []}
+    trusted_wrong = 0
+    for _ in range(3000):
+        theta = rnd.uniform(lo + 1e-3, hi - 1e-3)
+        calls = []
+
+        def ok(x):
+            calls.append(x)
+            return x >= theta
+        want = _plain_bisection(ok, lo, hi)
+        for name, hint in (("exact", float(f"{want:.6g}")), ("near", want + rnd.uniform(-5e-3, 5e-3)),
+                           ("far", rnd.uniform(lo, hi)), ("outside", hi + 1.0), ("none", None)):
+            calls.clear()
+            assert constraints._bisect(ok, lo, hi, "t", hint) == want, (theta, name, hint)
+            assert len(calls) == len(set(calls))
+            if name in runs:
+                runs[name].append(len(calls))
+        wrong = want + 3 * constraints.RESOLUTION        # a damaged entry, taken on trust
+        trusted_wrong += _trusting(lo, hi, wrong) != want
+    assert set(runs["exact"]) == {3} and set(runs["none"]) == {12}
+    assert trusted_wrong > 0
+
+
 @pytest.fixture(scope="module")
 def remeasured(built_library):
     """One setup point per latch cell, typ, middle CK slew, rising input, measured again."""
@@ -84,6 +137,22 @@ def test_setup_matches_remeasurement(remeasured):
     text = TYP.read_text()
     bad = [c for c, (b, m) in remeasured.items() if not _setup_ok(text, c, b, m)]
     assert not bad, bad
+
+
+def test_search_from_a_damaged_hint_measures_the_same(remeasured):
+    """The search as `udsel characterise` runs it, started from a wrong value (the committed
+    setup of udsel_latch_x1 plus 5 ps, a damaged entry), on the extracted layout: the same
+    float as the plain bisection of ``remeasured``."""
+    from udsel.characterisation.timing import CONDITIONS, SLEWS
+    cell = "udsel_latch_x1"
+    base, plain = remeasured[cell]
+    text = TYP.read_text()
+    ck = record.load(cell).latch
+    entry = read_constraint(text, cell, f"{base}_P", f"{ck}_P", "setup_falling",
+                            "rise_constraint")[1]
+    hinted = constraints.setup_hold(cell, CONDITIONS["typ"], base, SLEWS["cml"][1], True,
+                                    "setup", hint=entry + 0.005)
+    assert hinted == plain, (hinted, plain, entry)
 
 
 def test_halved_setup_fails_check(remeasured):

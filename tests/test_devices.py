@@ -34,7 +34,7 @@ from udsel.technology.template import template
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
 R = load_rules()
 T = template()
-INTERIOR = T.interior  # (0.9, 6.21): where non-npn footprints go in a cell
+INTERIOR = T.interior  # (1.06, 6.37): where non-npn footprints go in a cell
 RING = T.psd_ext + T.ring_w + T.psd_ext  # pSD ring thickness (0.9)
 GAP = 4.0  # between frames on the DRC sheet
 

@@ -113,3 +113,38 @@ def test_build_does_not_depend_on_what_was_built_before(stack):
         return {(li.layer, li.datatype): sorted(str(p) for p in db.Region(b.cell.begin_shapes_rec(i)).each())
                 for i, li in zip(b.layout.layer_indexes(), b.layout.layer_infos())}
     assert shapes(first) == shapes(again)
+
+
+def test_net_classes_and_neighbour_levels():
+    """Classes from the netlist alone; level 0 is the strictest, level 2 keeps nothing apart."""
+    from udsel.cells.spec import SpecError, load_spec
+
+    spec = load_spec("udsel_mux2l_x1")
+    cls = spec.net_classes()
+    assert cls["TB"] == "quiet" and cls["VB"] == "bias" and cls["PDS"] == "bias"
+    assert cls["E0"] == "switch" and cls["TCL"] == "switch" and cls["Z_P"] == "diff"
+    assert cls["VSS"] == "supply"
+    assert load_spec("udsel_cmos2cml").net_classes()["AA"] == "switch"  # CMOS input, not bias
+    a0, a1, a2 = (set(spec.apart(k)) for k in (0, 1, 2))
+    assert ("E0", "TB") in a1 and ("S_P", "TB") in a1 and ("E0", "VB") in a0 - a1
+    assert a1 < a0 and a2 == set()
+    with pytest.raises(SpecError, match="level 7"):
+        spec.apart(7)
+
+
+def test_mux2l_routes_at_level_0_and_a_moved_trunk_is_caught():
+    """udsel_mux2l_x1 (whose latch tail base TB once picked up its mux emitter E0's edges)
+    routes at the strictest level, and its trunks keep the rule; the same trunks with TB's moved
+    onto the track beside E0's are reported."""
+    from udsel.cells import library
+    from udsel.routing.route import neighbour_violations
+    from udsel.technology.template import TRACK
+
+    b = library.build("udsel_mux2l_x1", template(), log=lambda *a: None)
+    assert b.stats["route_level"] == 0
+    trunks, apart = b.stats["trunks"], b.stats["apart"]
+    assert neighbour_violations(trunks, apart) == []
+    e0 = next(t for t in trunks if t[4] == "E0")
+    moved = [(e0[0], e0[1] + TRACK, e0[2], e0[3] + TRACK, "TB") if t[4] == "TB" else t
+             for t in trunks]
+    assert any("E0/TB" in v or "TB/E0" in v for v in neighbour_violations(moved, apart))

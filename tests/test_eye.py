@@ -9,7 +9,9 @@ docs/eye.md; issue 12: the data-rate cost of layout).
   extracted DUT: the bench sees layout parasitics;
 * the full rate search at typ, pre and post, reproduces the typ row of the committed
   docs/eye.md (rates to its 0.1 Gb/s) and the post-layout rate is the lower; a doc copy with
-  a changed rate is caught.
+  a changed rate is caught;
+* the search entered at the documented rate (as the command runs it) gives the rate of the
+  sweep from 20 Gb/s for any entry point (a synthetic opening).
 
 Nothing here skips: a missing ngspice, kit, layout or extraction is an error.
 """
@@ -64,6 +66,49 @@ def test_prbs7_and_measure_can_fail():
     flipped[n] = 1 - flipped[n]
     bad = E.measure(tt, wave(flipped, 0.2 * ui), info, 0.3)
     assert bad["opening"] < 0 and bad["decoded"] != bad["sent"] and bad["horizontal"] == 0
+
+
+def test_hinted_search_equals_sweep(monkeypatch):
+    """The search entered at a hint (as `python -m udsel.characterisation.eye` enters it at
+    the documented rate) gives the very rate of the sweep from 20 Gb/s for any hint, with an
+    opening that falls with the rate; an exact hint costs 2 coarse runs. A search that took
+    the hint's step pair on trust (no run) is told apart."""
+    import random
+    rnd = random.Random(5)
+    calls: list[float] = []
+
+    def fake(view, cond, rate, subs=None, keep=None):
+        calls.append(rate)
+        opening = 1.0 - rate / limit                 # falls with the rate
+        return E.Eye(view, cond, rate, 0.3, opening, 1.0, 0.0)
+    monkeypatch.setattr(E, "simulate", fake)
+    trusted_wrong = 0
+    for _ in range(400):
+        limit = rnd.uniform(30.0, 900.0)            # opening 70 % at limit * 0.3
+        calls.clear()
+        plain = E.search("post", "typ", {}, log=lambda s: None)
+        n_plain = len(calls)
+        for hint in (plain.rate, plain.rate + rnd.uniform(-50, 50), rnd.uniform(0, 500), None,
+                     float("nan")):
+            calls.clear()
+            got = E.search("post", "typ", {}, log=lambda s: None, hint=hint)
+            assert (got.rate == plain.rate) or (got.rate != got.rate and plain.rate != plain.rate)
+            assert len(calls) == len(set(calls))
+            if hint == plain.rate and plain.rate == plain.rate:
+                assert len(calls) == 2 + E.BISECT <= n_plain
+        if plain.rate == plain.rate:                 # a damaged doc rate, its pair not checked
+            trusted_wrong += _trusting(plain.rate + 2 * E.RATE_STEP, fake) != plain.rate
+    assert trusted_wrong > 0
+
+
+def _trusting(hint: float, sim) -> float:
+    """A damaged search: bisects the sweep pair around the hint without checking it."""
+    k = int(hint // E.RATE_STEP)
+    good, bad = sim("post", "typ", k * E.RATE_STEP), sim("post", "typ", (k + 1) * E.RATE_STEP)
+    for _ in range(E.BISECT):
+        e = sim("post", "typ", (good.rate + bad.rate) / 2)
+        good, bad = (e, bad) if e.opening >= E.THRESHOLD else (good, e)
+    return E.interpolate(good, bad)
 
 
 def test_fixed_rate_post_below_pre(fixed, subs):

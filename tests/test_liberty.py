@@ -2,9 +2,10 @@
 
 * OpenSTA reads the three files and reports a timed path through a two-cell Verilog netlist
   (udsel_mux2_x1 -> udsel_drv_x2, differential nets);
-* regenerating the files is not cheap (about 10^2 ngspice transients), so instead one arc
-  per characterised cell and corner is re-simulated on the extracted netlist (middle slew
-  and load) and must lie within 10 % of its table entry (cell_rise and cell_fall);
+* the typ library is regenerated whole and compared byte for byte in
+  tests/test_regeneration.py; for every library one arc per characterised cell is
+  re-simulated on the extracted netlist (middle slew and load) and must lie within 10 % of
+  its table entry (cell_rise and cell_fall);
 * a Liberty copy with that delay halved fails the same check;
 * the same re-simulation gives the switching energy of that point, which must lie within
   10 % of the internal_power entry (rise_power and fall_power; a copy with one doubled fails);
@@ -264,29 +265,6 @@ def test_opensta_reads_all_without_warning(tmp_path):
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "bad.tcl")],
                        capture_output=True, text=True, timeout=120)
     assert "Warning" in p.stdout + p.stderr or "Error" in p.stdout + p.stderr, p.stdout + p.stderr
-
-
-def test_group_regenerates_byte_for_byte(built_library, tmp_path, monkeypatch):
-    """One cell's group at typ, simulated afresh (every table, the static power and PD
-    capacitance from the datasheet benches) in an empty result cache, equals the committed
-    group byte for byte: the library in lib/ is what the sources and the layout make now.
-    (All cells at all corners take about two hours of ngspice, more than CI has: docs/shortfalls.md.)
-    A group with one digit changed is told apart."""
-    from udsel.flow import characterise
-    from udsel.views.liberty import cell_groups
-    monkeypatch.setattr(characterise, "CHAR_DIR", tmp_path / "char")
-    cell = "udsel_mux2_x1"
-    committed = cell_groups(TYP.read_text())[cell]
-    fresh = characterise.regenerate_group(cell, "typ")
-
-    def differences(a: str, b: str) -> list[str]:
-        out = [f"committed: {x}\nfresh:     {y}" for x, y in zip(a.splitlines(), b.splitlines())
-               if x != y]
-        return out if len(a.splitlines()) == len(b.splitlines()) else out + ["line counts differ"]
-    assert differences(committed, fresh) == [], "\n".join(differences(committed, fresh)[:10])
-    i = committed.index("cell_rise")
-    damaged = committed[:i] + committed[i:].replace("0.0", "0.1", 1)
-    assert damaged != committed and differences(damaged, fresh) != []
 
 
 KIT_AND_CONVERTERS = """

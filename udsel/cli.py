@@ -1,7 +1,8 @@
 """udsel: build the library, check a cell, print the rule table.
 
   udsel build [CELL ...] [--all] [--views] [--rules FILE] [-j N]
-  udsel characterise [CELL ...] [--jobs N] [--force]   Liberty and datasheets (extracted cells)
+  udsel characterise [CELL ...] [--jobs N] [--force] [--out DIR] [--cache DIR] [--conds C,..]
+                                                     Liberty and datasheets (extracted cells)
   udsel drc CELL        kit DRC (--no_density) between taps and in an abutment array
   udsel lvs CELL        kit LVS against netlists/<cell>.cdl
   udsel rules [--rules FILE]   the rule table in use, name -> um, as JSON
@@ -13,6 +14,7 @@ import argparse
 import json
 import os
 import sys
+from pathlib import Path
 
 
 def _env():
@@ -38,6 +40,12 @@ def main(argv=None) -> int:
     ch.add_argument("cells", nargs="*")
     ch.add_argument("--jobs", type=int, default=3)
     ch.add_argument("--force", action="store_true")
+    ch.add_argument("--out", type=Path, help="write DIR/lib and DIR/datasheets instead of lib/ "
+                                             "and datasheets/ (a regeneration to compare)")
+    ch.add_argument("--cache", type=Path, help="results cache instead of build/char (an empty "
+                                               "one: everything simulated afresh)")
+    ch.add_argument("--conds", help="comma-separated conditions (typ,slow,fast): only these "
+                                    "libraries, no datasheets")
     d = sub.add_parser("drc", help="kit DRC of a cell in context")
     d.add_argument("cell")
     lv = sub.add_parser("lvs", help="kit LVS of a cell")
@@ -92,7 +100,8 @@ def main(argv=None) -> int:
         if a.cmd == "characterise":
             from .flow.characterise import run
 
-            run(a.cells, max(1, a.jobs), a.force)
+            run(a.cells, max(1, a.jobs), a.force, out=a.out, cache=a.cache,
+                conds=a.conds.split(",") if a.conds else None)
             return 0
         if a.cmd == "drc":
             from .flow.checks import drc_cell

@@ -253,8 +253,10 @@ if {[llength $fills]} {
 stage power
 set_voltage_domain -power VCC -ground VSS
 define_pdn_grid -name core -pins Metal2
-# followpins: 0.80 um centred on the row edges, inside the cells' rails (VSS 2 x 0.70, VCC 2 x 0.40)
-add_pdn_stripe -grid core -layer Metal1 -width 0.80 -followpins
+# followpins centred on the row edges, inside the cells' rails: twice the narrower rail
+# (FOLLOWPIN_W from the template: VSS 2 x 0.86, VCC 2 x 0.39 -> 0.78 um; wider, the VCC
+# followpin would come within M1.e of the cells' top ring strap)
+add_pdn_stripe -grid core -layer Metal1 -width [must_env FOLLOWPIN_W] -followpins
 # two Metal2 straps in the guard column (right end of every row): the guards have no Metal2/Metal3
 set gx [expr {$cx0 + $core_w - $guard_w}]
 add_pdn_stripe -grid core -layer Metal2 -width 0.80 -spacing [expr {1.60 - 0.80}] \

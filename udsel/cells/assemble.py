@@ -12,9 +12,10 @@ import klayout.db as db
 from ..devices import Device
 from ..placement import Item, place
 from ..routing import PinReq, route
+from ..routing.route import RoutingError
 from ..technology.layers import L
 from ..technology.template import GRID, Template, snap
-from .spec import CellSpec
+from .spec import LEVELS, CellSpec
 
 
 @dataclass
@@ -86,13 +87,14 @@ def frame(ly: db.Layout, cell: db.Cell, tpl: Template, W: float, left_edge: floa
         shape(ly, cell, "Activ", a0, y0, W - a0, y1)
     shape(ly, cell, "Activ", a0, rb[0], le - pe, rt[1])
     shape(ly, cell, "Activ", re_ + pe, rb[0], W - a0, rt[1])
-    # pSD over the ring
+    # pSD over the ring, from the row edge: it merges with the kit's tap strip pSD and the
+    # flipped Udsel row's at the VSS edge
     shape(ly, cell, "pSD", 0, 0, W, rb[1] + pe)
-    shape(ly, cell, "pSD", 0, rt[0] - pe, W, rt[1] + pe)
-    shape(ly, cell, "pSD", 0, 0, le, rt[1] + pe)
-    shape(ly, cell, "pSD", re_, 0, W, rt[1] + pe)
+    shape(ly, cell, "pSD", 0, rt[0] - pe, W, tpl.psd_top)
+    shape(ly, cell, "pSD", 0, 0, le, tpl.psd_top)
+    shape(ly, cell, "pSD", re_, 0, W, tpl.psd_top)
     if re_ - le < tpl.rules["pSD.b"]:  # too narrow to leave a pSD notch between the sides
-        shape(ly, cell, "pSD", 0, 0, W, rt[1] + pe)
+        shape(ly, cell, "pSD", 0, 0, W, tpl.psd_top)
     # contacts: bottom strip under the VSS rail, top strip and side strips strapped on Metal1
     ym = (rb[0] + rb[1]) / 2
     contact_row(ly, cell, tpl, a0 + 0.1, W - a0 - 0.1, ym)
@@ -101,11 +103,13 @@ def frame(ly: db.Layout, cell: db.Cell, tpl: Template, W: float, left_edge: floa
     xl, xr = a0 + rw / 2, W - a0 - rw / 2
     contact_col(ly, cell, tpl, xl, rb[1] + 0.2, rt[0] - 0.2)
     contact_col(ly, cell, tpl, xr, rb[1] + 0.2, rt[0] - 0.2)
-    # Metal1: VSS rail (covers the bottom strip), ring strap, VCC rail
+    # Metal1: VSS rail (covers the bottom strip), the top strip's strap (its contact row only, so
+    # the VCC rail keeps M1.e), side straps from the rail to the top strap, VCC rail
+    st = tpl.strap
     shape(ly, cell, "Metal1", 0, tpl.vss_rail[0], W, tpl.vss_rail[1])
-    shape(ly, cell, "Metal1", a0, rt[0], W - a0, rt[1])
-    shape(ly, cell, "Metal1", a0, rb[0], a0 + rw, rt[1])
-    shape(ly, cell, "Metal1", W - a0 - rw, rb[0], W - a0, rt[1])
+    shape(ly, cell, "Metal1", a0, st[0], W - a0, st[1])
+    shape(ly, cell, "Metal1", a0, rb[0], a0 + rw, st[1])
+    shape(ly, cell, "Metal1", W - a0 - rw, rb[0], W - a0, st[1])
     shape(ly, cell, "Metal1", 0, tpl.vcc_rail[0], W, tpl.vcc_rail[1])
     for net, (y0, y1) in (("VSS", tpl.vss_rail), ("VCC", tpl.vcc_rail)):
         shape(ly, cell, "Metal1.pin", 0, y0, W, y1)
@@ -247,9 +251,22 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
         xs = [a[0] for p in pins if p.net == n for a in p.access]
         return bool(xs) and (max(xs) < axis or min(xs) > axis)
     mirror_nets = [(a, b) for a, b in mirror_nets if one_side(a) and one_side(b)]
-    rt = route(pins, W, tpl, obstacles=obstacles, fixed=fixed, mirror_pins=mirror_pins,
-               mirror_nets=mirror_nets, cell=spec.name)
-    log(f"  {spec.name}: routed {rt.stats['nets']} nets ({rt.solve_s:.2f} s)")
+    # the strictest neighbour rule that routes (LEVELS: 0 keeps switching and differential
+    # trunks off the tracks beside tail bases and the bias, 2 is no rule)
+    failed = []
+    for level in sorted(LEVELS):
+        try:
+            rt = route(pins, W, tpl, obstacles=obstacles, fixed=fixed, mirror_pins=mirror_pins,
+                       mirror_nets=mirror_nets, apart=spec.apart(level), cell=spec.name)
+            break
+        except RoutingError as e:
+            failed.append(f"level {level}: {e}")
+            log(f"  {spec.name}: neighbour level {level} does not route: {e}")
+    else:
+        raise RoutingError(" / ".join(failed))
+    rt.stats["level"] = level
+    log(f"  {spec.name}: routed {rt.stats['nets']} nets at neighbour level {level} "
+        f"({rt.solve_s:.2f} s, rlimit {rt.stats['rlimit']})")
     # ring edges: where the content's ring-compatible edge lies on each side
     lefts, rights = [], []
     for name, dev in devices.items():
@@ -263,7 +280,7 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
     interior = [(pl.x[n], pl.x[n] + d.footprint.width()) for n, d in devices.items() if not d.own_ring]
     for (a0, a1), (b0, b1) in zip(rings, rings[1:]):
         if b0 > a1 and not any(i0 < b0 and i1 > a1 for i0, i1 in interior):
-            shape(ly, top, "pSD", a1, 0, b0, tpl.ring_top[1] + tpl.psd_ext)
+            shape(ly, top, "pSD", a1, 0, b0, tpl.psd_top)
     v = tpl.rules["V1.a"]
     for x0, y0, x1, y1, n in rt.m2:
         shape(ly, top, "Metal2", x0, y0, x1, y1)
@@ -278,5 +295,6 @@ def build_cell(spec: CellSpec, devices: dict[str, Device], tpl: Template, log=pr
         shape(ly, top, "Via2", snap(x - v / 2), snap(y - v / 2), snap(x + v / 2), snap(y + v / 2))
 
     stats = {"width": W, "place_s": pl.solve_s, "route_s": rt.solve_s, "devices": len(devices),
-             "tracks": rt.tracks, "place_status": pl.status}
+             "tracks": rt.tracks, "place_status": pl.status, "route_level": level,
+             "trunks": list(rt.m3), "apart": spec.apart(level)}
     return Built(ly, top, W, stats)

@@ -20,7 +20,7 @@ def ring_tie(ly, c, tpl: Template, W: float) -> None:
     The tie is then the ring's P+ Activ: A = (W-0.4) + 5.71 um2, P = 2(W-0.4+6.71) + 2(W-1.4+5.71)
     um for the template's 0.5 um ring (netlists/ states the numbers per cell).
     """
-    shape(ly, c, "Substrate", 0, 0, W, tpl.ring_top[1] + tpl.psd_ext)
+    shape(ly, c, "Substrate", 0, 0, W, tpl.psd_top)
     label(ly, c, "TEXT", "sub!", snap(W / 2), snap(sum(tpl.ring_bot) / 2))
 
 
@@ -87,7 +87,7 @@ def build_fill(tpl: Template, name: str, sites=1) -> Built:
     c = ly.create_cell(name)
     pe = tpl.psd_ext
     shape(ly, c, "pSD", 0, 0, W, tpl.ring_bot[1] + pe)
-    shape(ly, c, "pSD", 0, tpl.ring_top[0] - pe, W, tpl.ring_top[1] + pe)
+    shape(ly, c, "pSD", 0, tpl.ring_top[0] - pe, W, tpl.psd_top)
     for net, (y0, y1) in (("VSS", tpl.vss_rail), ("VCC", tpl.vcc_rail)):
         shape(ly, c, "Metal1", 0, y0, W, y1)
         shape(ly, c, "Metal1.pin", 0, y0, W, y1)

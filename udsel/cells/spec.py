@@ -29,6 +29,16 @@ KIND = {"npn13G2": "npn", "rppd": "res", "sg13_hv_nmos": "mos", "sg13_hv_pmos": 
         "ntap1": "tap", "ptap1": "tap"}
 
 
+# Router neighbour rule (udsel.routing.route): which net classes may not take Metal3 tracks next
+# to each other where their trunks overlap, from the strictest level (0) to none (2). A switching
+# node beside a tail base or the bias couples its edges into every tail current it sets.
+LEVELS = {
+    0: {("switch", "quiet"), ("switch", "bias"), ("diff", "quiet")},
+    1: {("switch", "quiet"), ("diff", "quiet")},
+    2: set(),
+}
+
+
 class SpecError(ValueError):
     """A malformed cell spec: the message names the cell, the line and what is wrong."""
 
@@ -67,6 +77,53 @@ class CellSpec:
         for g in self.matches:
             out += [(g[k], g[k + 1]) for k in range(0, len(g), 2)]
         return out
+
+    def net_classes(self) -> dict[str, str]:
+        """Every net by what it carries, from the netlist alone:
+        supply  VCC, VSS;
+        quiet   the base of a tail device (*.tail): it sets the tail current;
+        bias    the bias port VB, and the static power-down tree: PD and the all-MOS nets driven
+                from it (PDB, PDS);
+        diff    one side of a differential pair (name ending _P or _N);
+        switch  every other net: single-ended switching nodes (pair emitters, tail collectors)."""
+        out: dict[str, str] = {}
+        tails = set(self.tails)
+        nets = self.nets()
+        # the power-down tree: PD and every all-MOS net driven by a MOS whose gate is on the tree
+        static = {"PD"} & set(nets)
+        grew = True
+        while grew:
+            grew = False
+            for d in self.devices.values():
+                n = d.nets.get("D")
+                if (d.kind == "mos" and d.nets.get("G") in static and n not in static and n in nets
+                        and n not in ("VCC", "VSS")
+                        and all(self.devices[e].kind == "mos" for e, _ in nets[n])):
+                    static.add(n)
+                    grew = True
+        for n, pins in nets.items():
+            if n in ("VCC", "VSS"):
+                out[n] = "supply"
+            elif any(d in tails and t == "B" for d, t in pins):
+                out[n] = "quiet"
+            elif n == "VB" or n in static:
+                out[n] = "bias"
+            elif n.endswith(("_P", "_N")):
+                out[n] = "diff"
+            else:
+                out[n] = "switch"
+        return out
+
+    def apart(self, level: int) -> list[tuple[str, str]]:
+        """Net pairs whose Metal3 trunks may not lie on adjacent tracks where they overlap in x, at
+        neighbour-rule `level` (LEVELS; 0 strictest)."""
+        if level not in LEVELS:
+            raise SpecError(f"{self.name}: neighbour-rule level {level!r} unknown (known: {sorted(LEVELS)})")
+        rule = {frozenset(p) for p in LEVELS[level]}
+        cls = self.net_classes()
+        nets = sorted(cls)
+        return [(a, b) for i, a in enumerate(nets) for b in nets[i + 1:]
+                if frozenset((cls[a], cls[b])) in rule]
 
     def nets(self) -> dict[str, list[tuple[str, str]]]:
         out: dict[str, list[tuple[str, str]]] = {}

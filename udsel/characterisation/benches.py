@@ -21,8 +21,8 @@ from dataclasses import dataclass, field
 
 from ..cells import record
 from ..cells.netlist import Subckt, load_cell, to_ngspice
-from .spice import (CORNERS, VCC, Corner, SpiceError, fill, kit_vdd, load_template,
-                    node_ref, run_deck, vce_probe_lines, vexpr)
+from .spice import (CORNERS, VCC, Corner, SpiceError, cached, fill, kit_vdd, load_template,
+                    node_ref, result_key, run_deck, vce_probe_lines, vexpr)
 
 SWING = 0.36          # single-ended CML swing (2 mA x 180 ohm) = differential amplitude
 SEL_I = 2e-3          # bench emitter-follower current for select-level inputs
@@ -553,7 +553,27 @@ OPTION_SETS = ("gmin=1e-14",
 
 def run_cell(cell: str | Subckt, corner: str = "typ", temp: float = 27.0, keep=None,
              timeout: float = 600, vcc: float = VCC) -> CellResult:
-    """Run the bench of a cell; retry with other solver options if an analysis fails."""
+    """Run the bench of a cell; retry with other solver options if an analysis fails.
+    A result (or the failure) is kept by the content of the first deck (spice.cached): the
+    supply range, the SOA and leakage reports and their tests ask for the same benches."""
+    if keep is not None:
+        return _run_cell(cell, corner, temp, keep, timeout, vcc)
+    b = build_bench(cell, corner, temp, options=OPTION_SETS[0], vcc=vcc)
+    key = result_key(b.deck, b.files) + "-cell1"
+
+    def compute():
+        try:
+            return _run_cell(cell, corner, temp, keep, timeout, vcc)
+        except SpiceError as e:
+            return e
+    out = cached(key, compute)
+    if isinstance(out, Exception):
+        raise out
+    return out
+
+
+def _run_cell(cell: str | Subckt, corner: str, temp: float, keep, timeout: float,
+              vcc: float) -> CellResult:
     last: Exception | None = None
     name = cell if isinstance(cell, str) else cell.name
     for opts in OPTION_SETS:

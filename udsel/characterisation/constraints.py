@@ -142,17 +142,42 @@ def _crossing(tt, v, expect: int, t_from: float) -> float:
     return float(tt[i - 1] + (tt[i] - tt[i - 1]) * (-a) / (b - a)) if b != a else float(tt[i])
 
 
-def _bisect(ok, lo: float, hi: float, what: str) -> float:
-    """Smallest x in [lo, hi] with ok(x), ok monotone (False below, True above); ``hi`` is
-    tried first (a setup search takes its reference delay from it)."""
-    if not ok(hi):
+def _bisect(ok, lo: float, hi: float, what: str, hint: float | None = None) -> float:
+    """Smallest x in [lo, hi] with ok(x), ok monotone (False below, True above), to within
+    RESOLUTION: the high end of the last interval of a bisection of [lo, hi]. ``hi`` is
+    tried first (a setup search takes its reference delay from it).
+
+    With a ``hint`` (the value measured before: the committed Liberty's) the search starts from the final interval the bisection would reach if the
+    boundary were at the hint, and widens it along the bisection's own nested intervals
+    until ok is False at the low end and True at the high end; from there it bisects. For a
+    monotone ok the bisection passes through exactly that interval (every midpoint above
+    it passes, every one below fails), so the result is the same float, in two runs instead
+    of ten when the hint holds. ok is never run twice at one point."""
+    seen: dict[float, bool] = {}
+
+    def test(x: float) -> bool:
+        if x not in seen:
+            seen[x] = ok(x)
+        return seen[x]
+
+    if not test(hi):
         raise ConstraintError(f"{what}: fails even at {hi * 1e3:.1f} ps")
-    if ok(lo):
+    path = [(lo, hi)]                 # the bisection's intervals around the hint
+    if hint is not None:
+        a, b = lo, hi
+        while b - a > RESOLUTION:
+            mid = (a + b) / 2
+            a, b = (a, mid) if hint <= mid + RESOLUTION / 4 else (mid, b)
+            path.append((a, b))
+    while len(path) > 1 and (test(path[-1][0]) or not test(path[-1][1])):
+        path.pop()                    # the boundary is not in there: one level wider
+    lo, hi = path[-1]
+    if len(path) == 1 and test(lo):
         raise ConstraintError(f"{what}: passes already at {lo * 1e3:.1f} ps (search range too "
                               "narrow)")
     while hi - lo > RESOLUTION:
         mid = (lo + hi) / 2
-        if ok(mid):
+        if test(mid):
             hi = mid
         else:
             lo = mid
@@ -169,7 +194,8 @@ def _static(t: CellTiming, bits: dict[str, int], skip: tuple[str, ...]) -> list[
 
 
 def setup_hold(cell: str, cond: Condition, base: str, ck_slew: float, edge_rise: bool,
-               check: str, subs: dict[str, str] | None = None) -> float:
+               check: str, subs: dict[str, str] | None = None,
+               hint: float | None = None) -> float:
     """Setup or hold time (ns) of ``base`` for one CK slew and one edge of the input."""
     t = TIMING[cell]
     rec = record.load(cell)
@@ -221,11 +247,12 @@ def setup_hold(cell: str, cond: Condition, base: str, ck_slew: float, edge_rise:
 
     what = (f"{cell} {cond.name} {check} of {base} ({'rise' if edge_rise else 'fall'}, "
             f"CK slew {ck_slew} ns)")
-    return _bisect(ok, *BRACKET, what)
+    return _bisect(ok, *BRACKET, what, hint)
 
 
 def pulse_width(cell: str, cond: Condition, base: str, edge_rise: bool,
-                subs: dict[str, str] | None = None, low: bool = False) -> float:
+                subs: dict[str, str] | None = None, low: bool = False,
+                hint: float | None = None) -> float:
     """Minimum CK high pulse (ns, crossing to crossing) that passes a new ``base`` value;
     ``low``: the CK low pulse of a flip-flop (its master takes the value while CK is low,
     the output moves at the closing rising edge, from which the delay is taken)."""
@@ -264,7 +291,7 @@ def pulse_width(cell: str, cond: Condition, base: str, edge_rise: bool,
 
     what = (f"{cell} {cond.name} minimum CK {'low' if low else 'high'} pulse "
             f"({base} {'rise' if edge_rise else 'fall'})")
-    return _bisect(ok, *PW_BRACKET, what)
+    return _bisect(ok, *PW_BRACKET, what, hint)
 
 
 def criterion() -> dict:
@@ -280,23 +307,42 @@ def criterion_for(cell: str) -> dict:
     return {**criterion(), **({"edge_delay_from": EDGE_FROM} if record.load(cell).edge else {})}
 
 
-def input_checks(cell: str, cond: Condition, base: str, log=print) -> dict:
+def input_checks(cell: str, cond: Condition, base: str, log=print,
+                 hints: dict | None = None) -> dict:
     """Setup and hold tables (over the CK slews) of one input, rise and fall; for the first
-    constrained input also the minimum CK pulse width."""
+    constrained input also the minimum CK pulse width. ``hints``: values measured before
+    (the committed Liberty's, same keys as the result) to start each search from (see
+    ``_bisect``: the results are those of a plain bisection). Without them each search is
+    the plain bisection (a neighbouring slew's value is no help: the setup moves by up to
+    25 ps from 0.04 to 0.16 ns, where a hint costs more runs than none)."""
     t = TIMING[cell]
     subs = _subckts(t)
+    hints = hints or {}
     out: dict = {}
     for check in ("setup", "hold"):
         for rise in (True, False):
-            row = [setup_hold(cell, cond, base, s, rise, check, subs) for s in SLEWS["cml"]]
-            out[f"{check}_{'rise' if rise else 'fall'}"] = row
+            key = f"{check}_{'rise' if rise else 'fall'}"
+            given = hints.get(key) or []
+            row: list[float] = []
+            for k, s in enumerate(SLEWS["cml"]):
+                h = given[k] if k < len(given) else None
+                row.append(setup_hold(cell, cond, base, s, rise, check, subs, h))
+            out[key] = row
             log(f"    {cell} {cond.name} {check} {base} {'rise' if rise else 'fall'}: "
                 + ", ".join(f"{v * 1e3:.1f}ps" for v in row))
     if base == constrained_inputs(cell)[0]:
-        out["min_pulse_width_high"] = max(pulse_width(cell, cond, base, r, subs)
+        h = hints.get("min_pulse_width_high")
+        out["min_pulse_width_high"] = max(pulse_width(cell, cond, base, r, subs, hint=h)
                                           for r in (True, False))
         log(f"    {cell} {cond.name} min CK pulse width: "
             f"{out['min_pulse_width_high'] * 1e3:.1f}ps")
+        if record.load(cell).edge:
+            h = hints.get("min_pulse_width_low")
+            out["min_pulse_width_low"] = max(pulse_width(cell, cond, base, r, subs, low=True,
+                                                         hint=h)
+                                             for r in (True, False))
+            log(f"    {cell} {cond.name} min CK low pulse width: "
+                f"{out['min_pulse_width_low'] * 1e3:.1f}ps")
         if record.load(cell).edge:
             out["min_pulse_width_low"] = max(pulse_width(cell, cond, base, r, subs, low=True)
                                              for r in (True, False))

@@ -28,7 +28,10 @@ Bench (the conventions of udsel.characterisation.timing):
   of the phase interval around the centre in which every bit decodes right;
 * rate search: rates 20, 40, 60, ... Gb/s (step 20) upward until the opening falls below
   70 %, then 3 bisections of the bracket; the rate reported is the linear interpolation of
-  the opening between the final passing and failing rates.
+  the opening between the final passing and failing rates. The command enters the sweep
+  at the step below the rate this file states and moves from there until a passing step
+  is followed by a failing one: the same pair the sweep from 20 Gb/s stops at, so the same
+  rate, with fewer runs (tests/test_eye.py runs the sweep from 20 Gb/s).
 """
 from __future__ import annotations
 
@@ -165,6 +168,7 @@ def deck(cond_name: str, rate: float) -> tuple[str, dict]:
              "Bdo dout 0 V=v(z_p)-v(z_n)",
              ".option method=gear",
              ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+             "save dout z_p z_n d0_p d0_n",          # only what is read: the same waveforms
              "dc vx -1 1 2", "let vd = v(z_p)-v(z_n)",
              "let vdc0 = vd[0]", "let vdc1 = vd[1]",
              "echo RESULT vdc0 $&vdc0", "echo RESULT vdc1 $&vdc1",
@@ -253,28 +257,50 @@ def interpolate(a: Eye, b: Eye) -> float:
 
 
 def search(view: str, cond: str, subs: dict[str, str] | None = None, log=print,
-           start: float = RATE_STEP) -> Search:
+           start: float = RATE_STEP, hint: float | None = None) -> Search:
+    """The rate search. With a ``hint`` (the rate measured before: docs/eye.md's) the coarse
+    sweep is entered at the step below the hint, and moved a step at a time until that step
+    passes and the next fails: for an opening that falls with the rate, the sweep from
+    ``start`` stops at that same pair, so the bisections and the rate are the plain
+    search's, in 2 coarse runs instead of up to 7."""
     t_start = time.monotonic()
     subs = subs or subckts(view)
     pts: list[Eye] = []
+    seen: dict[float, Eye] = {}
 
     def run(r: float) -> Eye:
+        if r in seen:
+            return seen[r]
         e = simulate(view, cond, r, subs)
         pts.append(e)
+        seen[r] = e
         log(f"    {view} {cond} {r:.2f} Gb/s: eye {e.opening * 100:.1f} % "
             f"(Vdc {e.vdc * 1e3:.0f} mV, {e.horizontal:.2f} UI, {e.seconds:.0f} s)")
         return e
 
     good = bad = None
+    grid = []                         # the plain sweep's rates, start, start + step, ...
     r = start
     while r <= RATE_MAX:
+        grid.append(r)
+        r += RATE_STEP
+    k = 0
+    if hint is not None and hint == hint:
+        k = max(0, min(len(grid) - 1, sum(1 for g in grid if g <= hint) - 1))
+        while True:                   # grid[k] passes and grid[k + 1] fails, or the start
+            if k > 0 and run(grid[k]).opening < THRESHOLD:
+                k -= 1
+            elif k + 1 < len(grid) and run(grid[k + 1]).opening >= THRESHOLD:
+                k += 1
+            else:
+                break
+    for r in grid[k:]:
         e = run(r)
         if e.opening >= THRESHOLD:
             good = e
         else:
             bad = e
             break
-        r += RATE_STEP
     if good is None or bad is None:
         return Search(view, cond, float("nan"), pts, time.monotonic() - t_start)
     for _ in range(BISECT):
@@ -284,6 +310,17 @@ def search(view: str, cond: str, subs: dict[str, str] | None = None, log=print,
         else:
             bad = e
     return Search(view, cond, interpolate(good, bad), pts, time.monotonic() - t_start)
+
+
+def documented_rates(doc: Path = DOC) -> dict[tuple[str, str], float]:
+    """(view, cond) -> the rate docs/eye.md states ({} without the file or a row)."""
+    out: dict[tuple[str, str], float] = {}
+    text = doc.read_text() if doc.exists() else ""
+    for c in EYE_CONDS:
+        m = re.search(rf"^\| {c} {CONDITIONS[c].temp:g} C \| ([\d.]+) \| ([\d.]+) \|", text, re.M)
+        if m:
+            out["pre", c], out["post", c] = float(m.group(1)), float(m.group(2))
+    return out
 
 
 # --------------------------------------------------------------------------
@@ -302,8 +339,9 @@ def collect(jobs: int = MAX_JOBS, log=print) -> Report:
     jobs = max(1, min(MAX_JOBS, jobs))
     subs = {v: subckts(v) for v in VIEWS}
     keys = [(v, c) for v in VIEWS for c in EYE_CONDS]
+    hints = documented_rates()
     with ThreadPoolExecutor(jobs) as ex:
-        fs = {k: ex.submit(search, k[0], k[1], subs[k[0]], log) for k in keys}
+        fs = {k: ex.submit(search, k[0], k[1], subs[k[0]], log, hint=hints.get(k)) for k in keys}
         fx = {k: ex.submit(simulate, k[0], k[1], FIXED_RATE, subs[k[0]]) for k in keys}
         searches = {k: f.result() for k, f in fs.items()}
         fixed = {k: f.result() for k, f in fx.items()}

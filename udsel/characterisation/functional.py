@@ -319,7 +319,8 @@ def spice_deck(st: Stimulus, cond: "T.Condition") -> str:
     src = T.input_sources(tim, sch, ramps, pd_pwl=_pd_pwl(st), vdd=T.kit_vdd(cond.corner))
     o = t.out.lower()
     extra = ""
-    d = T.deck(tim, cond, T.loads_for(t)[1], src, st.tstop, TSTEP)
+    saves = ("i(vmz_p)", "i(vmz_n)") if t.kind == "driver" else ()
+    d = T.deck(tim, cond, T.loads_for(t)[1], src, st.tstop, TSTEP, saves=saves)
     if t.kind == "driver":
         # sense the output pin currents: the DUT's Z pins through 0 V sources
         lines = d.splitlines()
@@ -342,7 +343,7 @@ def bias_deck(st: Stimulus, cond: "T.Condition") -> str:
     src = T.input_sources(tim, T.Schedule(st.period, [], st.tstop),
                           {b: 0.1 for b in mux.inputs})
     src = [s.replace("Vpd pd 0 0", f"Vpd pd 0 PWL({_pd_pwl(st)})") for s in src]
-    d = T.deck(tim, cond, T.loads_for(mux)[1], src, st.tstop, TSTEP)
+    d = T.deck(tim, cond, T.loads_for(mux)[1], src, st.tstop, TSTEP, saves=("i(vccdut)",))
     lines = d.splitlines()
     out = []
     for ln in lines:

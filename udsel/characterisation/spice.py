@@ -7,11 +7,15 @@ fills it, writes the cell subcircuits next to it together with the kit's
 """
 from __future__ import annotations
 
+import hashlib
+import json
 import os
 import re
 import shutil
 import subprocess
 import tempfile
+import threading
+import time
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -60,6 +64,10 @@ def spiceinit_path() -> Path:
     return Path(PDK_ROOT) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
 
 
+def write_spiceinit_text() -> str:
+    return "set num_threads=1\n" + spiceinit_path().read_text()
+
+
 def write_spiceinit(tdir: Path) -> Path:
     """The kit's .spiceinit beside the deck, with one OpenMP thread per ngspice.
 
@@ -69,7 +77,7 @@ def write_spiceinit(tdir: Path) -> Path:
     3.0 s with num_threads=1 (one run alone: 2.4 s on two threads, 4.0 s on one).
     """
     out = tdir / ".spiceinit"
-    out.write_text("set num_threads=1\n" + spiceinit_path().read_text())
+    out.write_text(write_spiceinit_text())
     return out
 
 
@@ -123,8 +131,10 @@ def run_deck(deck: str, subckts: dict[str, str] | None = None, timeout: float = 
         for fname, text in (subckts or {}).items():
             (tdir / fname).write_text(text)
         (tdir / "bench.sp").write_text(deck)
+        t0 = time.monotonic()
         proc = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tdir, env=ngspice_env(),
                               capture_output=True, text=True, timeout=timeout)
+        _profile(deck, time.monotonic() - t0, tdir)
         log = proc.stdout + "\n" + proc.stderr
         (tdir / "bench.log").write_text(log)
         if keep is not None:
@@ -139,6 +149,75 @@ def run_deck(deck: str, subckts: dict[str, str] | None = None, timeout: float = 
             tail = "\n".join(log.splitlines()[-40:])
             raise SpiceError(f"ngspice failed (rc={proc.returncode}):\n{tail}")
         return res
+
+
+PROFILE_ENV = "UDSEL_SPICE_LOG"
+
+
+def _profile(deck: str, seconds: float, tdir: Path) -> None:
+    """With $UDSEL_SPICE_LOG set, append one JSON line per ngspice run there (title, analysis,
+    wall time, rows written): the data of docs/char_time.md."""
+    path = os.environ.get(PROFILE_ENV)
+    if not path:
+        return
+    an = [ln.strip() for ln in deck.splitlines()
+          if re.match(r"\s*(tran|dc|op|ac)\b", ln, re.I)]
+    rows = {f.name: max(0, sum(1 for _ in f.open()) - 1) for f in tdir.glob("*.txt")}
+    rec = {"tag": os.environ.get(PROFILE_ENV + "_TAG", ""), "title": deck.splitlines()[0][:120], "analysis": an[:4], "n_analysis": len(an),
+           "seconds": round(seconds, 3), "rows": rows, "pid": os.getpid(),
+           "t": round(time.time(), 1)}
+    with open(path, "a") as f:
+        f.write(json.dumps(rec) + "\n")
+
+
+CACHE_DIR = Path(__file__).resolve().parents[2] / "build" / "spice_cache"
+_KIT_STAMP: list[str] = []
+
+
+def kit_stamp() -> str:
+    """What else an ngspice result depends on: the ngspice version, the kit's .spiceinit
+    and the name, size and time of every file under its ngspice models and OSDI folders."""
+    if not _KIT_STAMP:
+        h = hashlib.sha256(subprocess.run(["ngspice", "-v"], capture_output=True,
+                                          text=True).stdout.encode())
+        h.update(spiceinit_path().read_bytes())
+        base = spiceinit_path().parent
+        for sub in ("models", "osdi"):
+            for f in sorted((base / sub).rglob("*")):
+                st = f.stat()
+                h.update(f"{f.relative_to(base)} {st.st_size} {st.st_mtime_ns}".encode())
+        _KIT_STAMP.append(h.hexdigest())
+    return _KIT_STAMP[0]
+
+
+def result_key(deck: str, files: dict[str, str] | None = None) -> str:
+    """Content key of one ngspice run: the deck, the files beside it and ``kit_stamp``.
+    ngspice is deterministic (one thread), so equal keys give equal results."""
+    h = hashlib.sha256(kit_stamp().encode())
+    h.update(write_spiceinit_text().encode())
+    for name, text in [("bench.sp", deck), *sorted((files or {}).items())]:
+        h.update(f"\0{name}\0{len(text)}\0".encode() + text.encode())
+    return h.hexdigest()[:32]
+
+
+def cached(key: str, compute, cache_dir: Path | None = None):
+    """``compute()`` once per key: its (pickled) result is kept in build/spice_cache, so
+    benches that run the same deck (the supply range, the SOA report, the leakage report and
+    their tests all run the nominal-supply benches) share one ngspice run."""
+    import pickle
+    d = cache_dir or CACHE_DIR
+    f = d / f"{key}.pkl"
+    if f.exists():
+        try:
+            return pickle.loads(f.read_bytes())
+        except Exception:             # a torn or foreign file: compute again
+            pass
+    out = compute()
+    d.mkdir(parents=True, exist_ok=True)
+    tmp = f.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_bytes(pickle.dumps(out))
+    os.replace(tmp, f)
+    return out
 
 
 def read_wrdata(text: str) -> dict[str, list[float]]:

@@ -289,9 +289,12 @@ def state_ic(t: CellTiming, q0: int | None) -> list[str]:
 
 def deck(t: CellTiming, cond: Condition, load: float, sources: list[str], tstop: float,
          tstep: float, extra_ctrl: str = "", analysis: str | None = None,
-         q0: int | None = None) -> str:
+         q0: int | None = None, saves: tuple[str, ...] = ()) -> str:
     """The bench around the extracted cell; ``q0`` overrides an edge-triggered cell's state
-    at t = 0 (default ``t.q0``)."""
+    at t = 0 (default ``t.q0``). ngspice keeps only the vectors the bench reads (``save``;
+    ``saves`` names further ones a caller's extra control lines read): the waveforms it
+    writes are the same to the byte, and it no longer stores every node of the extracted
+    netlist at every time point (docs/char_time.md)."""
     sub = load_cell(t.cell)
     conn = []
     for p in sub.pins:
@@ -321,19 +324,22 @@ def deck(t: CellTiming, cond: Condition, load: float, sources: list[str], tstop:
             lines.append(f"Bdi_{base} din_{base} 0 V=v({base.lower()}_p)-v({base.lower()}_n)")
     vecs = ["dout", "ivss", "ivcc", "vpd", "ipd"]
     lets = ["let ivss = i(vssd)", "let ivcc = -i(vccd)", "let vpd = v(pd)", "let ipd = i(vpd)"]
+    save = ["dout", "i(vssd)", "i(vccd)", "pd", "i(vpd)"]
     if t.vdd:
         # the VDD pin's current, and the supplies' power as a VCC current (energy = VCC x it)
         lets += ["let ivdd = -i(vddd)", f"let isup = -i(vccd) - i(vddd)*{vdd / VCC:.6g}"]
         vecs += ["ivdd", "isup"]
+        save.append("i(vddd)")
     for base, kind in t.inputs.items():
         lets.append(f"let di_{base} = v(din_{base})")
         vecs.append(f"di_{base}")
         src = f"vm_{base}" if kind in CMOS else f"vm_{base}_p"
         lets.append(f"let ii_{base} = i({src})")
         vecs.append(f"ii_{base}")
+        save += [f"din_{base}", f"i({src})"]
     an = analysis or f"tran {tstep}p {tstop}n 0 {tstep}p"
     lines += [".option method=gear", ".control", "set noaskquit", "set wr_singlescale",
-              "set wr_vecnames", an, *lets, f"wrdata wave.txt {' '.join(vecs)}",
+              "set wr_vecnames", f"save {' '.join(save + list(saves))}", an, *lets, f"wrdata wave.txt {' '.join(vecs)}",
               extra_ctrl, "echo RESULT done 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -588,10 +594,17 @@ def _source(base: str, pol: str, kind: str, value: str) -> list[str]:
 
 def toggle_rate(t: CellTiming, cond: Condition, load: float, arc: str | None = None,
                 dc_swing: float | None = None, freqs: tuple[float, ...] | None = None,
-                log=print) -> dict[str, object]:
+                log=print, hint: float | None = None) -> dict[str, object]:
     """Highest input toggle frequency (GHz, sine input of full swing on one arc's input)
     at which the output peak-to-peak differential swing is still >= 70 % of its DC value.
-    Interpolated on a log-frequency sweep.  Returns the sweep too."""
+    Interpolated on a log-frequency sweep.  Returns the sweep too.
+
+    The sweep runs upward and stops below 50 %; the rate is interpolated between the first
+    pair of sweep frequencies that crosses 70 %. With a ``hint`` (the rate measured before,
+    the committed datasheet's; inf for "above the sweep") and ``dc_swing``, the pair around
+    the hint is run first and moved a frequency at a time until the lower passes and the
+    upper fails: where the ratio crosses 70 % once (it falls with the frequency), that is
+    the sweep's pair, so the same rate (the same floats) in 2 runs instead of up to 10."""
     arc = arc or t.arcs[0]
     subs = _subckts(t)
     kind = t.inputs[arc]
@@ -607,8 +620,12 @@ def toggle_rate(t: CellTiming, cond: Condition, load: float, arc: str | None = N
         if tg.measure == arc:
             break
         state[tg.base] = tg.bit
-    ratios = []
-    for f in freqs:
+    ref = 2 * dc_swing if dc_swing else None
+    seen: dict[float, float] = {}
+
+    def ratio(f: float) -> float:
+        if f in seen:
+            return seen[f]
         period = 1.0 / f                         # ns
         ncyc = 8 if not slow else 5
         tstop = 0.5 + ncyc * period
@@ -658,29 +675,52 @@ def toggle_rate(t: CellTiming, cond: Condition, load: float, arc: str | None = N
             n_want = round((tt[-1] - tt[m][0]) * 1e9 / period)
             if abs(n_x - n_want) > 1:
                 pp = 0.0
-        ref = 2 * dc_swing if dc_swing else None
-        ratios.append(pp / ref if ref else pp)
+        seen[f] = pp / ref if ref else pp
         log(f"    {t.cell} {cond.name} toggle {f:g} GHz: pp {pp * 1e3:.0f} mV"
             + (f" ({pp / ref * 100:.0f} %)" if ref else ""))
-        if ref and pp / ref < 0.5:
+        return seen[f]
+
+    def rate(f0: float, r0: float, f1: float, r1: float) -> float:
+        lf0, lf1 = math.log(f0), math.log(f1)
+        return math.exp(lf0 + (lf1 - lf0) * (r0 - 0.7) / (r0 - r1))
+
+    if ref and hint is not None and hint == hint:
+        k = sum(1 for f in freqs if f <= hint)   # the pair (k - 1, k) around the hint
+        while True:
+            if k < len(freqs) and ratio(freqs[k]) >= 0.7:
+                k += 1
+            elif k > 0 and ratio(freqs[k - 1]) < 0.7:
+                k -= 1
+            else:
+                break
+        done = sorted(seen)
+        fmax = (rate(freqs[k - 1], seen[freqs[k - 1]], freqs[k], seen[freqs[k]])
+                if 0 < k < len(freqs) else float("nan"))
+        return {"fmax_ghz": fmax, "freqs": done, "ratios": [seen[f] for f in done],
+                "above": k == len(freqs), "arc": arc}
+    ratios = []
+    for f in freqs:
+        ratios.append(ratio(f))
+        if ref and ratios[-1] < 0.5:
             break
     fmax = float("nan")
     done = freqs[:len(ratios)]
     for k in range(1, len(ratios)):
         if ratios[k - 1] >= 0.7 > ratios[k]:
-            lf0, lf1 = math.log(done[k - 1]), math.log(done[k])
-            fmax = math.exp(lf0 + (lf1 - lf0) * (ratios[k - 1] - 0.7) / (ratios[k - 1] - ratios[k]))
+            fmax = rate(done[k - 1], ratios[k - 1], done[k], ratios[k])
             break
     return {"fmax_ghz": fmax, "freqs": list(done), "ratios": ratios,
             "above": bool(ratios and min(ratios) >= 0.7), "arc": arc}
 
 
-def standby_and_wakeup(t: CellTiming, cond: Condition, log=print) -> dict[str, float]:
+def standby_and_wakeup(t: CellTiming, cond: Condition, log=print,
+                       wakeup: bool = True) -> dict[str, float]:
     """Standby current (DUT VCC pin, PD = VCC, inputs driven) by a DC continuation
     from the active state, and the wake-up time: PD falls (0.1 ns) after 50 ns in PD,
     time from PD = VCC/2 to the differential output within 10 % of its active value.
     A cell on the kit's 1.2 V supply: the VDD pin's currents too (``standby_vdd``,
-    ``active_idd``)."""
+    ``active_idd``). ``wakeup=False``: the DC continuation only (the conditions where a
+    datasheet states the standby alone; the wake-up transient is the bench's longest run)."""
     subs = _subckts(t)
     state = dict(t.initial)
     for tg in t.toggles:
@@ -711,6 +751,10 @@ def standby_and_wakeup(t: CellTiming, cond: Condition, log=print) -> dict[str, f
                if t.vdd else {})
     log(f"    {t.cell} {cond.name}: standby Ivcc {i_standby * 1e9:.3g} nA, "
         f"I(VSS) {tail_standby * 1e9:.3g} nA (active {i_active * 1e3:.3g} / {tail_active * 1e3:.3g} mA)")
+    static_part = {"standby": i_standby, "standby_vss": tail_standby, "active_icc": i_active,
+                   "active_tail": tail_active, "v_active": v_active, **vdd_pin}
+    if not wakeup:
+        return static_part
     # wake-up: active -> PD at 1 ns -> 50 ns in PD -> release at 51 ns
     t_rel = 51.0
     pd_pwl = f"0n 0 1n 0 1.1n {VCC} {t_rel}n {VCC} {t_rel + 0.1}n 0"
@@ -739,9 +783,7 @@ def standby_and_wakeup(t: CellTiming, cond: Condition, log=print) -> dict[str, f
     q = abs(float(np.trapezoid(w["ipd"][m], w["time"][m])))
     log(f"    {t.cell} {cond.name}: wake-up {wake:.3g} ns (out {vpd_end * 1e3:.0f} -> "
         f"{vfin * 1e3:.0f} mV), PD cap {q / VCC * 1e12 * 1e3:.2f} fF")
-    return {"standby": i_standby, "standby_vss": tail_standby, "active_icc": i_active,
-            "active_tail": tail_active, "v_active": v_active, "wake_ns": wake,
-            "v_final": vfin, "pd_cap_pf": q / VCC * 1e12, **vdd_pin}
+    return {**static_part, "wake_ns": wake, "v_final": vfin, "pd_cap_pf": q / VCC * 1e12}
 
 
 def standby_static(cell: str, cond: Condition, log=print) -> dict[str, float]:

@@ -24,6 +24,24 @@ NX_ALLOWED = (1, 2, 4)
 STEP_X = 1.85  # finger pitch of the ihp cell
 
 
+def _check_ring(ly, cell, fp: db.DBox, nx: int) -> None:
+    """The template places every npn13G2 by these facts of the device (its ring is the cell's):
+    measured here on each device, so a different ihp-gdsfactory fails with the figure named."""
+    from ..technology import template as t
+
+    trans = g.dbox(g.region(ly, cell, "TRANS").bbox())
+    act = g.region(ly, cell, "Activ")
+    ring = g.dbox(max(act.each(), key=lambda p: p.bbox().area()).bbox())  # the ring's outline
+    hole = db.Region(db.Box(*(round(v / g.DBU) for v in (ring.left, ring.bottom, ring.right, ring.top)))) - act
+    measured = {"NPN_H": fp.height(), "NPN_TRANS_IN": trans.bottom - fp.bottom,
+                "NPN_RING_IN": ring.bottom - fp.bottom,
+                "NPN_RING_W": (g.dbox(hole.bbox()).bottom - ring.bottom) if not hole.is_empty() else 0.0}
+    for k, v in measured.items():
+        if abs(v - getattr(t, k)) > 1e-6:
+            raise DeviceError(f"npn13G2 nx={nx}: {k} is {v:.3f} um on the device, the template "
+                              f"assumes {getattr(t, k)} um (udsel/technology/template.py)")
+
+
 def npn13G2(nx: int = 1, emitter_width: float = 0.07, emitter_length: float = 0.9,
             rules: Rules | None = None) -> Device:
     if nx not in NX_ALLOWED:
@@ -60,6 +78,8 @@ def npn13G2(nx: int = 1, emitter_width: float = 0.07, emitter_length: float = 0.
     g.translate(cell, dx, dy)
     fp = fp.moved(dx, dy)
     fp = db.DBox(g.snap(fp.left), g.snap(fp.bottom), g.snap(fp.right), g.snap(fp.top))
+
+    _check_ring(ly, cell, fp, nx)
 
     bad = g.off_grid(ly, cell)
     if bad:

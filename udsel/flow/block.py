@@ -425,12 +425,21 @@ def ensure_cells(cells: list[str], jobs: int, rebuild: bool, log=print) -> dict[
     return times
 
 
+def followpin_width() -> float:
+    """Metal1 followpins lie on the rails of the two rows meeting at an edge: twice the narrower
+    of the template's rails, so they stay inside both (no new Metal1 edge near the cells)."""
+    from ..technology.template import template
+
+    t = template()
+    return 2 * min(t.vss_rail[1] - t.vss_rail[0], t.vcc_rail[1] - t.vcc_rail[0])
+
+
 def run_openroad(out: Path, threads: int, util: float, log=print) -> dict:
     env = dict(os.environ, PDK="ihp-sg13g2", FLOW_HOME=str(flow_home()),
                TECH_LEF=str(platform_dir() / "lef" / "sg13g2_tech.lef"),
                CELL_LEF=str(LEF_PATH), VERILOG=str(VERILOG), TOP=TOP,
                OUT_DIR=str(out / "or"), UTIL=str(util), THREADS=str(threads),
-               FILL_CELLS=" ".join(fillers()))
+               FILL_CELLS=" ".join(fillers()), FOLLOWPIN_W=f"{followpin_width():.2f}")
     logf = out / "openroad.log"
     with open(logf, "w") as f:
         p = subprocess.run(["openroad", "-exit", "-no_init", str(FLOW_DIR / "flow.tcl")],

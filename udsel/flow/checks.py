@@ -37,31 +37,48 @@ def context_tap() -> str:
     return next(c for c in record.cells() if record.load(c).layout == "tap")
 
 
-def context_gds(name: str, out: Path, n: int = 3, cell_gds: Path | None = None) -> tuple[Path, str]:
-    """tap | cell x n | tap in three rows; the outer rows flipped (MX) share VSS and VCC.
+def context_gds(name: str, out: Path, n: int = 3, cell_gds: Path | None = None,
+                kit_shift: float = 0.0) -> tuple[Path, str]:
+    """tap | cell x n | tap in four rows (as drawn, flipped, as drawn, flipped: the cell shares
+    VCC and VSS with itself), between two rows of the kit's standard cells on the outer VSS
+    edges (issue 14): below the first row the kit row is flipped (MX), above the last it is as
+    drawn, so the kit meets the cell's VSS edge in both orientations. The kit cells are placed
+    by reference (read from the kit's GDS, never copied into a Udsel cell), every cell of the
+    kit's row height in turn, alternately mirrored, fillers between (udsel.verification.context
+    .kit_row).
 
     cell_gds: the layout of the cell to place (default: the built GDS_DIR/<name>.gds), e.g. a
-    damaged copy; the tap always comes from the built library."""
+    damaged copy; the tap always comes from the built library. kit_shift: the kit rows moved
+    that far (um) towards the Udsel rows, a damaged context."""
     import klayout.db as db
 
-    from ..verification.context import boundary_box
+    from ..technology.kit import kit_file
+    from ..technology.kit_edge import STDCELL_GDS
+    from ..verification.context import boundary_box, kit_row
 
     ly = db.Layout()
     ly.dbu = 0.001
     tap_name = context_tap()
-    for f in (cell_gds or GDS_DIR / f"{name}.gds", GDS_DIR / f"{tap_name}.gds"):
+    for f in (cell_gds or GDS_DIR / f"{name}.gds", GDS_DIR / f"{tap_name}.gds", kit_file(STDCELL_GDS)):
         ly.read(str(f))
     cell, tap = ly.cell(name), ly.cell(tap_name)
     top = ly.create_cell(f"{name}_context")
     cb, tb = boundary_box(cell), boundary_box(tap)
     h = cb.height()
-    for row, (mirror, y) in enumerate(((True, 0), (False, 0), (True, 2 * h))):
-        # row 0: flipped below y=0 (shares VSS); row 1: as drawn; row 2: flipped above (shares VCC)
+    width = 0
+    for row in range(4):
+        # rows 0 and 2 as drawn (VSS below), rows 1 and 3 flipped (VSS above)
+        mirror = row % 2 == 1
         x = 0
         for c, b in [(tap, tb)] + [(cell, cb)] * n + [(tap, tb)]:
-            t = db.Trans(db.Trans.M0, x - b.left, y) if mirror else db.Trans(x - b.left, -b.bottom)
+            t = (db.Trans(db.Trans.M0, x - b.left, (row + 1) * h + b.bottom) if mirror
+                 else db.Trans(x - b.left, row * h - b.bottom))
             top.insert(db.CellInstArray(c.cell_index(), t))
             x += b.width()
+        width = x
+    shift = round(kit_shift / ly.dbu)
+    k, _ = kit_row(ly, top, width, shift, below=True)
+    kit_row(ly, top, width, 4 * h - shift, below=False, start=k)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return out, top.name

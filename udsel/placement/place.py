@@ -57,16 +57,25 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(), axis
         for n in group:
             if n not in by:
                 raise PlacementError(f"{cell}: placement: constraint names unknown instance {n!r}")
-    y_lo, y_hi = (_u(v) for v in tpl.interior)
-    ring = _u(tpl.ring_bot[1] + tpl.psd_ext)  # an interior device's distance to the cell edge ring
-    full_h = _u(tpl.ring_top[1] + tpl.psd_ext)
+    bad = tpl.check()
+    if bad:
+        raise PlacementError(f"{cell}: placement infeasible for this rule table (template): "
+                             + "; ".join(bad))
+    # y in the model is measured from the ring's pSD bottom, where every npn13G2 starts (the
+    # template's edge keep above the row edge): the model does not depend on the kit edge
+    npn_y = _u(tpl.npn_y)
+    y_lo, y_hi = (_u(v) - npn_y for v in tpl.interior)
+    # an interior device's distance to the cell's side edge: the side strips' pSD
+    ring = _u(tpl.psd_ext + tpl.ring_w + tpl.psd_ext)
+    full_h = _u(tpl.psd_top) - npn_y
     for i in items:
         if not i.full_height and _u(i.h) > y_hi - y_lo:
             raise PlacementError(
                 f"{cell}: placement infeasible: device {i.name} is {i.h:.3f} um tall, the template's "
                 f"interior band is {(y_hi - y_lo) * GRID:.3f} um (ring rules pSD/Activ)")
-        if i.full_height and _u(i.h) > _u(tpl.height):
-            raise PlacementError(f"{cell}: placement infeasible: {i.name} is taller than the row")
+        if i.full_height and _u(i.h) > full_h:
+            raise PlacementError(f"{cell}: placement infeasible: {i.name} ({i.h:.3f} um) from "
+                                 f"{tpl.npn_y} um ends above the ring's pSD top {tpl.psd_top} um")
     total = sum(_u(i.w) for i in items) + 2 * ring
     m = cp_model.CpModel()
     half = m.NewIntVar(0, total, "half")
@@ -194,9 +203,11 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(), axis
     if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         best = solver.Value(wc)
         m.ClearHints()
-        for v in list(X.values()) + [y for y in Y.values()]:
-            if not isinstance(v, int) and v.Index() >= 0:
-                m.AddHint(v, solver.Value(v))
+        # hint the positions only: a full-height item's y is the model's one cached constant,
+        # and a hint naming a variable twice makes the model invalid (phase 2 then never ran:
+        # measured, CP-SAT MODEL_INVALID 'duplicate variables' on every cell with two npn13G2)
+        for v in list(X.values()) + [Y[i.name] for i in items if not i.full_height]:
+            m.AddHint(v, solver.Value(v))
         m.Add(wc <= best)
         m.Minimize(sum(wl) + 2000 * sum(side_pen))
         solver2, st2 = solve(time_limit / 2)
@@ -215,7 +226,7 @@ def place(items: list[Item], tpl: Template, pairs=(), matches=(), tails=(), axis
     return Placement(
         width=W * GRID,
         x={n: (solver.Value(X[n]) + off) * GRID for n in names},
-        y={n: solver.Value(Y[n]) * GRID for n in names},
+        y={n: (solver.Value(Y[n]) + npn_y) * GRID for n in names},
         flipped={n: bool(solver.Value(F[n])) for n in names},
         solve_s=dt,
         status="optimal" if st == cp_model.OPTIMAL else "feasible",

@@ -59,9 +59,38 @@ def _u(v: float) -> int:
     return int(round(v / GRID))
 
 
+def neighbour_violations(m3, apart) -> list[str]:
+    """Trunks (x0, y0, x1, y1, net) of nets kept apart that lie on adjacent tracks and overlap in
+    x: the neighbour rule, checked on a routed result (a check independent of the model)."""
+    keep = {frozenset(p) for p in apart}
+    out = []
+    for i, (ax0, ay0, ax1, ay1, an) in enumerate(m3):
+        for bx0, by0, bx1, by1, bn in m3[i + 1:]:
+            if frozenset((base_net(an), base_net(bn))) not in keep:
+                continue
+            dy = abs((ay0 + ay1) / 2 - (by0 + by1) / 2)
+            if abs(dy - TRACK) < GRID / 2 and min(ax1, bx1) > max(ax0, bx0) + GRID / 2:
+                out.append(f"{base_net(an)}/{base_net(bn)} on adjacent tracks over "
+                           f"x {max(ax0, bx0):.2f}..{min(ax1, bx1):.2f}")
+    return out
+
+
+def _rlimit_count(s) -> int:
+    st = s.statistics()
+    return int(st.get_key_value("rlimit count")) if "rlimit count" in st.keys() else 0
+
+
+# z3's resource limit per routing attempt: deterministic (a count of solver steps, not seconds),
+# so the same input gives the same answer on a loaded machine; an attempt that reaches it is
+# reported as 'resource limit reached' and the caller may try a looser neighbour rule
+RLIMIT = 40_000_000
+
+
 def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=("VSS", "VCC"),
-          fixed: dict[str, int] | None = None, mirror_pins=(), mirror_nets=(), timeout_s: float = 300,
-          cell: str = "?") -> Route:
+          fixed: dict[str, int] | None = None, mirror_pins=(), mirror_nets=(), apart=(),
+          rlimit: int = RLIMIT, cell: str = "?") -> Route:
+    """apart: net pairs whose trunks may not lie on adjacent Metal3 tracks where they overlap in
+    x (the neighbour rule, udsel.cells.spec.LEVELS); a split net's lower trunk counts as its net."""
     r = tpl.rules
     w2 = _u(r["Mn.a"])  # Metal2/3 width
     sp = _u(r["Mn.b"])  # Metal2/3 space
@@ -85,7 +114,7 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
     # udsel_bias routed alone and after udsel_cmos2cml put its PD trunk on different tracks)
     ctx = z3.Context()
     s = z3.Solver(ctx=ctx)
-    s.set("timeout", int(timeout_s * 1000))
+    s.set("rlimit", int(rlimit))
     s.set("random_seed", 1)
     s.set("unsat_core", True)
     groups: dict[str, list] = {}
@@ -194,6 +223,32 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
         for m in signal[i + 1:]:
             track("Mn.b Metal3 trunks sharing a track",
                   z3.Implies(K[n] == K[m], z3.Or(HI[n] + sp <= LO[m], HI[m] + sp <= LO[n])))
+    # neighbour rule: trunks of nets kept apart never on adjacent tracks where they overlap in x.
+    # Where two trunks surely overlap (each covers at least [min over its pins of the rightmost
+    # column, max over its pins of the leftmost column]) the rule is stated on the tracks alone,
+    # which the solver uses at once
+    keep_apart = {frozenset(p) for p in apart}
+    sure = {}
+    for n in signal:
+        if n in fixed:
+            sure[n] = (0, W)
+            continue
+        cols = [[_u(a[0]) for a in p.access] for p in pins if p.net == n or p.bridge_to == n]
+        if cols:
+            lo, hi = min(max(c) for c in cols) - e, max(min(c) for c in cols) + e
+            if lo < hi:
+                sure[n] = (lo, hi)
+    near = 0
+    for i, n in enumerate(signal):
+        for m in signal[i + 1:]:
+            if frozenset((base_net(n), base_net(m))) not in keep_apart:
+                continue
+            near += 1
+            adj = z3.Or(K[n] - K[m] == 1, K[m] - K[n] == 1)
+            track(f"neighbours {base_net(n)}/{base_net(m)}",
+                  z3.Implies(adj, z3.Or(HI[n] <= LO[m], HI[m] <= LO[n])))
+            if n in sure and m in sure and sure[n][0] < sure[m][1] and sure[m][0] < sure[n][1]:
+                track(f"neighbours {base_net(n)}/{base_net(m)}", z3.Not(adj))
     # mirror images: mirrored pins choose mirrored columns; mirrored nets share a track
     for (a, b, *ax) in mirror_pins:
         ia, ib = pins[a], pins[b]
@@ -216,15 +271,16 @@ def route(pins: list[PinReq], width: float, tpl: Template, obstacles=(), rails=(
     t0 = time.perf_counter()
     res = s.check()
     dt = time.perf_counter() - t0
+    rl = _rlimit_count(s)
     if res != z3.sat:
-        why = "timed out" if res == z3.unknown else "unsatisfiable"
+        why = "resource limit reached" if res == z3.unknown else "unsatisfiable"
         core = sorted(names[str(c)] for c in s.unsat_core()) if res == z3.unsat else []
         raise RoutingError(
-            f"{cell}: routing {why} after {dt:.1f} s: {len(signal)} signal nets on "
+            f"{cell}: routing {why} after {dt:.1f} s (rlimit {rl} of {rlimit}): {len(signal)} signal nets on "
             f"{len(free_tracks)} Metal3 tracks (Mn.a {r['Mn.a']}, Mn.b {r['Mn.b']}, pitch {TRACK})"
             + (f"; conflicting groups: {'; '.join(core[:12])}" if core else ""))
     md = s.model()
-    out = Route(solve_s=dt, stats={"pairs": pairs, "nets": len(signal)})
+    out = Route(solve_s=dt, stats={"pairs": pairs, "nets": len(signal), "apart": near, "rlimit": rl})
     ev = lambda ex: md.eval(ex, model_completion=True).as_long()  # noqa: E731
     need: dict[str, list[int]] = {}
     for pi, p in enumerate(pins):

@@ -28,6 +28,7 @@ def kit_file(rel: str) -> Path:
 
 
 DRC_RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+DRC_DECK = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
 LAYER_PROPS = "libs.tech/klayout/tech/sg13g2.lyp"
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 RUN_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"

@@ -7,9 +7,14 @@ file fails with one error naming the file and the entry.
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
-from .kit import DRC_RULES_JSON, kit_file
+from .kit import DRC_DECK, DRC_RULES_JSON, KitError, kit_file
+
+# rules the project uses that the deck's JSON table does not hold: read from the deck's own text
+# (the block `-> do ... end.().output("NAME", ...)`, one value in um)
+DECK_RULES = ("npnG2.c", "npnG2.d.N_Activ", "npnG2.d.NWell", "npnG2.d1", "npnG2.e")
 
 
 class RuleError(ValueError):
@@ -22,6 +27,23 @@ def kit_rules() -> dict[str, float]:
     for k, v in raw.items():
         if isinstance(v, (int, float)) and not isinstance(v, bool):
             out[_doc_name(k)] = float(v)
+    for k, v in deck_rules(DECK_RULES).items():
+        out.setdefault(k, v)
+    return out
+
+
+def deck_rules(names) -> dict[str, float]:
+    """Values of the named rules as the kit's sg13g2_maximal.drc writes them (`1.21.um`)."""
+    text = kit_file(DRC_DECK).read_text()
+    out = {}
+    for name in names:
+        end = text.find(f'.output("{name}"')
+        start = text.rfind("-> do", 0, end)
+        vals = set(re.findall(r"([0-9]+(?:\.[0-9]+)?)\.um", text[start:end])) if end > 0 <= start else set()
+        if len(vals) != 1:
+            raise KitError(f"rule {name!r}: expected one value in {kit_file(DRC_DECK)}, found "
+                           f"{sorted(vals) or 'none'}")
+        out[name] = float(vals.pop())
     return out
 
 

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-__all__ = ["ContextLayout", "boundary_box", "between_taps", "abutment_array"]
+__all__ = ["ContextLayout", "boundary_box", "between_taps", "abutment_array", "kit_row"]
 
 PR_BOUNDARY = (189, 4)
 
@@ -149,3 +149,67 @@ def abutment_array(
         top.insert(db.CellInstArray(c.cell_index(), db.Trans(db.Trans.M0, x, h + b.top)))
     path = _write_atomic(out, out_gds)
     return ContextLayout(path, top.name, n * w * out.dbu, 2 * h * out.dbu)
+
+
+def kit_row(
+    layout: db.Layout,
+    top: db.Cell,
+    width: int,
+    y_vss: int,
+    below: bool,
+    start: int = 0,
+) -> tuple[int, list[str]]:
+    """Instantiate a row of the kit's standard cells (by reference, read into `layout` from the
+    kit's GDS beforehand) whose VSS edge lies on y = y_vss, from x = 0 to `width` (DB units).
+
+    below: the kit row lies below y_vss, flipped (MX), else above it as drawn. The kit's cells
+    of its row height are taken in turn from index `start` (kit_edge().cells, wrapping round),
+    alternately mirrored about y (MY), each followed by the narrowest kit filler; the rest of the
+    row is closed with the kit's fillers, widest first. Returns the index to continue from and
+    the names placed, in order."""
+    from ..technology.kit_edge import fillers, kit_edge
+
+    e = kit_edge()
+    fills = fillers()
+    logic = [c for c in e.cells if c not in fills]
+    dbu = layout.dbu
+    w_of = {c: round(e.widths[c] / dbu) for c in e.cells}
+    placed: list[str] = []
+
+    def put(name: str, x: int, mirror: bool) -> None:
+        c = layout.cell(name)
+        if c is None:
+            raise ValueError(f"kit cell {name!r} not read into the context layout")
+        b = boundary_box(c)
+        w = w_of[name]
+        if below:  # MX: the cell's VSS edge (its bottom) goes to y_vss, its body below
+            t = db.Trans(db.Trans.R180, x + w + b.left, y_vss + b.bottom) if mirror else \
+                db.Trans(db.Trans.M0, x - b.left, y_vss + b.bottom)
+        else:
+            t = db.Trans(db.Trans.M90, x + w + b.left, y_vss - b.bottom) if mirror else \
+                db.Trans(x - b.left, y_vss - b.bottom)
+        top.insert(db.CellInstArray(c.cell_index(), t))
+        placed.append(name)
+
+    x, k, mirror = 0, start, False
+    narrow = fills[-1]
+    tried = 0
+    while tried < len(logic):
+        name = logic[k % len(logic)]
+        need = w_of[name] + w_of[narrow]
+        if x + need > width:
+            break
+        put(name, x, mirror)
+        x += w_of[name]
+        put(narrow, x, False)
+        x += w_of[narrow]
+        mirror = not mirror
+        k += 1
+        tried += 1
+    for f in fills:
+        while x + w_of[f] <= width:
+            put(f, x, False)
+            x += w_of[f]
+    if x != width:
+        raise ValueError(f"kit row: {width * dbu} um is not a multiple of the kit's site")
+    return k, placed

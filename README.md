@@ -16,22 +16,35 @@ make test      # the test suite (the CI gate, .ci/run, calls this)
 `lib/udsel_{typ,slow,fast}.lib` (typ 27 C, slow 125 C, fast -40 C; VCC 2.5 V) and `datasheets/`
 from ngspice on the extracted netlists, then the
 reports docs/rppd.md, docs/balance.md, docs/eye.md, docs/wires.md, docs/leakage.md and docs/supply.md (the
-supply range 2.25 .. 2.75 V, -40 .. 125 C: 405 pre-layout runs, 300 s on 6 jobs here). Measured on a clean
-clone limited to 2 cores (`taskset -c 2,3 make library`, venv included), before the fast corner,
-the latch checks, the three-state arcs and the supply range were added: 67 min, of which the
-characterisation was 58 min; every generated file came out byte-identical to the committed one.
-With them, `udsel characterise` took 1426 s on 6 jobs here from a cache holding typ/slow of five
-cells; a full regeneration of typ and slow reproduced every committed Liberty group of the
-cells it did not change byte for byte. From an empty cache, with the internal power, it took
-3270 s on 8 jobs here (2026-12-17); every delay, transition, check and static-power entry came
-out as committed, and one stale datasheet figure was corrected (udsel_mux2_x1's typ toggle rate:
-32.3 GHz, between its slow 30.1 and fast 35.0 GHz; the committed 44.9 GHz did not reproduce from
-an empty cache).
-Results are cached in `build/char/`, so a second run only rewrites the files. `make test` builds the library once from
-source (both pytest workers share that build) and runs every check; it prints the slowest stages.
-Measured: `.ci/run` on a clean clone pinned to 2 cores (venv included) took 2294 s, 512 passed
-(2026-12-17, with a characterisation running on the other six cores; 1601 s for 505 tests on
-an otherwise idle machine the day before).
+supply range 2.25 .. 2.75 V, -40 .. 125 C: 405 pre-layout runs; the leakage and SOA reports
+and the supply range share their 90 nominal-supply benches, kept by deck content in
+`build/spice_cache/`). Where the time goes and what was done about it: docs/char_time.md
+(`UDSEL_SPICE_LOG=FILE` logs every ngspice run). In short, every change leaves every number
+as it was: ngspice keeps only the vectors a bench reads; the latch checks' bisections, the
+toggle-rate sweeps and the eye's rate sweeps start from the committed value and widen along
+the plain search's own intervals, so they end on the same float in far fewer runs (the checks: 704 instead of 2610; a
+wrong committed value costs runs, never a value; tests/test_constraints.py,
+tests/test_datasheets.py, tests/test_eye.py); unused wake-up transients are gone; one job
+queue. A full regeneration from an empty cache with this code (`udsel characterise --jobs 4`,
+2026-12-17, load average 11-19 on the 8 shared vCPUs, about 100 min) reproduced
+lib/udsel_{typ,slow,fast}.lib and all 23 datasheets byte for byte in 1253 ngspice runs (the
+code before: 2.7x the runs, about 1.9x the ngspice time, counted). On a clean clone limited to 2 cores
+(`taskset -c 6,7 make library`, 2026-12-17 10:19, load average 13-19): venv 0.5 min, build
+and views 8.4 min, extraction 7.4 min, then the characterisation had done 2 of its 96 jobs
+after 8.4 min and was stopped (it could not end within this session); at that load the regeneration's 21709 s
+of ngspice, spread over 2 processes, comes to about 3 hours (an estimate, not measured). The 25-minute figure is not met (docs/shortfalls.md). On integ (the converters, flip-flop, divider and RC
+extraction, before this merge) `.ci/run` on a clean clone pinned to 2 cores took 2294 s, 512 passed
+(2026-12-17); with both, CI is over its 60 min until the test times are cut (docs/next_steps.md).
+`udsel characterise --out DIR --cache DIR [--conds typ]` writes a regeneration elsewhere to
+compare. Results are cached in `build/char/`, so a second run only rewrites the files. `make test` builds the library once from
+source (both pytest workers share that build) and runs every check; it prints the slowest
+stages. It regenerates lib/udsel_typ.lib whole in an empty cache and compares it byte for
+byte (tests/test_regeneration.py). Measured on a clean clone, `taskset -c 4,5 make test`
+(2026-12-17 10:19, load average 8-19, venv included): 4611 s, 519 passed, the typ
+regeneration equal byte for byte (1512 s of it); the 50-minute figure is not met here
+(docs/shortfalls.md). On integ (the converters, flip-flop, divider and RC
+extraction, before this merge) `.ci/run` on a clean clone pinned to 2 cores took 2294 s, 512 passed
+(2026-12-17); with both, CI is over its 60 min until the test times are cut (docs/next_steps.md).
 
 A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2` and the tools KLayout, ngspice, Icarus Verilog, Verilator, OpenROAD on PATH.
@@ -46,7 +59,7 @@ The Makefile and the `udsel` CLI set `PDK=ihp-sg13g2` (the machine's default nam
 udsel build [CELL ...] [--all] [--views] [--rules FILE] [-j N]
 udsel characterise [CELL ...] [--jobs N]   # Liberty + datasheets; named cells only: the
                     # others' Liberty groups are kept as committed
-udsel drc CELL      # kit DRC, --no_density, between tap cells and in an abutment array
+udsel drc CELL      # kit DRC, --no_density, between tap cells, flipped rows and kit rows
 udsel lvs CELL      # kit LVS against netlists/<cell>.cdl (verdict read from the log);
                     # a cell without devices (a filler) abutted to the tap cell
 udsel rules         # the rule table in use, name -> um, as JSON (from the kit's DRC deck)
@@ -97,7 +110,9 @@ The Verilog model (`verilog/udsel.v`) is written by hand and checked against the
 All 23 logic, bias, termination, tie and decap cells of docs/cells.md are generated from their
 hand-written netlists by the CP-SAT placer and the z3 router (tap and guard drawn on the template),
 and, with the four fillers (udsel_fill1/2/4/8: 1, 2, 4, 8 sites, rails and pSD only, LEF CLASS
-CORE SPACER), are kit-DRC clean (`--no_density`) in a context of flipped rows and tap cells and
+CORE SPACER), are kit-DRC clean (`--no_density`) in a context of flipped rows and tap cells
+between two rows of the kit's own sg13g2_stdcell cells sharing VSS (both orientations; the VSS
+edge is derived from the kit cells' edge measured on the kit's GDS, docs/template.md) and
 kit-LVS clean against `netlists/` (a filler, which has no device, abutted to the tap cell);
 declared pairs and matched groups (two by two: R1/R2, R3/R4) are mirror images in the GDS. The
 demonstrator's flow places the fillers in the rows' gaps (tests/test_block.py).

@@ -9,22 +9,22 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | tail current (VSS pin) | 2 mA | 1.67 mA | 2.32 mA | active, DC operating point |
 | VCC pin current | 1.99 mA | 1.64 mA | 2.31 mA | active |
 | static power, active | 5 mW | 4.17 mW | 5.8 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay D0 -> Z, rise / fall | 7.3 / 7.3 ps | 8.3 / 8.4 ps | 6.4 / 6.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D1 -> Z, rise / fall | 7.3 / 7.3 ps | 8.4 / 8.3 ps | 6.4 / 6.4 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S -> Z, rise / fall | 9.7 / 10.4 ps | 11.8 / 12.9 ps | 8.1 / 8.5 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 18.0 / 17.8 ps | 20.7 / 20.3 ps | 15.6 / 15.4 ps | 20-80 % |
-| output transition from D1, rise / fall | 18.2 / 18.1 ps | 20.9 / 20.6 ps | 15.8 / 15.7 ps | 20-80 % |
-| output transition from S, rise / fall | 19.6 / 18.1 ps | 22.3 / 20.4 ps | 17.1 / 15.9 ps | 20-80 % |
-| switching energy from D0, rise / fall | -2.34 / 3.21 fJ | 2.48 / 0.34 fJ | -3.80 / 4.05 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from D1, rise / fall | 2.86 / 0.17 fJ | 4.89 / -0.80 fJ | 2.73 / 0.17 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from S, rise / fall | 16.16 / 9.50 fJ | 16.73 / 6.94 fJ | 14.24 / 8.25 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance D0_P / D0_N | 9.6 fF | 12.1 fF | 8.0 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 9.4 fF | 11.9 fF | 7.8 fF | charge over an edge |
-| input capacitance S_P / S_N | 9.3 fF | 11.7 fF | 7.6 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 32.3 GHz | 30.1 GHz | 35.0 GHz | sine on D0, load 0.02 pF |
+| delay D0 -> Z, rise / fall | 5.8 / 5.8 ps | 6.8 / 6.7 ps | 5.1 / 5.1 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D1 -> Z, rise / fall | 5.8 / 5.8 ps | 6.8 / 6.7 ps | 5.1 / 5.1 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S -> Z, rise / fall | 7.8 / 7.8 ps | 9.8 / 9.8 ps | 6.4 / 6.4 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 16.7 / 16.7 ps | 19.2 / 19.2 ps | 14.3 / 14.3 ps | 20-80 % |
+| output transition from D1, rise / fall | 16.6 / 16.6 ps | 19.2 / 19.2 ps | 14.3 / 14.3 ps | 20-80 % |
+| output transition from S, rise / fall | 15.7 / 15.6 ps | 17.6 / 17.6 ps | 13.7 / 13.7 ps | 20-80 % |
+| switching energy from D0, rise / fall | 0.09 / -0.10 fJ | 0.25 / -0.12 fJ | 0.04 / -0.10 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D1, rise / fall | 0.34 / -0.01 fJ | 0.60 / -0.02 fJ | 0.22 / -0.03 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S, rise / fall | 1.77 / 1.45 fJ | 2.82 / 2.65 fJ | 1.12 / 0.87 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance D0_P / D0_N | 9.5 fF | 12.0 fF | 7.9 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 9.5 fF | 12.0 fF | 7.9 fF | charge over an edge |
+| input capacitance S_P / S_N | 9.5 fF | 12.0 fF | 7.8 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | 44.4 GHz | 40.5 GHz | 49.7 GHz | sine on D0, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 1.32 nA | 810 pA | 3.39 nA | limit 100 nA at every corner: pass; typ 27 C: 19.3 pA, fast -40 C: 16.1 pA |
-| wake-up time (PD falls -> output within 10 %) | 1.04 ns | 1.60 ns | 0.68 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 23.3 fF | 22.4 fF | 24.2 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.54 ns | 1.36 ns | 0.69 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 18.5 fF | 17.7 fF | 19.2 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing.
 

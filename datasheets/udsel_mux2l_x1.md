@@ -9,33 +9,33 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | 4.63 mA | active, DC operating point |
 | VCC pin current | 3.97 mA | 3.28 mA | 4.63 mA | active |
 | static power, active | 9.98 mW | 8.3 mW | 11.6 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay D0 -> Z, rise / fall | 16.3 / 16.2 ps | 19.4 / 19.2 ps | 14.0 / 13.9 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay CK -> Z (CK rising edge), rise / fall | 14.0 / 14.1 ps | 16.8 / 16.9 ps | 11.8 / 11.9 ps | slew 0.04 ns, load 0.02 pF, edge |
-| delay D1 -> Z, rise / fall | 16.4 / 16.2 ps | 19.4 / 19.2 ps | 14.1 / 13.9 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S -> Z, rise / fall | 18.8 / 18.9 ps | 23.2 / 23.4 ps | 15.6 / 15.6 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 20.5 / 20.1 ps | 23.6 / 23.2 ps | 18.3 / 17.8 ps | 20-80 % |
-| output transition from CK, rise / fall | 20.8 / 21.2 ps | 23.0 / 23.3 ps | 18.9 / 19.2 ps | 20-80 % |
-| output transition from D1, rise / fall | 20.5 / 20.1 ps | 23.6 / 23.2 ps | 18.4 / 17.8 ps | 20-80 % |
-| output transition from S, rise / fall | 19.9 / 20.6 ps | 22.8 / 23.6 ps | 17.8 / 18.2 ps | 20-80 % |
-| switching energy from D0, rise / fall | -15.02 / 14.93 fJ | -14.51 / 14.19 fJ | -14.64 / 14.51 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from CK, rise / fall | 12.32 / 18.26 fJ | 22.54 / 28.30 fJ | 5.46 / 11.92 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from D1, rise / fall | -14.54 / 14.73 fJ | -13.85 / 14.14 fJ | -14.19 / 14.24 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from S, rise / fall | -13.75 / 16.31 fJ | -12.46 / 16.18 fJ | -13.86 / 15.23 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance D0_P / D0_N | 9.5 fF | 12.0 fF | 8.0 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 9.6 fF | 12.0 fF | 8.1 fF | charge over an edge |
-| input capacitance S_P / S_N | 9.7 fF | 12.2 fF | 8.1 fF | charge over an edge |
-| input capacitance CK_P / CK_N | 8.7 fF | 11.4 fF | 6.9 fF | charge over an edge |
-| setup D0 -> CK falling, rise / fall | 17.5 / 16.6 ps | 19.5 / 18.7 ps | 15.7 / 15.1 ps | CK slew 0.04 ns, D0 slew 0.04 ns |
-| hold D0 -> CK falling, rise / fall | 7.5 / 9.6 ps | 9.6 / 11.9 ps | 6.1 / 8.1 ps | CK slew 0.04 ns, D0 slew 0.04 ns |
-| setup D1 -> CK falling, rise / fall | 17.5 / 16.6 ps | 19.5 / 18.4 ps | 15.7 / 15.1 ps | CK slew 0.04 ns, D1 slew 0.04 ns |
-| hold D1 -> CK falling, rise / fall | 7.5 / 9.6 ps | 9.9 / 11.6 ps | 6.1 / 8.1 ps | CK slew 0.04 ns, D1 slew 0.04 ns |
-| setup S -> CK falling, rise / fall | 19.5 / 18.9 ps | 22.2 / 21.9 ps | 17.2 / 16.6 ps | CK slew 0.04 ns, S slew 0.04 ns |
-| hold S -> CK falling, rise / fall | 3.7 / 6.1 ps | 4.3 / 8.4 ps | 3.1 / 4.6 ps | CK slew 0.04 ns, S slew 0.04 ns |
-| minimum CK pulse width (high) | 14.6 ps | 16.7 ps | 12.9 ps | CK slew 0.04 ns |
-| max toggle rate (swing -> 70 %) | 17.2 GHz | 14.9 GHz | 19.2 GHz | sine on D0, load 0.02 pF |
+| delay D0 -> Z, rise / fall | 14.2 / 13.9 ps | 16.9 / 16.8 ps | 12.1 / 11.7 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay CK -> Z (CK rising edge), rise / fall | 11.2 / 10.8 ps | 13.4 / 13.0 ps | 9.5 / 9.1 ps | slew 0.04 ns, load 0.02 pF, edge |
+| delay D1 -> Z, rise / fall | 14.2 / 13.9 ps | 16.9 / 16.8 ps | 12.1 / 11.7 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S -> Z, rise / fall | 17.1 / 16.6 ps | 21.4 / 20.9 ps | 14.1 / 13.5 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 17.2 / 15.3 ps | 20.1 / 18.6 ps | 15.2 / 13.3 ps | 20-80 % |
+| output transition from CK, rise / fall | 18.0 / 17.1 ps | 20.0 / 19.3 ps | 16.1 / 15.2 ps | 20-80 % |
+| output transition from D1, rise / fall | 17.1 / 15.3 ps | 20.0 / 18.5 ps | 15.2 / 13.2 ps | 20-80 % |
+| output transition from S, rise / fall | 17.8 / 14.8 ps | 20.7 / 17.6 ps | 15.6 / 12.9 ps | 20-80 % |
+| switching energy from D0, rise / fall | -1.34 / 1.22 fJ | -4.82 / 4.43 fJ | 1.57 / -1.71 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from CK, rise / fall | 4.10 / 7.47 fJ | 1.78 / 15.92 fJ | 6.68 / 0.91 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D1, rise / fall | -1.00 / 1.09 fJ | -4.41 / 4.36 fJ | 1.90 / -1.87 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S, rise / fall | -1.74 / 0.96 fJ | -4.68 / 4.45 fJ | 0.79 / -2.21 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance D0_P / D0_N | 9.5 fF | 12.0 fF | 7.9 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 10.0 fF | 12.5 fF | 8.4 fF | charge over an edge |
+| input capacitance S_P / S_N | 9.3 fF | 11.7 fF | 7.7 fF | charge over an edge |
+| input capacitance CK_P / CK_N | 8.6 fF | 11.3 fF | 6.9 fF | charge over an edge |
+| setup D0 -> CK falling, rise / fall | 14.8 / 13.4 ps | 16.9 / 14.6 ps | 13.4 / 12.5 ps | CK slew 0.04 ns, D0 slew 0.04 ns |
+| hold D0 -> CK falling, rise / fall | 6.3 / 9.6 ps | 8.4 / 12.2 ps | 4.9 / 7.5 ps | CK slew 0.04 ns, D0 slew 0.04 ns |
+| setup D1 -> CK falling, rise / fall | 15.1 / 13.4 ps | 16.9 / 14.6 ps | 13.4 / 12.5 ps | CK slew 0.04 ns, D1 slew 0.04 ns |
+| hold D1 -> CK falling, rise / fall | 6.3 / 9.3 ps | 8.4 / 11.6 ps | 4.9 / 7.5 ps | CK slew 0.04 ns, D1 slew 0.04 ns |
+| setup S -> CK falling, rise / fall | 17.8 / 15.4 ps | 21.0 / 17.5 ps | 15.4 / 14.0 ps | CK slew 0.04 ns, S slew 0.04 ns |
+| hold S -> CK falling, rise / fall | 3.4 / 6.1 ps | 5.5 / 7.2 ps | 2.2 / 4.9 ps | CK slew 0.04 ns, S slew 0.04 ns |
+| minimum CK pulse width (high) | 11.7 ps | 13.5 ps | 10.5 ps | CK slew 0.04 ns |
+| max toggle rate (swing -> 70 %) | 22.9 GHz | 19.5 GHz | 26.1 GHz | sine on D0, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 2.59 nA | 1.6 nA | 6.59 nA | limit 100 nA at every corner: pass; typ 27 C: 38.7 pA, fast -40 C: 33.2 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.58 ns | 1.34 ns | 0.74 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 38.0 fF | 36.4 fF | 39.1 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.64 ns | 1.43 ns | 0.71 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 35.8 fF | 34.8 fF | 36.8 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing. Setup/hold against the closing (falling) CK edge and the minimum pulse width: criteria in the Liberty header (udsel.characterisation.constraints); tables over the CK slew in lib/.
 

@@ -63,7 +63,7 @@ edge) and VCC, VSS (Metal2 strap pins).
 | fillers | the library's udsel_fill8/4/2/1 (CLASS CORE SPACER) in every gap after detailed placement (`filler_placement`, FILL_CELLS from block.py; measured: 756 placed, FILLERS line in openroad.log); the merged GDS with them: DRC 0, LVS match |
 | end cells | udsel_tap at the left end, udsel_guard at the right end of each row, FIRM before placement |
 | placement | global_placement -density 0.55, detailed_placement, optimize_mirroring, check_placement |
-| power | global_connect VCC/VSS; Metal1 followpins 0.80 um on every row edge (inside the cells' rails: VSS 2 x 0.70, VCC 2 x 0.40); two Metal2 straps (VSS, VCC, 0.80 um) in the guard column, which has no cell Metal2/Metal3, joined to every followpin by Via1; the straps are the VCC/VSS pins |
+| power | global_connect VCC/VSS; Metal1 followpins 0.78 um on every row edge (twice the narrower rail, from the template: inside the cells' rails, VSS 2 x 0.86, VCC 2 x 0.39); two Metal2 straps (VSS, VCC, 0.80 um) in the guard column, which has no cell Metal2/Metal3, joined to every followpin by Via1; the straps are the VCC/VSS pins |
 | tracks | Metal3/Metal5 at 0.21 + 0.42 k (the cells' trunk grid), Metal2/Metal4 at 0.24 + 0.48 k |
 | routing | signals Metal2..Metal5 (`set_routing_layers`), TopMetal unused; global_route + detailed_route; 0 violations left by TritonRoute |
 | VB, VBR | two bias nets, each with one source; cells of VBR padded one site each side, no abutment across nets (checked); the router joins each net (LVS confirms two nets) |

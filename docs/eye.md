@@ -5,8 +5,8 @@ Target (issue 12): layout costs little of the data rate (rate post / rate pre ne
 
 | condition | rate pre (Gb/s) | rate post (Gb/s) | post / pre | eye pre at 100 Gb/s | eye post at 100 Gb/s | Vdc pre / post (mV) |
 |---|---|---|---|---|---|---|
-| typ 27 C | 133.8 | 77.9 | 0.58 | 83.6 % / 0.98 UI | 55.6 % / 0.88 UI | 355 / 355 |
-| slow 125 C | 108.7 | 67.0 | 0.62 | 73.8 % / 0.95 UI | 47.6 % / 0.83 UI | 314 / 314 |
+| typ 27 C | 133.8 | 116.0 | 0.87 | 83.6 % / 0.98 UI | 77.2 % / 0.98 UI | 355 / 355 |
+| slow 125 C | 108.7 | 97.1 | 0.89 | 73.8 % / 0.95 UI | 68.6 % / 0.95 UI | 314 / 314 |
 
 Rate: highest PRBS7 NRZ rate with a vertical eye opening >= 70 %. Eye: vertical opening / DC swing and horizontal opening at 100 Gb/s. Every fixed-rate sequence decodes to the PRBS7 bits: yes.
 
@@ -40,8 +40,11 @@ Bench (the conventions of udsel.characterisation.timing):
   of the phase interval around the centre in which every bit decodes right;
 * rate search: rates 20, 40, 60, ... Gb/s (step 20) upward until the opening falls below
   70 %, then 3 bisections of the bracket; the rate reported is the linear interpolation of
-  the opening between the final passing and failing rates.
+  the opening between the final passing and failing rates. The command enters the sweep
+  at the step below the rate this file states and moves from there until a passing step
+  is followed by a failing one: the same pair the sweep from 20 Gb/s stops at, so the same
+  rate, with fewer runs (tests/test_eye.py runs the sweep from 20 Gb/s).
 
 ## Run
 
-37 ngspice runs (the wall time is printed by the command, not kept here: the file regenerates to the same bytes).
+24 ngspice runs (the wall time is printed by the command, not kept here: the file regenerates to the same bytes).

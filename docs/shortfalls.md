@@ -12,12 +12,14 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 | tail current with wire resistance | the tail current and swing a datasheet states hold on the layout with its wires (issue 13) | RC against CC at typ (docs/wires.md): udsel_drv_x4 tail 7.96 -> 2.89 mA and line swing 197 -> 122 mV (3.91 mA, 165 mV with the cell's rails ideal: the rest is the tail path's wiring inside the cell), udsel_drv_x2 3.99 -> 2.51 mA, udsel_mux2_x1 2.00 -> 1.57 mA; each 100 ohm unit of udsel_term50 sits 20.3 ohm of wire from its line pin. Needs wider tail-path wiring (more cuts, wider Metal) in the cells, not measured yet | docs/wires.md, tests/test_rc.py |
 | P/N balance of the wire resistance | each side's wire resistances within 5 % of the other's (the balance target; docs/wires.md) | 42 of 46 pairs; udsel_ef_x1 G 29.4 %, udsel_ef_x2 G 27.2 %, udsel_mux4_x1 Z 7.6 % and D1 5.1 % (RC extraction, 2026-12-17) | docs/wires.md, tests/test_rc.py (udsel_mux2_x1, udsel_term50) |
 | in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 20 of 27 cells draw further Metal3 tracks (up to 15 distinct tracks, udsel_mux2l_x1; udsel_ls12 9, udsel_cml2cmos12 11, udsel_dff_x1 13, udsel_div2_x1 12 beside VB; counted on the built GDS, 2026-12-17), so lef/udsel.lef has Metal3 OBS beyond the VB track and a block router has Metal4 and up over those rows | build/gds, issue 12 |
-| layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | PRBS7, eye >= 70 %: 133.8 Gb/s pre-layout, 77.9 Gb/s extracted at typ 27 C (0.58); 108.7 / 67.0 Gb/s at slow 125 C (0.62) | docs/eye.md, tests/test_eye.py |
-| kit-row abutment | Udsel rows DRC clean against sg13g2_stdcell rows, an ORFS block with the kit's cells (issue 14) | not met. Measured on the kit's GDS (2026-12-16): the kit cells' P+ tap strip reaches 0.15 um past their VSS edge (Activ -0.15 .. 0.15, pSD -0.18 .. 0.18) and their N+ Activ comes to 0.18 um of it (flip-flops, latches, fillers); against a Udsel VSS edge that gives Act.b x33 and npnG2.d.N_Activ x14 on udsel_mux2_x1 (kit DRC, both orientations). Every npn13G2 0.16 um higher (ring Activ from 0.36 um, TRANS 1.06 um above the edge) made all 23 cells clean there and in their own contexts, but re-routed udsel_mux2l_x1 coupled its switching emitter node E0 to the latch's tail base TB (7.2 fF), and its hold of S then failed the 10 % glitch bound at every corner (the held output dips 17 % when S switches). A routing rule keeping switching trunks off the tracks beside a tail base (TB then couples to VB and PD) brought the dip to 4.5 % for S rising but 11 % for S falling: still failing; not landed. The fillers exist (udsel_fill1/2/4/8, tests/test_block.py) | - |
+| layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | PRBS7, eye >= 70 %: 133.8 Gb/s pre-layout, 116.0 Gb/s extracted at typ 27 C (0.87); 108.7 / 97.1 Gb/s at slow 125 C (0.89). Was 77.9 (0.58): the placer's wirelength phase had never run (an invalid solution hint, fixed 2026-12-17); a pair-distance term on top (mirrored halves close to each other and the axis) was measured at weight 1 and 4 and lowered the rate (113.2 and 107.5 Gb/s typ), so it is not used | docs/eye.md, tests/test_eye.py |
+| kit-row abutment | Udsel rows DRC clean against sg13g2_stdcell rows, an ORFS block with the kit's cells (issue 14) | the first half met: the VSS edge is derived from the kit cells' edge measured on the kit's GDS (udsel.technology.kit_edge: P+ Activ 0.15 um and pSD 0.18 um past the edge, N+ Activ 0.18 um inside; every npn13G2 0.16 um above the edge) and every cell's DRC context holds kit rows on its VSS edge in both orientations (all 23 cells of branch edge DRC and LVS clean, same widths; the 4 cells added since (udsel_ls12, udsel_cml2cmos12, udsel_dff_x1, udsel_div2_x1) built on the new edge after the merge, see docs/next_steps.md; a kit row moved 0.02 um closer is caught: tests/test_kit_rows.py, tests/test_cells.py). The re-routed udsel_mux2l_x1 holds S within 4.1 .. 4.5 % (bound 10 %) with the router's neighbour rule (docs/template.md). Not met: a Udsel row directly on a kit row in the ORFS floorplan (next row; udsel_mixed keeps them one CoreSite row apart) | tests/test_kit_rows.py; the block: - |
 | Udsel rows directly on kit rows in ORFS | a Udsel row sitting on a kit row, sharing VSS, in an ORFS block (issue 14) | the ORFS blocks keep the two row kinds one CoreSite row apart (UDSEL_GAP 3.78 um, a Metal1 VSS bar across it; udsel_mixed: DRC 0, LVS match). With UDSEL_GAP=0 the mixed block's floorplan stops in pdngen: PDN-0178 "Remaining channel ... on Metal1 for nets: VSS", PDN-0179 "Unable to repair all channels" (2026-12-17); the cells' edge is the kit-row abutment row above | flow/orfs/scripts/rows.tcl, pdn.tcl; tests/test_orfs.py |
 | LibreLane | the library used from LibreLane with EXTRA_LEFS, EXTRA_LIBS, EXTRA_GDS or MACROS (issue 14) | docs/integration.md gives the lines; not run: LibreLane is not installed on the development machine | docs/integration.md |
 | 8:1 serialiser | CML divider, flip-flop, 1.2 V converters, udsel_ser8 block with PRBS7 proof (brief; issue 15); 64 Gb/s at typ 27 C and 50 Gb/s at slow 125 C (issue 15) | the 1.2 V converters udsel_ls12 and udsel_cml2cmos12 exist (the kit's sg13g2_inv_1 drives udsel_cmos2cml and its PD through ls12, and cml2cmos12 drives a kit inverter, extracted, typ/slow/fast: tests/test_converters.py); the flip-flop udsel_dff_x1 and the divide-by-2 udsel_div2_x1 exist (hand-written netlists, generated layout, kit DRC/LVS clean, LEF, Liberty typ/slow/fast with setup/hold and CK high/low pulse widths, Verilog, datasheets from the extracted layout; in the demonstrator). The divider's input range with a CK sine of 180 mV per wire, extracted: 1.3 .. 36.3 GHz at typ 27 C, 1.54 .. 20.6 GHz at slow 125 C (tests/test_divider.py). A half-rate 8:1 tree needs its first divider at half the bit rate: 32 GHz at typ (met) but 25 GHz at slow 125 C for 50 Gb/s: not met (20.6 GHz). Not built yet: the 1.2 V converters, the udsel_ser8 block and its PRBS7 proof. Pre-layout, udsel_dff_x1's DC swing reads 0 at -40 C (typ, fast; docs/supply.md): in DC only its off input pair's leakage sets the held master, too little there for the solver to leave the symmetric solution (a bench limit, not a failure of the cell: the extracted cell passes the functional check at fast -40 C) | datasheets/udsel_div2_x1.md, tests/test_divider.py |
 | MOS-only CML family at 1.2 V | mux, latch, divider, driver, bias, converters on CoreSite rows (brief; issue 16) | not built | - |
 | standby of the tie cells | a stated limit and a measured 125 C value in every datasheet (issue 11) | bias, replica, terminations and decap measured on the extracted layout at typ/slow/fast 125 C (tests/test_datasheets.py); udsel_tap and udsel_guard not simulated: the kit models ntap1/ptap1 as resistors without the NWell-substrate junction | datasheets/udsel_tap.md, datasheets/udsel_guard.md |
-| Liberty regenerated in CI | the committed Liberty equals a regeneration in `make test` (issue 11) | udsel_mux2_x1's whole typ group regenerated in an empty cache equals the committed one byte for byte (tests/test_liberty.py::test_group_regenerates_byte_for_byte); one arc per cell re-simulated at every corner (tests/test_liberty.py), one setup per latch cell (tests/test_constraints.py), one enable/disable point per driver (tests/test_tristate.py). A full typ+slow regeneration took 58 min on 2 cores (clean clone, before the fast corner, the checks and the three-state arcs, which add to it); here a typ+slow regeneration reproduced every unchanged cell's group byte for byte; `make test` takes 23-26 min on 2 cores, so both do not fit CI's 60 min | tests/test_liberty.py, README |
+| Liberty regenerated in CI | the committed Liberty (and LEF) equals a regeneration in `make test` (issue 11) | lib/udsel_typ.lib regenerated whole from an empty cache in `make test` and compared byte for byte (tests/test_regeneration.py; a damaged delay, setup or energy entry is told apart); slow and fast are not regenerated there (one arc per cell re-simulated at every corner, tests/test_liberty.py; one setup per latch cell, tests/test_constraints.py; one enable/disable point per driver, tests/test_tristate.py): they do not fit the 2-core time beside the rest. A full regeneration of all three and the 23 datasheets reproduced them byte for byte (4 jobs, about 100 min at load 11-19, 2026-12-17; docs/char_time.md) | tests/test_regeneration.py, docs/char_time.md |
+| `make library` time | from a fresh clone within 25 min on 2 cores (issue 11) | not met: on a clean clone pinned to 2 cores at load average 13-19 (2026-12-17) venv 0.5 min, build and views 8.4 min, extraction 7.4 min, and the characterisation had done 2 of 96 jobs after 8.4 min when it was stopped; its 21709 s of ngspice (1253 runs, measured on 4 jobs at the same load; 2.7x fewer runs than before, every number unchanged) is about 3 h on 2 processes at that load, an estimate. What is left is the measurement itself: the delay and three-state tables' transients (62 %) at the step they were made with, and the supply range's 10 ps step, which error-controlled stepping cannot replace without losing its Vce peaks (docs/char_time.md) | README, docs/char_time.md |
+| `make test` time | regeneration included, within 50 min on 2 cores (issue 11) | not met at this machine's load: a clean clone of ad07224, `taskset -c 4,5 make test` from 2026-12-17 10:19 (load average 8-19; `make library` ran beside it on cores 6,7 for its first 25 min): 4611 s (76.9 min, venv included), 519 passed, lib/udsel_typ.lib regenerated byte for byte (tests/test_regeneration.py: 1512 s, begun after 51.7 min). On main before it: `.ci/run` 2040 s, 512 passed (2 pinned cores, 2026-12-17 morning). With the merge of integ (RC extraction, converters, flip-flop, divider: their tests added about 4 min on 2 cores, 2294 s against 2040 s) it is further over; not measured on the merged branch | README, tests/test_regeneration.py |
 | P/N balance of the differential wiring | worst coupling difference <= 0.5 fF to any net and total within 5 % per pair (docs/balance.md; issue 12) | 26 of 54 pairs met; worst: latch_x2 Q -12.7 fF to VB, mux4_x1 YB -10.1 fF to TE, mux2l_x1 Z +8.6 fF to TCM, div2_x1 M/Q +8.4 fF (none of the 7 pairs of udsel_dff_x1/udsel_div2_x1 meets it) | docs/balance.md, tests/test_balance.py |

@@ -9,7 +9,7 @@ VENV := .venv
 UV := $(VENV)/.uv/bin/uv
 PY := $(VENV)/bin/python
 
-.PHONY: library test venv clean
+.PHONY: library test regenerate venv clean
 venv: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
@@ -46,6 +46,12 @@ library: venv
 # (a built library) are shared inside it; --durations prints the time of each stage
 test: venv
 	$(PY) -m pytest -q -n 2 --dist loadfile --durations=30 -p no:cacheprovider tests
+
+# the whole library (every cell at typ, slow and fast, every datasheet) characterised afresh
+# from an empty cache into build/regenerate and compared byte for byte with lib/ and
+# datasheets/; docs/regeneration.md gets the result and the run (outside `make test`)
+regenerate: venv
+	$(PY) -m udsel.flow.regenerate --jobs $(JOBS)
 
 clean:
 	rm -rf build

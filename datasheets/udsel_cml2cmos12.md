@@ -10,15 +10,15 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | VCC pin current | 2 mA | 1.66 mA | 2.32 mA | active |
 | VDD pin current | 103 fA | 13.9 pA | 105 fA | active, DC operating point |
 | static power, active | 4.99 mW | 4.15 mW | 5.79 mW | VCC-pin current x VCC + VDD-pin current x VDD |
-| delay A -> Z, rise / fall | 929.5 / 1649.5 ps | 1491.9 / 2844.7 ps | 605.8 / 1003.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| output transition from A, rise / fall | 318.2 / 246.7 ps | 513.0 / 510.7 ps | 190.9 / 135.4 ps | 20-80 % |
-| switching energy from A, rise / fall | -0.14 / 397.89 fJ | 2.80 / 393.57 fJ | 10.33 / 384.18 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance A_P / A_N | 80.7 fF | 73.9 fF | 86.1 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 0.4 GHz | 0.2 GHz | 0.6 GHz | sine on A, load 0.02 pF |
+| delay A -> Z, rise / fall | 853.6 / 1542.9 ps | 1362.4 / 2655.3 ps | 558.9 / 934.5 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| output transition from A, rise / fall | 312.9 / 249.2 ps | 503.7 / 512.4 ps | 187.7 / 137.4 ps | 20-80 % |
+| switching energy from A, rise / fall | -13.03 / 372.38 fJ | -13.08 / 369.70 fJ | -1.87 / 356.95 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance A_P / A_N | 80.6 fF | 73.9 fF | 86.0 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | 0.4 GHz | 0.2 GHz | 0.7 GHz | sine on A, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 1.7 nA | 598 pA | 5.93 nA | limit 100 nA at every corner: pass; typ 27 C: 5.29 pA, fast -40 C: 3.78 pA |
-| standby current, 125 C (VDD pin, PD = VCC) | 176 pA | 58.3 pA | 602 pA | limit 100 nA at every corner: pass; typ 27 C: 308 fA, fast -40 C: 8.13 fA |
-| wake-up time (PD falls -> output within 10 %) | 1.12 ns | 1.77 ns | 0.77 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 51.8 fF | 44.9 fF | 52.0 fF | charge over the PD edge |
+| standby current, 125 C (VDD pin, PD = VCC) | 176 pA | 58.3 pA | 602 pA | limit 100 nA at every corner: pass; typ 27 C: 308 fA, fast -40 C: 8.15 fA |
+| wake-up time (PD falls -> output within 10 %) | 1.08 ns | 1.68 ns | 0.73 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 40.6 fF | 37.4 fF | 41.4 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: input at half its swing (A: VDD/2 for the kit's 1.2 V logic) to Z at half its supply (VDD/2); in power-down Z is held at 0.
 

@@ -9,14 +9,14 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | tail current (VSS pin) | 2 mA | 1.66 mA | 2.32 mA | active, DC operating point |
 | VCC pin current | 2 mA | 1.66 mA | 2.32 mA | active |
 | static power, active | 5 mW | 4.16 mW | 5.8 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay A -> Z, rise / fall | 730.2 / 719.6 ps | 988.7 / 978.9 ps | 558.9 / 558.4 ps | slew 0.2 ns, load 0.02 pF, positive unate |
-| output transition from A, rise / fall | 738.5 / 269.9 ps | 1134.3 / 411.5 ps | 501.8 / 194.4 ps | 20-80 % |
-| switching energy from A, rise / fall | -2960.62 / 161.33 fJ | -3966.18 / 70.70 fJ | -2136.41 / 176.00 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance A | 5.5 fF | 5.4 fF | 5.7 fF | charge over an edge |
+| delay A -> Z, rise / fall | 759.1 / 738.6 ps | 1029.0 / 1005.8 ps | 580.4 / 572.5 ps | slew 0.2 ns, load 0.02 pF, positive unate |
+| output transition from A, rise / fall | 771.1 / 278.1 ps | 1182.5 / 424.0 ps | 524.7 / 201.3 ps | 20-80 % |
+| switching energy from A, rise / fall | -3145.36 / 291.01 fJ | -4170.82 / 168.99 fJ | -2308.88 / 298.99 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance A | 5.4 fF | 5.2 fF | 5.6 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | 0.6 GHz | 0.4 GHz | 0.8 GHz | sine on A, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 1.01 nA | 337 pA | 3.76 nA | limit 100 nA at every corner: pass; typ 27 C: 3.94 pA, fast -40 C: 2.52 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.58 ns | 1.54 ns | 0.90 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 24.8 fF | 23.9 fF | 25.8 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.62 ns | 1.65 ns | 0.95 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 27.8 fF | 26.4 fF | 29.0 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.2 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing.
 

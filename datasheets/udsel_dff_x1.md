@@ -9,19 +9,19 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | 4.63 mA | active, DC operating point |
 | VCC pin current | 3.97 mA | 3.28 mA | 4.63 mA | active |
 | static power, active | 9.98 mW | 8.3 mW | 11.6 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay CK -> Q (CK rising edge), rise / fall | 9.0 / 8.9 ps | 11.3 / 11.3 ps | 7.4 / 7.3 ps | slew 0.04 ns, load 0.02 pF, edge |
-| output transition from CK, rise / fall | 15.7 / 13.4 ps | 17.7 / 15.4 ps | 14.2 / 12.0 ps | 20-80 % |
-| switching energy from CK, rise / fall | -98.43 / 92.91 fJ | -85.00 / 83.63 fJ | -98.75 / 89.72 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance D_P / D_N | 9.8 fF | 12.3 fF | 8.2 fF | charge over an edge |
-| input capacitance CK_P / CK_N | 24.3 fF | 30.0 fF | 20.5 fF | charge over an edge |
-| setup D -> CK rising, rise / fall | 6.1 / 6.1 ps | 7.2 / 7.5 ps | 5.2 / 5.2 ps | CK slew 0.04 ns, D slew 0.04 ns |
-| hold D -> CK rising, rise / fall | -0.7 / -0.4 ps | 3.1 / 3.7 ps | -2.4 / -2.1 ps | CK slew 0.04 ns, D slew 0.04 ns |
-| minimum CK pulse width (high) | 8.5 ps | 10.0 ps | 7.3 ps | CK slew 0.04 ns |
-| minimum CK pulse width (low) | 6.7 ps | 8.8 ps | 5.3 ps | CK slew 0.04 ns |
+| delay CK -> Q (CK rising edge), rise / fall | 8.2 / 8.7 ps | 10.7 / 11.2 ps | 6.4 / 6.9 ps | slew 0.04 ns, load 0.02 pF, edge |
+| output transition from CK, rise / fall | 13.1 / 12.6 ps | 15.2 / 14.8 ps | 11.5 / 10.8 ps | 20-80 % |
+| switching energy from CK, rise / fall | -0.10 / 1.56 fJ | 1.82 / 3.55 fJ | -1.30 / 0.36 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance D_P / D_N | 9.9 fF | 12.4 fF | 8.3 fF | charge over an edge |
+| input capacitance CK_P / CK_N | 19.1 fF | 24.6 fF | 15.6 fF | charge over an edge |
+| setup D -> CK rising, rise / fall | 2.0 / 3.7 ps | 2.8 / 4.6 ps | 1.7 / 3.4 ps | CK slew 0.04 ns, D slew 0.04 ns |
+| hold D -> CK rising, rise / fall | 1.7 / 2.5 ps | 5.2 / 6.6 ps | 1.1 / 0.8 ps | CK slew 0.04 ns, D slew 0.04 ns |
+| minimum CK pulse width (high) | 6.4 ps | 8.2 ps | 5.6 ps | CK slew 0.04 ns |
+| minimum CK pulse width (low) | 3.2 ps | 5.0 ps | 2.3 ps | CK slew 0.04 ns |
 | max toggle rate (swing -> 70 %) | - | - | - | not stated: a sine bench cannot tell clocked from run-through operation; setup/hold and pulse widths above |
 | standby current, 125 C (VCC pin, PD = VCC) | 2.59 nA | 1.6 nA | 6.59 nA | limit 100 nA at every corner: pass; typ 27 C: 38.8 pA, fast -40 C: 33.8 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.61 ns | 0.66 ns | 0.73 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 22.7 fF | 21.5 fF | 23.8 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.53 ns | 1.32 ns | 0.65 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 22.3 fF | 21.2 fF | 23.4 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing. Setup/hold against the closing (rising) CK edge and the minimum pulse width: criteria in the Liberty header (udsel.characterisation.constraints); tables over the CK slew in lib/.
 

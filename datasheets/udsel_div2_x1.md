@@ -9,17 +9,17 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | 4.63 mA | active, DC operating point |
 | VCC pin current | 3.98 mA | 3.29 mA | 4.63 mA | active |
 | static power, active | 9.98 mW | 8.3 mW | 11.6 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay CK -> Q (CK rising edge), rise / fall | 11.4 / 10.7 ps | 13.8 / 13.3 ps | 9.6 / 8.9 ps | slew 0.04 ns, load 0.02 pF, edge |
-| output transition from CK, rise / fall | 18.8 / 15.7 ps | 20.8 / 17.8 ps | 16.9 / 14.0 ps | 20-80 % |
-| switching energy from CK, rise / fall | -111.92 / 112.82 fJ | -97.01 / 99.53 fJ | -112.70 / 109.53 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance CK_P / CK_N | 32.6 fF | 37.2 fF | 29.5 fF | charge over an edge |
+| delay CK -> Q (CK rising edge), rise / fall | 10.0 / 9.6 ps | 12.2 / 12.1 ps | 8.4 / 7.9 ps | slew 0.04 ns, load 0.02 pF, edge |
+| output transition from CK, rise / fall | 16.7 / 17.8 ps | 19.4 / 20.2 ps | 14.4 / 15.7 ps | 20-80 % |
+| switching energy from CK, rise / fall | -45.02 / -33.43 fJ | -42.60 / -38.59 fJ | -43.24 / -25.34 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance CK_P / CK_N | 20.2 fF | 25.0 fF | 17.0 fF | charge over an edge |
 | largest input transition | 0.08 ns | 0.08 ns | 0.08 ns | the tables' largest (Liberty max_transition); the cell fails with slower edges |
-| input frequency range (CK sine, 180 mV per wire) | 1.3 .. 36.3 GHz | 1.54 .. 20.6 GHz | - | divides by two (below); not measured at fast |
-| self-oscillation (no input) | 18.71 GHz | 15.10 GHz | - | output frequency with CK_P = CK_N |
+| input frequency range (CK sine, 180 mV per wire) | 1.35 .. 47.5 GHz | 1.61 .. 31.4 GHz | - | divides by two (below); not measured at fast |
+| self-oscillation (no input) | 21.42 GHz | 16.79 GHz | - | output frequency with CK_P = CK_N |
 | max toggle rate (swing -> 70 %) | - | - | - | not stated: see the input frequency range |
 | standby current, 125 C (VCC pin, PD = VCC) | 2.59 nA | 1.6 nA | 6.59 nA | limit 100 nA at every corner: pass; typ 27 C: 38.8 pA, fast -40 C: 34.4 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.81 ns | 1.35 ns | 0.43 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 23.6 fF | 22.5 fF | 24.6 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.81 ns | 1.33 ns | 0.42 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 20.9 fF | 19.9 fF | 22.0 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing.
 
@@ -35,15 +35,15 @@ CK is a sine at select level, amplitude a per wire (CK_P - CK_N = 2a sin 2pi f t
 |---|---|---|
 | 0.25 GHz | - | - |
 | 0.5 GHz | - | - |
-| 1 GHz | 230.5 | 274.8 |
-| 2 GHz | 118.0 | 145.8 |
+| 1 GHz | 243.8 | 281.4 |
+| 2 GHz | 126.6 | 145.8 |
 | 4 GHz | 62.7 | 77.4 |
-| 8 GHz | 35.7 | 50.8 |
-| 16 GHz | 25.1 | 145.8 |
-| 24 GHz | 89.1 | 300.0 |
-| 32 GHz | 102.6 | - |
-| 40 GHz | - | - |
-| 48 GHz | - | - |
+| 8 GHz | 38.3 | 54.5 |
+| 16 GHz | 28.9 | 54.5 |
+| 24 GHz | 28.9 | 89.1 |
+| 32 GHz | 58.4 | 181.4 |
+| 40 GHz | 72.2 | - |
+| 48 GHz | 216.3 | - |
 | 56 GHz | - | - |
 | 64 GHz | - | - |
 | 80 GHz | - | - |

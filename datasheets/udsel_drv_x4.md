@@ -7,18 +7,18 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | area | 1193.88 um² | 1193.88 um² | 1193.88 um² | width x 7.56 um |
 | swing \|V(Z_P) - V(Z_N)\| | 0.197 V | 0.177 V | 0.211 V | line (term50), load 0.05 pF |
 | tail current (VSS pin) | 7.96 mA | 6.58 mA | 9.26 mA | active, DC operating point |
-| VCC pin current | 108 fA | 60.2 pA | 11.4 fA | active (drivers: line current comes from the termination) |
+| VCC pin current | 108 fA | 60.2 pA | 11.3 fA | active (drivers: line current comes from the termination) |
 | static power, active | 19.9 mW | 16.5 mW | 23.2 mW | the larger of the VCC- and VSS-pin currents x VCC (a driver's tail current enters through the line, from the termination) |
 | delay A -> Z, rise / fall | 6.1 / 6.1 ps | 7.0 / 7.0 ps | 5.3 / 5.3 ps | slew 0.04 ns, load 0.2 pF, positive unate |
-| output transition from A, rise / fall | 17.5 / 17.5 ps | 20.2 / 20.2 ps | 15.0 / 15.0 ps | 20-80 % |
-| switching energy from A, rise / fall | 0.11 / 0.12 fJ | -0.07 / -0.05 fJ | 0.08 / 0.08 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance A_P / A_N | 33.3 fF | 43.9 fF | 27.0 fF | charge over an edge |
-| enable time (PD falls -> line at 50 %), Z -> 1 / Z -> 0 | 360.1 / 360.1 ps | 461.9 / 461.9 ps | 273.0 / 273.0 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
-| disable time (PD rises -> line at 50 %), 0 -> Z / 1 -> Z | 3695.3 / 3695.3 ps | 4861.6 / 4861.5 ps | 2680.7 / 2680.7 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
-| max toggle rate (swing -> 70 %) | 44.6 GHz | 40.5 GHz | 49.7 GHz | sine on A, load 0.2 pF |
+| output transition from A, rise / fall | 17.4 / 17.4 ps | 20.1 / 20.1 ps | 15.0 / 15.0 ps | 20-80 % |
+| switching energy from A, rise / fall | 0.13 / 0.13 fJ | 0.01 / 0.01 fJ | 0.09 / 0.09 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance A_P / A_N | 33.4 fF | 44.0 fF | 27.2 fF | charge over an edge |
+| enable time (PD falls -> line at 50 %), Z -> 1 / Z -> 0 | 356.8 / 356.8 ps | 458.3 / 458.2 ps | 270.6 / 270.6 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
+| disable time (PD rises -> line at 50 %), 0 -> Z / 1 -> Z | 3651.0 / 3651.0 ps | 4861.0 / 4861.0 ps | 2653.6 / 2653.6 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
+| max toggle rate (swing -> 70 %) | 44.7 GHz | 40.5 GHz | 50.0 GHz | sine on A, load 0.2 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 462 pA | 177 pA | 1.46 nA | limit 100 nA at every corner: pass; typ 27 C: 880 fA, fast -40 C: 955 fA |
-| wake-up time (PD falls -> output within 10 %) | 0.95 ns | 1.42 ns | 0.77 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 31.1 fF | 29.2 fF | 33.0 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.92 ns | 1.39 ns | 0.75 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 31.9 fF | 30.2 fF | 33.7 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.2 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing.
 

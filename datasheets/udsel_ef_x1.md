@@ -9,14 +9,14 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | 4.64 mA | active, DC operating point |
 | VCC pin current | 3.98 mA | 3.29 mA | 4.63 mA | active |
 | static power, active | 9.98 mW | 8.3 mW | 11.6 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay A -> Z, rise / fall | 1.6 / 1.6 ps | 2.1 / 2.1 ps | 1.2 / 1.2 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay A -> Z, rise / fall | 1.5 / 1.5 ps | 2.0 / 2.0 ps | 1.1 / 1.1 ps | slew 0.04 ns, load 0.02 pF, positive unate |
 | output transition from A, rise / fall | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 20-80 % |
-| switching energy from A, rise / fall | -3.25 / 3.26 fJ | -2.55 / 2.61 fJ | -3.12 / 3.23 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance A_P / A_N | 2.2 fF | 2.5 fF | 2.0 fF | charge over an edge |
+| switching energy from A, rise / fall | -4.79 / 4.79 fJ | -4.73 / 4.72 fJ | -4.48 / 4.48 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance A_P / A_N | 2.4 fF | 2.7 fF | 2.2 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | > 64 GHz | sine on A, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 2.08 nA | 809 pA | 7.24 nA | limit 100 nA at every corner: pass; typ 27 C: 13 pA, fast -40 C: 9.17 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.44 ns | 0.53 ns | 0.26 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 23.9 fF | 22.6 fF | 25.3 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.26 ns | 0.37 ns | 0.19 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 20.7 fF | 19.6 fF | 21.8 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing.
 

@@ -9,14 +9,14 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | tail current (VSS pin) | 7.96 mA | 6.58 mA | 9.26 mA | active, DC operating point |
 | VCC pin current | 7.93 mA | 6.51 mA | 9.25 mA | active |
 | static power, active | 19.9 mW | 16.5 mW | 23.2 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay A -> Z, rise / fall | 1.1 / 1.1 ps | 1.5 / 1.5 ps | 0.8 / 0.8 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay A -> Z, rise / fall | 1.0 / 1.0 ps | 1.3 / 1.3 ps | 0.7 / 0.7 ps | slew 0.04 ns, load 0.02 pF, positive unate |
 | output transition from A, rise / fall | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 40.0 / 40.0 ps | 20-80 % |
-| switching energy from A, rise / fall | -6.10 / 6.10 fJ | -6.11 / 6.06 fJ | -6.48 / 6.67 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance A_P / A_N | 4.2 fF | 4.9 fF | 3.8 fF | charge over an edge |
+| switching energy from A, rise / fall | 1.62 / -1.61 fJ | 1.59 / -1.59 fJ | 1.53 / -1.52 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance A_P / A_N | 4.3 fF | 4.9 fF | 3.9 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | > 64 GHz | sine on A, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 3.98 nA | 1.47 nA | 14.2 nA | limit 100 nA at every corner: pass; typ 27 C: 18.2 pA, fast -40 C: 9.85 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.27 ns | 0.38 ns | 0.20 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 33.1 fF | 31.0 fF | 35.2 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.26 ns | 0.37 ns | 0.19 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 29.9 fF | 27.9 fF | 31.7 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing.
 

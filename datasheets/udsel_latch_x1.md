@@ -9,21 +9,21 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | tail current (VSS pin) | 2 mA | 1.67 mA | 2.32 mA | active, DC operating point |
 | VCC pin current | 1.99 mA | 1.64 mA | 2.31 mA | active |
 | static power, active | 5 mW | 4.17 mW | 5.8 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay D -> Q, rise / fall | 8.4 / 8.3 ps | 9.7 / 9.5 ps | 7.3 / 7.2 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay CK -> Q (CK rising edge), rise / fall | 10.2 / 8.5 ps | 12.6 / 10.6 ps | 8.4 / 7.0 ps | slew 0.04 ns, load 0.02 pF, edge |
-| output transition from D, rise / fall | 19.0 / 18.3 ps | 21.8 / 21.2 ps | 16.5 / 15.8 ps | 20-80 % |
-| output transition from CK, rise / fall | 15.2 / 14.6 ps | 17.0 / 16.9 ps | 13.5 / 12.8 ps | 20-80 % |
-| switching energy from D, rise / fall | -5.81 / 5.82 fJ | -5.08 / 5.13 fJ | -6.24 / 6.21 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from CK, rise / fall | -7.82 / 3.46 fJ | -8.91 / 1.01 fJ | -7.33 / 4.69 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance D_P / D_N | 9.5 fF | 12.0 fF | 7.9 fF | charge over an edge |
-| input capacitance CK_P / CK_N | 8.9 fF | 11.6 fF | 7.2 fF | charge over an edge |
-| setup D -> CK falling, rise / fall | 7.5 / 7.8 ps | 8.4 / 9.0 ps | 6.6 / 6.6 ps | CK slew 0.04 ns, D slew 0.04 ns |
-| hold D -> CK falling, rise / fall | 12.8 / 13.4 ps | 16.6 / 18.4 ps | 10.2 / 10.4 ps | CK slew 0.04 ns, D slew 0.04 ns |
-| minimum CK pulse width (high) | 9.7 ps | 10.8 ps | 8.5 ps | CK slew 0.04 ns |
-| max toggle rate (swing -> 70 %) | 26.9 GHz | 23.5 GHz | 30.8 GHz | sine on D, load 0.02 pF |
+| delay D -> Q, rise / fall | 7.7 / 7.7 ps | 8.9 / 8.9 ps | 6.6 / 6.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay CK -> Q (CK rising edge), rise / fall | 8.2 / 8.2 ps | 10.2 / 10.2 ps | 6.7 / 6.7 ps | slew 0.04 ns, load 0.02 pF, edge |
+| output transition from D, rise / fall | 18.1 / 18.1 ps | 20.9 / 20.8 ps | 15.6 / 15.6 ps | 20-80 % |
+| output transition from CK, rise / fall | 14.5 / 14.5 ps | 16.5 / 16.5 ps | 12.8 / 12.8 ps | 20-80 % |
+| switching energy from D, rise / fall | -1.79 / 1.76 fJ | -2.96 / 2.84 fJ | -0.75 / 0.69 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from CK, rise / fall | 0.89 / 1.93 fJ | -0.77 / 2.74 fJ | 1.59 / 0.69 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance D_P / D_N | 9.8 fF | 12.3 fF | 8.2 fF | charge over an edge |
+| input capacitance CK_P / CK_N | 8.9 fF | 11.6 fF | 7.1 fF | charge over an edge |
+| setup D -> CK falling, rise / fall | 6.9 / 7.2 ps | 8.4 / 8.4 ps | 6.1 / 6.1 ps | CK slew 0.04 ns, D slew 0.04 ns |
+| hold D -> CK falling, rise / fall | 11.6 / 11.6 ps | 14.8 / 14.8 ps | 9.3 / 9.3 ps | CK slew 0.04 ns, D slew 0.04 ns |
+| minimum CK pulse width (high) | 7.3 ps | 8.5 ps | 6.7 ps | CK slew 0.04 ns |
+| max toggle rate (swing -> 70 %) | 30.7 GHz | 26.4 GHz | 35.5 GHz | sine on D, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 1.32 nA | 808 pA | 3.39 nA | limit 100 nA at every corner: pass; typ 27 C: 19.3 pA, fast -40 C: 16.7 pA |
-| wake-up time (PD falls -> output within 10 %) | 1.02 ns | 1.49 ns | 0.74 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 26.6 fF | 25.2 fF | 27.5 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.88 ns | 1.50 ns | 0.69 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 21.3 fF | 20.6 fF | 22.1 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing. Setup/hold against the closing (falling) CK edge and the minimum pulse width: criteria in the Liberty header (udsel.characterisation.constraints); tables over the CK slew in lib/.
 

@@ -9,21 +9,21 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | 4.63 mA | active, DC operating point |
 | VCC pin current | 3.97 mA | 3.27 mA | 4.63 mA | active |
 | static power, active | 9.98 mW | 8.3 mW | 11.6 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay D -> Q, rise / fall | 8.0 / 8.0 ps | 9.3 / 9.2 ps | 7.0 / 6.9 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay CK -> Q (CK rising edge), rise / fall | 8.2 / 8.1 ps | 10.0 / 10.0 ps | 6.8 / 6.7 ps | slew 0.04 ns, load 0.02 pF, edge |
-| output transition from D, rise / fall | 18.7 / 18.2 ps | 21.4 / 21.0 ps | 16.3 / 15.6 ps | 20-80 % |
-| output transition from CK, rise / fall | 15.1 / 14.6 ps | 17.0 / 16.6 ps | 13.5 / 12.9 ps | 20-80 % |
-| switching energy from D, rise / fall | -19.78 / 19.54 fJ | -16.38 / 16.27 fJ | -22.76 / 22.46 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from CK, rise / fall | -26.45 / 11.83 fJ | -20.58 / 11.12 fJ | -29.61 / 14.09 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance D_P / D_N | 18.9 fF | 23.8 fF | 15.8 fF | charge over an edge |
-| input capacitance CK_P / CK_N | 16.9 fF | 22.3 fF | 13.4 fF | charge over an edge |
-| setup D -> CK falling, rise / fall | 6.9 / 6.6 ps | 8.1 / 7.8 ps | 5.8 / 5.8 ps | CK slew 0.04 ns, D slew 0.04 ns |
-| hold D -> CK falling, rise / fall | 11.6 / 11.6 ps | 14.8 / 14.8 ps | 9.3 / 9.3 ps | CK slew 0.04 ns, D slew 0.04 ns |
-| minimum CK pulse width (high) | 7.6 ps | 8.5 ps | 7.0 ps | CK slew 0.04 ns |
-| max toggle rate (swing -> 70 %) | 29.4 GHz | 25.4 GHz | 33.9 GHz | sine on D, load 0.02 pF |
+| delay D -> Q, rise / fall | 5.9 / 5.9 ps | 7.0 / 7.0 ps | 5.0 / 5.0 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay CK -> Q (CK rising edge), rise / fall | 5.8 / 6.2 ps | 7.7 / 8.2 ps | 4.5 / 4.8 ps | slew 0.04 ns, load 0.02 pF, edge |
+| output transition from D, rise / fall | 16.8 / 16.5 ps | 19.4 / 19.1 ps | 14.3 / 14.1 ps | 20-80 % |
+| output transition from CK, rise / fall | 11.7 / 11.5 ps | 13.7 / 13.4 ps | 10.3 / 10.0 ps | 20-80 % |
+| switching energy from D, rise / fall | -7.06 / 7.15 fJ | -3.62 / 4.06 fJ | -8.71 / 8.68 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from CK, rise / fall | -14.57 / -0.44 fJ | -13.10 / -5.88 fJ | -14.69 / 2.30 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance D_P / D_N | 18.7 fF | 23.6 fF | 15.6 fF | charge over an edge |
+| input capacitance CK_P / CK_N | 16.8 fF | 22.2 fF | 13.3 fF | charge over an edge |
+| setup D -> CK falling, rise / fall | 5.2 / 4.9 ps | 6.1 / 5.8 ps | 4.6 / 4.3 ps | CK slew 0.04 ns, D slew 0.04 ns |
+| hold D -> CK falling, rise / fall | 12.2 / 12.5 ps | 15.7 / 15.7 ps | 9.9 / 10.2 ps | CK slew 0.04 ns, D slew 0.04 ns |
+| minimum CK pulse width (high) | 4.4 ps | 5.3 ps | 3.8 ps | CK slew 0.04 ns |
+| max toggle rate (swing -> 70 %) | 43.6 GHz | 37.6 GHz | 50.8 GHz | sine on D, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 2.35 nA | 1.36 nA | 6.35 nA | limit 100 nA at every corner: pass; typ 27 C: 20.6 pA, fast -40 C: 17.1 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.64 ns | 0.94 ns | 0.69 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 26.4 fF | 25.3 fF | 27.4 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.87 ns | 1.36 ns | 0.43 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 20.9 fF | 19.9 fF | 22.0 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing. Setup/hold against the closing (falling) CK edge and the minimum pulse width: criteria in the Liberty header (udsel.characterisation.constraints); tables over the CK slew in lib/.
 

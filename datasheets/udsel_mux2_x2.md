@@ -5,26 +5,26 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | quantity | typ | slow | fast | note |
 |---|---|---|---|---|
 | area | 965.26 um² | 965.26 um² | 965.26 um² | width x 7.56 um |
-| swing \|V(Z_P) - V(Z_N)\| | 0.356 V | 0.317 V | 0.384 V | outputs, load 0.005 pF |
+| swing \|V(Z_P) - V(Z_N)\| | 0.356 V | 0.316 V | 0.384 V | outputs, load 0.005 pF |
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | 4.63 mA | active, DC operating point |
 | VCC pin current | 3.97 mA | 3.27 mA | 4.63 mA | active |
 | static power, active | 9.98 mW | 8.3 mW | 11.6 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay D0 -> Z, rise / fall | 4.7 / 4.8 ps | 5.6 / 5.6 ps | 4.1 / 4.1 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D1 -> Z, rise / fall | 4.7 / 4.8 ps | 5.6 / 5.6 ps | 4.1 / 4.1 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S -> Z, rise / fall | 6.4 / 6.5 ps | 8.2 / 8.3 ps | 5.2 / 5.2 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 15.5 / 16.7 ps | 18.0 / 19.1 ps | 13.2 / 14.4 ps | 20-80 % |
-| output transition from D1, rise / fall | 15.6 / 16.7 ps | 18.0 / 19.1 ps | 13.3 / 14.4 ps | 20-80 % |
-| output transition from S, rise / fall | 14.4 / 16.0 ps | 16.4 / 17.9 ps | 12.8 / 14.0 ps | 20-80 % |
-| switching energy from D0, rise / fall | 54.50 / -53.63 fJ | 47.67 / -47.22 fJ | 54.08 / -53.19 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from D1, rise / fall | 53.51 / -52.18 fJ | 47.58 / -45.90 fJ | 52.87 / -51.74 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from S, rise / fall | 56.10 / -48.79 fJ | 48.49 / -44.11 fJ | 53.63 / -47.95 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance D0_P / D0_N | 18.5 fF | 23.7 fF | 15.3 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 18.8 fF | 24.0 fF | 15.6 fF | charge over an edge |
-| input capacitance S_P / S_N | 18.1 fF | 23.0 fF | 14.9 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 60.2 GHz | 56.2 GHz | > 64 GHz | sine on D0, load 0.02 pF |
+| delay D0 -> Z, rise / fall | 4.2 / 4.2 ps | 5.0 / 5.0 ps | 3.6 / 3.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D1 -> Z, rise / fall | 4.2 / 4.2 ps | 5.0 / 5.0 ps | 3.6 / 3.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S -> Z, rise / fall | 5.5 / 5.5 ps | 7.2 / 7.2 ps | 4.4 / 4.4 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 15.7 / 15.7 ps | 18.1 / 18.1 ps | 13.5 / 13.5 ps | 20-80 % |
+| output transition from D1, rise / fall | 15.7 / 15.7 ps | 18.1 / 18.1 ps | 13.4 / 13.4 ps | 20-80 % |
+| output transition from S, rise / fall | 14.7 / 14.7 ps | 16.7 / 16.7 ps | 12.9 / 12.9 ps | 20-80 % |
+| switching energy from D0, rise / fall | 0.17 / -0.21 fJ | 0.48 / -0.26 fJ | 0.06 / -0.21 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D1, rise / fall | 0.58 / -0.07 fJ | 0.92 / -0.14 fJ | 0.36 / -0.11 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S, rise / fall | 1.99 / 1.40 fJ | 3.14 / 2.91 fJ | 1.25 / 0.79 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance D0_P / D0_N | 18.5 fF | 23.5 fF | 15.4 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 18.4 fF | 23.4 fF | 15.3 fF | charge over an edge |
+| input capacitance S_P / S_N | 18.1 fF | 23.1 fF | 14.8 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | > 64 GHz | sine on D0, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 2.35 nA | 1.36 nA | 6.36 nA | limit 100 nA at every corner: pass; typ 27 C: 20.6 pA, fast -40 C: 16.5 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.92 ns | 1.41 ns | 0.60 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 24.9 fF | 23.5 fF | 26.1 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.84 ns | 1.33 ns | 0.57 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 22.3 fF | 21.2 fF | 23.4 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing.
 

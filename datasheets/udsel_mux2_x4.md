@@ -9,22 +9,22 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | tail current (VSS pin) | 7.96 mA | 6.58 mA | 9.26 mA | active, DC operating point |
 | VCC pin current | 7.91 mA | 6.48 mA | 9.25 mA | active |
 | static power, active | 19.9 mW | 16.5 mW | 23.1 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay D0 -> Z, rise / fall | 4.2 / 4.2 ps | 4.9 / 4.9 ps | 3.6 / 3.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D1 -> Z, rise / fall | 4.2 / 4.2 ps | 5.0 / 4.9 ps | 3.6 / 3.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S -> Z, rise / fall | 5.6 / 5.8 ps | 7.2 / 7.5 ps | 4.5 / 4.6 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 15.4 / 15.9 ps | 17.8 / 18.3 ps | 13.2 / 13.7 ps | 20-80 % |
-| output transition from D1, rise / fall | 15.6 / 15.9 ps | 17.9 / 18.3 ps | 13.3 / 13.7 ps | 20-80 % |
-| output transition from S, rise / fall | 14.8 / 15.1 ps | 16.8 / 17.4 ps | 12.9 / 13.1 ps | 20-80 % |
-| switching energy from D0, rise / fall | 44.65 / -44.50 fJ | 37.77 / -37.36 fJ | 45.63 / -45.65 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from D1, rise / fall | 38.15 / -36.17 fJ | 34.09 / -30.79 fJ | 38.63 / -37.05 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from S, rise / fall | 49.41 / -28.27 fJ | 41.12 / -25.68 fJ | 48.15 / -29.41 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance D0_P / D0_N | 36.8 fF | 46.7 fF | 30.6 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 36.4 fF | 46.3 fF | 30.2 fF | charge over an edge |
-| input capacitance S_P / S_N | 35.5 fF | 45.2 fF | 29.2 fF | charge over an edge |
+| delay D0 -> Z, rise / fall | 3.2 / 3.2 ps | 3.9 / 3.9 ps | 2.6 / 2.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D1 -> Z, rise / fall | 3.2 / 3.2 ps | 3.9 / 3.9 ps | 2.7 / 2.7 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S -> Z, rise / fall | 4.4 / 4.4 ps | 5.9 / 5.9 ps | 3.4 / 3.4 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 15.4 / 15.4 ps | 17.7 / 17.8 ps | 13.1 / 13.1 ps | 20-80 % |
+| output transition from D1, rise / fall | 15.2 / 15.2 ps | 17.6 / 17.6 ps | 13.0 / 13.0 ps | 20-80 % |
+| output transition from S, rise / fall | 14.4 / 14.4 ps | 16.4 / 16.4 ps | 12.4 / 12.4 ps | 20-80 % |
+| switching energy from D0, rise / fall | 0.31 / -0.46 fJ | 0.88 / -0.57 fJ | 0.09 / -0.47 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D1, rise / fall | 1.30 / -0.10 fJ | 2.23 / -0.23 fJ | 0.78 / -0.22 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S, rise / fall | 17.51 / 16.44 fJ | 23.63 / 23.24 fJ | 12.28 / 11.43 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance D0_P / D0_N | 36.4 fF | 46.2 fF | 30.3 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 36.4 fF | 46.1 fF | 30.3 fF | charge over an edge |
+| input capacitance S_P / S_N | 36.0 fF | 46.0 fF | 29.6 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | > 64 GHz | sine on D0, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 4.28 nA | 2.34 nA | 12.1 nA | limit 100 nA at every corner: pass; typ 27 C: 24.4 pA, fast -40 C: 17.2 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.88 ns | 1.34 ns | 0.59 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 32.1 fF | 30.4 fF | 33.7 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.83 ns | 1.30 ns | 0.52 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 30.5 fF | 28.8 fF | 32.1 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing.
 

@@ -9,34 +9,34 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | tail current (VSS pin) | 5.98 mA | 4.96 mA | 6.95 mA | active, DC operating point |
 | VCC pin current | 5.95 mA | 4.89 mA | 6.94 mA | active |
 | static power, active | 14.9 mW | 12.4 mW | 17.4 mW | the larger of the VCC- and VSS-pin currents x VCC |
-| delay D0 -> Z, rise / fall | 13.2 / 13.1 ps | 15.6 / 15.5 ps | 11.2 / 11.2 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D1 -> Z, rise / fall | 13.1 / 13.0 ps | 15.5 / 15.4 ps | 11.1 / 11.1 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D3 -> Z, rise / fall | 12.6 / 12.5 ps | 15.0 / 14.9 ps | 10.7 / 10.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay D2 -> Z, rise / fall | 12.6 / 12.5 ps | 15.0 / 14.9 ps | 10.7 / 10.6 ps | slew 0.04 ns, load 0.02 pF, positive unate |
-| delay S0 -> Z, rise / fall | 14.2 / 14.1 ps | 17.6 / 17.5 ps | 11.7 / 11.6 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| delay S1 -> Z, rise / fall | 9.2 / 9.2 ps | 11.4 / 11.3 ps | 7.7 / 7.6 ps | slew 0.04 ns, load 0.02 pF, non unate |
-| output transition from D0, rise / fall | 11.0 / 11.0 ps | 14.2 / 14.1 ps | 9.2 / 9.3 ps | 20-80 % |
-| output transition from D1, rise / fall | 11.0 / 11.0 ps | 14.1 / 14.1 ps | 9.2 / 9.3 ps | 20-80 % |
-| output transition from D3, rise / fall | 11.1 / 11.4 ps | 14.1 / 14.4 ps | 9.5 / 9.6 ps | 20-80 % |
-| output transition from D2, rise / fall | 11.1 / 11.4 ps | 14.1 / 14.4 ps | 9.5 / 9.6 ps | 20-80 % |
-| output transition from S0, rise / fall | 11.9 / 12.4 ps | 14.6 / 15.3 ps | 10.0 / 10.4 ps | 20-80 % |
-| output transition from S1, rise / fall | 17.4 / 17.4 ps | 19.4 / 19.4 ps | 15.4 / 15.5 ps | 20-80 % |
-| switching energy from D0, rise / fall | 18.08 / -18.07 fJ | 15.99 / -15.86 fJ | 18.42 / -18.46 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from D1, rise / fall | 18.88 / -17.35 fJ | 16.48 / -14.90 fJ | 19.48 / -17.84 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from D3, rise / fall | -2.42 / 2.53 fJ | -2.18 / 2.33 fJ | -2.67 / 2.69 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from D2, rise / fall | -2.14 / 2.46 fJ | -1.76 / 2.30 fJ | -2.44 / 2.60 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from S0, rise / fall | 62.08 / 67.66 fJ | 62.83 / 67.86 fJ | 56.51 / 62.46 fJ | per output edge beyond the static current (Liberty internal_power) |
-| switching energy from S1, rise / fall | 0.17 / 0.37 fJ | 0.15 / 0.31 fJ | 0.17 / 0.38 fJ | per output edge beyond the static current (Liberty internal_power) |
-| input capacitance D0_P / D0_N | 9.4 fF | 11.9 fF | 7.9 fF | charge over an edge |
-| input capacitance D1_P / D1_N | 9.7 fF | 12.2 fF | 8.1 fF | charge over an edge |
-| input capacitance D2_P / D2_N | 9.5 fF | 12.0 fF | 8.0 fF | charge over an edge |
-| input capacitance D3_P / D3_N | 9.4 fF | 11.9 fF | 7.9 fF | charge over an edge |
-| input capacitance S0_P / S0_N | 31.7 fF | 36.8 fF | 28.5 fF | charge over an edge |
-| input capacitance S1_P / S1_N | 9.6 fF | 12.1 fF | 8.0 fF | charge over an edge |
-| max toggle rate (swing -> 70 %) | 32.5 GHz | 26.7 GHz | 37.1 GHz | sine on D0, load 0.02 pF |
+| delay D0 -> Z, rise / fall | 12.8 / 12.5 ps | 15.1 / 14.8 ps | 10.9 / 10.7 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D1 -> Z, rise / fall | 12.8 / 12.5 ps | 15.1 / 14.8 ps | 10.9 / 10.7 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D3 -> Z, rise / fall | 13.7 / 13.4 ps | 16.2 / 15.9 ps | 11.7 / 11.4 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay D2 -> Z, rise / fall | 13.7 / 13.4 ps | 16.2 / 15.9 ps | 11.7 / 11.4 ps | slew 0.04 ns, load 0.02 pF, positive unate |
+| delay S0 -> Z, rise / fall | 15.5 / 15.1 ps | 19.0 / 18.6 ps | 12.9 / 12.5 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| delay S1 -> Z, rise / fall | 8.9 / 8.9 ps | 10.9 / 10.9 ps | 7.5 / 7.4 ps | slew 0.04 ns, load 0.02 pF, non unate |
+| output transition from D0, rise / fall | 11.0 / 10.3 ps | 14.2 / 13.3 ps | 9.2 / 8.6 ps | 20-80 % |
+| output transition from D1, rise / fall | 11.0 / 10.3 ps | 14.2 / 13.3 ps | 9.2 / 8.6 ps | 20-80 % |
+| output transition from D3, rise / fall | 12.0 / 10.6 ps | 15.0 / 13.7 ps | 10.1 / 8.6 ps | 20-80 % |
+| output transition from D2, rise / fall | 12.0 / 10.6 ps | 15.0 / 13.7 ps | 10.1 / 8.6 ps | 20-80 % |
+| output transition from S0, rise / fall | 12.8 / 11.2 ps | 15.9 / 14.3 ps | 10.9 / 9.2 ps | 20-80 % |
+| output transition from S1, rise / fall | 16.7 / 16.4 ps | 18.6 / 18.4 ps | 14.9 / 14.6 ps | 20-80 % |
+| switching energy from D0, rise / fall | -26.66 / 26.53 fJ | -22.41 / 22.40 fJ | -29.60 / 29.44 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D1, rise / fall | -26.72 / 27.01 fJ | -22.32 / 22.81 fJ | -29.77 / 29.90 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D3, rise / fall | -73.36 / 74.24 fJ | -63.16 / 63.84 fJ | -75.40 / 76.28 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from D2, rise / fall | -73.20 / 74.36 fJ | -62.97 / 63.96 fJ | -75.27 / 76.33 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S0, rise / fall | -75.88 / 72.20 fJ | -64.13 / 63.37 fJ | -77.33 / 73.70 fJ | per output edge beyond the static current (Liberty internal_power) |
+| switching energy from S1, rise / fall | -17.39 / 17.85 fJ | -14.12 / 15.59 fJ | -19.75 / 19.25 fJ | per output edge beyond the static current (Liberty internal_power) |
+| input capacitance D0_P / D0_N | 9.6 fF | 12.0 fF | 8.1 fF | charge over an edge |
+| input capacitance D1_P / D1_N | 9.6 fF | 12.0 fF | 8.1 fF | charge over an edge |
+| input capacitance D2_P / D2_N | 9.5 fF | 11.8 fF | 8.0 fF | charge over an edge |
+| input capacitance D3_P / D3_N | 9.5 fF | 11.8 fF | 8.0 fF | charge over an edge |
+| input capacitance S0_P / S0_N | 32.3 fF | 37.3 fF | 29.0 fF | charge over an edge |
+| input capacitance S1_P / S1_N | 9.5 fF | 11.9 fF | 7.9 fF | charge over an edge |
+| max toggle rate (swing -> 70 %) | 33.0 GHz | 27.2 GHz | 37.6 GHz | sine on D0, load 0.02 pF |
 | standby current, 125 C (VCC pin, PD = VCC) | 3.85 nA | 2.39 nA | 9.79 nA | limit 100 nA at every corner: pass; typ 27 C: 59.2 pA, fast -40 C: 49.1 pA |
-| wake-up time (PD falls -> output within 10 %) | 0.89 ns | 1.33 ns | 0.60 ns | after 50 ns in PD, inputs static |
-| PD input capacitance | 26.5 fF | 25.1 fF | 27.9 fF | charge over the PD edge |
+| wake-up time (PD falls -> output within 10 %) | 0.85 ns | 1.32 ns | 0.52 ns | after 50 ns in PD, inputs static |
+| PD input capacitance | 27.9 fF | 26.3 fF | 29.3 fF | charge over the PD edge |
 
 Delays and transitions at input slew 0.04 ns and load 0.02 pF per output pin; the full 3x3 tables are in lib/udsel_typ.lib, lib/udsel_slow.lib and lib/udsel_fast.lib. Delay: differential zero crossing to differential zero crossing.
 

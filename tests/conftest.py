@@ -110,3 +110,23 @@ def layout_nets(ly, top):
         l2n.connect(lay[metal], t)
     l2n.extract_netlist()
     return l2n, lay, l2n.netlist().circuit_by_name(top.name)
+
+
+def shortfall_rows() -> list[str]:
+    """The figure column of every row of docs/shortfalls.md."""
+    text = (ROOT / "docs" / "shortfalls.md").read_text()
+    return [ln.strip().strip("|").split("|")[0].strip() for ln in text.splitlines()
+            if ln.startswith("| ") and not ln.startswith("| figure") and not ln.startswith("|---")]
+
+
+def listed_miss(figure: str, met: bool, value: str) -> None:
+    """A figure stated and not met yet: the test runs and prints its value; it fails when the
+    figure is missed and docs/shortfalls.md has no row ``figure``, and when it is met while
+    the row is still there (the row leaves with the test that proves it)."""
+    listed = figure in shortfall_rows()
+    print(f"{figure}: {'met' if met else 'not met'} ({value}); "
+          f"{'listed' if listed else 'not listed'} in docs/shortfalls.md")
+    if met:
+        assert not listed, f"'{figure}' is met ({value}) but still listed in docs/shortfalls.md"
+    else:
+        assert listed, f"'{figure}' is not met ({value}) and not listed in docs/shortfalls.md"

@@ -133,3 +133,37 @@ def test_abstract_covers_all_metal_with_few_rectangles(built):
     m = re.search(r"(MACRO udsel_mux2_x1\n(?:.*\n)*?  OBS\n(?:.*\n)*?    LAYER Metal3 ;\n)(\s+RECT .*\n)", text)
     damaged = text[: m.start(2)] + text[m.end(2):]
     assert metal_not_covered(damaged) != []
+
+
+def test_in_cell_metal3_beside_vb(built):
+    """The specification's Metal3 promise: a cell's Metal3 is the VB track only. Counted on
+    every built GDS (horizontal Metal3 centre lines other than track 1); a listed miss while
+    docs/shortfalls.md holds the row 'in-cell Metal3'."""
+    from conftest import listed_miss
+    from udsel.verification.tracks import beside_vb, metal3_tracks
+    extra = {n: beside_vb(metal3_tracks(GDS_DIR / f"{n}.gds", n)) for n in sorted(built)}
+    over = {n: len(t) for n, t in extra.items() if t}
+    worst = max(over.items(), key=lambda kv: (kv[1], kv[0]), default=("-", 0))
+    listed_miss("in-cell Metal3", not over,
+                f"{len(over)} of {len(extra)} cells draw Metal3 beside VB, most {worst[1]} "
+                f"tracks in {worst[0]}; {over}")
+
+
+def test_metal3_track_count_sees_a_track(tmp_path):
+    """A Metal3 wire added to a copy of udsel_mux2_x1 on a free track is one more track; one on
+    the VB track is none."""
+    from udsel.technology.template import template
+    from udsel.verification.tracks import beside_vb, metal3_tracks
+    cell = "udsel_mux2_x1"
+    base = beside_vb(metal3_tracks(GDS_DIR / f"{cell}.gds", cell))
+    t = template()
+    free = next(k for k in range(2, 17) if t.track_y(k) not in base)
+    for k, more in ((free, 1), (1, 0)):
+        ly = db.Layout()
+        ly.read(str(GDS_DIR / f"{cell}.gds"))
+        y = round(t.track_y(k) / ly.dbu)
+        w = round(t.m3_w / 2 / ly.dbu)
+        ly.cell(cell).shapes(ly.layer(*L("Metal3"))).insert(db.Box(0, y - w, 2000, y + w))
+        out = tmp_path / f"{cell}_{k}.gds"
+        ly.write(str(out))
+        assert len(beside_vb(metal3_tracks(out, cell))) == len(base) + more

@@ -25,7 +25,7 @@ A table to read, not a pass mark: the pre-layout netlists (netlists/*.cdl) and t
 | udsel_dff_x1 | logic | VCC 2.5 V | fast | 29.45 pA | 73.62 pW | 8.239 nA | 20.6 nW | 100 nA | PD, bias PD |
 | udsel_div2_x1 | logic | VCC 2.5 V | typ | 4.576 pA | 11.44 pW | 2.948 nA | 7.37 nW | 100 nA | PD, bias PD |
 | udsel_div2_x1 | logic | VCC 2.5 V | slow | 1.009 pA | 2.522 pW | 1.641 nA | 4.101 nW | 100 nA | PD, bias PD |
-| udsel_div2_x1 | logic | VCC 2.5 V | fast | 29.57 pA | 73.93 pW | 8.247 nA | 20.62 nW | 100 nA | PD, bias PD |
+| udsel_div2_x1 | logic | VCC 2.5 V | fast | 29.57 pA | 73.93 pW | 8.244 nA | 20.61 nW | 100 nA | PD, bias PD |
 | udsel_ef_x1 | logic | VCC 2.5 V | typ | 4.839 pA | 12.1 pW | 2.185 nA | 5.461 nW | 100 nA | PD, bias PD |
 | udsel_ef_x1 | logic | VCC 2.5 V | slow | 853.3 fA | 2.133 pW | 825.1 pA | 2.063 nW | 100 nA | PD, bias PD |
 | udsel_ef_x1 | logic | VCC 2.5 V | fast | 32.6 pA | 81.49 pW | 7.703 nA | 19.26 nW | 100 nA | PD, bias PD |

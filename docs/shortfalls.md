@@ -8,18 +8,18 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 |---|---|---|---|
 | corners over the supply range | Liberty named by corner and supply as the kit names its own (typ 2.50 V 25 C, slow 2.25 V 125 C, fast 2.75 V -40 C; issue 13) | lib/udsel_typ.lib (27 C), udsel_slow.lib (125 C) and udsel_fast.lib (-40 C), all at VCC 2.5 V (tests/test_liberty.py); at 2.25 V the swing falls below its limit (row below), so a 2.25 V slow library would describe cells out of their specification | lib/, udsel/characterisation/timing.py CONDITIONS |
 | swing over the supply range | active swing 80 .. 130 % of the stated swing at VCC 2.25 to 2.75 V, -40 to 125 C (issue 13; docs/supply.md) | 69 to 74 % at VCC 2.25 V (lowest at slow -40 C) in every tail-biased cell: udsel_bias sets the tail current from VCC through R1, so the swing follows VCC (88 % at 2.50 V, up to 126 % at 2.75 V). Tried pre-layout, 2026-12-16: MP1 three times wider (its drop at slow 125 C 2.25 V was 0.45 V) narrows the spread at 2.50 V to 110 .. 124 %, but the current still follows VCC - VB - Vsd (17 % per 0.25 V), so re-centred at typ it leaves udsel_mux2_x1 at 74 % at slow 125 C 2.25 V; and at -40 C 2.25 V the three-level cells are headroom-bound (mux2_x1 tail Vce 0.21 V; its swing goes from 69 % to 72 % only with R1 of udsel_bias 17 % smaller). Needs a reference that does not follow VCC. Over the same range Vce stays <= 1.58 V (BVceo 1.6 V) and standby <= 17.4 nA at 125 C: met | docs/supply.md (Supply range), tests/test_supply_range.py |
-| wire resistance | datasheets and Liberty from RC extraction (issue 13) | not met: lib/ and datasheets/ come from klayout-pex 2.5D CC (capacitance only). RC extraction runs on every cell (kpex --mode RC with a tech info that knows the npn13G2 emitter window; devices equal the CDL in all 23 cells, kpex's LVS verdict as in CC) and docs/wires.md states the change: udsel_mux2_x1 D0 delay 7.3 -> 9.9 ps at typ, its 100 Gb/s eye 55.6 -> 40.2 %; docs/rc_cost.md: udsel_mux2_x4 D0 rise 4.2 -> 10.8 ps. Cost measured 2026-12-17 (docs/rc_cost.md): one bench on the RC netlist takes 13.3 x the CC time, on kpex's TICER-reduced RC netlist 4.0 x (delays within 0.45 % of the full network); extracting the library 541 s RC against 285 s CC. CI on this branch (`make test`, 2 workers, shared machine, 2026-12-17): 2237 s; its stages that run benches on extracted cells took 1843 s of the workers' time (test_new_cell 651, test_functional 312, test_liberty 311 + 119, test_eye 163, test_tristate 147, test_constraints 140): at 4.0 x (RC-TICER) they alone would add about 46 min of wall time on 2 workers, about 83 min in all, over CI's 60 min; a full regeneration of Liberty and datasheets (3270 s on 8 jobs in CC) would take about 3.6 h on 8 jobs. So Liberty and datasheets stay CC (`udsel characterise` refuses UDSEL_EXTRACTION=RC) | docs/wires.md, docs/rc_cost.md, tests/test_rc.py |
-| tail current with wire resistance | the tail current and swing a datasheet states hold on the layout with its wires (issue 13) | RC against CC at typ (docs/wires.md): udsel_drv_x4 tail 7.96 -> 2.89 mA and line swing 197 -> 122 mV (3.91 mA, 165 mV with the cell's rails ideal: the rest is the tail path's wiring inside the cell), udsel_drv_x2 3.99 -> 2.51 mA, udsel_mux2_x1 2.00 -> 1.57 mA; each 100 ohm unit of udsel_term50 sits 20.3 ohm of wire from its line pin. Needs wider tail-path wiring (more cuts, wider Metal) in the cells, not measured yet | docs/wires.md, tests/test_rc.py |
-| P/N balance of the wire resistance | each side's wire resistances within 5 % of the other's (the balance target; docs/wires.md) | 42 of 46 pairs; udsel_ef_x1 G 29.4 %, udsel_ef_x2 G 27.2 %, udsel_mux4_x1 Z 7.6 % and D1 5.1 % (RC extraction, 2026-12-17) | docs/wires.md, tests/test_rc.py (udsel_mux2_x1, udsel_term50) |
-| in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 20 of 27 cells draw further Metal3 tracks (up to 15 distinct tracks, udsel_mux2l_x1; udsel_ls12 9, udsel_cml2cmos12 11, udsel_dff_x1 13, udsel_div2_x1 12 beside VB; counted on the built GDS, 2026-12-17), so lef/udsel.lef has Metal3 OBS beyond the VB track and a block router has Metal4 and up over those rows | build/gds, issue 12 |
+| wire resistance | datasheets and Liberty from RC extraction (issue 13) | not met: lib/ and datasheets/ come from klayout-pex 2.5D CC (capacitance only). RC extraction runs on every cell (kpex --mode RC with a tech info that knows the npn13G2 emitter window; devices equal the CDL, kpex's LVS verdict as in CC) and docs/wires.md states the change (kit-edge layouts, `make library`'s report steps at 0a69cde, 2026-12-17): udsel_mux2_x1 D0 delay rise 5.8 -> 9.2 ps, fall 5.8 -> 5.8 ps at typ, its 100 Gb/s eye 77.2 -> 65.3 %. Cost, measured on the earlier layouts (2026-12-17, docs/rc_cost.md): one bench on the RC netlist takes 13.3 x the CC time, on kpex's TICER-reduced RC netlist 4.0 x (delays within 0.45 % of the full network); extracting the library 541 s RC against 285 s CC; at 4.0 x the stages of `make test` that run benches on extracted cells (1843 s of worker time then) would add about 46 min on 2 workers, over CI's time. So Liberty and datasheets stay CC (`udsel characterise` refuses UDSEL_EXTRACTION=RC) | docs/wires.md, docs/rc_cost.md, tests/test_rc.py |
+| tail current with wire resistance | the tail current and swing a datasheet states hold on the layout with its wires (issue 13) | RC against CC at typ (docs/wires.md (kit-edge layouts, `make library`'s report steps at 0a69cde, 2026-12-17)): udsel_drv_x4 tail 7.96 -> 3.02 mA and line swing 197 -> 129 mV (4.19 mA, 179 mV with the cell's rails ideal: the rest is the tail path's wiring inside the cell), udsel_drv_x2 3.99 -> 2.52 mA, udsel_mux2_x1 2.00 -> 1.68 mA; each 100 ohm unit of udsel_term50 sits 19.8 ohm of wire from its line pin. Needs wider tail-path wiring (more cuts, wider Metal) in the cells, not measured yet | docs/wires.md, tests/test_rc.py |
+| P/N balance of the wire resistance | each side's wire resistances within 5 % of the other's (the balance target; docs/wires.md) | 43 of 54 pairs (kit-edge layouts, `make library`'s report steps at 0a69cde, 2026-12-17); worst udsel_div2_x1 CK 17.2 %, udsel_dff_x1 CK 15.3 %, udsel_dff_x1 Q 10.1 % and M 9.5 %, udsel_div2_x1 Q 8.4 %, udsel_dff_x1 D 7.1 %, udsel_mux4_x1 Z 7.0 %; udsel_ef_x2 G, udsel_latch_x2 Q 5.5 %, udsel_mux4_x1 YB 5.8 %, udsel_div2_x1 M 6.4 % | docs/wires.md, tests/test_rc.py (udsel_mux2_x1, udsel_term50) |
+| in-cell Metal3 | Metal3 only on the VB track (brief; issue 12) | 20 of 27 cells draw Metal3 tracks beside the VB track: up to 15 in udsel_mux2l_x1 and udsel_mux4_x1; udsel_div2_x1 13, udsel_dff_x1 12, udsel_mux2_x4 and udsel_replica 11, udsel_cml2cmos12 10 (horizontal Metal3 centre lines other than track 1, counted on the built GDS by tests/test_lef.py::test_in_cell_metal3_beside_vb, a listed miss; kit-edge layouts, 2026-12-17), so lef/udsel.lef has Metal3 OBS beyond the VB track and a block router has Metal4 and up over those rows | tests/test_lef.py |
 | layout cost of udsel_mux2_x1 | data rate after layout near the pre-layout rate (issue 12) | PRBS7, eye >= 70 %: 133.8 Gb/s pre-layout, 116.0 Gb/s extracted at typ 27 C (0.87); 108.7 / 97.1 Gb/s at slow 125 C (0.89). Was 77.9 (0.58): the placer's wirelength phase had never run (an invalid solution hint, fixed 2026-12-17); a pair-distance term on top (mirrored halves close to each other and the axis) was measured at weight 1 and 4 and lowered the rate (113.2 and 107.5 Gb/s typ), so it is not used | docs/eye.md, tests/test_eye.py |
-| kit-row abutment | Udsel rows DRC clean against sg13g2_stdcell rows, an ORFS block with the kit's cells (issue 14) | the first half met: the VSS edge is derived from the kit cells' edge measured on the kit's GDS (udsel.technology.kit_edge: P+ Activ 0.15 um and pSD 0.18 um past the edge, N+ Activ 0.18 um inside; every npn13G2 0.16 um above the edge) and every cell's DRC context holds kit rows on its VSS edge in both orientations (all 23 cells of branch edge DRC and LVS clean, same widths; the 4 cells added since (udsel_ls12, udsel_cml2cmos12, udsel_dff_x1, udsel_div2_x1) built on the new edge after the merge, see docs/next_steps.md; a kit row moved 0.02 um closer is caught: tests/test_kit_rows.py, tests/test_cells.py). The re-routed udsel_mux2l_x1 holds S within 4.1 .. 4.5 % (bound 10 %) with the router's neighbour rule (docs/template.md). Not met: a Udsel row directly on a kit row in the ORFS floorplan (next row; udsel_mixed keeps them one CoreSite row apart) | tests/test_kit_rows.py; the block: - |
+| kit-row abutment | Udsel rows DRC clean against sg13g2_stdcell rows, an ORFS block with the kit's cells (issue 14) | the first half met: the VSS edge is derived from the kit cells' edge measured on the kit's GDS (udsel.technology.kit_edge: P+ Activ 0.15 um and pSD 0.18 um past the edge, N+ Activ 0.18 um inside; every npn13G2 0.16 um above the edge) and every cell's DRC context holds kit rows on its VSS edge in both orientations (all 27 cells DRC clean with the kit rows and LVS clean, tests/test_cells.py; a kit row moved 0.02 um closer is caught: tests/test_kit_rows.py). The re-routed udsel_mux2l_x1 holds S within 4.1 .. 4.5 % (bound 10 %) with the router's neighbour rule (docs/template.md). Not met: a Udsel row directly on a kit row in the ORFS floorplan (next row; udsel_mixed keeps them one CoreSite row apart) | tests/test_kit_rows.py; the block: - |
 | Udsel rows directly on kit rows in ORFS | a Udsel row sitting on a kit row, sharing VSS, in an ORFS block (issue 14) | the ORFS blocks keep the two row kinds one CoreSite row apart (UDSEL_GAP 3.78 um, a Metal1 VSS bar across it; udsel_mixed: DRC 0, LVS match). With UDSEL_GAP=0 the mixed block's floorplan stops in pdngen: PDN-0178 "Remaining channel ... on Metal1 for nets: VSS", PDN-0179 "Unable to repair all channels" (2026-12-17); the cells' edge is the kit-row abutment row above | flow/orfs/scripts/rows.tcl, pdn.tcl; tests/test_orfs.py |
 | LibreLane | the library used from LibreLane with EXTRA_LEFS, EXTRA_LIBS, EXTRA_GDS or MACROS (issue 14) | docs/integration.md gives the lines; not run: LibreLane is not installed on the development machine | docs/integration.md |
-| 8:1 serialiser | CML divider, flip-flop, 1.2 V converters, udsel_ser8 block with PRBS7 proof (brief; issue 15); 64 Gb/s at typ 27 C and 50 Gb/s at slow 125 C (issue 15) | the 1.2 V converters udsel_ls12 and udsel_cml2cmos12 exist (the kit's sg13g2_inv_1 drives udsel_cmos2cml and its PD through ls12, and cml2cmos12 drives a kit inverter, extracted, typ/slow/fast: tests/test_converters.py); the flip-flop udsel_dff_x1 and the divide-by-2 udsel_div2_x1 exist (hand-written netlists, generated layout, kit DRC/LVS clean, LEF, Liberty typ/slow/fast with setup/hold and CK high/low pulse widths, Verilog, datasheets from the extracted layout; in the demonstrator). The divider's input range with a CK sine of 180 mV per wire, extracted: 1.3 .. 36.3 GHz at typ 27 C, 1.54 .. 20.6 GHz at slow 125 C (tests/test_divider.py). A half-rate 8:1 tree needs its first divider at half the bit rate: 32 GHz at typ (met) but 25 GHz at slow 125 C for 50 Gb/s: not met (20.6 GHz). Not built yet: the 1.2 V converters, the udsel_ser8 block and its PRBS7 proof. Pre-layout, udsel_dff_x1's DC swing reads 0 at -40 C (typ, fast; docs/supply.md): in DC only its off input pair's leakage sets the held master, too little there for the solver to leave the symmetric solution (a bench limit, not a failure of the cell: the extracted cell passes the functional check at fast -40 C) | datasheets/udsel_div2_x1.md, tests/test_divider.py |
+| 8:1 serialiser | CML divider, flip-flop, 1.2 V converters, udsel_ser8 block with PRBS7 proof (brief; issue 15); 64 Gb/s at typ 27 C and 50 Gb/s at slow 125 C (issue 15) | the 1.2 V converters udsel_ls12 and udsel_cml2cmos12 exist (the kit's sg13g2_inv_1 drives udsel_cmos2cml and its PD through ls12, and cml2cmos12 drives a kit inverter, extracted, typ/slow/fast: tests/test_converters.py); the flip-flop udsel_dff_x1 and the divide-by-2 udsel_div2_x1 exist (hand-written netlists, generated layout, kit DRC/LVS clean, LEF, Liberty typ/slow/fast with setup/hold and CK high/low pulse widths, Verilog, datasheets from the extracted layout; in the demonstrator). The divider's input range with a CK sine of 180 mV per wire, extracted (kit-edge layout, `udsel characterise` at eb33ec7, 2026-12-17): 1.35 .. 47.5 GHz at typ 27 C, 1.61 .. 31.4 GHz at slow 125 C (tests/test_divider.py). A half-rate 8:1 tree needs its first divider at half the bit rate: 32 GHz at typ and 25 GHz at slow 125 C for 50 Gb/s: both met by the divider alone (on the earlier layout slow reached 20.6 GHz). Not built yet: the udsel_ser8 block and its PRBS7 proof. Pre-layout, udsel_dff_x1's DC swing reads 0 at -40 C (typ, fast; docs/supply.md): in DC only its off input pair's leakage sets the held master, too little there for the solver to leave the symmetric solution (a bench limit, not a failure of the cell: the extracted cell passes the functional check at fast -40 C) | datasheets/udsel_div2_x1.md, tests/test_divider.py |
 | MOS-only CML family at 1.2 V | mux, latch, divider, driver, bias, converters on CoreSite rows (brief; issue 16) | not built | - |
 | standby of the tie cells | a stated limit and a measured 125 C value in every datasheet (issue 11) | bias, replica, terminations and decap measured on the extracted layout at typ/slow/fast 125 C (tests/test_datasheets.py); udsel_tap and udsel_guard not simulated: the kit models ntap1/ptap1 as resistors without the NWell-substrate junction | datasheets/udsel_tap.md, datasheets/udsel_guard.md |
 | Liberty regenerated in CI | the committed Liberty (and LEF) equals a regeneration in `make test` (issue 11) | lib/udsel_typ.lib regenerated whole from an empty cache in `make test` and compared byte for byte (tests/test_regeneration.py; a damaged delay, setup or energy entry is told apart); slow and fast are not regenerated there (one arc per cell re-simulated at every corner, tests/test_liberty.py; one setup per latch cell, tests/test_constraints.py; one enable/disable point per driver, tests/test_tristate.py): they do not fit the 2-core time beside the rest. A full regeneration of all three and the 23 datasheets reproduced them byte for byte (4 jobs, about 100 min at load 11-19, 2026-12-17; docs/char_time.md) | tests/test_regeneration.py, docs/char_time.md |
 | `make library` time | from a fresh clone within 25 min on 2 cores (issue 11) | not met: on a clean clone pinned to 2 cores at load average 13-19 (2026-12-17) venv 0.5 min, build and views 8.4 min, extraction 7.4 min, and the characterisation had done 2 of 96 jobs after 8.4 min when it was stopped; its 21709 s of ngspice (1253 runs, measured on 4 jobs at the same load; 2.7x fewer runs than before, every number unchanged) is about 3 h on 2 processes at that load, an estimate. What is left is the measurement itself: the delay and three-state tables' transients (62 %) at the step they were made with, and the supply range's 10 ps step, which error-controlled stepping cannot replace without losing its Vce peaks (docs/char_time.md) | README, docs/char_time.md |
 | `make test` time | regeneration included, within 50 min on 2 cores (issue 11) | not met at this machine's load: a clean clone of ad07224, `taskset -c 4,5 make test` from 2026-12-17 10:19 (load average 8-19; `make library` ran beside it on cores 6,7 for its first 25 min): 4611 s (76.9 min, venv included), 519 passed, lib/udsel_typ.lib regenerated byte for byte (tests/test_regeneration.py: 1512 s, begun after 51.7 min). On main before it: `.ci/run` 2040 s, 512 passed (2 pinned cores, 2026-12-17 morning). With the merge of integ (RC extraction, converters, flip-flop, divider: their tests added about 4 min on 2 cores, 2294 s against 2040 s) it is further over; not measured on the merged branch | README, tests/test_regeneration.py |
-| P/N balance of the differential wiring | worst coupling difference <= 0.5 fF to any net and total within 5 % per pair (docs/balance.md; issue 12) | 26 of 54 pairs met; worst: latch_x2 Q -12.7 fF to VB, mux4_x1 YB -10.1 fF to TE, mux2l_x1 Z +8.6 fF to TCM, div2_x1 M/Q +8.4 fF (none of the 7 pairs of udsel_dff_x1/udsel_div2_x1 meets it) | docs/balance.md, tests/test_balance.py |
+| P/N balance of the differential wiring | worst coupling difference <= 0.5 fF to any net and total within 5 % per pair (docs/balance.md; issue 12) | 32 of 54 pairs met (kit-edge layouts, `make library`'s report steps at 0a69cde, 2026-12-17); worst: mux4_x1 YA +11.4 fF to TCA, mux2l_x1 Z -10.9 fF to TCM, mux4_x1 Z -5.6 fF to VB, div2_x1 M +5.6 fF to TE, latch_x2 Q +4.5 fF to PDS, dff_x1 M -4.1 fF to ED2 (none of the 7 pairs of udsel_dff_x1/udsel_div2_x1 meets it) | docs/balance.md, tests/test_balance.py |

@@ -254,6 +254,41 @@ def test_mixed_converters_vdd_on_the_block_vdd(mixed, tmp_path):
     assert not r.match
 
 
+def via1_enclosure_faults(def_text: str, via: str) -> list[str]:
+    """The DEF via ``via``'s Metal1 box around its Via1 cut against the kit's V1.c (every side)
+    and V1.c1 (two opposite sides): the detailed router may place a block via on a signal net,
+    where no rail lies under it, so its own Metal1 must hold the cut."""
+    from udsel.technology.rules import load_rules
+    r = load_rules()
+    m = re.search(rf"^\s*- {via} (.*?);\s*$", def_text, re.M)
+    assert m, f"no via {via} in the DEF's VIAS"
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", def_text, re.M)
+    dbu = int(units.group(1)) if units else 1000
+    box = {layer: [int(v) / dbu for v in nums] for layer, *nums in
+           re.findall(r"RECT (\w+) \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)", m.group(1))}
+    (mx0, my0, mx1, my1), (cx0, cy0, cx1, cy1) = box["Metal1"], box["Via1"]
+    sides = [cx0 - mx0, cy0 - my0, mx1 - cx1, my1 - cy1]
+    out = []
+    if min(sides) < r["V1.c"] - 1e-9:
+        out.append(f"{via}: Metal1 around Via1 {min(sides):.3f} um < V1.c {r['V1.c']}")
+    if not any(min(sides[k], sides[k + 2]) >= r["V1.c1"] - 1e-9 for k in (0, 1)):
+        out.append(f"{via}: no two opposite Metal1 endcaps of V1.c1 {r['V1.c1']}")
+    return out
+
+
+def test_mixed_vdd_via1_legal_alone(mixed):
+    """udsel_vdd_via1 (vss_join.tcl's Via1 of the converters' VDD stack) holds its cut by the
+    kit's Metal1 rules by itself; a copy with its Metal1 cut to the Metal2 box's height (what
+    the hook drew before: DRC V1.c where the router put the via on a signal) is caught."""
+    text = (orfs.results_dir("udsel_mixed") / "6_final.def").read_text()
+    assert via1_enclosure_faults(text, "udsel_vdd_via1") == []
+    line = re.search(r"^\s*- udsel_vdd_via1 .*$", text, re.M).group(0)
+    short = re.sub(r"RECT Metal1 \( (-?\d+) -?\d+ \) \( (-?\d+) -?\d+ \)",
+                   r"RECT Metal1 ( \1 -100 ) ( \2 100 )", line)
+    assert short != line
+    assert via1_enclosure_faults(text.replace(line, short), "udsel_vdd_via1")
+
+
 # ---------------------------------------------------------------- the fragment (fast)
 def doc_hooks(text: str) -> set[str]:
     """Hook variables in docs/integration.md's hook table (rows starting with | `VAR` |)."""

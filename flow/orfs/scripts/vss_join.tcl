@@ -73,8 +73,11 @@ foreach r [$vblock getRegions] {
 # pin on net VDD, and here a Metal4 wire takes it to the nearest kit VDD followpin above (Metal1;
 # the Udsel cells draw nothing on Metal4): Via3 on the pin, Metal4 up, Via3/Via2/Via1 down to the
 # rail, with Metal3/Metal2 pads of the layers' minimum area. The vias' shapes come from the
-# platform's tech LEF: the cut and the upper metal of ViaN_XX (long in x: the lower metal here,
-# inside the 0.2 um tall pin) and the upper metal of ViaN_XY (long in y).
+# platform's tech LEF: the cut of ViaN_XX, the upper metal of ViaN_XY (long in y), and the lower
+# metal of ViaN_XX; for Via3, which sits on the 0.2 um tall Metal3 pin, the upper metal of
+# Via3_XX instead (0.2 um tall, inside the pin). The detailed router may use these vias on
+# signal nets too, so each must be legal alone: Via1's Metal1 is the tech's own (V1.c wants
+# 0.01 um of Metal1 around the cut, more than the Metal2 box gives).
 proc udsel_vdd_via { block n } {
   set name udsel_vdd_via$n
   set v [$block findVia $name]
@@ -89,13 +92,14 @@ proc udsel_vdd_via { block n } {
     if { $t eq "NULL" || $t eq "" } { utl::error FLW 7638 "udsel pdn: no VIA Via${n}_$tv in the tech LEF" }
     foreach b [$t getBoxes] {
       set l [[$b getTechLayer] getName]
-      if { $l eq [$upper getName] || ($tv eq "XX" && $l eq [$cut getName]) } {
+      if { $l eq [$upper getName] || ($tv eq "XX" && $l in [list [$cut getName] [$lower getName]]) } {
         dict set shapes $tv/$l [list [$b xMin] [$b yMin] [$b xMax] [$b yMax]]
       }
     }
   }
   set v [odb::dbVia_create $block $name]
-  odb::dbBox_create $v $lower {*}[dict get $shapes XX/[$upper getName]]
+  set low [expr { $n == 3 ? "XX/[$upper getName]" : "XX/[$lower getName]" }]
+  odb::dbBox_create $v $lower {*}[dict get $shapes $low]
   odb::dbBox_create $v $cut {*}[dict get $shapes XX/[$cut getName]]
   odb::dbBox_create $v $upper {*}[dict get $shapes XY/[$upper getName]]
   return $v

@@ -45,7 +45,7 @@ library: venv
 # two workers (CI has 2 cores); each test file runs whole on one worker, so module fixtures
 # (a built library) are shared inside it; --durations prints the time of each stage
 test: venv
-	$(PY) -m pytest -q -n 2 --dist loadfile --durations=30 -p no:cacheprovider tests
+	$(PY) -m pytest -q -n 2 --dist loadfile --durations=60 -p no:cacheprovider tests
 
 # the whole library (every cell at typ, slow and fast, every datasheet) characterised afresh
 # from an empty cache into build/regenerate and compared byte for byte with lib/ and

@@ -1,12 +1,20 @@
-"""Every library cell: built from its netlist, kit DRC clean between taps and in an abutment
-array, kit LVS clean against its hand-written netlist, and measured mirror symmetry for every
-declared pair and matched group (groups of four as two mirrored pairs)."""
+"""Every library cell: built from its netlist, kit DRC clean in its context (taps, itself
+abutted and flipped, kit rows on its VSS edges: udsel.flow.checks.context_gds), kit LVS clean
+against its hand-written netlist, and measured mirror symmetry for every declared pair and
+matched group (groups of four as two mirrored pairs).
+
+The DRC runs once over every context, stacked 50 um apart in one layout (the kit's deck has a
+fixed cost of about 90 s per run, so 27 runs took about 3000 s and one takes about 700 s), and
+each item of the result goes to the context it lies in (udsel.flow.checks.drc_cells): a copy
+of one cell with a fault among clean ones fails that cell alone; an item the reader cannot
+place fails every cell."""
 import pytest
 
 from udsel.cells import library
 from udsel.cells.spec import load_spec
 from udsel.flow.build import GDS_DIR, build_cells
-from udsel.flow.checks import drc_cell, lvs_cell
+from udsel.flow.build import BUILD
+from udsel.flow.checks import attribute, drc_cells, lvs_cell
 from udsel.verification.symmetry import check_symmetry
 
 CML = library.CML
@@ -17,9 +25,46 @@ def built(built_library):
     return built_library
 
 
+@pytest.fixture(scope="module")
+def drc_all(built):
+    return drc_cells(library.ALL, BUILD / "drc" / "all")
+
+
 @pytest.mark.parametrize("cell", library.ALL)
-def test_drc(built, cell):
-    assert drc_cell(cell)
+def test_drc(drc_all, cell):
+    assert drc_all[cell] == {}
+
+
+def test_one_faulty_cell_among_clean_ones(built, tmp_path):
+    """udsel_mux2_x1 with a 0.1 um Metal1 square (below M1.a) between udsel_term50 and
+    udsel_bias in one DRC run: the fault is mux2_x1's alone."""
+    import klayout.db as db
+
+    from udsel.technology.layers import L
+    ly = db.Layout()
+    ly.read(str(GDS_DIR / "udsel_mux2_x1.gds"))
+    top = ly.cell("udsel_mux2_x1")
+    top.shapes(ly.layer(*L("Metal1"))).insert(db.Box(40000, 3000, 40100, 3100))
+    bad = tmp_path / "udsel_mux2_x1.gds"
+    ly.write(str(bad))
+    res = drc_cells(["udsel_term50", "udsel_mux2_x1", "udsel_bias"], tmp_path / "drc",
+                    cell_gds={"udsel_mux2_x1": bad})
+    assert res["udsel_term50"] == {} and res["udsel_bias"] == {}
+    assert res["udsel_mux2_x1"].get("M1.a"), res
+
+
+def test_items_go_to_their_contexts():
+    """An item goes to every context it lies in; one without geometry, or outside every
+    context, to every cell."""
+    import klayout.db as db
+    spans = {"a": (0.0, 38.0), "b": (88.0, 126.0), "c": (176.0, 214.0)}
+    box = lambda y: db.DBox(10, y, 10.1, y + 0.1)
+    got = attribute([("M1.a", [box(5)]), ("M2.b", [box(100), box(200)]), ("Cnt.a", []),
+                     ("V1.c", [box(60)])], spans)
+    assert got == {"a": {"M1.a": 1, "Cnt.a": 1, "V1.c": 1},
+                   "b": {"M2.b": 1, "Cnt.a": 1, "V1.c": 1},
+                   "c": {"M2.b": 1, "Cnt.a": 1, "V1.c": 1}}
+    assert attribute([], spans) == {"a": {}, "b": {}, "c": {}}
 
 
 @pytest.mark.parametrize("cell", library.ALL)

@@ -8,8 +8,8 @@
   resistances (from the pin to each device terminal) agree within balance.TARGET_REL;
 * the RC netlist simulates in ngspice with the kit's models on the Liberty benches, and the
   figures of docs/wires.md for udsel_mux2_x1 (typ) and the resistor tables reproduce;
-* damaged copies: a Metal2 wire of udsel_term50's Z_P narrowed to a quarter of its width
-  raises that side's resistance and fails the P/N comparison; the one Via1 joining a Metal2
+* damaged copies: the wire of udsel_term50's Z_P with the most squares (Metal2 or Metal3)
+  narrowed to an eighth of its width raises that side's resistance and fails the P/N comparison; the one Via1 joining a Metal2
   of udsel_mux2_x1's Z_P to the Metal1 below removed cuts a device off the net, which the
   device comparison and the resistor network both report.
 Nothing here skips: a missing kpex, ngspice or kit file is an error.
@@ -76,37 +76,44 @@ def _nets(ly: db.Layout, top: db.Cell):
     return lambda net, layer: l2n.shapes_of_net(circ.net_by_name(net), lay[layer], True)
 
 
-def test_narrowed_metal2_raises_resistance(built_library, tmp_path):
+def test_narrowed_wire_raises_resistance(built_library, tmp_path):
+    """The wire of Z_P with the most squares (Metal2 or Metal3; on the kit-edge layout the
+    Metal3 trunk between the two resistor heads) narrowed to an eighth of its width. Most of a
+    side's 19.8 ohm lies in the resistor heads' contacts, so a quarter of the width (1.0 ohm
+    more, 4.8 %) stayed inside the 5 % target on this layout (measured 2026-12-17)."""
     cell = "udsel_term50"
     _, _, good = _rc(cell)
     ly = db.Layout()
     ly.read(str(GDS_DIR / f"{cell}.gds"))
     top = ly.cell(cell)
     shapes = _nets(ly, top)
-    m2 = shapes("Z_P", "Metal2")
-    assert m2.count() >= 1
-    wire = max(m2.each(), key=lambda p: max(p.bbox().width(), p.bbox().height()))
+    wires = [(metal, p) for metal in ("Metal2", "Metal3") for p in shapes("Z_P", metal).each()]
+    assert wires
+    squares = lambda b: max(b.width(), b.height()) / min(b.width(), b.height())
+    metal, wire = max(wires, key=lambda mp: squares(mp[1].bbox()))
+    count = shapes("Z_P", metal).count()
     box = wire.bbox()
     vertical = box.height() > box.width()
     width = box.width() if vertical else box.height()
-    narrow = width // 4
+    narrow = width // 8
     new = (db.Box(box.center().x - narrow // 2, box.bottom, box.center().x - narrow // 2 + narrow,
                   box.top) if vertical else
            db.Box(box.left, box.center().y - narrow // 2, box.right,
                   box.center().y - narrow // 2 + narrow))
-    layer = ly.layer(*L("Metal2"))
+    layer = ly.layer(*L(metal))
     hits = [s for s in top.shapes(layer).each() if s.polygon == wire]
-    assert len(hits) == 1, "the Metal2 wire is not one shape of the top cell"
+    assert len(hits) == 1, f"the {metal} wire is not one shape of the top cell"
     top.shapes(layer).erase(hits[0])
     top.shapes(layer).insert(new)
     # the damage is real: still one net (the vias overlap the narrowed wire), narrower
-    assert shapes("Z_P", "Metal2").count() == m2.count()
+    assert shapes("Z_P", metal).count() == count
     gds = tmp_path / f"{cell}.gds"
     ly.write(str(gds))
     _, ext, bad = _rc(cell, gds=gds, out_dir=tmp_path / "pex_rc")
     assert compare_to_cdl(cell, ext).ok           # the devices are unchanged
     before, after = rc.side_values(good["Z_P"]), rc.side_values(bad["Z_P"])
-    print(f"Z_P {width} nm -> {narrow} nm: {before} -> {after}; Z_N {rc.side_values(bad['Z_N'])}")
+    print(f"Z_P {metal} {width} nm -> {narrow} nm: {before} -> {after}; "
+          f"Z_N {rc.side_values(bad['Z_N'])}")
     assert max(after) > max(before) and sum(after) > sum(before)
     assert rc.side_values(bad["Z_N"]) == pytest.approx(rc.side_values(good["Z_N"]), rel=1e-6)
     assert rc.pn_mismatch(bad["Z_P"], bad["Z_N"]) > TARGET_REL

@@ -37,31 +37,29 @@ def context_tap() -> str:
     return next(c for c in record.cells() if record.load(c).layout == "tap")
 
 
-def context_gds(name: str, out: Path, n: int = 3, cell_gds: Path | None = None,
-                kit_shift: float = 0.0) -> tuple[Path, str]:
-    """tap | cell x n | tap in four rows (as drawn, flipped, as drawn, flipped: the cell shares
-    VCC and VSS with itself), between two rows of the kit's standard cells on the outer VSS
-    edges (issue 14): below the first row the kit row is flipped (MX), above the last it is as
-    drawn, so the kit meets the cell's VSS edge in both orientations. The kit cells are placed
-    by reference (read from the kit's GDS, never copied into a Udsel cell), every cell of the
-    kit's row height in turn, alternately mirrored, fillers between (udsel.verification.context
-    .kit_row).
+def _read_disjoint(ly, files: list[Path]) -> None:
+    """Read GDS files into one layout; two files sharing a cell name would merge that cell's
+    shapes, so that is refused."""
+    import klayout.db as db
+    seen: dict[str, Path] = {}
+    for f in files:
+        one = db.Layout()
+        one.read(str(f))
+        for c in one.each_cell():
+            if c.name in seen:
+                raise ValueError(f"cell {c.name} is in both {seen[c.name]} and {f}")
+            seen[c.name] = f
+        ly.read(str(f))
 
-    cell_gds: the layout of the cell to place (default: the built GDS_DIR/<name>.gds), e.g. a
-    damaged copy; the tap always comes from the built library. kit_shift: the kit rows moved
-    that far (um) towards the Udsel rows, a damaged context."""
+
+def _context_cell(ly, name: str, n: int = 3, kit_shift: float = 0.0):
+    """The context of ``name`` (its cell, the tap and the kit's cells already read into ``ly``)
+    as a new cell ``<name>_context``: see context_gds."""
     import klayout.db as db
 
-    from ..technology.kit import kit_file
-    from ..technology.kit_edge import STDCELL_GDS
     from ..verification.context import boundary_box, kit_row
 
-    ly = db.Layout()
-    ly.dbu = 0.001
-    tap_name = context_tap()
-    for f in (cell_gds or GDS_DIR / f"{name}.gds", GDS_DIR / f"{tap_name}.gds", kit_file(STDCELL_GDS)):
-        ly.read(str(f))
-    cell, tap = ly.cell(name), ly.cell(tap_name)
+    cell, tap = ly.cell(name), ly.cell(context_tap())
     top = ly.create_cell(f"{name}_context")
     cb, tb = boundary_box(cell), boundary_box(tap)
     h = cb.height()
@@ -79,9 +77,142 @@ def context_gds(name: str, out: Path, n: int = 3, cell_gds: Path | None = None,
     shift = round(kit_shift / ly.dbu)
     k, _ = kit_row(ly, top, width, shift, below=True)
     kit_row(ly, top, width, 4 * h - shift, below=False, start=k)
+    return top
+
+
+def context_gds(name: str, out: Path, n: int = 3, cell_gds: Path | None = None,
+                kit_shift: float = 0.0) -> tuple[Path, str]:
+    """tap | cell x n | tap in four rows (as drawn, flipped, as drawn, flipped: the cell shares
+    VCC and VSS with itself), between two rows of the kit's standard cells on the outer VSS
+    edges: below the first row the kit row is flipped (MX), above the last it is as
+    drawn, so the kit meets the cell's VSS edge in both orientations. The kit cells are placed
+    by reference (read from the kit's GDS, never copied into a Udsel cell), every cell of the
+    kit's row height in turn, alternately mirrored, fillers between (udsel.verification.context
+    .kit_row).
+
+    cell_gds: the layout of the cell to place (default: the built GDS_DIR/<name>.gds), e.g. a
+    damaged copy; the tap always comes from the built library. kit_shift: the kit rows moved
+    that far (um) towards the Udsel rows, a damaged context."""
+    import klayout.db as db
+
+    from ..technology.kit import kit_file
+    from ..technology.kit_edge import STDCELL_GDS
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    _read_disjoint(ly, list(dict.fromkeys([cell_gds or GDS_DIR / f"{name}.gds",
+                                           GDS_DIR / f"{context_tap()}.gds",
+                                           kit_file(STDCELL_GDS)])))
+    top = _context_cell(ly, name, n, kit_shift)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
     return out, top.name
+
+
+# space between two contexts in one batch layout: beyond the reach of every rule of the kit's
+# deck run here (--no_density), so no context sees another
+BATCH_GAP = 50.0
+
+
+def batch_gds(names: list[str], out: Path, cell_gds: dict[str, Path] | None = None
+              ) -> tuple[Path, str, dict[str, tuple[float, float]]]:
+    """Every context of ``names`` (each as context_gds draws it) in one layout, stacked in y
+    BATCH_GAP apart: one DRC run instead of one per cell. cell_gds: damaged copies by cell
+    name. Returns the GDS, its top cell and each context's y range (um)."""
+    import klayout.db as db
+
+    from ..technology.kit import kit_file
+    from ..technology.kit_edge import STDCELL_GDS
+
+    cell_gds = cell_gds or {}
+    ly = db.Layout()
+    ly.dbu = 0.001
+    _read_disjoint(ly, list(dict.fromkeys(
+        [cell_gds.get(n, GDS_DIR / f"{n}.gds") for n in names]
+        + [GDS_DIR / f"{context_tap()}.gds", kit_file(STDCELL_GDS)])))
+    top = ly.create_cell("udsel_drc_batch")
+    y = 0
+    spans = {}
+    for n in names:
+        ctx = _context_cell(ly, n)
+        b = ctx.bbox()
+        top.insert(db.CellInstArray(ctx.cell_index(), db.Trans(-b.left, y - b.bottom)))
+        spans[n] = (y * ly.dbu, (y + b.height()) * ly.dbu)
+        y += b.height() + round(BATCH_GAP / ly.dbu)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out, top.name, spans
+
+
+def _item_boxes(rdb_path: Path, top: str) -> list[tuple[str, list]]:
+    """Every item of a KLayout report database as (rule, its boxes in the top cell's
+    coordinates, um). The kit's deck runs deep, so an item lies in the cell where the fault is,
+    with one reference (a transformation towards the top) per placement: an item of a cell
+    placed in several contexts yields a box in each. An item without geometry yields no box."""
+    import klayout.db as db
+    import klayout.rdb as rdb
+    r = rdb.ReportDatabase("")
+    r.load(str(rdb_path))
+
+    def to_top(cell_id: int, box, depth: int = 0) -> list:
+        c = r.cell_by_id(cell_id)
+        refs = list(c.each_reference()) if c is not None else []
+        if c is None or (c.name() == top and not refs):
+            return [box]
+        if not refs or depth > 32:
+            return []
+        out = []
+        for ref in refs:
+            out += to_top(ref.parent_cell_id, box.transformed(ref.trans), depth + 1)
+        return out
+
+    items = []
+    for it in r.each_item():
+        cat = r.category_by_id(it.category_id())
+        rule = cat.name() if cat is not None else "<uncategorized>"
+        box = db.DBox()
+        for v in it.each_value():
+            for kind in ("box", "polygon", "edge_pair", "edge", "path"):
+                if getattr(v, f"is_{kind}")():
+                    g = getattr(v, kind)()
+                    box += g if kind == "box" else g.bbox()
+        items.append((rule, to_top(it.cell_id(), box) if not box.empty() else []))
+    return items
+
+
+def attribute(items: list[tuple[str, list]], spans: dict[str, tuple[float, float]]
+              ) -> dict[str, dict[str, int]]:
+    """{cell: {rule: items}} from (rule, boxes in the top's coordinates) and each context's y
+    span: an item goes to every context one of its boxes overlaps; an item with no box, or
+    with a box outside every context, goes to every cell."""
+    out: dict[str, dict[str, int]] = {n: {} for n in spans}
+    hit = lambda b, y0, y1: b.bottom < y1 and b.top > y0
+    for rule, boxes in items:
+        owners = {n for b in boxes for n, (y0, y1) in spans.items() if hit(b, y0, y1)}
+        if not boxes or any(not any(hit(b, *s) for s in spans.values()) for b in boxes):
+            owners = set(spans)
+        for n in owners:
+            out[n][rule] = out[n].get(rule, 0) + 1
+    return out
+
+
+def drc_cells(names: list[str], run_dir: Path, log=print,
+              cell_gds: dict[str, Path] | None = None) -> dict[str, dict[str, int]]:
+    """The kit DRC of every cell's context in one run (batch_gds), each item given to the
+    context it lies in. An item that lies in no context, or has no geometry, is given to every
+    cell: a fault is never dropped. Returns {cell: {rule: items}} ({} is clean)."""
+    from ..verification.drc import run_drc
+
+    gds, top, spans = batch_gds(names, run_dir / "batch.gds", cell_gds)
+    res = run_drc(gds, top, run_dir / "run", timeout=600 + 120 * len(names))
+    items = [it for p in res.rdb_paths for it in _item_boxes(p, top)]
+    if len(items) != sum(res.violations.values()):
+        raise ValueError(f"DRC of {top}: {len(items)} items read, {res.violations} counted")
+    out = attribute(items, spans)
+    bad = {n: e for n, e in out.items() if e}
+    log(f"  DRC of {len(names)} contexts in one run: {'clean' if not bad else bad} "
+        f"({res.seconds:.0f} s)")
+    return out
 
 
 def drc_cell(name: str, log=print) -> bool:

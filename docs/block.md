@@ -18,7 +18,8 @@ there. `flow.tcl` takes the number of rows from the number of `udsel_tap` instan
 The block instantiates **every VCC-only cell of the library** (`udsel.cells.library.ALL` less the
 two level converters, which need the kit's VDD: 21 cells, 46 instances with udsel_dff_x1 and
 udsel_div2_x1, and the four fillers, which the flow places); `tests/test_block.py` asserts it.
-The figures below were measured with 44 instances, before the flip-flop and the divider joined.
+The stage table below is from an earlier run (44 instances, before the flip-flop and the divider
+joined); the run on the kit-edge layouts with 46 instances follows it.
 
 | function | instances | bias net |
 |---|---|---|
@@ -141,10 +142,12 @@ every cell (no black boxes):
 | typ | 0.0000 ns | 0.0000 ns | 10 | 0.1105 ns |
 | slow | -0.0048 ns | -0.0070 ns | 10 | 0.1370 ns |
 
-Measured again 2026-12-17 (23 cells, lef/udsel.lef as shipped, the Liberty with internal power;
-summary.json of the `make test` run): the worst path at slow is still the half-cycle one (u_lat
-on the falling CK -> u_ml -> u_pre -> u_drv4 -> LINE_P), now 4.8 ps short of the 0.2 ns clock
-(LINE_N 2.1 ps); at typ the worst path (D0_P -> u_ml) meets it with no margin. Stage times of
-that run (six pytest workers beside it): LEF check 0.3 s, OpenROAD 7.0 s (pin access 2 s,
-detailed routing 4.3 s), merge 0.3 s, DRC 200.2 s (0 errors), LVS 31.1 s (match).
+Measured on the kit-edge layouts, 2026-12-17 (`taskset -c 2,3 python -m udsel.flow.block` at
+0a69cde, the 27 cells' Liberty from `udsel characterise` on those layouts, 46 instances,
+build/block/summary.json): cells 0.0 s (built), LEF check 0.3 s, OpenROAD 3.5 s, merge 0.2 s,
+kit DRC 225.2 s (**0 errors** in 862 rule categories), kit LVS 26.1 s beside it (**match**),
+STA 0.2 s; total 229.5 s. STA: 12 constrained paths; typ WNS 0.0000 ns (D0_P -> LINE_P arrival
+0.1155 ns); slow WNS -0.0048 ns, TNS -0.0048 ns (arrival 0.1419 ns): the slow corner still misses
+the 0.2 ns bench clock by 4.8 ps, as on the earlier layouts (the half-cycle path u_lat on the
+falling CK -> u_ml -> u_pre -> u_drv4 -> LINE_P).
 `test_sta_when_liberty_exists` checks that the paths are timed, not the slack.

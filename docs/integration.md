@@ -111,20 +111,22 @@ DEF has each converter's VDD wire from a Via3 on its pin to a Via1 on a VDD rail
 fails the kit's LVS. The levels themselves are simulated on the extracted cells, with the kit's
 own inverter on either side, in `tests/test_converters.py` (docs/supply.md).
 
-Measured (development machine, 2026-12-17, `python -m udsel.flow.orfs`, two cores' worth:
-make with NUM_CORES=2, then DRC and LVS side by side, one process each):
+Measured on the kit-edge layouts (development machine, 2026-12-17, `python -m udsel.flow.orfs
+DESIGN` at 0a69cde, udsel_mixed again at 4626d5a after the Via1 fix below, each pinned to two
+cores with `taskset`, make with NUM_CORES=2, then DRC and LVS side by side, one process each):
 
 | block | ORFS make (synth .. finish, GDS merge) | route violations | kit DRC (`--no_density`) | kit LVS (deep) | total |
 |---|---|---|---|---|---|
-| udsel_demo | 51.8 s | 0 | 0 errors in 862 rule categories, 194.7 s | match, 25.7 s | 246.9 s |
-| udsel_mixed (with the two converters) | 76.9 s | 0 | 0 errors in 862 rule categories, 115.7 s | match, 16.2 s | 193.0 s |
+| udsel_demo | 51.0 s | 0 | 0 errors in 862 rule categories, 219.9 s | match, 33.0 s | 271.4 s |
+| udsel_mixed (with the two converters) | 54.6 s | 0 | 0 errors in 862 rule categories, 125.6 s | match, 13.1 s | 180.8 s |
+
+The first udsel_mixed run on these layouts had 2 DRC errors (V1.c, V1.c1): the detailed router
+had put the hook's VDD-stack Via1 (`udsel_vdd_via1`, a block via) on a signal net, and its Metal1
+was Via1_XX's Metal2 box, 0.005 um around the cut. vss_join.tcl now gives it the tech LEF's own
+Metal1 box (0.01 um), and `tests/test_orfs.py` checks the via's Metal1 against V1.c and V1.c1.
 
 DRC is most of the cost, as in the project's own block flow (docs/block.md). The damaged cases
-of `tests/test_orfs.py` run synthesis or the floorplan only (4 to 16 s each). In `make test` (two
-workers, beside other jobs on the machine, 2026-12-17) the two blocks took 250 s and 158 s and
-the whole suite 2207 s (36 min 47 s; 524 tests), within CI's 60 minutes; that was before
-udsel_mixed held the converters (35 s more now, and tests/test_orfs.py runs one more kit LVS,
-on the GDS without a VDD wire).
+of `tests/test_orfs.py` run synthesis or the floorplan only (4 to 16 s each).
 
 Before make, the driver checks that `lef/udsel.lef` is the abstract of the GDS in `build/gds`
 (udsel.flow.block.check_shipped_lef: a stale macro is refused, naming the cell), since the

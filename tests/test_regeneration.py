@@ -179,3 +179,23 @@ def test_missing_regeneration_is_a_difference(tmp_path):
     assert compare(tmp_path / "a", tmp_path / "b", ["x.lib"])["x.lib"]
     (tmp_path / "b" / "x.lib").write_text("library (x) {}\n")
     assert compare(tmp_path / "a", tmp_path / "b", ["x.lib"]) == {"x.lib": []}
+
+
+def test_whole_library_report_names_its_run_and_every_file():
+    """docs/regeneration.md (`make regenerate`, outside CI) has a row for every committed
+    Liberty file and datasheet and names its command, commit and date."""
+    text = (ROOT / "docs" / "regeneration.md").read_text()
+    assert re.search(r"^Run: `make regenerate JOBS=\d+` at [0-9a-f]{7,}.*, \d{4}-\d\d-\d\d, ", text, re.M)
+    files = [f"lib/{p.name}" for p in sorted((ROOT / "lib").glob("*.lib"))] + \
+            [f"datasheets/{p.name}" for p in sorted((ROOT / "datasheets").glob("*.md"))]
+    rows = dict(re.findall(r"^\| (\S+) \| (equal|differs[^|]*) \|$", text, re.M))
+    assert sorted(rows) == sorted(files), set(rows) ^ set(files)
+
+
+def test_whole_library_report_shows_a_difference():
+    from udsel.flow.regenerate import report
+    text = report({"lib": {"udsel_typ.lib": ["line 3:\n  committed: a\n  fresh:     b"]},
+                   "datasheets": {"udsel_x.md": []}}, "make regenerate JOBS=2", "abc1234",
+                  "2026-12-17", 60.0)
+    assert "| lib/udsel_typ.lib | differs (1 shown below) |" in text
+    assert "| datasheets/udsel_x.md | equal |" in text and "committed: a" in text

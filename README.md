@@ -12,39 +12,32 @@ make test      # the test suite (the CI gate, .ci/run, calls this)
 ```
 
 `make library` builds the 27 cells on two processes (`JOBS=2`), writes `lef/udsel.lef`,
-`docs/cells.md`, `spice/` and `xschem/` (below), then (`udsel characterise`) extracts every cell with klayout-pex and writes
-`lib/udsel_{typ,slow,fast}.lib` (typ 27 C, slow 125 C, fast -40 C; VCC 2.5 V) and `datasheets/`
-from ngspice on the extracted netlists, then the
-reports docs/rppd.md, docs/balance.md, docs/eye.md, docs/wires.md, docs/leakage.md and docs/supply.md (the
-supply range 2.25 .. 2.75 V, -40 .. 125 C: 405 pre-layout runs; the leakage and SOA reports
-and the supply range share their 90 nominal-supply benches, kept by deck content in
-`build/spice_cache/`). Where the time goes and what was done about it: docs/char_time.md
-(`UDSEL_SPICE_LOG=FILE` logs every ngspice run). In short, every change leaves every number
-as it was: ngspice keeps only the vectors a bench reads; the latch checks' bisections, the
-toggle-rate sweeps and the eye's rate sweeps start from the committed value and widen along
-the plain search's own intervals, so they end on the same float in far fewer runs (the checks: 704 instead of 2610; a
-wrong committed value costs runs, never a value; tests/test_constraints.py,
-tests/test_datasheets.py, tests/test_eye.py); unused wake-up transients are gone; one job
-queue. A full regeneration from an empty cache with this code (`udsel characterise --jobs 4`,
-2026-12-17, load average 11-19 on the 8 shared vCPUs, about 100 min) reproduced
-lib/udsel_{typ,slow,fast}.lib and all 23 datasheets byte for byte in 1253 ngspice runs (the
-code before: 2.7x the runs, about 1.9x the ngspice time, counted). On a clean clone limited to 2 cores
-(`taskset -c 6,7 make library`, 2026-12-17 10:19, load average 13-19): venv 0.5 min, build
-and views 8.4 min, extraction 7.4 min, then the characterisation had done 2 of its 96 jobs
-after 8.4 min and was stopped (it could not end within this session); at that load the regeneration's 21709 s
-of ngspice, spread over 2 processes, comes to about 3 hours (an estimate, not measured). The 25-minute figure is not met (docs/shortfalls.md). On integ (the converters, flip-flop, divider and RC
-extraction, before this merge) `.ci/run` on a clean clone pinned to 2 cores took 2294 s, 512 passed
-(2026-12-17); with both, CI is over its 60 min until the test times are cut (docs/next_steps.md).
-`udsel characterise --out DIR --cache DIR [--conds typ]` writes a regeneration elsewhere to
-compare. Results are cached in `build/char/`, so a second run only rewrites the files. `make test` builds the library once from
-source (both pytest workers share that build) and runs every check; it prints the slowest
-stages. It regenerates lib/udsel_typ.lib whole in an empty cache and compares it byte for
-byte (tests/test_regeneration.py). Measured on a clean clone, `taskset -c 4,5 make test`
-(2026-12-17 10:19, load average 8-19, venv included): 4611 s, 519 passed, the typ
-regeneration equal byte for byte (1512 s of it); the 50-minute figure is not met here
-(docs/shortfalls.md). On integ (the converters, flip-flop, divider and RC
-extraction, before this merge) `.ci/run` on a clean clone pinned to 2 cores took 2294 s, 512 passed
-(2026-12-17); with both, CI is over its 60 min until the test times are cut (docs/next_steps.md).
+`docs/cells.md`, `spice/` and `xschem/` (below), then (`udsel characterise`) extracts every
+cell with klayout-pex and writes `lib/udsel_{typ,slow,fast}.lib` (typ 27 C, slow 125 C, fast
+-40 C; VCC 2.5 V) and `datasheets/` from ngspice on the extracted netlists, then the reports
+docs/rppd.md, docs/balance.md, docs/eye.md, docs/wires.md, docs/leakage.md and docs/supply.md
+(the supply range 2.25 .. 2.75 V, -40 .. 125 C, pre-layout). Results are cached in
+`build/char/` and `build/spice_cache/`, so a second run only rewrites the files. Where the
+characterisation time goes and what was done about it: docs/char_time.md
+(`UDSEL_SPICE_LOG=FILE` logs every ngspice run); the checks' bisections, toggle-rate and eye
+sweeps start from the committed value and end on the plain search's float, so a wrong
+committed value costs runs, never a value.
+
+Measured on the kit-edge layouts, 2026-12-17, on this 8-core machine: `udsel build --all
+--views -j 8` 85 s; `udsel characterise --jobs 8` from an empty cache 1954 s (all 27 cells at
+typ, slow and fast with their datasheets; at eb33ec7); the report steps on 6 jobs: rppd 1 s,
+balance 0.4 s, eye 71 s, wires 871 s, leakage 222 s, SOA 8 s, supply range 301 s. `make
+library` on 2 cores from a clean clone was not measured on this tree (docs/shortfalls.md).
+
+`make regenerate` characterises the whole library afresh (empty cache, into
+`build/regenerate/`) and compares every Liberty file and datasheet with the committed one byte
+for byte; docs/regeneration.md holds its last result and run. `make test` regenerates whole
+Liberty groups of a fixed list of cells instead (tests/test_regeneration.py: a combinational
+mux and a three-state driver at typ, a latch and a converter at slow, the flip-flop and the
+divider at fast; together every kind of table the library has), and re-simulates one arc of
+every cell at every condition (tests/test_liberty.py). `make test` builds the library once
+from source (both pytest workers share that build), runs every check and prints the slowest
+stages.
 
 A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2` and the tools KLayout, ngspice, Icarus Verilog, Verilator, OpenROAD on PATH.
@@ -110,8 +103,8 @@ The Verilog model (`verilog/udsel.v`) is written by hand and checked against the
 All 23 logic, bias, termination, tie and decap cells of docs/cells.md are generated from their
 hand-written netlists by the CP-SAT placer and the z3 router (tap and guard drawn on the template),
 and, with the four fillers (udsel_fill1/2/4/8: 1, 2, 4, 8 sites, rails and pSD only, LEF CLASS
-CORE SPACER), are kit-DRC clean (`--no_density`) in a context of flipped rows and tap cells
-between two rows of the kit's own sg13g2_stdcell cells sharing VSS (both orientations; the VSS
+CORE SPACER), are kit-DRC clean (`--no_density`; one run over every cell's context, each result item given
+to its context) in a context of flipped rows and tap cells between two rows of the kit's own sg13g2_stdcell cells sharing VSS (both orientations; the VSS
 edge is derived from the kit cells' edge measured on the kit's GDS, docs/template.md) and
 kit-LVS clean against `netlists/` (a filler, which has no device, abutted to the tap cell);
 declared pairs and matched groups (two by two: R1/R2, R3/R4) are mirror images in the GDS. The
@@ -127,7 +120,7 @@ devices and adds parasitics, and every difference kpex's own LVS step reports co
 fingers it keeps apart (tests/test_extraction.py); the RC extraction (wire resistance, below)
 of an npn13G2 cell (udsel_mux2_x1) and a resistor cell (udsel_term50) keeps their devices, has
 resistors on each differential net with the P and N sides within 5 %, simulates in ngspice as
-docs/wires.md states, and a narrowed Metal2 wire or a removed Via1 in a damaged copy is caught
+docs/wires.md states, and a narrowed wire or a removed Via1 in a damaged copy is caught
 (tests/test_rc.py); ngspice on every extracted logic cell
 agrees bit for bit with `verilog/udsel.v` at typ, slow and fast, Z in power-down included
 (tests/test_functional.py); one arc of each cell re-simulates within 10 % of each library in
@@ -181,9 +174,9 @@ window. Removing EmWind from a copy of the GDS instead was measured: kpex then e
 npn13G2. kpex's LVS verdict in RC mode is the CC one (every difference from the MOS fingers).
 `python -m udsel.characterisation.wires` writes docs/wires.md: per cell the largest series
 wire resistance of each differential net and its P/N balance, and CC against RC benches:
-udsel_mux2_x1 D0 delay 7.3 -> 9.9 ps at typ, its 100 Gb/s eye 55.6 -> 40.2 %; udsel_drv_x4's
-tail 8.0 -> 2.9 mA (the tail path's wiring); the terminations' line pins 20 ohm from each
-rppd. The Liberty files and datasheets stay CC (`udsel characterise` refuses
+on the kit-edge layouts (2026-12-17) udsel_mux2_x1's D0 rise delay 5.8 -> 9.2 ps at typ, its
+100 Gb/s eye 77.2 -> 65.3 %; udsel_drv_x4's tail 7.96 -> 3.02 mA (the tail path's wiring); the
+terminations' line pins 20 ohm from each rppd. The Liberty files and datasheets stay CC (`udsel characterise` refuses
 `UDSEL_EXTRACTION=RC`): a bench on the RC netlist takes 13.3 x the CC time, on kpex's
 TICER-reduced one 4.0 x (delays within 0.45 %), which would take `make test` to about 83 min
 (docs/rc_cost.md, docs/shortfalls.md).

@@ -1,4 +1,4 @@
-"""Udsel rows on the kit's sg13g2_stdcell rows, sharing VSS (issue 14).
+"""Udsel rows on the kit's sg13g2_stdcell rows, sharing VSS.
 
 The kit cells' VSS edge is measured on the kit's GDS (udsel.technology.kit_edge); the template
 keeps every npn13G2 that far above the row edge that the kit's P+ tap strip keeps Act.b from the
@@ -95,13 +95,13 @@ def test_context_places_every_kit_cell_by_reference(context):
     assert not any(c.name.startswith("sg13g2_") for c in cell.each_cell())
 
 
-def test_kit_row_context_drc_clean_and_a_shifted_kit_row_caught(context):
-    """The context as built is DRC clean; with the kit rows 0.02 um closer to the Udsel rows the
-    kit's P+ tap strip comes within Act.b of the ring Activ, and the kit DRC reports Act.b."""
+def test_shifted_kit_row_caught(context):
+    """With the kit rows 0.02 um closer to the Udsel rows the kit's P+ tap strip comes within
+    Act.b of the ring Activ, and the kit DRC reports Act.b. The same context unshifted is DRC
+    clean: tests/test_cells.py::test_drc runs it for every cell (one run over all contexts)."""
     from udsel.flow.checks import drc_gds
 
     (gds, top), d = context
-    assert drc_gds(gds, top, d / "run") == {}
     bad, top2 = context_gds(CELL, d / "shifted.gds", kit_shift=0.02)
     errs = drc_gds(bad, top2, d / "run_shifted")
     assert errs.get("Act.b", 0) >= 1, errs

@@ -3,17 +3,17 @@ abutted and flipped, kit rows on its VSS edges: udsel.flow.checks.context_gds), 
 against its hand-written netlist, and measured mirror symmetry for every declared pair and
 matched group (groups of four as two mirrored pairs).
 
-The DRC runs once over every context, stacked 50 um apart in one layout (the kit's deck has a
-fixed cost of about 90 s per run, so 27 runs took about 3000 s and one takes about 700 s), and
-each item of the result goes to the context it lies in (udsel.flow.checks.drc_cells): a copy
-of one cell with a fault among clean ones fails that cell alone; an item the reader cannot
-place fails every cell."""
+The DRC runs once over every context, stacked 50 um apart in one layout (most of a run of the
+kit's deck is a fixed cost: the 27 cells' runs took about 3000 s of one worker in `make test`,
+one run over all 27 contexts 692 s on one core, 2026-12-17), and
+each item of the result goes to the context it lies in (udsel.flow.checks.drc_cells). The
+same run holds planted contexts (damaged copies of udsel_mux2_x1, tests/damage.py): each fails
+alone among the clean ones; an item the reader cannot place fails every cell."""
 import pytest
 
 from udsel.cells import library
 from udsel.cells.spec import load_spec
-from udsel.flow.build import GDS_DIR, build_cells
-from udsel.flow.build import BUILD
+from udsel.flow.build import BUILD, GDS_DIR, build_cells
 from udsel.flow.checks import attribute, drc_cells, lvs_cell
 from udsel.verification.symmetry import check_symmetry
 
@@ -26,8 +26,21 @@ def built(built_library):
 
 
 @pytest.fixture(scope="module")
-def drc_all(built):
-    return drc_cells(library.ALL, BUILD / "drc" / "all")
+def drc_all(built, tmp_path_factory):
+    """One kit DRC run over every cell's context and four planted contexts of udsel_mux2_x1
+    (tests/damage.py): a 0.1 um Metal1 square (M1.a), a Metal2 stub 0.16 um from another
+    net's (M2.b), the kit rows 0.02 um closer to the Udsel rows (the kit's P+ tap strip within
+    Act.b of the ring Activ), and a pair half moved 5 nm (DRC clean: only the symmetry check
+    sees it, tests/test_faults.py)."""
+    import damage
+    d = tmp_path_factory.mktemp("planted")
+    m2b, net, before, after = damage.metal2_spacing(d / "m2b.gds")
+    print(f"Metal2 stub of {net}: {before} -> {after} nm from another net")
+    variants = {"metal1_square": (damage.MUX, damage.metal1_square(d / "m1a.gds"), 0.0),
+                "metal2_spacing": (damage.MUX, m2b, 0.0),
+                "kit_rows_shifted": (damage.MUX, None, 0.02),
+                "pair_moved": (damage.MUX, damage.pair_moved(d / "pair.gds")[0], 0.0)}
+    return drc_cells(library.ALL, BUILD / "drc" / "all", variants=variants)
 
 
 @pytest.mark.parametrize("cell", library.ALL)
@@ -35,22 +48,17 @@ def test_drc(drc_all, cell):
     assert drc_all[cell] == {}
 
 
-def test_one_faulty_cell_among_clean_ones(built, tmp_path):
-    """udsel_mux2_x1 with a 0.1 um Metal1 square (below M1.a) between udsel_term50 and
-    udsel_bias in one DRC run: the fault is mux2_x1's alone."""
-    import klayout.db as db
-
-    from udsel.technology.layers import L
-    ly = db.Layout()
-    ly.read(str(GDS_DIR / "udsel_mux2_x1.gds"))
-    top = ly.cell("udsel_mux2_x1")
-    top.shapes(ly.layer(*L("Metal1"))).insert(db.Box(40000, 3000, 40100, 3100))
-    bad = tmp_path / "udsel_mux2_x1.gds"
-    ly.write(str(bad))
-    res = drc_cells(["udsel_term50", "udsel_mux2_x1", "udsel_bias"], tmp_path / "drc",
-                    cell_gds={"udsel_mux2_x1": bad})
-    assert res["udsel_term50"] == {} and res["udsel_bias"] == {}
-    assert res["udsel_mux2_x1"].get("M1.a"), res
+@pytest.mark.parametrize("label, rule", [("metal1_square", "M1.a"), ("metal2_spacing", "M2.b"),
+                                         ("kit_rows_shifted", "Act.b"), ("pair_moved", None)])
+def test_planted_layout_faults(drc_all, label, rule):
+    """Each planted context has its fault and only the built cells' contexts beside it are
+    clean (test_drc): a fault in one context of the run fails that context alone."""
+    got = drc_all[label]
+    print(label, got)
+    if rule is None:
+        assert got == {}, got
+    else:
+        assert got.get(rule, 0) >= 1, got
 
 
 def test_items_go_to_their_contexts():

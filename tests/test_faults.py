@@ -8,10 +8,13 @@
 |   Q1's base now on pin S_P, Q5's on D0_P (select/data swapped)      |   (device mismatch Q1, Q5)    |
 | udsel_mux2_x1: Via1 joining MPI2's gate Metal1 to the PD stub       | kit LVS vs netlists/*.cdl     |
 |   removed (GDS): a floating PD-driven gate                          |   (net and device mismatch)   |
-| udsel_mux2_x1: a signal's Metal2 stub (with its vias) moved to      | kit DRC of the cell in context|
-|   0.16 um from another net's Metal2 beside it (M2.b = 0.21 um) (GDS)|   (M2.b)                      |
 | udsel_mux2_x1: the outermost pair half moved 5 nm outwards (GDS);   | symmetry check only           |
 |   DRC and LVS still pass on that copy                               |   (check_symmetry)            |
+
+The layout faults that the kit DRC must catch (a Metal2 stub moved to 0.16 um from another
+net's Metal2, M2.b = 0.21 um; a 0.1 um Metal1 square, M1.a; the kit rows 0.02 um closer, Act.b)
+and the moved pair half (DRC clean) are contexts of the one DRC run of tests/test_cells.py
+(test_planted_layout_faults); their copies are built by tests/damage.py.
 
 The undamaged cells are LVS clean (tests/test_cells.py::test_lvs, not repeated here). Faults planted
 elsewhere: floating PD gate in the netlist, pin order, tail base only pulled low, cut tail
@@ -27,13 +30,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+import damage
 from conftest import layout_nets
 from udsel.cells.spec import load_spec
 from udsel.flow.build import GDS_DIR
-from udsel.flow.checks import context_gds
 from udsel.technology.layers import L
-from udsel.technology.rules import load_rules
-from udsel.verification import run_drc, run_lvs
+from udsel.verification import run_lvs
 from udsel.verification.symmetry import check_symmetry
 
 ROOT = GDS_DIR.parents[1]
@@ -84,17 +86,11 @@ def test_lvs_catches_mux_select_and_data_swapped(built_library, tmp_path):
 
 # ---- faults planted in the layout of udsel_mux2_x1 -------------------------------------------
 
-MUX = "udsel_mux2_x1"
+MUX = damage.MUX
 
 
-def _load(cell: str = MUX) -> tuple[db.Layout, db.Cell]:
-    ly = db.Layout()
-    ly.read(str(GDS_DIR / f"{cell}.gds"))
-    return ly, ly.cell(cell)
-
-
-def _shapes(l2n, lay, circ, net: str, layer: str) -> db.Region:
-    return l2n.shapes_of_net(circ.net_by_name(net), lay[layer], True)
+_load = damage.load
+_shapes = damage.shapes
 
 
 def _net_at(l2n, lay, circ, layer: str, box: db.Box) -> str:
@@ -138,13 +134,6 @@ def _lvs(gds: Path, run_dir: Path, what: str):
     print(f"LVS of {MUX} {what}: {r.seconds:.1f} s, match={r.match}\n{r.summary}\n"
           f"mismatched nets (layout, reference): {nets}\nmismatched devices: {devs}")
     return r, nets, devs
-
-
-def _context_drc(gds: Path, run_dir: Path, what: str):
-    ctx, top = context_gds(MUX, run_dir / "context.gds", cell_gds=gds)
-    r = run_drc(ctx, top, run_dir / "run", timeout=600)
-    print(f"DRC of {MUX} in context {what}: {r.seconds:.1f} s, violations {r.violations}")
-    return r
 
 
 def test_lvs_catches_mux_select_and_data_swapped_in_layout(built_library, tmp_path):
@@ -205,107 +194,20 @@ def test_lvs_catches_floating_pd_gate_in_layout(built_library, tmp_path):
     assert [ref for _, ref in devs] == ["PI2"], devs                           # MPI2
 
 
-def _beside(stub: db.Polygon, others: db.Region, near_nm: int) -> int | None:
-    """Signed x distance (nm) from a Metal2 shape to the nearest Metal2 of another net beside it
-    (overlapping it in y) within near_nm: + to the right, - to the left; None if there is none."""
-    b = stub.bbox()
-    near = others.interacting(db.Region(b.enlarged(near_nm, 0)))
-    cand = [p.bbox().left - b.right for p in near.each() if p.bbox().left >= b.right]
-    cand += [-(b.left - p.bbox().right) for p in near.each() if p.bbox().right <= b.left]
-    cand = [c for c in cand if abs(c) <= near_nm]
-    return min(cand, key=abs) if cand else None
-
-
-def test_drc_catches_metal2_spacing_in_layout(built_library, tmp_path):
-    """Fault: a Metal2 spacing violation in the layout of udsel_mux2_x1. Shape: the Metal2 stub
-    of a signal net (the first of D0_P, D0_N, D1_P ... whose stub has a Metal2 of another net
-    beside it within 1 um; its Via1 and Via2 move with it, so nothing else changes) moved in x
-    towards that neighbour until they are M2.b - 0.05 um apart. Check: the kit DRC of the cell
-    in its context (udsel.flow.checks.context_gds) reports M2.b. The same context of the built
-    cell is DRC clean (tests/test_cells.py::test_drc)."""
-    rule = round(load_rules()["Mn.b"] * 1000)              # M2.b = Mn.b, in nm
-    target = rule - 50
-    near_nm = 1000
-    ly, top = _load()
-    l2n, lay, circ = layout_nets(ly, top)
-
-    def others_of(net: str) -> db.Region:
-        out = db.Region()
-        for n in circ.each_net():
-            if n.expanded_name() != net:
-                out += l2n.shapes_of_net(n, lay["Metal2"], True)
-        return out
-
-    pick = None
-    for net in ("D0_P", "D0_N", "D1_P", "D1_N", "S_P", "S_N", "Z_P", "Z_N"):
-        shapes = list(_shapes(l2n, lay, circ, net, "Metal2").each())
-        if len(shapes) != 1:
-            continue
-        others = others_of(net)
-        d = _beside(shapes[0], others, near_nm)
-        if d is not None and abs(d) >= rule:
-            pick = (net, shapes[0], d, others)
-            break
-    assert pick, "no signal stub of udsel_mux2_x1 has another net's Metal2 beside it"
-    net, stub, d, others = pick
-
-    def gap() -> int:
-        """Distance of the net's Metal2 to the nearest Metal2 of another net, in nm."""
-        s = _shapes(l2n, lay, circ, net, "Metal2")
-        return min(ep.distance() for ep in s.separation_check(others, near_nm).each())
-
-    before = gap()
-    assert before >= rule
-    dx = d - target if d > 0 else d + target
-    moved = 0
-    for name in ("Metal2", "Via1", "Via2"):
-        li = ly.layer(*L(name))
-        for s in list(top.shapes(li).each()):
-            hit = s.bbox() == stub.bbox() if name == "Metal2" else s.bbox().inside(stub.bbox())
-            if hit:
-                s.transform(db.Trans(dx, 0))
-                moved += 1
-    assert moved == 3, moved                               # the stub and its two vias
-    # the damage is real: the net is still one net from its device to its pin, now target away
-    l2n, lay, circ = layout_nets(ly, top)
-    assert _shapes(l2n, lay, circ, net, "Metal2").count() == 1
-    assert gap() == target < rule, (net, before, gap())
-    bad = tmp_path / f"{MUX}.gds"
-    ly.write(str(bad))
-    r = _context_drc(bad, tmp_path / "drc", f"with the {net} Metal2 stub {target} nm from another net")
-    assert r.errors.get("M2.b", 0) >= 1, r.errors
-
-
 def test_only_symmetry_catches_pair_moved_off_mirror(built_library, tmp_path):
     """Fault: a pair no longer mirrored in the layout of udsel_mux2_x1. Shape: the pair half
-    nearest the cell's right edge moved 5 nm (one grid step) outwards, towards the cell's own
-    side ring (a half moved the other way, or an inner half, cuts or overlaps a neighbour's pSD
-    or its routing vias: measured, the DRC then reports pSD.b/pSD.l or V1.c1). Check:
-    udsel.verification.symmetry.check_symmetry reports that pair (and no other), while the kit
-    DRC in context and kit LVS still pass on the same damaged copy: only the symmetry check
-    catches it."""
+    nearest the cell's right edge moved 5 nm (one grid step) outwards (tests/damage.py
+    pair_moved). Check: udsel.verification.symmetry.check_symmetry reports that pair (and no
+    other), while kit LVS passes on the same damaged copy, and the kit DRC in context does too
+    (tests/test_cells.py::test_planted_layout_faults, context 'pair_moved'): only the symmetry
+    check catches it."""
     spec = load_spec(MUX)
-    ly, top = _load()
-    x_of = {}
-    for i in top.each_inst():
-        name = i.cell.name.removeprefix(f"{MUX}_")
-        x_of[name] = i.bbox().right
-    a, b = max(spec.pairs, key=lambda p: max(x_of[p[0]], x_of[p[1]]))
-    half = a if x_of[a] > x_of[b] else b
-    q = ly.cell(f"{MUX}_{half}").cell_index()
-    [inst] = [i for i in top.each_inst() if i.cell_index == q]
-    before = inst.trans
-    inst.transform(db.Trans(5, 0))
-    assert inst.trans != before and inst.trans.disp.x == before.disp.x + 5
-    bad = tmp_path / f"{MUX}.gds"
-    ly.write(str(bad))
+    bad, half, (a, b) = damage.pair_moved(tmp_path / f"{MUX}.gds")
     good = check_symmetry(str(GDS_DIR / f"{MUX}.gds"), MUX, spec.pairs, axis=spec.axis)
     assert good.ok, good.failures                          # the undamaged cell is a mirror image
     res = check_symmetry(str(bad), MUX, spec.pairs, axis=spec.axis)
     print(f"symmetry of the damaged copy ({half} moved 5 nm):\n" + "\n".join(res.failures))
     assert not res.ok
     assert res.failures and all(f"pair {a}/{b}" in f for f in res.failures), res.failures
-    d = _context_drc(bad, tmp_path / "drc", f"with {half} moved 5 nm")
-    assert d.clean, d.violations
     r, nets, devs = _lvs(bad, tmp_path / "lvs", f"with {half} moved 5 nm")
     assert r.match, r.summary

@@ -5,8 +5,8 @@ keeps every npn13G2 that far above the row edge that the kit's P+ tap strip keep
 ring Activ and the kit's N+ Activ keeps npnG2.d.N_Activ from TRANS. The DRC context of every cell
 (udsel.flow.checks.context_gds, run by `udsel drc` and tests/test_cells.py) holds a row of kit
 cells, placed by reference, on the VSS edge in both orientations. Here: the measured figures,
-the template derived from them, the context's content, and a damaged context (the kit rows moved
-0.02 um towards the Udsel rows) that the kit DRC must catch.
+the template derived from them and the context's content. The context with the kit rows moved
+0.02 um towards the Udsel rows is a planted context of tests/test_cells.py's DRC run (Act.b).
 """
 from collections import Counter
 
@@ -93,18 +93,6 @@ def test_context_places_every_kit_cell_by_reference(context):
     cell = db.Layout()
     cell.read(str(GDS_DIR / f"{CELL}.gds"))
     assert not any(c.name.startswith("sg13g2_") for c in cell.each_cell())
-
-
-def test_shifted_kit_row_caught(context):
-    """With the kit rows 0.02 um closer to the Udsel rows the kit's P+ tap strip comes within
-    Act.b of the ring Activ, and the kit DRC reports Act.b. The same context unshifted is DRC
-    clean: tests/test_cells.py::test_drc runs it for every cell (one run over all contexts)."""
-    from udsel.flow.checks import drc_gds
-
-    (gds, top), d = context
-    bad, top2 = context_gds(CELL, d / "shifted.gds", kit_shift=0.02)
-    errs = drc_gds(bad, top2, d / "run_shifted")
-    assert errs.get("Act.b", 0) >= 1, errs
 
 
 def test_npn_figures_the_template_assumes_are_checked_on_the_device(monkeypatch):

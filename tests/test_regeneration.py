@@ -35,6 +35,7 @@ from pathlib import Path
 import pytest
 
 from udsel.flow.regenerate import differences
+from udsel.views.liberty import cell_groups
 
 ROOT = Path(__file__).resolve().parents[1]
 # regenerated whole in `make test`, per condition (fixed; see the module docstring)
@@ -43,13 +44,6 @@ REGENERATED = {
     "slow": ("udsel_latch_x1", "udsel_ls12"),        # latch checks; converter (kit VDD)
     "fast": ("udsel_dff_x1", "udsel_div2_x1"),       # flip-flop checks; divider
 }
-
-
-def cell_groups(text: str) -> dict[str, str]:
-    """Each cell's Liberty group text, by cell name."""
-    starts = [(m.group(1), m.start()) for m in re.finditer(r"^  cell \((\w+)\) \{", text, re.M)]
-    return {name: text[s:(starts[k + 1][1] if k + 1 < len(starts) else len(text))]
-            for k, (name, s) in enumerate(starts)}
 
 
 def table_kinds(group: str) -> set[str]:

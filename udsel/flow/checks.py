@@ -114,30 +114,48 @@ def context_gds(name: str, out: Path, n: int = 3, cell_gds: Path | None = None,
 BATCH_GAP = 50.0
 
 
-def batch_gds(names: list[str], out: Path, cell_gds: dict[str, Path] | None = None
+def batch_gds(names: list[str], out: Path, cell_gds: dict[str, Path] | None = None,
+              variants: dict[str, tuple[str, Path | None, float]] | None = None
               ) -> tuple[Path, str, dict[str, tuple[float, float]]]:
     """Every context of ``names`` (each as context_gds draws it) in one layout, stacked in y
     BATCH_GAP apart: one DRC run instead of one per cell. cell_gds: damaged copies by cell
-    name. Returns the GDS, its top cell and each context's y range (um)."""
+    name, in place of the built cell. variants: further contexts by label, (cell, its layout
+    or None for the built one, kit_shift), e.g. a damaged copy beside the built cell; their
+    cells are renamed <label>__<name> so that they never merge with the built ones. Returns
+    the GDS, its top cell and each context's y range (um), by cell name or label."""
+    import tempfile
+
     import klayout.db as db
 
     from ..technology.kit import kit_file
     from ..technology.kit_edge import STDCELL_GDS
 
     cell_gds = cell_gds or {}
+    variants = variants or {}
     ly = db.Layout()
     ly.dbu = 0.001
-    _read_disjoint(ly, list(dict.fromkeys(
-        [cell_gds.get(n, GDS_DIR / f"{n}.gds") for n in names]
-        + [GDS_DIR / f"{context_tap()}.gds", kit_file(STDCELL_GDS)])))
+    with tempfile.TemporaryDirectory() as tmp:
+        renamed = []
+        for label, (cell, gds, _) in variants.items():
+            one = db.Layout()
+            one.read(str(gds or GDS_DIR / f"{cell}.gds"))
+            for c in one.each_cell():
+                c.name = f"{label}__{c.name}"
+            renamed.append(Path(tmp) / f"{label}.gds")
+            one.write(str(renamed[-1]))
+        _read_disjoint(ly, list(dict.fromkeys(
+            [cell_gds.get(n, GDS_DIR / f"{n}.gds") for n in names] + renamed
+            + [GDS_DIR / f"{context_tap()}.gds", kit_file(STDCELL_GDS)])))
     top = ly.create_cell("udsel_drc_batch")
     y = 0
     spans = {}
-    for n in names:
-        ctx = _context_cell(ly, n)
+    jobs = [(n, n, 0.0) for n in names] + [(label, f"{label}__{cell}", shift)
+                                            for label, (cell, _, shift) in variants.items()]
+    for label, cell, shift in jobs:
+        ctx = _context_cell(ly, cell, kit_shift=shift)
         b = ctx.bbox()
         top.insert(db.CellInstArray(ctx.cell_index(), db.Trans(-b.left, y - b.bottom)))
-        spans[n] = (y * ly.dbu, (y + b.height()) * ly.dbu)
+        spans[label] = (y * ly.dbu, (y + b.height()) * ly.dbu)
         y += b.height() + round(BATCH_GAP / ly.dbu)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
@@ -197,20 +215,23 @@ def attribute(items: list[tuple[str, list]], spans: dict[str, tuple[float, float
 
 
 def drc_cells(names: list[str], run_dir: Path, log=print,
-              cell_gds: dict[str, Path] | None = None) -> dict[str, dict[str, int]]:
+              cell_gds: dict[str, Path] | None = None,
+              variants: dict[str, tuple[str, Path | None, float]] | None = None
+              ) -> dict[str, dict[str, int]]:
     """The kit DRC of every cell's context in one run (batch_gds), each item given to the
     context it lies in. An item that lies in no context, or has no geometry, is given to every
-    cell: a fault is never dropped. Returns {cell: {rule: items}} ({} is clean)."""
+    cell: a fault is never dropped. Returns {cell or variant label: {rule: items}} ({} is
+    clean); variants as batch_gds takes them."""
     from ..verification.drc import run_drc
 
-    gds, top, spans = batch_gds(names, run_dir / "batch.gds", cell_gds)
-    res = run_drc(gds, top, run_dir / "run", timeout=600 + 120 * len(names))
+    gds, top, spans = batch_gds(names, run_dir / "batch.gds", cell_gds, variants)
+    res = run_drc(gds, top, run_dir / "run", timeout=600 + 120 * len(spans))
     items = [it for p in res.rdb_paths for it in _item_boxes(p, top)]
     if len(items) != sum(res.violations.values()):
         raise ValueError(f"DRC of {top}: {len(items)} items read, {res.violations} counted")
     out = attribute(items, spans)
     bad = {n: e for n, e in out.items() if e}
-    log(f"  DRC of {len(names)} contexts in one run: {'clean' if not bad else bad} "
+    log(f"  DRC of {len(out)} contexts in one run: {'clean' if not bad else bad} "
         f"({res.seconds:.0f} s)")
     return out
 

@@ -124,3 +124,24 @@ its new run count (and its note on the sweep), every figure as before:
 
   Error-controlled steps are 3-4x faster but miss the peaks by up to 43 mV (the 10 ps grid is
   itself 3 mV below a 2 ps one), so the step stays.
+
+## On the kit-edge layouts (2026-12-17)
+
+`UDSEL_SPICE_LOG=... udsel characterise --jobs 8` at eb33ec7, empty results cache, the 25 cells
+whose layouts had moved started from hints of the earlier layouts (so the checks' searches
+widened: 1723 check runs): 1954 s wall, 2631 ngspice runs, 14834 s of ngspice (8 at once, the
+machine otherwise idle).
+
+| bench | runs | ngspice s | share |
+|---|---|---|---|
+| latch and flip-flop checks | 1723 | 4651 | 31.4 % |
+| delay/transition/energy tables | 432 | 4572 | 30.8 % |
+| three-state tables | 54 | 2529 | 17.0 % |
+| datasheet benches | 233 | 1858 | 12.5 % |
+| divider input range | 174 | 1221 | 8.2 % |
+| standby of the cells without logic | 15 | 3 | 0.0 % |
+
+Most ngspice time per cell: udsel_drv_x4 2246 s, udsel_dff_x1 2154 s, udsel_mux2l_x1 1678 s,
+udsel_latch_x2 1440 s, udsel_div2_x1 1428 s. `make regenerate JOBS=6` afterwards, with every
+hint equal to the committed value, took 40 min wall and reproduced every file
+(docs/regeneration.md).

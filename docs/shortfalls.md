@@ -19,7 +19,7 @@ holds a row. A row leaves only with the test that proves its figure (named in th
 | 8:1 serialiser | CML divider, flip-flop, 1.2 V converters, udsel_ser8 block with PRBS7 proof (brief; issue 15); 64 Gb/s at typ 27 C and 50 Gb/s at slow 125 C (issue 15) | the 1.2 V converters udsel_ls12 and udsel_cml2cmos12 exist (the kit's sg13g2_inv_1 drives udsel_cmos2cml and its PD through ls12, and cml2cmos12 drives a kit inverter, extracted, typ/slow/fast: tests/test_converters.py); the flip-flop udsel_dff_x1 and the divide-by-2 udsel_div2_x1 exist (hand-written netlists, generated layout, kit DRC/LVS clean, LEF, Liberty typ/slow/fast with setup/hold and CK high/low pulse widths, Verilog, datasheets from the extracted layout; in the demonstrator). The divider's input range with a CK sine of 180 mV per wire, extracted (kit-edge layout, `udsel characterise` at eb33ec7, 2026-12-17): 1.35 .. 47.5 GHz at typ 27 C, 1.61 .. 31.4 GHz at slow 125 C (tests/test_divider.py). A half-rate 8:1 tree needs its first divider at half the bit rate: 32 GHz at typ and 25 GHz at slow 125 C for 50 Gb/s: both met by the divider alone (on the earlier layout slow reached 20.6 GHz). Not built yet: the udsel_ser8 block and its PRBS7 proof. Pre-layout, udsel_dff_x1's DC swing reads 0 at -40 C (typ, fast; docs/supply.md): in DC only its off input pair's leakage sets the held master, too little there for the solver to leave the symmetric solution (a bench limit, not a failure of the cell: the extracted cell passes the functional check at fast -40 C) | datasheets/udsel_div2_x1.md, tests/test_divider.py |
 | MOS-only CML family at 1.2 V | mux, latch, divider, driver, bias, converters on CoreSite rows (brief; issue 16) | not built | - |
 | standby of the tie cells | a stated limit and a measured 125 C value in every datasheet (issue 11) | bias, replica, terminations and decap measured on the extracted layout at typ/slow/fast 125 C (tests/test_datasheets.py); udsel_tap and udsel_guard not simulated: the kit models ntap1/ptap1 as resistors without the NWell-substrate junction | datasheets/udsel_tap.md, datasheets/udsel_guard.md |
-| Liberty regenerated in CI | the committed Liberty (and LEF) equals a regeneration in `make test` (issue 11) | lib/udsel_typ.lib regenerated whole from an empty cache in `make test` and compared byte for byte (tests/test_regeneration.py; a damaged delay, setup or energy entry is told apart); slow and fast are not regenerated there (one arc per cell re-simulated at every corner, tests/test_liberty.py; one setup per latch cell, tests/test_constraints.py; one enable/disable point per driver, tests/test_tristate.py): they do not fit the 2-core time beside the rest. A full regeneration of all three and the 23 datasheets reproduced them byte for byte (4 jobs, about 100 min at load 11-19, 2026-12-17; docs/char_time.md) | tests/test_regeneration.py, docs/char_time.md |
-| `make library` time | from a fresh clone within 25 min on 2 cores (issue 11) | not met: on a clean clone pinned to 2 cores at load average 13-19 (2026-12-17) venv 0.5 min, build and views 8.4 min, extraction 7.4 min, and the characterisation had done 2 of 96 jobs after 8.4 min when it was stopped; its 21709 s of ngspice (1253 runs, measured on 4 jobs at the same load; 2.7x fewer runs than before, every number unchanged) is about 3 h on 2 processes at that load, an estimate. What is left is the measurement itself: the delay and three-state tables' transients (62 %) at the step they were made with, and the supply range's 10 ps step, which error-controlled stepping cannot replace without losing its Vce peaks (docs/char_time.md) | README, docs/char_time.md |
+| Liberty regenerated in CI | the committed Liberty (and LEF) equals a regeneration in `make test` (issue 11) | met for a fixed list, not for the whole library: `make test` regenerates whole Liberty groups of six cells from an empty cache and compares the libraries byte for byte (tests/test_regeneration.py: typ udsel_mux2_x1, udsel_drv_x2; slow udsel_latch_x1, udsel_ls12; fast udsel_dff_x1, udsel_div2_x1; together every kind of table, checked; 1007 s of one worker in the CI run of a2c94e7), and re-simulates one arc of every cell at every condition (tests/test_liberty.py). The whole library (27 cells x 3 conditions, 27 datasheets) is regenerated outside CI by `make regenerate`: at a2c94e7, 2026-12-17, 40 min on 6 jobs, every file equal (docs/regeneration.md); on 2 cores that is about 2 h (an estimate from the 6-job run), so it stays outside CI | tests/test_regeneration.py, docs/regeneration.md |
+| `make library` time | from a fresh clone within 25 min on 2 cores (issue 11) | not met, and not measured on 2 cores on the kit-edge tree. On this 8-core machine, 2026-12-17: `udsel build --all --views -j 8` 85 s (535 s of CPU), `udsel characterise --jobs 8` from an empty cache 1954 s (2631 ngspice runs, 14834 s of ngspice; at eb33ec7), the report steps on 6 jobs 1475 s (wires 871 s, supply range 301 s, leakage 222 s, eye 71 s): spread over 2 cores that is about 2.5 h or more (an estimate). What is left is the measurement itself: the delay and three-state tables' transients at the step they were made with, and the supply range's 10 ps step, which error-controlled stepping cannot replace without losing its Vce peaks (docs/char_time.md) | README, docs/char_time.md |
 | `make test` time | regeneration included, within 50 min on 2 cores (issue 11) | not met at this machine's load: a clean clone of ad07224, `taskset -c 4,5 make test` from 2026-12-17 10:19 (load average 8-19; `make library` ran beside it on cores 6,7 for its first 25 min): 4611 s (76.9 min, venv included), 519 passed, lib/udsel_typ.lib regenerated byte for byte (tests/test_regeneration.py: 1512 s, begun after 51.7 min). On main before it: `.ci/run` 2040 s, 512 passed (2 pinned cores, 2026-12-17 morning). With the merge of integ (RC extraction, converters, flip-flop, divider: their tests added about 4 min on 2 cores, 2294 s against 2040 s) it is further over; not measured on the merged branch | README, tests/test_regeneration.py |
 | P/N balance of the differential wiring | worst coupling difference <= 0.5 fF to any net and total within 5 % per pair (docs/balance.md; issue 12) | 32 of 54 pairs met (kit-edge layouts, `make library`'s report steps at 0a69cde, 2026-12-17); worst: mux4_x1 YA +11.4 fF to TCA, mux2l_x1 Z -10.9 fF to TCM, mux4_x1 Z -5.6 fF to VB, div2_x1 M +5.6 fF to TE, latch_x2 Q +4.5 fF to PDS, dff_x1 M -4.1 fF to ED2 (none of the 7 pairs of udsel_dff_x1/udsel_div2_x1 meets it) | docs/balance.md, tests/test_balance.py |

@@ -343,11 +343,6 @@ def input_checks(cell: str, cond: Condition, base: str, log=print,
                                              for r in (True, False))
             log(f"    {cell} {cond.name} min CK low pulse width: "
                 f"{out['min_pulse_width_low'] * 1e3:.1f}ps")
-        if record.load(cell).edge:
-            out["min_pulse_width_low"] = max(pulse_width(cell, cond, base, r, subs, low=True)
-                                             for r in (True, False))
-            log(f"    {cell} {cond.name} min CK low pulse width: "
-                f"{out['min_pulse_width_low'] * 1e3:.1f}ps")
     return out
 
 

@@ -39,6 +39,14 @@ every cell at every condition (tests/test_liberty.py). `make test` builds the li
 from source (both pytest workers share that build), runs every check and prints the slowest
 stages.
 
+CI time, measured: `.ci/run` on a clean clone of 9ba29d0 (`git clone`, then `HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run`: two cores of this 8-core machine, the other six busy with
+ngspice runs), 2026-12-17 23:43 to 2026-12-18 00:27: 2643 s (44.0 min, the venv install
+included), 672 passed, nothing skipped; 5056 s of CPU. The slowest stages: the one kit DRC
+run over every cell's context 934 s, the regeneration of the fixed Liberty groups 387 s
+(typ), 217 s (fast) and 179 s (slow), tests/test_new_cell.py's new cell 382 s, the ORFS
+blocks 244 s and 176 s.
+
 A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2` and the tools KLayout, ngspice, Icarus Verilog, Verilator, OpenROAD on PATH.
 The Makefile installs uv into `.venv/.uv` and with it 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0'

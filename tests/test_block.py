@@ -7,6 +7,7 @@ import re
 import textwrap
 
 import pytest
+from conftest import listed_miss
 from pathlib import Path
 
 from udsel.cells import library
@@ -23,7 +24,7 @@ def test_netlist_cells_come_from_the_library():
     mod = block.read_verilog()
     assert mod.name == block.TOP
     assert set(mod.cells) <= set(library.ALL)
-    # the demonstrator uses every cell of the library at least once (issue 6); the fillers
+    # the demonstrator uses every cell of the library at least once (specification §10.3); the fillers
     # are not in the netlist: the flow places them (test_fillers_close_the_gaps); the level
     # converters need the kit's 1.2 V supply VDD, which this VCC-only block has not: the ORFS
     # block udsel_mixed places them with the kit's cells (tests/test_orfs.py)
@@ -167,14 +168,74 @@ def test_sta(summary):
 
     used = set(re.findall(r"^\s*(udsel_\w+)\s", (Path(block.__file__).resolve().parents[2] / "flow" / "block"
                                                  / "udsel_demo.v").read_text(), re.M))
-    for c in ("typ", "slow"):
+    for c in summary["sta"]:
         have = set(re.findall(r"cell \((udsel_\w+)\)", (block.LIB_DIR / f"udsel_{c}.lib").read_text()))
         assert not used - have, f"udsel_{c}.lib lacks the block's cells {sorted(used - have)}"
-    for corner in ("typ", "slow"):
-        r = summary["sta"][corner]
-        assert "error" not in r, r  # e.g. a Liberty without some of the block's cells
+    for corner, run in summary["sta"].items():
+        r = run["result"]
         assert r["d0p_to_linep"] != "none", r
         assert int(r["paths"]) > 0, r
+
+
+def _settings_faults(runs: dict) -> list[str]:
+    """Where the STA runs left docs/specification.md section 10.1: a corner missing or extra,
+    a corner read with another corner's Liberty or another SPEF, a value not the stated one."""
+    from udsel.specification import value
+    bad = []
+    corners = value("demo.corners").split()
+    if sorted(runs) != sorted(corners):
+        bad.append(f"corners {sorted(runs)}, stated {corners}")
+    spefs = {run["settings"]["spef"] for run in runs.values()}
+    if len(spefs) != 1:
+        bad.append(f"SPEF files {sorted(spefs)}, stated one")
+    for corner, run in runs.items():
+        st = run["settings"]
+        if st["corner"] != corner or st["liberty"] != f"udsel_{corner}.lib":
+            bad.append(f"{corner}: run as {st['corner']} with {st['liberty']}")
+        for var, key in block.STA_ENV.items():
+            if float(st[var.lower()]) != float(value(key)):
+                bad.append(f"{corner}: {var.lower()} {st[var.lower()]}, stated {value(key)}")
+    return bad
+
+
+def test_sta_settings_are_the_specification(summary):
+    """Each STA run's own report states the corner, its Liberty, the SPEF and every value of
+    specification section 10.1 it applied; they equal the specification. Copies of the runs
+    with the period changed, the late derate one step (0.01) off and two corners' Liberty
+    files swapped are each caught."""
+    import copy
+    runs = summary["sta"]
+    print({c: r["settings"] for c, r in runs.items()})
+    assert _settings_faults(runs) == []
+    for what, change in (
+            ("period", lambda r: r["typ"]["settings"].update(period="0.25")),
+            ("derate", lambda r: r["slow"]["settings"].update(
+                derate_late=f"{float(r['slow']['settings']['derate_late']) - 0.01:g}")),
+            ("corner pair", lambda r: (r["slow"]["settings"].update(liberty="udsel_fast.lib"),
+                                       r["fast"]["settings"].update(liberty="udsel_slow.lib")))):
+        bad = copy.deepcopy(runs)
+        change(bad)
+        assert _settings_faults(bad), what
+
+
+def test_block_slack_per_corner(summary):
+    """Specification section 10.1: setup slack >= 0 at typ and slow, hold slack >= 0 at every
+    corner, no max_transition or max_capacitance violation at any corner; each term judged
+    per corner, what is not met is a listed shortfall."""
+    runs = {c: r["result"] for c, r in summary["sta"].items()}
+    for corner, r in runs.items():
+        print(corner, r)
+    setup = {c: float(runs[c]["wns"]) for c in ("typ", "slow")}
+    hold = {c: float(r["hold_wns"]) for c, r in runs.items()}
+    assert setup["typ"] >= 0, setup
+    listed_miss("block timing at slow", setup["slow"] >= 0, f"slow setup WNS {setup['slow']} ns")
+    assert all(h >= 0 for h in hold.values()), hold
+    slew = {c: int(r["max_slew_violations"]) for c, r in runs.items()}
+    cap = {c: int(r["max_cap_violations"]) for c, r in runs.items()}
+    listed_miss("CML inputs driven by udsel_cmos2cml", not any(slew.values()),
+                f"max_transition violations per corner {slew}")
+    listed_miss("udsel_demo loads within max_capacitance", not any(cap.values()),
+                f"max_capacitance violations per corner {cap}")
 
 
 def test_corner_fill_widens_only_the_neck():

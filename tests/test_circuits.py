@@ -117,7 +117,7 @@ def test_max_vce_all_states(results, cell):
 def test_terminations(results):
     r50 = _get(results, "udsel_term50", "typ", 27.0)
     r_leg = abs(r50.vdiff[0]) / 4e-3
-    assert 45 < r_leg < 55, r_leg
+    assert 45 < r_leg < 55, r_leg           # specification §4.5
     assert abs(r50.raw["vt:1"] - 2.2) < 0.01          # PD: open, line stays at its bias
     r100 = _get(results, "udsel_term100", "typ", 27.0)
     r_diff = abs(r100.vdiff[0]) / 2e-3
@@ -129,7 +129,7 @@ def test_terminations(results):
 def test_bias_vb(results):
     for cell in ("udsel_bias", "udsel_replica"):
         r = _get(results, cell, "typ", 27.0)
-        assert 0.9 < r.raw["vb:0"] < 1.3
+        assert 0.9 < r.raw["vb:0"] < 1.3   # specification §4.5
         assert r.raw["vb:1"] < 0.05                     # PD: VB pulled to VSS
 
 

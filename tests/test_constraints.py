@@ -7,7 +7,10 @@
   bisection's resolution; a copy of the Liberty with that setup halved fails the check;
 * OpenSTA reads both libraries and reports a latch setup check from the table;
 * the search started from a hint (the committed value, as `udsel characterise` starts it)
-  returns what a plain bisection returns, for any hint.
+  returns what a plain bisection returns, for any hint;
+* the tables are named by the constrained input's own transition (specification §9.5): the
+  hold of udsel_dff_x1 at slow, where rising and falling differ, is measured again for both,
+  and a copy of the library with that group's rise and fall swapped fails.
 """
 import pytest
 from conftest import run_sta_clean
@@ -308,3 +311,60 @@ exit
     mid = [read_constraint(lib.read_text(), "udsel_dff_x1", "D_P", "CK_P", "setup_rising",
                            t)[1] for t in ("rise_constraint", "fall_constraint")]
     assert any(abs(shown - m) < 1e-4 for m in mid), (shown, mid)
+
+
+# ------------------------------------- hold tables named by the input's transition (§9.5)
+
+def test_checks_named_by_the_input_transition():
+    """Liberty names a check table by the constrained pin's own transition. Setup rise: the
+    input rises to 1 before the edge, 1 is taken. Hold rise: the input rises after the edge,
+    so the value kept is 0 (the bench's input source starts at the kept value and rises)."""
+    assert constraints.captured("setup", True) == 1 and constraints.captured("setup", False) == 0
+    assert constraints.captured("hold", True) == 0 and constraints.captured("hold", False) == 1
+    with pytest.raises(constraints.ConstraintError):
+        constraints.captured("removal", True)
+
+
+HOLD_POINT = ("udsel_dff_x1", "slow", 0)      # cell, condition, CK slew index (0.01 ns)
+
+
+@pytest.fixture(scope="module")
+def hold_remeasured(built_library):
+    """The hold of udsel_dff_x1's D at slow, CK slew 0.01 ns, rising and falling, measured
+    again by a plain bisection (no hint): there the two differ by 4.4 ps, nine times the
+    resolution."""
+    from udsel.characterisation.timing import CONDITIONS, SLEWS
+    cell, cond, k = HOLD_POINT
+    return {rise: constraints.setup_hold(cell, CONDITIONS[cond], "D", SLEWS["cml"][k], rise,
+                                         "hold") for rise in (True, False)}
+
+
+def _hold_faults(text: str, measured: dict) -> list[str]:
+    cell, _, k = HOLD_POINT
+    ck = record.load(cell).edge
+    out = []
+    for rise, table in ((True, "rise_constraint"), (False, "fall_constraint")):
+        v = read_constraint(text, cell, "D_P", f"{ck}_P", "hold_rising", table)[k]
+        print(cell, table, "table", v, "ngspice", measured[rise])
+        if abs(v - measured[rise]) > constraints.RESOLUTION + 1e-9:
+            out.append(f"{table} {v} against {measured[rise]}")
+    return out
+
+
+def test_hold_tables_match_remeasurement(hold_remeasured):
+    """Both hold tables of udsel_dff_x1 at slow equal the re-measurement; a copy of the
+    library with that hold group's rise and fall tables swapped fails."""
+    assert abs(hold_remeasured[True] - hold_remeasured[False]) > 2 * constraints.RESOLUTION, \
+        hold_remeasured
+    text = LIBS["slow"].read_text()
+    assert _hold_faults(text, hold_remeasured) == []
+    cell, _, _ = HOLD_POINT
+    i = text.index("timing_type : hold_rising;",
+                   text.index("pin (D_P) {", text.index(f"cell ({cell}) {{")))
+    r0 = text.index("rise_constraint (", i)
+    f0 = text.index("fall_constraint (", i)
+    r1, f1 = text.index("}", r0) + 1, text.index("}", f0) + 1
+    rise, fall = text[r0:r1], text[f0:f1]
+    swapped = (text[:r0] + fall.replace("fall_constraint", "rise_constraint") + text[r1:f0]
+               + rise.replace("rise_constraint", "fall_constraint") + text[f1:])
+    assert swapped != text and len(_hold_faults(swapped, hold_remeasured)) == 2

@@ -116,3 +116,50 @@ def test_ls12_levels_meet_their_specification():
     bad = dict(doc)
     bad[("fast", 27.0)] = (doc[("fast", 27.0)][0], 0.95)
     assert _outside_spec(bad)
+
+
+# ------------------------------------------- 2.5 V CMOS input levels (PD, udsel_cmos2cml A)
+
+VIL_MAX, VIH_MIN = 0.8, 1.9      # V, specification §4.3: PD of every cell and A of cmos2cml
+
+
+def _vcc_rows(text: str) -> dict[str, dict[tuple[str, float], tuple]]:
+    """Every 0 / VCC CMOS input of docs/supply.md's level table (all but ls12's A, which
+    swings 0 .. VDD): 'cell pin' -> (corner, temp) -> (vil, vih)."""
+    import re
+    keys = re.findall(r"^\| (udsel_\w+ \w+) \| [0-9]", text, re.M)
+    return {k: _documented_levels(text, k) for k in keys if k != "udsel_ls12 A"}
+
+
+def _outside_vcc_spec(rows: dict) -> list[str]:
+    """Each measured switching point must lie strictly inside (VIL_MAX, VIH_MIN): a cell that
+    switched at or below 0.8 V, or needed 1.9 V or more, fails."""
+    return [f"{k} {c} {t:g} C: {vil} / {vih} V" for k, levels in rows.items()
+            for (c, t), (vil, vih) in levels.items()
+            if not (VIL_MAX < vil <= vih < VIH_MIN)]
+
+
+@needs_ngspice
+def test_pd_and_a_levels_meet_their_specification():
+    """PD of every measured cell and udsel_cmos2cml's A switch between VIL 0.8 V and VIH 1.9 V
+    at every corner and temperature of the table; the table is the measurement (udsel_ef_x2
+    PD, the highest VIH, measured again at fast 125 C), and a table one point past either
+    limit, in one row among the others, fails."""
+    from pathlib import Path
+
+    from udsel.characterisation.benches import input_levels
+    text = (Path(__file__).resolve().parents[1] / "docs" / "supply.md").read_text()
+    rows = _vcc_rows(text)
+    assert "udsel_cmos2cml A" in rows and "udsel_mux2_x1 PD" in rows and len(rows) >= 10
+    assert all(len(v) == 6 for v in rows.values())
+    assert _outside_vcc_spec(rows) == []
+    got = input_levels("udsel_ef_x2", "PD", "fast", 125.0)
+    assert (round(got["vil"], 2), round(got["vih"], 2)) == rows["udsel_ef_x2 PD"][("fast", 125.0)]
+    for key, cond, pt, want_fail in (
+            ("udsel_ef_x2 PD", ("fast", 125.0), (1.66, VIH_MIN), True),         # VIH at the limit
+            ("udsel_ef_x2 PD", ("fast", 125.0), (1.66, VIH_MIN - 0.01), False),
+            ("udsel_cmos2cml A", ("typ", 27.0), (VIL_MAX, 1.18), True),         # VIL at the limit
+            ("udsel_cmos2cml A", ("typ", 27.0), (VIL_MAX + 0.01, 1.18), False)):
+        bad = {k: dict(v) for k, v in rows.items()}
+        bad[key][cond] = pt
+        assert bool(_outside_vcc_spec(bad)) is want_fail, (key, cond, pt)

@@ -1,5 +1,5 @@
 """PRBS7 eye of udsel_mux2_x1, pre-layout against extracted (udsel.characterisation.eye,
-docs/eye.md; issue 12: the data-rate cost of layout).
+docs/eye.md; specification §8.1: the data-rate cost of layout).
 
 * the PRBS7 generator has period 127 with 64 ones, and the eye measurement itself fails a
   waveform with one bit wrong (opening < 0, decoded bits differ) and a slower one;
@@ -21,6 +21,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import listed_miss
 
 from udsel.characterisation import eye as E
 
@@ -150,3 +151,39 @@ def test_rate_search_typ_matches_doc(subs):
     assert _doc_rates(text) == now, f"docs/eye.md {_doc_rates(text)} != measured {now}"
     damaged = re.sub(r"^(\| typ 27 C \| )[\d.]+", r"\g<1>999.9", text, flags=re.M)
     assert _doc_rates(damaged) != now
+
+
+RATE_MIN = {"typ 27 C": 120.0, "slow 125 C": 100.0}    # Gb/s, specification §8.1
+COST_MAX = 0.15                                         # of the pre-layout rate, §8.1
+
+
+def _targets_missed(text: str) -> list[str]:
+    """Rows of docs/eye.md (typ measured again above; slow from the same search) against the
+    specification: the extracted rate at least RATE_MIN, the layout cost at most COST_MAX."""
+    out = []
+    for cond, least in RATE_MIN.items():
+        m = re.search(rf"^\| {cond} \| ([\d.]+) \| ([\d.]+) \|", text, re.M)
+        assert m, f"docs/eye.md has no {cond} row"
+        pre, post = float(m.group(1)), float(m.group(2))
+        if post < least:
+            out.append(f"{cond}: {post} Gb/s extracted < {least}")
+        if 1 - post / pre > COST_MAX:
+            out.append(f"{cond}: layout cost {1 - post / pre:.1%} > {COST_MAX:.0%}")
+    return out
+
+
+def test_rate_targets():
+    """Specification §8.1, judged on docs/eye.md (a listed shortfall while missed); a table
+    just inside every limit passes and one 0.1 Gb/s short of a rate fails."""
+    text = DOC.read_text()
+    missed = _targets_missed(text)
+    listed_miss("layout cost of udsel_mux2_x1", not missed, "; ".join(missed) or "met")
+    inside = re.sub(r"^\| typ 27 C \| [\d.]+ \| [\d.]+ \|", "| typ 27 C | 141.0 | 120.0 |", text,
+                    flags=re.M)
+    inside = re.sub(r"^\| slow 125 C \| [\d.]+ \| [\d.]+ \|", "| slow 125 C | 117.0 | 100.0 |",
+                    inside, flags=re.M)
+    assert _targets_missed(inside) == []
+    short = inside.replace("| slow 125 C | 117.0 | 100.0 |", "| slow 125 C | 117.0 | 99.9 |")
+    assert _targets_missed(short) == ["slow 125 C: 99.9 Gb/s extracted < 100.0"]
+    costly = inside.replace("| typ 27 C | 141.0 | 120.0 |", "| typ 27 C | 141.3 | 120.0 |")
+    assert len(_targets_missed(costly)) == 1

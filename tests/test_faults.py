@@ -10,6 +10,10 @@
 |   removed (GDS): a floating PD-driven gate                          |   (net and device mismatch)   |
 | udsel_mux2_x1: the outermost pair half moved 5 nm outwards (GDS);   | symmetry check only           |
 |   DRC and LVS still pass on that copy                               |   (check_symmetry)            |
+| udsel_mux2_x1: one W or L (le, we) one 5 nm grid step off (CDL),    | kit LVS of the built GDS      |
+|   per parameter of npn13G2, rppd, sg13_hv_nmos, sg13_hv_pmos        |   (the deck compares exactly) |
+| udsel_mux2_x1: D0_P and S_P swapped in the .SUBCKT line (CDL)       | kit LVS of a top cell placing |
+|                                                                     |   it (connected by position)  |
 
 The layout faults that the kit DRC must catch (a Metal2 stub moved to 0.16 um from another
 net's Metal2, M2.b = 0.21 um; a 0.1 um Metal1 square, M1.a; the kit rows 0.02 um closer, Act.b)
@@ -29,6 +33,7 @@ import re
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 import damage
 from conftest import layout_nets
@@ -211,3 +216,104 @@ def test_only_symmetry_catches_pair_moved_off_mirror(built_library, tmp_path):
     assert res.failures and all(f"pair {a}/{b}" in f for f in res.failures), res.failures
     r, nets, devs = _lvs(bad, tmp_path / "lvs", f"with {half} moved 5 nm")
     assert r.match, r.summary
+
+
+# ---- one grid step and a port swap, each caught by the kit's LVS alone (its log's verdict) ----
+# The kit's deck compares sg13_hv_nmos/pmos W and L, rppd w and l and npn13G2 le and we
+# exactly (measured: a 5 nm change of any of them fails, the same value written as 2.000u
+# passes), so one manufacturing-grid step is just past its tolerance and the only value
+# inside it is the hand-written one.
+
+STEP_CASES = {        # device kind -> (instance of udsel_mux2_x1, parameter, value, one step past)
+    "npn13G2": [("Q1", "le", "0.9u", "0.905u"), ("Q1", "we", "0.07u", "0.075u")],
+    "rppd": [("R1", "w", "2u", "2.005u"), ("R1", "l", "1.115u", "1.12u")],
+    "sg13_hv_nmos": [("MNP", "w", "2u", "2.005u"), ("MNP", "l", "0.45u", "0.455u")],
+    "sg13_hv_pmos": [("MPI1", "w", "1u", "1.005u"), ("MPI1", "l", "0.4u", "0.405u")],
+}
+
+
+def _cdl_with(tmp_path: Path, name: str, dev: str, param: str, old: str, new: str) -> Path:
+    cell = damage.MUX
+    lines = (NETLISTS / f"{cell}.cdl").read_text().splitlines()
+    hits = [i for i, ln in enumerate(lines) if ln.split()[:1] == [dev]]
+    assert len(hits) == 1 and f" {param}={old} " in lines[hits[0]] + " ", (dev, param, old)
+    lines[hits[0]] = (lines[hits[0]] + " ").replace(f" {param}={old} ", f" {param}={new} ").rstrip()
+    out = tmp_path / name / f"{cell}.cdl"
+    out.parent.mkdir(parents=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+@pytest.mark.parametrize("kind", list(STEP_CASES))
+def test_lvs_catches_one_grid_step(built_library, tmp_path, kind):
+    """A copy of udsel_mux2_x1's netlist with one device's W or L (le or we) one grid step
+    past the value the layout was built from: the kit's LVS of the built GDS fails, for each
+    parameter; the same value written apart (trailing zeros) still matches."""
+    cell = damage.MUX
+    for dev, param, old, new in STEP_CASES[kind]:
+        line = next(ln for ln in (NETLISTS / f"{cell}.cdl").read_text().splitlines()
+                    if ln.split()[:1] == [dev])
+        assert kind in line.split(), line
+        bad = _cdl_with(tmp_path, f"{dev}_{param}", dev, param, old, new)
+        r = run_lvs(GDS_DIR / f"{cell}.gds", cell, bad, tmp_path / f"{dev}_{param}" / "lvs")
+        print(f"{kind} {dev} {param} {old} -> {new}: match {r.match} ({r.seconds:.1f} s)")
+        assert not r.match, r.summary
+    dev, param, old, _ = STEP_CASES[kind][0]
+    same = old.replace("u", "000u") if "." in old else old.replace("u", ".000u")
+    ok = _cdl_with(tmp_path, "same", dev, param, old, same)
+    assert run_lvs(GDS_DIR / f"{cell}.gds", cell, ok, tmp_path / "same" / "lvs").match
+
+
+def _wrapped_mux(tmp_path: Path) -> Path:
+    """A layout with udsel_mux2_x1 placed once in a top cell udsel_wrap whose pins are the
+    cell's own labels (the smallest design that uses the cell, as a block does)."""
+    cell = damage.MUX
+    ly = db.Layout()
+    ly.read(str(GDS_DIR / f"{cell}.gds"))
+    mux = ly.cell(cell)
+    top = ly.create_cell("udsel_wrap")
+    top.insert(db.CellInstArray(mux.cell_index(), db.Trans()))
+    labels = 0
+    for li in ly.layer_indexes():
+        for sh in mux.shapes(li).each():
+            if sh.is_text():
+                top.shapes(li).insert(sh.text)
+                labels += 1
+    assert labels >= 10, labels
+    out = tmp_path / "udsel_wrap.gds"
+    ly.write(str(out))
+    return out
+
+
+def test_lvs_catches_two_ports_swapped_in_subckt_line(built_library, tmp_path):
+    """A copy of udsel_mux2_x1's netlist whose .SUBCKT line names S_P where D0_P was and D0_P
+    where S_P was (device lines untouched). The kit's LVS of the cell alone pairs ports by
+    name, so there the copy still matches (measured; asserted below); wherever the cell is
+    used, its instance connects by position, as a block's netlist does. The kit's LVS of a
+    top cell that places the cell once and connects every port by position (udsel_wrap)
+    matches with the hand-written netlist and fails with the swapped copy."""
+    cell = damage.MUX
+    text = (NETLISTS / f"{cell}.cdl").read_text()
+    head = next(ln for ln in text.splitlines() if ln.upper().startswith(".SUBCKT"))
+    pins = head.split()[2:]
+    i, j = pins.index("D0_P"), pins.index("S_P")
+    swapped = list(pins)
+    swapped[i], swapped[j] = swapped[j], swapped[i]
+    bad_text = text.replace(head, " ".join(head.split()[:2] + swapped), 1)
+    assert bad_text != text
+    wrap = (f".SUBCKT udsel_wrap {' '.join(pins)}\nX1 {' '.join(pins)} {cell}\n"
+            ".ENDS udsel_wrap\n")
+    gds = _wrapped_mux(tmp_path)
+    verdict = {}
+    for name, lib in (("hand-written", text), ("swapped", bad_text)):
+        cdl = tmp_path / name / "udsel_wrap.cdl"
+        cdl.parent.mkdir()
+        cdl.write_text(lib + wrap)
+        r = run_lvs(gds, "udsel_wrap", cdl, tmp_path / name / "lvs")
+        print(f"LVS of udsel_wrap with the {name} {cell}: match {r.match} ({r.seconds:.1f} s)")
+        verdict[name] = r.match
+    assert verdict == {"hand-written": True, "swapped": False}, verdict
+    alone = tmp_path / "alone" / f"{cell}.cdl"
+    alone.parent.mkdir()
+    alone.write_text(bad_text)
+    assert run_lvs(GDS_DIR / f"{cell}.gds", cell, alone, tmp_path / "alone" / "lvs").match

@@ -34,7 +34,7 @@ def require(tool: str) -> None:
         pytest.fail(f"required tool not on PATH: {tool}", pytrace=False)
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBERTY_FACTOR = 1.25   # bench total vs Liberty (measured: 0.934 .. 0.993 over 30 states)
+LIBERTY_FACTOR = 1.25   # specification §5.3: bench total vs Liberty (measured: 0.934 .. 0.993 over 30 states)
 FAULT_RATIO = 1e3       # a damaged cell draws at least this much more than the good one
 
 

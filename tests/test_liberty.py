@@ -25,7 +25,7 @@ TYP = LIB_DIR / "udsel_typ.lib"
 SLOW = LIB_DIR / "udsel_slow.lib"
 FAST = LIB_DIR / "udsel_fast.lib"
 LIBS = {"typ": TYP, "slow": SLOW, "fast": FAST}
-TOL = 0.10
+TOL = 0.10              # specification §9.8
 # pJ: below this an energy is compared absolutely (the trapezoid sum over a slot of a current
 # that is static to 1e-9 of itself is not resolved better than about 1e-5 pJ)
 E_FLOOR = 1e-4
@@ -326,3 +326,105 @@ exit
     out = p.stdout + p.stderr
     print(out)
     return out
+
+
+# ------------------------------------------------ pin ranges (specification §9.4)
+
+def _range_faults(text: str) -> list[str]:
+    """Pins whose stated limits leave the range of their tables: an input that indexes a
+    table (or is a checked pin) without max_transition, or with one above the largest
+    transition every one of those tables covers; an output without max_capacitance or with
+    one above the largest load of its tables."""
+    from udsel.views.liberty import table_ranges
+    bad = []
+    for cell in _cells_with_arcs(text):
+        for pin, d in table_ranges(text, cell).items():
+            if d["slews"] or d["checked"]:
+                cover = min(d["slews"]) if d["slews"] else None
+                mt = d["max_transition"]
+                if mt is None or (cover is not None and mt > cover + 1e-12):
+                    bad.append(f"{cell} {pin}: max_transition {mt} over tables to {cover}")
+            if d["loads"]:
+                mc = d["max_capacitance"]
+                if mc is None or mc > min(d["loads"]) + 1e-12:
+                    bad.append(f"{cell} {pin}: max_capacitance {mc} over loads to {min(d['loads'])}")
+    return bad
+
+
+@pytest.mark.parametrize("lib", list(LIBS.values()), ids=list(LIBS))
+def test_pin_limits_within_their_tables(lib):
+    """Every input pin that indexes a table states a max_transition its tables cover, every
+    output a max_capacitance (a timer extrapolates past a table). A copy with one pin's
+    limit one step past its tables fails, one step inside passes; so does a copy with the
+    max_transition of a checked pin (a flip-flop's D) removed, which leaves it at the
+    library default."""
+    text = lib.read_text()
+    assert _range_faults(text) == []
+
+    def with_pin(cell: str, pin: str, old: str, new: str) -> str:
+        i = text.index(f"    pin ({pin}) {{", text.index(f"  cell ({cell}) {{"))
+        j = text.index(old, i)
+        assert j < text.index("\n    }\n", i), (cell, pin, old)
+        return text[:j] + new + text[j + len(old):]
+
+    for cell, pin, attr, end in (("udsel_mux2_x1", "S_N", "max_transition", 0.16),
+                                 ("udsel_drv_x2", "PD", "max_transition", 0.8),
+                                 ("udsel_div2_x1", "CK_P", "max_transition", 0.08),
+                                 ("udsel_mux2_x1", "Z_P", "max_capacitance", 0.08)):
+        old = f"{attr} : {end:g};"
+        assert _range_faults(with_pin(cell, pin, old, f"{attr} : {end + 0.005:g};")), (cell, pin)
+        assert not _range_faults(with_pin(cell, pin, old, f"{attr} : {end - 0.005:g};"))
+    assert _range_faults(with_pin("udsel_dff_x1", "D_P", "      max_transition : 0.16;\n", ""))
+
+
+# ------------------------------------------ leakage at a gmin that does not move it (§5.3)
+
+LEAK_POINT = ("udsel_cml2cmos12", "fast")     # 3.8 pA at ngspice's default gmin, 1.8 pA without
+
+
+def _pd_leakage(text: str, cell: str) -> float:
+    g = text[text.index(f"  cell ({cell}) {{"):]
+    return float(re.search(r'leakage_power \(\) \{ when : "PD"; value : ([-+0-9.eE]+); \}',
+                           g).group(1))
+
+
+@pytest.fixture(scope="module")
+def pd_leakage(built_library):
+    """udsel_cml2cmos12's power-down power (nW, VCC and VDD pins) at fast -40 C by the
+    Liberty's own DC continuation, at the stated options, at a tenth of the stated gmin, and
+    at ngspice's default gmin (1e-12 S, the convention before the stated one)."""
+    from udsel.characterisation import timing
+    from udsel.characterisation.spice import VCC, kit_vdd
+    cell, cond = LEAK_POINT
+    stated = timing.LEAKAGE_OPTIONS
+    out = {}
+    for name, opts in (("stated", stated),
+                       ("tenth", stated.replace(f"gmin={timing.LEAKAGE_GMIN:g}",
+                                                f"gmin={timing.LEAKAGE_GMIN / 10:g}")),
+                       ("default", "method=gear")):
+        assert name == "stated" or opts != stated, opts
+        timing.LEAKAGE_OPTIONS = opts
+        try:
+            d = timing.standby_and_wakeup(timing.TIMING[cell], timing.CONDITIONS[cond],
+                                          wakeup=False)
+        finally:
+            timing.LEAKAGE_OPTIONS = stated
+        out[name] = (d["standby"] * VCC + d["standby_vdd"] * kit_vdd(cond)) * 1e9
+    return out
+
+
+def test_pd_leakage_at_a_stated_gmin(pd_leakage):
+    """The PD leakage does not move with a ten times smaller gmin (1 %), the Liberty holds it
+    (1 %), and a copy holding the value at ngspice's default gmin fails the same check."""
+    cell, cond = LEAK_POINT
+    print(pd_leakage)
+    s, t, d = pd_leakage["stated"], pd_leakage["tenth"], pd_leakage["default"]
+    assert abs(t - s) <= 0.01 * s, pd_leakage
+    text = LIBS[cond].read_text()
+
+    def off(txt: str) -> bool:
+        return abs(_pd_leakage(txt, cell) - s) > 0.01 * s
+    assert not off(text), (_pd_leakage(text, cell), s)
+    old = f'when : "PD"; value : {_pd_leakage(text, cell):.6g};'
+    i = text.index(old, text.index(f"  cell ({cell}) {{"))
+    assert off(text[:i] + f'when : "PD"; value : {d:.6g};' + text[i + len(old):]), pd_leakage

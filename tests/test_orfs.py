@@ -391,3 +391,35 @@ def test_reader_keeps_escaped_names_and_open_pins(tmp_path):
     with pytest.raises(orfs.OrfsError, match="no pin"):
         n.instances[0].conns["Z"] = "a"
         orfs.write_reference(n, {}, tmp_path / "r2.cdl")
+
+
+# ---- the designs' SDC against the specification (section 10.1) ----
+
+def _sdc_faults(texts: dict[str, str]) -> list[str]:
+    """The ORFS designs' clock periods and input delays against docs/specification.md."""
+    from udsel.specification import number
+    want = {"udsel_demo": ("orfs_demo.period", None), "udsel_mixed": ("mixed.period", "mixed.input_delay")}
+    bad = []
+    for design, (period_key, delay_key) in want.items():
+        text = texts[design]
+        periods = [float(x) for x in re.findall(r"^create_clock .*-period ([0-9.]+)", text, re.M)]
+        if periods != [number(period_key)]:
+            bad.append(f"{design}: clock periods {periods}, stated {number(period_key)}")
+        delays = [float(x) for x in re.findall(r"^set_input_delay ([0-9.]+) ", text, re.M)]
+        stated = [number(delay_key)] if delay_key else []
+        if delays != stated:
+            bad.append(f"{design}: input delays {delays}, stated {stated}")
+    return bad
+
+
+def test_design_sdc_is_the_specification():
+    """flow/orfs/designs/*/constraint.sdc state the specification's periods and input delays;
+    a copy with a period changed and one with an input delay changed are caught."""
+    texts = {d: (orfs.ROOT / "flow" / "orfs" / "designs" / d / "constraint.sdc").read_text()
+             for d in ("udsel_demo", "udsel_mixed")}
+    assert _sdc_faults(texts) == []
+    bad = dict(texts, udsel_demo=texts["udsel_demo"].replace("-period 0.2", "-period 0.25"))
+    assert bad != texts and _sdc_faults(bad)
+    bad = dict(texts, udsel_mixed=re.sub(r"set_input_delay 1 ", "set_input_delay 2 ",
+                                         texts["udsel_mixed"]))
+    assert bad != texts and _sdc_faults(bad)

@@ -266,3 +266,27 @@ def test_hung_tool_is_killed_retried_and_reported(tmp_path):
     time.sleep(0.2)
     assert not Path(f"/proc/{pidfile.read_text()}").exists() or \
         "zombie" in Path(f"/proc/{pidfile.read_text()}/status").read_text().lower()
+
+
+# ---- the kit named by PDK ----
+
+def test_wrong_kit_name_stops_with_the_kit_and_the_folder(monkeypatch):
+    """PDK set to a kit that is not there (the made-up name nokit): every udsel command stops
+    before it starts, naming the kit and the folder it looked in; kit_dir() raises the same.
+    PDK unset means ihp-sg13g2."""
+    import subprocess
+    import sys
+
+    from udsel.technology.kit import KitError, kit_dir, pdk_root
+    env = {**os.environ, "PDK": "nokit"}
+    p = subprocess.run([sys.executable, "-m", "udsel.cli", "list"], env=env,
+                       capture_output=True, text=True, timeout=120)
+    print(p.returncode, p.stderr)
+    where = str(pdk_root() / "nokit")
+    assert p.returncode != 0 and p.stdout == ""
+    assert "PDK=nokit" in p.stderr and where in p.stderr and "ihp-sg13g2" in p.stderr
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(KitError, match="nokit"):
+        kit_dir()
+    monkeypatch.delenv("PDK")
+    assert kit_dir() == pdk_root() / "ihp-sg13g2"

@@ -1,4 +1,4 @@
-"""No Udsel cell is a copy of a kit cell (issue 7), by a KLayout XOR of Activ, GatPoly, Metal1.
+"""No Udsel cell is a copy of a kit cell (specification §1.3), by a KLayout XOR of Activ, GatPoly, Metal1.
 
 The mechanism is udsel/verification/xor.py: every cell of every libs.ref/*/gds/*.gds of the kit
 (standard cells, IO cells, the fixed device cells of sg13g2_pr, SRAM macros and their sub-cells)

@@ -17,10 +17,15 @@ import sys
 from pathlib import Path
 
 
-def _env():
-    os.environ["PDK"] = "ihp-sg13g2"
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+def _env() -> None:
+    """PDK from the environment (ihp-sg13g2 when unset): a wrong kit name stops every command
+    before it starts, with the kit and the folder it was looked for in."""
+    from udsel.technology.kit import KitError, use_kit
     os.environ["PYTHONHASHSEED"] = "0"
+    try:
+        use_kit()
+    except KitError as e:
+        raise SystemExit(f"udsel: {e}")
 
 
 def main(argv=None) -> int:

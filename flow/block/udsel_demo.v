@@ -18,7 +18,7 @@
 //   P --[u_drv2: drv_x2] + [u_drv4: drv_x4]--> LINE_P/LINE_N (one shared differential line)
 //   LINE: udsel_term50 (2 x 50 ohm to VCC, source end) and udsel_term100 (100 ohm across)
 //   NQ --[u_dff: dff_x1 on CKL]--> FQ, CKS --[u_div: div2_x1]--> DV (the serialiser's
-//   flip-flop and divider, issue 15; their outputs end here)
+//   flip-flop and divider, specification §8.4; their outputs end here)
 //
 // Two clock followers: each clocked cell gets its own emitter follower (data level -> select
 // level, the level a latch/mux2l CK needs), so the latch's and the retiming mux's clock nets
@@ -100,7 +100,7 @@ module udsel_demo (
                          .S_P(RT_P), .S_N(RT_N), .Z_P(P_P), .Z_N(P_N), .VB(VBR), .PD(PD));
 
     // the flip-flop retimes the direct path once more on the latch clock; the divider
-    // halves the retiming clock (issue 15: the serialiser's select clocks)
+    // halves the retiming clock (specification §8.4: the serialiser's select clocks)
     wire FQ_P, FQ_N, DV_P, DV_N;
     udsel_dff_x1  u_dff (.D_P(NQ_P), .D_N(NQ_N), .CK_P(CKL_P), .CK_N(CKL_N),
                          .Q_P(FQ_P), .Q_N(FQ_N), .VB(VBR), .PD(PD));

@@ -29,8 +29,8 @@ from ..fileio import atomic_write
 
 ROOT = Path(__file__).resolve().parents[2]
 DOC = ROOT / "docs" / "balance.md"
-TARGET_FF = 0.5          # fF, largest coupling difference to any one net
-TARGET_REL = 0.05        # of the larger side's total capacitance
+TARGET_FF = 0.5          # fF, largest coupling difference to any one net (specification §8.2)
+TARGET_REL = 0.05        # of the larger side's total capacitance (specification §8.2)
 
 
 def mirror(net: str, images: dict[str, str] | None = None) -> str:

@@ -599,7 +599,7 @@ def _run_cell(cell: str | Subckt, corner: str, temp: float, keep, timeout: float
 
 def swing_ok(res: CellResult, lo: float = 0.8, hi: float = 1.3) -> tuple[bool, str]:
     """Every active pattern gives the expected sign and lo..hi x the nominal swing (a pattern
-    that sets no value, a divider's stored state: either sign)."""
+    that sets no value, a divider's stored state: either sign); 0.8 .. 1.3: specification §4.2."""
     sw = res.meta["swing"]
     msgs, ok = [], True
     for k, (vd, e) in enumerate(zip(res.vdiff, res.meta["expect"])):

@@ -18,23 +18,26 @@ inputs shifted by a reference Vbe, load ``loads_for(cell)[1]`` on each output pi
 "Held": the differential output has the expected sign and at least ``HELD`` of the steady
 swing (the swing of the same run at t = 0, an operating point with the latch transparent).
 
-* setup of input X, edge r/f: X is at its old value while the latch is transparent and
-  moves to the new value (its differential crossing) ``s`` before the CK crossing. The
-  setup time is the smallest ``s`` for which the new value is held from ``EVAL`` ns after
+* setup of input X, edge r/f (X rising / falling to its new value): X is at its old value
+  while the latch is transparent and moves to the new value (its differential crossing)
+  ``s`` before the CK crossing. The setup time is the smallest ``s`` for which the new value is held from ``EVAL`` ns after
   the close to the end of the run (``WINDOW`` ns after it) AND the X-to-output delay
   (crossing to crossing) is at most ``PUSH_OUT`` times the delay of the earliest arrival
   tried (the usual 10 % push-out).
-* hold of input X, edge r/f: X has long been at its new value (the latch shows it) and
-  moves back ``h`` after the CK crossing (h < 0: before it). The hold time is the smallest
-  ``h`` for which the output stays within 1 - ``HELD`` of the swing of the undisturbed run
-  (X never moving back) over the whole run. The undisturbed run is the reference because
+* hold of input X, edge r/f (X's own transition after the edge, as Liberty names a hold
+  table: r is X rising): X has long been at the value the cell must keep (r: 0, f: 1; the
+  latch shows it) and moves away ``h`` after the CK crossing (h < 0: before it). The hold
+  time is the smallest ``h`` for which the output stays within 1 - ``HELD`` of the swing
+  of the undisturbed run (X never moving away) over the whole run. The undisturbed run is the reference because
   the CK edge alone dips a CML latch's output (the tail current passes from the input pair
   to the latching pair): measured about 23 % on udsel_latch_x1 at typ.
 * minimum pulse width (CK high): the latch holds the old value (CK = 0) while X has its new
   value; CK rises and falls again ``w`` later (crossing to crossing); the smallest ``w``
   for which the new value is held from ``EVAL`` ns after the close AND the CK-to-output
   delay is at most ``PUSH_OUT`` times that of the widest pulse tried, worst over rising and
-  falling X.
+  falling X. The delay starts at the opening CK crossing for a latch; for a flip-flop at
+  the start of the ramp of the rising CK edge that moves its output (the pulse's opening
+  edge for the high pulse, its closing edge for the low pulse), as its setup (EDGE_FROM).
 
 X is every data and select input of the cell; the other inputs sit at the first assignment
 (in port order) for which X decides the output (the record's function). The constrained
@@ -55,7 +58,7 @@ from .timing import (FRACTION, IC_SETTLE, SLEWS, CellTiming, Condition, TIMING, 
 
 EVAL = 0.1          # ns after the closing CK crossing from which the value must be held
 WINDOW = 0.3        # ns: the run ends this long after the closing CK crossing
-HELD = 0.9          # fraction of the steady swing
+HELD = 0.9          # fraction of the steady swing (specification §9.5, as the next three)
 PUSH_OUT = 1.1      # setup: input-to-output delay at most this times the undisturbed one
 RESOLUTION = 0.0005  # ns (0.5 ps)
 T_CLOSE = 0.6       # ns: the closing CK crossing of the setup/hold runs
@@ -184,6 +187,18 @@ def _bisect(ok, lo: float, hi: float, what: str, hint: float | None = None) -> f
     return hi
 
 
+def captured(check: str, edge_rise: bool) -> int:
+    """The input value the cell must take at the edge, for a check named by the constrained
+    input's own transition (Liberty's rise_constraint / fall_constraint): setup rise is the
+    input rising to 1 before the edge (1 is captured); hold rise is the input rising after
+    the edge, so 0 is captured and must stay."""
+    if check == "setup":
+        return 1 if edge_rise else 0
+    if check == "hold":
+        return 0 if edge_rise else 1
+    raise ConstraintError(f"unknown check {check!r}")
+
+
 def _static(t: CellTiming, bits: dict[str, int], skip: tuple[str, ...]) -> list[str]:
     out = []
     for b in t.inputs:
@@ -201,7 +216,7 @@ def setup_hold(cell: str, cond: Condition, base: str, ck_slew: float, edge_rise:
     rec = record.load(cell)
     subs = subs or _subckts(t)
     bits = sensitising(cell, base)
-    new_in = 1 if edge_rise else 0
+    new_in = captured(check, edge_rise)
     old_in = 1 - new_in
     held = rec.value({**bits, base: new_in})
     r_ck = ck_slew / FRACTION
@@ -284,7 +299,13 @@ def pulse_width(cell: str, cond: Condition, base: str, edge_rise: bool,
                             (close + r_ck / 2, 0)]
         src = _static(t, bits, (base, ck)) + _wire(t, ck, ck_pts, low) + _wire(t, base, d_pts)
         tt, v, swing = _wave(t, cond, src, close + WINDOW, subs, q0)
-        delay = _crossing(tt, v, held, t_open - r_ck / 2) - (close - r_ck / 2 if low else t_open)
+        # a latch passes the value at the opening crossing; a flip-flop's output moves after
+        # a rising CK edge (the opening one for its high pulse, the closing one for its low
+        # pulse), timed from that ramp's start as in its setup (EDGE_FROM)
+        origin = close if low else t_open
+        if rec.edge:
+            origin -= r_ck / 2
+        delay = _crossing(tt, v, held, t_open - r_ck / 2) - origin
         if "d" not in ref:            # the widest pulse sets the undisturbed CK-to-output delay
             ref["d"] = delay
         return _held(tt, v, swing, held, close + EVAL) and delay <= PUSH_OUT * ref["d"]
@@ -298,12 +319,13 @@ def criterion() -> dict:
     """The measurement's parameters (written beside the results and into the cache key)."""
     return {"eval_ns": EVAL, "window_ns": WINDOW, "held": HELD, "push_out": PUSH_OUT,
             "resolution_ns": RESOLUTION, "ck_slews": list(SLEWS["cml"]),
-            "data_slew": SLEWS["cml"][1]}
+            "data_slew": SLEWS["cml"][1], "hold_named_by": "input transition after the edge",
+            "edge_pulse_delay_from": EDGE_FROM}
 
 
 def criterion_for(cell: str) -> dict:
-    """``criterion`` and, for a flip-flop, where its CK-to-output delays start (its cache key;
-    the latches' keys stay as they were)."""
+    """``criterion`` and, for a flip-flop, where its CK-to-output delays start (the cache key
+    of a cell's checks)."""
     return {**criterion(), **({"edge_delay_from": EDGE_FROM} if record.load(cell).edge else {})}
 
 

@@ -60,8 +60,8 @@ def _find() -> tuple[str, str, str]:
 LS, C2C, CMOS2CML = _find()
 BITS = (1, 0, 1, 1, 0, 0, 1, 0)
 BIT_NS = {"up": 8.0, "down": 6.0}   # ns per bit: > 2 x the slowest delay (ls12 at slow)
-RAIL = 0.10                          # within 10 % of a rail
-SWING_LO = 0.8                       # CML output >= 80 % of the stated swing
+RAIL = 0.10                          # within 10 % of a rail (specification §4.3)
+SWING_LO = 0.8                       # CML output >= 80 % of the stated swing (specification §4.2)
 EDGE = 0.05                          # ns, the kit inverter's input edges
 TEMPS = {"typ": 27.0, "slow": 125.0, "fast": -40.0}
 

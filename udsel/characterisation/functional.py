@@ -79,8 +79,8 @@ MODEL = ROOT / "verilog" / "udsel.v"
 PERIOD = 1.0             # ns per vector
 RELEASE = 4.0            # ns, the first vector after PD falls (wake-up <= 1.66 ns)
 PD_HOLD = 20.0           # ns, each vector with PD = 1 (disable takes up to ~4 ns)
-SWING_LO, SWING_HI = 0.8, 1.3     # x stated swing (docs/supply.md limit; benches.swing_ok)
-I_OFF = 0.01             # 'no current': below 1 % of the same current in the active vectors
+SWING_LO, SWING_HI = 0.8, 1.3     # x stated swing (specification §4.2; benches.swing_ok)
+I_OFF = 0.01             # 'no current': below 1 % of the same current in the active vectors (specification §5.2)
 PD_EDGE = 0.1            # ns
 TSTEP = 10               # ps, largest time step
 BIAS_CELLS = tuple(c for c in record.cells() if record.load(c).kind == "bias")

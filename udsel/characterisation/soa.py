@@ -23,7 +23,7 @@ from .spice import CORNERS, PDK, TEMPS
 ROOT = Path(__file__).resolve().parents[2]
 DOC = ROOT / "docs" / "supply.md"
 BEGIN, END = "<!-- measured:begin -->", "<!-- measured:end -->"
-VCE_LIMIT = 1.6        # BVceo of npn13G2 (model vce_max)
+VCE_LIMIT = 1.6        # BVceo of npn13G2 (model vce_max; specification §6.1)
 VCE_AIM = 1.5
 CONDITIONS = [(c, t) for c in CORNERS for t in TEMPS]
 

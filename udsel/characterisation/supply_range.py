@@ -22,7 +22,7 @@ from .benches import CELLS, SPECS, CellResult, run_cell, swing_ok
 from .soa import DOC, ROOT, VCE_LIMIT, _fmt_i, merge_rows
 from .spice import CORNERS, PDK, VCC
 
-SUPPLIES = (2.25, VCC, 2.75)          # V: nominal +- 10 %
+SUPPLIES = (2.25, VCC, 2.75)          # V: nominal +- 10 % (specification §2.1)
 TEMPS = (-40.0, 27.0, 125.0)
 RANGE = [(c, t, v) for v in SUPPLIES for c in CORNERS for t in TEMPS]
 BEGIN, END = "<!-- range:begin -->", "<!-- range:end -->"

@@ -143,7 +143,7 @@ def timing_specs() -> dict[str, CellTiming]:
 TIMING = timing_specs()
 
 # table indices (ns, pF)
-SLEWS = {"cml": (0.01, 0.04, 0.16), "cmos": (0.05, 0.2, 0.8)}
+SLEWS = {"cml": (0.01, 0.04, 0.16), "cmos": (0.05, 0.2, 0.8)}   # specification §9.3
 LOADS = {"logic": (0.005, 0.02, 0.08), "driver": (0.05, 0.2, 0.8)}
 
 
@@ -273,6 +273,24 @@ def _loads(t: CellTiming, load: float) -> list[str]:
     return lines
 
 
+LEAKAGE_GMIN = 1e-16   # S
+"""ngspice gmin of the DC continuation that gives every Liberty ``leakage_power`` (``when :
+"PD"`` and ``"!PD"``) and the datasheets' standby currents. ngspice puts gmin across the
+device junctions and the current through it is part of the number: at ngspice's default,
+1e-12 S, the power-down current of the CML-to-1.2 V converter at fast -40 C was 3.78 pA, of
+which 2.0 pA was gmin x the 2.0 V its npn13G2 collector holds over the substrate; the excess
+falls in proportion to gmin. From 1e-16 S on every cell's leakage_power (typ, slow, fast)
+moves by at most 0.13 % to 1e-18 S (1e-15 S is still 4.8 % off), and 1e-16 S is the smallest
+gmin at which every one of these sweeps converges (at 1e-17 S four cells' fast sweeps abort)."""
+LEAKAGE_ABSTOL = 1e-15   # A
+"""ngspice abstol of the same DC continuation. The default, 1e-12 A, is the size of the
+power-down current itself at fast and typ (fA to pA): points were taken as converged with
+high-impedance nodes still moving, the current low by up to 20 %. At 1e-15 A the sweep ends
+where a fresh operating point at PD = VCC lands (equal to 4 digits); at 1e-17 A sweeps abort
+or fall back to a transient operating point with wrong results."""
+LEAKAGE_OPTIONS = f"method=gear gmin={LEAKAGE_GMIN:g} abstol={LEAKAGE_ABSTOL:g}"
+
+
 IC_SETTLE = 0.05   # ns: after it the outputs of an .ic start have their own swing again
 
 
@@ -289,9 +307,11 @@ def state_ic(t: CellTiming, q0: int | None) -> list[str]:
 
 def deck(t: CellTiming, cond: Condition, load: float, sources: list[str], tstop: float,
          tstep: float, extra_ctrl: str = "", analysis: str | None = None,
-         q0: int | None = None, saves: tuple[str, ...] = ()) -> str:
+         q0: int | None = None, saves: tuple[str, ...] = (),
+         options: str = "method=gear") -> str:
     """The bench around the extracted cell; ``q0`` overrides an edge-triggered cell's state
-    at t = 0 (default ``t.q0``). ngspice keeps only the vectors the bench reads (``save``;
+    at t = 0 (default ``t.q0``); ``options``: its ``.option`` line (``LEAKAGE_OPTIONS`` for
+    the standby continuation). ngspice keeps only the vectors the bench reads (``save``;
     ``saves`` names further ones a caller's extra control lines read): the waveforms it
     writes are the same to the byte, and it no longer stores every node of the extracted
     netlist at every time point (docs/char_time.md)."""
@@ -338,7 +358,7 @@ def deck(t: CellTiming, cond: Condition, load: float, sources: list[str], tstop:
         vecs.append(f"ii_{base}")
         save += [f"din_{base}", f"i({src})"]
     an = analysis or f"tran {tstep}p {tstop}n 0 {tstep}p"
-    lines += [".option method=gear", ".control", "set noaskquit", "set wr_singlescale",
+    lines += [f".option {options}", ".control", "set noaskquit", "set wr_singlescale",
               "set wr_vecnames", f"save {' '.join(save + list(saves))}", an, *lets, f"wrdata wave.txt {' '.join(vecs)}",
               extra_ctrl, "echo RESULT done 1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -716,8 +736,9 @@ def toggle_rate(t: CellTiming, cond: Condition, load: float, arc: str | None = N
 def standby_and_wakeup(t: CellTiming, cond: Condition, log=print,
                        wakeup: bool = True) -> dict[str, float]:
     """Standby current (DUT VCC pin, PD = VCC, inputs driven) by a DC continuation
-    from the active state, and the wake-up time: PD falls (0.1 ns) after 50 ns in PD,
-    time from PD = VCC/2 to the differential output within 10 % of its active value.
+    from the active state (at ``LEAKAGE_OPTIONS``), and the wake-up time: PD falls (0.1 ns)
+    after 50 ns in PD, time from PD = VCC/2 to the differential output within 10 % of its
+    active value.
     A cell on the kit's 1.2 V supply: the VDD pin's currents too (``standby_vdd``,
     ``active_idd``). ``wakeup=False``: the DC continuation only (the conditions where a
     datasheet states the standby alone; the wake-up transient is the bench's longest run)."""
@@ -736,7 +757,7 @@ def standby_and_wakeup(t: CellTiming, cond: Condition, log=print,
     vdd = kit_vdd(cond.corner)
     src = input_sources(static, sch, ramps, vdd=vdd)
     d = deck(static, cond, loads_for(t)[0], src, 1, 1,
-             analysis=f"dc vpd 0 {VCC} 0.05")
+             analysis=f"dc vpd 0 {VCC} 0.05", options=LEAKAGE_OPTIONS)
     d = d.replace("let vpd = v(pd)", "let vpd = v(pd)").replace("wrdata wave.txt dout",
                                                                "wrdata wave.txt dout")
     tables: dict = {}

@@ -8,11 +8,18 @@ terminated by extracted udsel_term50, ``load`` on each line pin), A static:
     A = 1: PD rises (disable, 1 -> Z), A falls while off, PD falls (enable, Z -> 0),
            PD rises (disable, 0 -> Z), A rises while off, PD falls (enable, Z -> 1).
 
-Each power-down lasts ``OFF`` ns, so the enable starts from a settled power-down.
+Each power-down lasts ``OFF`` ns, so the enable starts from a settled power-down (nearly:
+drv_x4 at slow, PD slew 0.05 ns and load 0.05 pF, enables in 404, 430, 443, 446 ps after
+10, 12, 16, 20 ns off). A toggles ``A_SETTLE`` ns before the enable, not earlier: until the
+disable has decayed the tail still carries current and A flips the sign of the line, a
+step far faster than the decay (drv_x4 at slow, 125 C, still carries about 60 % of its tail
+5 ns after PD rises; with A toggling then, mid-power-down, the run measured A's edge, not
+the disable). The disable is measured only up to A's toggle, and by then the line must
+have settled (below ``SETTLED`` of its driven value); a disable slower than that raises.
 
 * delay: PD crossing VCC/2 to the differential line voltage crossing 50 % of its driven
-  value (disable: of the value before the edge, decaying; enable: of the value at the end
-  of the run's enable window, building up);
+  value (disable: of the value before the edge, decaying, before A toggles; enable: of the
+  value at the end of the run's enable window, building up);
 * transition: 20-80 % of that step (between the driven value and zero).
 Rise/fall name the _P output: Z -> 1 is the enable with A = 1, 1 -> Z the disable from
 A = 1.
@@ -27,8 +34,10 @@ from .spice import VCC, run_deck
 from .timing import (FRACTION, SLEWS, CellTiming, Condition, TIMING, _level, _pwl, _source,
                      _subckts, deck, loads_for)
 
-OFF = 10.0      # ns in power-down before each enable
+OFF = 10.0      # ns in power-down before each enable (specification §9.7)
 ON = 4.0        # ns after an enable before the next disable
+A_SETTLE = 1.0  # ns from A's toggle (while off) to the enable
+SETTLED = 0.02  # the line at A's toggle, a fraction of its driven value
 STEP = 2.0      # ps, maximum time step
 
 
@@ -64,7 +73,8 @@ def simulate(t: CellTiming, cond: Condition, pd_slew: float, load: float,
     tstop = t_en2 + ON
     pd = [(0, 0), (t_dis1, 0), (t_dis1 + r, VCC), (t_en1, VCC), (t_en1 + r, 0),
           (t_dis2, 0), (t_dis2 + r, VCC), (t_en2, VCC), (t_en2 + r, 0)]
-    a_fall, a_rise = t_dis1 + OFF / 2, t_dis2 + OFF / 2
+    # A toggles late in the power-down, once the disable has decayed (see the docstring)
+    a_fall, a_rise = t_en1 - A_SETTLE, t_en2 - A_SETTLE
     lines = []
     for pol in ("P", "N"):
         p = pol == "P"
@@ -82,14 +92,21 @@ def simulate(t: CellTiming, cond: Condition, pd_slew: float, load: float,
         return float(np.interp(x, tt, v))
 
     out = {}
-    for name, t_edge, enable in (("dis_1z", t_dis1, False), ("en_z0", t_en1, True),
-                                 ("dis_0z", t_dis2, False), ("en_z1", t_en2, True)):
+    for name, t_edge, enable, t_tog in (("dis_1z", t_dis1, False, a_fall),
+                                        ("en_z0", t_en1, True, None),
+                                        ("dis_0z", t_dis2, False, a_rise),
+                                        ("en_z1", t_en2, True, None)):
         tc = t_edge + r / 2                       # PD crosses VCC/2
-        end = t_edge + (ON if enable else OFF) - 0.05
+        # a disable's window ends where A starts to toggle
+        end = t_edge + ON - 0.05 if enable else t_tog
         driven = at(end) if enable else at(t_edge - 0.01)
         if abs(driven) < 0.05:
             raise TristateError(f"{t.cell} {cond.name}: no driven line around {name} "
                                 f"({driven * 1e3:.1f} mV)")
+        if not enable and abs(at(end)) > SETTLED * abs(driven):
+            raise TristateError(f"{t.cell} {cond.name} PD slew {pd_slew} load {load}: {name} "
+                                f"not settled when A toggles ({at(end) / driven:.1%} of "
+                                f"the driven value {OFF - A_SETTLE:g} ns after PD)")
         t50 = _cross(tt, v, 0.5 * driven, tc - r, end)
         a, b = (0.2, 0.8) if enable else (0.8, 0.2)
         t_a = _cross(tt, v, a * driven, tc - r, end)

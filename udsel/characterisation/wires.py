@@ -1,4 +1,4 @@
-"""Wire resistance of the cells: RC extraction against CC only (docs/wires.md, issue 13).
+"""Wire resistance of the cells: RC extraction against CC only (docs/wires.md; specification §3.2, §7.2).
 
     python -m udsel.characterisation.wires [--jobs N]     # writes docs/wires.md
 

@@ -25,6 +25,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 from .build import BUILD, GDS_DIR, LEF_PATH, ROOT
+from ..technology.kit import use_kit
 
 FLOW_DIR = ROOT / "flow" / "block"
 VERILOG = FLOW_DIR / "udsel_demo.v"
@@ -377,7 +378,7 @@ def platform_dir() -> Path:
 
 
 def _build_one(name: str) -> tuple[str, float]:
-    os.environ["PDK"] = "ihp-sg13g2"
+    use_kit()
     from .build import build_cells
 
     t0 = time.perf_counter()
@@ -472,38 +473,62 @@ def route_times(log_text: str) -> dict[str, float]:
     return out
 
 
-def run_sta(out: Path, log=print) -> dict | None:
-    libs = {c: LIB_DIR / f"udsel_{c}.lib" for c in ("typ", "slow")}
+STA_ENV = {"PERIOD": "demo.period", "INPUT_TRANSITION": "demo.input_transition",
+           "INPUT_DELAY": "demo.input_delay", "OUTPUT_DELAY": "demo.output_delay",
+           "LINE_LOAD": "demo.line_load", "DERATE_LATE": "demo.derate_late",
+           "DERATE_EARLY": "demo.derate_early"}
+
+
+def sta_settings() -> dict[str, str]:
+    """sta.tcl's environment from docs/specification.md section 10.1."""
+    from ..specification import value
+    return {var: value(key) for var, key in STA_ENV.items()}
+
+
+def read_sta_report(text: str) -> tuple[dict[str, str], dict[str, str]]:
+    """(SETTINGS, RESULT) key=value pairs of one sta.tcl report; an absent line is an error."""
+    out = []
+    for tag in ("SETTINGS", "RESULT"):
+        m = re.search(rf"^{tag} (.*)$", text, re.M)
+        if not m:
+            raise BlockError(f"STA report without its {tag} line")
+        out.append(dict(x.split("=", 1) for x in m.group(1).split()))
+    return out[0], out[1]
+
+
+def run_sta(out: Path, log=print) -> dict:
+    """OpenSTA at every corner of the specification, each with its own Liberty and the block's
+    one SPEF; corner -> {"settings": ..., "result": ...} read back from each report."""
+    from ..specification import value
+    corners = value("demo.corners").split()
+    libs = {c: LIB_DIR / f"udsel_{c}.lib" for c in corners}
     missing = [str(p.relative_to(ROOT)) for p in libs.values() if not p.exists()]
     if missing:
-        log(f"  STA skipped: no {', '.join(missing)}")
-        return None
+        raise BlockError(f"STA cannot run: no {', '.join(missing)}")
+    settings = sta_settings()
     res = {}
     for corner, lib in libs.items():
         rpt = out / f"sta_{corner}.rpt"
         env = dict(os.environ, LIBERTY=str(lib), CORNER=corner, VERILOG=str(VERILOG), TOP=TOP,
-                   SPEF=str(out / "or" / f"{TOP}.spef"), OUT=str(rpt))
+                   SPEF=str(out / "or" / f"{TOP}.spef"), OUT=str(rpt), **settings)
         p = subprocess.run(["sta", "-exit", "-no_init", str(FLOW_DIR / "sta.tcl")],
                            capture_output=True, text=True, env=env, cwd=ROOT)
         (out / f"sta_{corner}.log").write_text(p.stdout + p.stderr)
         boxes = sorted(set(re.findall(r"module (\S+) not found\. Creating black box", p.stdout + p.stderr)))
         if boxes:
-            log(f"    {corner}: {lib.name} has no cell {', '.join(boxes)}: block paths cannot be timed")
-            res[corner] = {"error": f"{lib.name} lacks {', '.join(boxes)}", "black_boxes": boxes}
-            continue
-        m = re.search(r"^RESULT (.*)$", p.stdout, re.M)
-        if p.returncode != 0 or not m or re.search(r"^Error", p.stdout + p.stderr, re.M):
+            raise BlockError(f"STA at {corner}: {lib.name} has no cell {', '.join(boxes)}")
+        if p.returncode != 0 or re.search(r"^Error", p.stdout + p.stderr, re.M):
             raise BlockError(f"STA at {corner} failed (exit {p.returncode}); see {out / f'sta_{corner}.log'}")
-        kv = dict(x.split("=", 1) for x in m.group(1).split())
-        res[corner] = kv
-        log(f"    {corner}: {m.group(1)}")
+        s, r = read_sta_report(rpt.read_text())
+        res[corner] = {"settings": s, "result": r}
+        log(f"    {corner}: " + " ".join(f"{k}={v}" for k, v in r.items()))
     return res
 
 
 def run_block(*, jobs: int = 2, rebuild: bool = False, drc: bool = True, lvs: bool = True,
               sta: bool = True, util: float = 0.45, drc_mp: int = 1, log=print) -> dict:
     """The whole flow; returns the summary (also written to build/block/summary.json)."""
-    os.environ["PDK"] = "ihp-sg13g2"
+    use_kit()
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     OUT.mkdir(parents=True, exist_ok=True)
     summary: dict = {"top": TOP, "stages": {}}

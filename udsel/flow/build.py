@@ -14,6 +14,7 @@ from ..cells import library
 from ..fileio import atomic_write  # noqa: F401  (re-exported: flow writes through it)
 from ..technology.rules import load_rules
 from ..technology.template import template
+from ..technology.kit import use_kit
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
@@ -42,7 +43,7 @@ def write_gds(built, path: Path) -> None:
 def _build_one(args):
     """One cell in a worker process: build, write the GDS, report (name, width, seconds, log)."""
     n, rules_path, out_dir = args
-    os.environ["PDK"] = "ihp-sg13g2"
+    use_kit()
     lines: list[str] = []
     tpl = template(load_rules(rules_path) if rules_path else None)
     t0 = time.perf_counter()

@@ -30,6 +30,7 @@ from pathlib import Path
 
 from ..cells import record
 from .build import ROOT, atomic_write
+from ..technology.kit import use_kit
 
 LIB_DIR = ROOT / "lib"
 DS_DIR = ROOT / "datasheets"
@@ -171,7 +172,8 @@ def bench_cached(cell: str, cond: str, swing: float, force: bool = False,
                                              hint=committed_toggle(cell, cond))
             d["toggle_load_pf"] = load
         return d
-    name, tag = ("ds", "-ds2") if toggle else ("ds_static", "-dss1")
+    # -ds3/-dss2: the standby continuation at timing.LEAKAGE_OPTIONS (gmin 1e-16, abstol 1e-15)
+    name, tag = ("ds", "-ds3") if toggle else ("ds_static", "-dss2")
     return _memo(CHAR_DIR / f"{cell}_{cond}_{name}.json", _key(cell) + tag, force,
                  {"cell": cell, "cond": cond}, compute)
 
@@ -232,7 +234,9 @@ def checks_cached(cell: str, cond: str, base: str, force: bool = False) -> dict:
 def tristate_cached(cell: str, cond: str, force: bool = False) -> dict:
     """Enable/disable (three-state) tables of a driver at one condition."""
     from ..characterisation import timing, tristate
-    key = _key(cell) + f"-ts{tristate.OFF:g}-{tristate.ON:g}-{tristate.STEP:g}"
+    # -a: A toggles A_SETTLE ns before each enable (before: mid-power-down, over the disable)
+    key = (_key(cell) + f"-ts{tristate.OFF:g}-{tristate.ON:g}-{tristate.STEP:g}"
+           f"-a{tristate.A_SETTLE:g}")
     return _memo(CHAR_DIR / f"{cell}_{cond}_tristate.json", key, force,
                  {"cell": cell, "cond": cond},
                  lambda: tristate.characterise(cell, timing.CONDITIONS[cond], log=_log))
@@ -307,7 +311,7 @@ def simulated(cell: str) -> bool:
 
 def _job(args):
     what, cell, cond, extra = args
-    os.environ["PDK"] = "ihp-sg13g2"
+    use_kit()
     os.environ["UDSEL_SPICE_LOG_TAG"] = f"{what} {cell} {cond}" + (
         f" {extra[0]}" if what == "checks" else "")
     t0 = time.monotonic()
@@ -374,7 +378,7 @@ def run(cells: list[str] | None = None, jobs: int = 3, force: bool = False, log=
     from ..extraction import pex
     from ..views import datasheet, liberty
 
-    os.environ["PDK"] = "ihp-sg13g2"
+    use_kit()
     if pex.default_mode() != "CC":
         raise CharacteriseError(
             f"{pex.MODE_ENV}={pex.default_mode()}: the Liberty files and datasheets state CC "

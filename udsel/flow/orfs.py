@@ -29,6 +29,7 @@ from pathlib import Path
 
 from .block import BlockError, substrate_view
 from .build import BUILD, ROOT
+from ..technology.kit import use_kit
 
 ORFS_DIR = ROOT / "flow" / "orfs"
 DESIGNS = ORFS_DIR / "designs"
@@ -569,7 +570,7 @@ def lvs_layout(gds: Path, top: str, out: Path) -> tuple[Path, int]:
 # ----------------------------------------------------------------------------- the whole run
 def run_design(design: str, *, drc: bool = True, lvs: bool = True, jobs: int = 2, log=print) -> dict:
     """ORFS make, then DRC and LVS on 6_final.gds (side by side); summary.json in the work dir."""
-    os.environ["PDK"] = "ihp-sg13g2"
+    use_kit()
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     work = OUT / design
     summary: dict = {"design": design, "stages": {}}

@@ -1,4 +1,4 @@
-"""The kit's standard-cell VSS edge, measured on its own GDS and LEF (issue 14).
+"""The kit's standard-cell VSS edge, measured on its own GDS and LEF (specification §11.1).
 
 A Udsel row may sit directly on an sg13g2_stdcell row, the two sharing the VSS rail. What a
 Udsel cell must keep from that edge depends on what the kit cells put near it: their P+ tap

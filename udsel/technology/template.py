@@ -6,7 +6,7 @@ Why these numbers (docs/template.md has the picture and the edge table):
   checked on the device in udsel.devices.npn). The cell's own ptap ring uses exactly the device
   ring's strips, so device ring and cell ring merge: the bottom strip is contacted to the VSS
   rail, the top strip and the two side strips are contacted and strapped on Metal1 to VSS.
-- The VSS edge is shared with the kit's sg13g2_stdcell rows (issue 14): every npn13G2 sits
+- The VSS edge is shared with the kit's sg13g2_stdcell rows (specification §11.1): every npn13G2 sits
   `edge_keep` above the row edge, the least that keeps its ring Activ Act.b from the kit's P+ tap
   strip and its TRANS npnG2.d*/npnG2.e from the kit's N+ Activ, NWell, GatPoly and Cont, as
   measured on the kit's GDS (udsel.technology.kit_edge). Every other y of the template follows:

@@ -135,7 +135,8 @@ def markdown(cell: str, res: dict[str, dict], ds: dict[str, dict], area: float,
                 lines.append(row(f"{chk} {base} -> {enable} {closing}, rise / fall", per(
                     lambda c: f"{_ps(checks[c]['inputs'][base][chk + '_rise'][k])} / "
                               f"{_ps(checks[c]['inputs'][base][chk + '_fall'][k])} ps"),
-                    f"{enable} slew {ck['ck_slews'][k]:g} ns, {base} slew {ck['data_slew']:g} ns"))
+                    f"{enable} slew {ck['ck_slews'][k]:g} ns, {base} slew {ck['data_slew']:g} ns; "
+                    f"rise: {base} rising ({'before' if chk == 'setup' else 'after'} the edge)"))
         for hl in ("high", "low"):
             if f"min_pulse_width_{hl}" in ck:
                 lines.append(row(f"minimum {enable} pulse width ({hl})",

@@ -139,6 +139,33 @@ def _tristate_groups(ts: dict, out_negated: bool, ind: str) -> list[str]:
     return out
 
 
+def _input_range(base: str, data: dict, extra: dict, enable: str | None) -> float | None:
+    """The largest input transition (ns) that every table indexed by input ``base`` covers:
+    its delay arcs, its checks as the clock (over the CK slews) and, for PD, the three-state
+    arcs; None for a pin that indexes no table and is not checked (VB, PD of a cell without
+    three-state outputs: the library default applies)."""
+    ends = []
+    if base in data["arcs"]:
+        ends.append(max(data["arcs"][base]["slews"]))
+    if extra.get("checks") and base == enable:
+        ends.append(max(extra["checks"]["ck_slews"]))
+    if base == "PD" and extra.get("tristate"):
+        ends.append(max(extra["tristate"]["slews"]))
+    if not ends and extra.get("checks") and base in extra["checks"]["inputs"]:
+        # a flip-flop's D indexes no table: its checks were measured at one transition of
+        # it (the data slew) and are taken to hold over the CML range their CK index spans
+        ends.append(max(extra["checks"]["ck_slews"]))
+    return min(ends) if ends else None
+
+
+def _load_range(data: dict, extra: dict) -> float:
+    """The largest load (pF) that every table of an output covers."""
+    ends = [a["loads"][-1] for a in data["arcs"].values()]
+    if extra.get("tristate"):
+        ends.append(extra["tristate"]["loads"][-1])
+    return min(ends)
+
+
 def _negate(func: str) -> str:
     return f"!({func})"
 
@@ -203,11 +230,13 @@ def cell_text(cell: str, area: float, data: dict | None, extra: dict | None = No
             out.append(f"{ind}    clock : true;")
         if base in caps and not math.isnan(caps[base]):
             out.append(f"{ind}    capacitance : {caps[base]:.5f};")
-        if rec.slews and base in rec.inputs and rec.inputs[base] != "cmos":
-            # the cell works only up to the table's largest input transition (its record)
-            out.append(f"{ind}    max_transition : {max(rec.slews):g};")
         elif p == "PD" and "pd_cap_pf" in extra:
             out.append(f"{ind}    capacitance : {extra['pd_cap_pf']:.5f};")
+        covered = _input_range(base, data, extra, enable)
+        if covered is not None:
+            # a timer extrapolates past a table: the pin takes no slower edge than every one
+            # of its tables covers
+            out.append(f"{ind}    max_transition : {covered:g};")
         if checks and base == enable:
             # the latch is transparent while CK = 1: the high pulse of CK_P, the low of CK_N
             # (a flip-flop: also its low pulse, the high of CK_N)
@@ -231,7 +260,7 @@ def cell_text(cell: str, area: float, data: dict | None, extra: dict | None = No
             out.append(f"{ind}    related_power_pin : VDD;")
         if rec.kind == "driver":
             out.append(f'{ind}    three_state : "PD";')
-        out.append(f"{ind}    max_capacitance : {max(t_['loads'][-1] for t_ in data['arcs'].values()):g};")
+        out.append(f"{ind}    max_capacitance : {_load_range(data, extra):g};")
         for arc_name, arc in data["arcs"].items():
             kind = rec.inputs[arc_name]
             in_pins = [(arc_name, False)] if kind in ("cmos", "cmos12") else \
@@ -275,16 +304,33 @@ HEADER = """/*
  * the output is at most {c_push} x that of an early arrival; hold: smallest lag for which
  * the output stays within {c_glitch} of the swing of the undisturbed run; pulse width:
  * smallest CK high pulse that passes a new value with at most {c_push} x the CK-to-output
- * delay of a wide pulse.  Bisection to {c_res} ps, the passing end
+ * delay of a wide pulse, that delay from the opening CK crossing.  rise_constraint and
+ * fall_constraint name the constrained pin's own transition: setup rise is the pin rising
+ * to its new value before the edge, hold rise the pin rising after the edge (the value
+ * kept is low).  Bisection to {c_res} ps, the passing end
  * (udsel.characterisation.constraints).
  * Flip-flops (edge-triggered cells; a divider has no data input): ff group, CK -> Q arcs on
  * the rising CK_P edge; setup_rising / hold_rising against CK_P (falling against CK_N) with
  * the push-out taken on the delay from the start of the CK ramp to the output crossing;
- * min_pulse_width_high and _low on CK_P.
+ * min_pulse_width_high and _low on CK_P, their push-out also on the delay from the start of
+ * the ramp of the rising CK edge that moves the output.
+ * CK -> output delays of the latch and flip-flop cells can be negative at the largest CK
+ * transition and the smaller loads, most at slow 125 C: the latch that opens flips while
+ * the differential CK is still some tens of mV below zero (its input pair's share of the
+ * tail overcomes its cross-coupled pair before the clocked pair splits 50/50), so on a slow
+ * CK edge the output crosses zero before CK does.  The value is the measured crossing-to-
+ * crossing time, as a timer adds it to the CK arrival.
+ * Pin ranges: an input pin's max_transition is the largest transition every table it
+ * indexes covers (its delay arcs, its checks as a clock, a driver's PD arcs); a pin that
+ * indexes no table (VB; PD of a cell without three-state outputs, a static control) has
+ * default_max_transition.  An output's max_capacitance is the largest load every table of
+ * it covers.
  * Drivers: three_state_enable (PD falls) and three_state_disable (PD rises) arcs from PD
  * to both outputs, tables over the PD transition (20-80 % of 0..VCC) and the load; delay
  * from PD = VCC/2 to the differential line voltage at 50 % of its driven value, transition
- * 20-80 % of that step, after {ts_off} ns in power-down (udsel.characterisation.tristate).
+ * 20-80 % of that step; the enable after {ts_off} ns in power-down, the data input static
+ * from the disable until {ts_settle} ns before the enable, so that a disable is measured on
+ * the decaying line alone (udsel.characterisation.tristate).
  * Internal power: rise_power / fall_power (pJ, over input transition x load) is the energy
  * one differential output edge draws from the supply beyond the static current: VCC x the
  * charge through the VCC pin (drivers: the VSS pin, whose tail current enters through the
@@ -293,12 +339,13 @@ HEADER = """/*
  * related to the _P input only (the _N pins switch in the same edge: one edge is counted
  * once).  It may be negative: CML draws a constant tail current, and during an edge the
  * current through the loads can dip below it (the output capacitance then supplies it).
- * VB pin capacitance is not characterised.  Static power by PD state (nW: the larger of the VCC-
- * and VSS-pin currents x VCC, DC operating points of the datasheet benches; a driver's tail
+ * VB pin capacitance is not characterised.  Static power by PD state (nW: the larger of the
+ * VCC- and VSS-pin currents x VCC, DC operating points of the datasheet benches at gmin
+ * 1e-16 S and abstol 1e-15 A, where the value no longer moves with either; a driver's tail
  * current enters through the line): leakage_power when "!PD" is the active cell's static
  * power (CML draws its tail current whenever it is on; also cell_leakage_power), when "PD"
- * its standby.  Cells without logic (tap, guard, decap, term,
- * bias, replica) carry area and pins only.
+ * its standby.  Cells without logic (tap, guard, decap, term, bias, replica) carry area and
+ * pins only.
  * Level converters (the cells with a pg_pin VDD) also have VDD, the kit's 1.2 V supply at
  * the voltage of the kit's own library of this corner (voltage_map VDD); their 1.2 V CMOS
  * pins swing 0 .. VDD (related_power_pin VDD), the others 0 .. VCC. Their output Z is
@@ -334,12 +381,12 @@ def library_text(cond: str, results: dict[str, dict], extras: dict[str, dict],
     cn = CORNERS[c.corner]
     corner_text = f"{cn.hbt} / {cn.mos} / {cn.res}, {c.temp:g} C"
     from ..characterisation.constraints import criterion
-    from ..characterisation.tristate import OFF
+    from ..characterisation.tristate import A_SETTLE, OFF
     cr = criterion()
     out = [HEADER.format(cond=cond, corner_text=corner_text, vcc=VCC, c_slew=f"{cr['data_slew']:g}",
                          c_held=f"{cr['held']:.0%}", c_eval=f"{cr['eval_ns']:g}",
                          c_push=f"{cr['push_out']:g}", c_glitch=f"{1 - cr['held']:.0%}",
-                         c_res=f"{cr['resolution_ns'] * 1e3:g}", ts_off=f"{OFF:g}"),
+                         c_res=f"{cr['resolution_ns'] * 1e3:g}", ts_off=f"{OFF:g}", ts_settle=f"{A_SETTLE:g}"),
            f"library (udsel_{cond}) {{",
            "  technology (cmos);", "  delay_model : table_lookup;",
            '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
@@ -464,3 +511,36 @@ def read_constraint(text: str, cell: str, pin: str, related: str, timing_type: s
                    f"timing_type : {timing_type};")
     v = re.search(table + r' \(\w+\) \{ values \("([^"]*)"\); \}', g)
     return [float(x) for x in v.group(1).split(",")]
+
+
+def table_ranges(text: str, cell: str) -> dict[str, dict]:
+    """Per pin of ``cell``: its stated max_transition and max_capacitance (None if absent)
+    and the range of every table it indexes, read back from a library text: ``slews``, the
+    largest index_1 (related-pin transition) of each timing group whose related_pin it is;
+    ``loads``, the largest index_2 (load) of each table of its own timing groups;
+    ``checked``, whether it has setup/hold groups (a constrained pin)."""
+    tmpl = {}
+    for m in re.finditer(r'lu_table_template \((\w+)\) \{(.*?)\n  \}', text, re.S):
+        idx = [tuple(float(x) for x in g.split(","))
+               for g in re.findall(r'index_\d \("([^"]*)"\);', m.group(2))]
+        tmpl[m.group(1)] = idx
+    group = cell_groups(text)[cell]
+    pins: dict[str, dict] = {}
+    for m in re.finditer(r"^    pin \((\w+)\) \{\n(.*?)^    \}\n", group, re.S | re.M):
+        body = m.group(2)
+        attr = {k: (float(v.group(1)) if (v := re.search(rf"^      {k} : ([-+0-9.eE]+);", body,
+                                                         re.M)) else None)
+                for k in ("max_transition", "max_capacitance")}
+        checked = bool(re.search(r"timing_type : (setup|hold)_", body))
+        pins[m.group(1)] = {**attr, "slews": [], "loads": [], "checked": checked, "body": body}
+    for pin, d in pins.items():
+        for g in re.finditer(r"^      timing \(\) \{\n(.*?)^      \}", d["body"], re.S | re.M):
+            rel = re.search(r'related_pin : "(\w+)";', g.group(1)).group(1)
+            for name in set(re.findall(r"^        \w+ \((\w+)\) \{", g.group(1), re.M)):
+                idx = tmpl[name]
+                pins[rel]["slews"].append(max(idx[0]))
+                if len(idx) > 1:
+                    d["loads"].append(max(idx[1]))
+    for d in pins.values():
+        del d["body"]
+    return pins

@@ -9,7 +9,7 @@
 # * when the design has kit cells: a gap of UDSEL_GAP (default one CoreSite row), then the
 #   kit's CoreSite rows up to the top of the core, the first with its VSS rail at the bottom
 #   (vss_join.tcl joins the two VSS rails across the gap). With no gap the kit's Activ meets the
-#   Udsel ring (Act.b, issue 14) and pdngen stops: PDN-0179 "Unable to repair all channels"
+#   Udsel ring (Act.b) and pdngen stops: PDN-0179 "Unable to repair all channels"
 #   (measured, UDSEL_GAP=0).
 # Udsel cells are placed here, FIRM (DEF FIXED), so that global/detailed placement, mirroring and the
 # resizer never move or flip them (measured without: GPL-0304, DPL-0400/0008/0036, and

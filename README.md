@@ -4,6 +4,10 @@ High-speed selection and line-driving cells for IHP SG13G2: CML multiplexers, sw
 drivers, bias and termination cells on npn13G2 and rppd, each with a power-down pin that removes
 every static path. Open source, built with open tools only.
 
+What the library promises (cells, supply, corners, levels, standby, limits, Liberty
+conventions, block constraints, CI limits) is docs/specification.md; what it states and has
+not met or built yet is docs/shortfalls.md, which `.ci/run` prints.
+
 ## Two commands
 
 ```
@@ -29,6 +33,15 @@ typ, slow and fast with their datasheets; at eb33ec7); the report steps on 6 job
 balance 0.4 s, eye 71 s, wires 871 s, leakage 222 s, SOA 8 s, supply range 301 s. `make
 library` on 2 cores from a clean clone was not measured on this tree (docs/shortfalls.md).
 
+The committed lib/ and datasheets/ come from `udsel characterise --jobs 6` (cores 0-5) from
+an empty results cache on 2026-12-18, 1911 s, after the hold tables were named by the input's
+own transition, the flip-flop's pulse widths timed from the CK ramp's start, max_transition
+and max_capacitance stated per pin, the leakage operating points taken at a stated gmin and
+the three-state disable measured before the input toggles (docs/specification.md §5.3, §9.4,
+§9.5, §9.7); the drivers' three-state tables then again with the corrected bench
+(`udsel characterise udsel_drv_x2 udsel_drv_x4`, 431 s). docs/regeneration.md holds the last
+`make regenerate`, at a2c94e7, before these changes; it was not run again on this tree.
+
 `make regenerate` characterises the whole library afresh (empty cache, into
 `build/regenerate/`) and compares every Liberty file and datasheet with the committed one byte
 for byte; docs/regeneration.md holds its last result and run. `make test` regenerates whole
@@ -51,8 +64,8 @@ A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP S
 `$PDK_ROOT/ihp-sg13g2` and the tools KLayout, ngspice, Icarus Verilog, Verilator, OpenROAD on PATH.
 The Makefile installs uv into `.venv/.uv` and with it 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0'
 pdk-schema scikit-rf, then ihp-gdsfactory==2.0.1 with --no-deps, ortools, z3-solver, klayout,
-klayout-pex, pytest and pytest-xdist (the suite runs on two workers). Every package named in the project's brief is served; none was replaced.
-The Makefile and the `udsel` CLI set `PDK=ihp-sg13g2` (the machine's default names another kit).
+klayout-pex, pytest and pytest-xdist (the suite runs on two workers). Every package the project imports is served by the registry; none was replaced.
+The Makefile sets `PDK=ihp-sg13g2`. The `udsel` CLI and the flow entry points take PDK from the environment (ihp-sg13g2 when unset) and stop at once, naming the kit and the folder looked in, when it names any other kit (a machine whose default PDK is another kit needs `PDK=ihp-sg13g2` before `udsel`).
 
 ## The `udsel` command (`.venv/bin/udsel`)
 
@@ -172,7 +185,7 @@ ngspice runs with `set num_threads=1` in the `.spiceinit` written beside each de
 threads ignore OMP_NUM_THREADS, and two default runs on two cores took 153 s where one-thread
 runs took 3 s.
 
-Wire resistance (issue 13): `udsel.extraction.pex.extract(cell, mode="RC")` runs klayout-pex
+Wire resistance (specification §3.2, §7.2): `udsel.extraction.pex.extract(cell, mode="RC")` runs klayout-pex
 2.5D `--mode RC` on every cell, npn13G2 cells included. kpex's own ihp-sg13g2 tech info has no
 layer for the npn13G2 emitter window (EmWind 33/0), which its LVS deck connects between the
 emitter and the Metal1 over it, so kpex refuses those cells; the extraction's input gets a copy

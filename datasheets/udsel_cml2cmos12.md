@@ -15,8 +15,8 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | switching energy from A, rise / fall | -13.03 / 372.38 fJ | -13.08 / 369.70 fJ | -1.87 / 356.95 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A_P / A_N | 80.6 fF | 73.9 fF | 86.0 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | 0.4 GHz | 0.2 GHz | 0.7 GHz | sine on A, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 1.7 nA | 598 pA | 5.93 nA | limit 100 nA at every corner: pass; typ 27 C: 5.29 pA, fast -40 C: 3.78 pA |
-| standby current, 125 C (VDD pin, PD = VCC) | 176 pA | 58.3 pA | 602 pA | limit 100 nA at every corner: pass; typ 27 C: 308 fA, fast -40 C: 8.15 fA |
+| standby current, 125 C (VCC pin, PD = VCC) | 1.7 nA | 596 pA | 5.93 nA | limit 100 nA at every corner: pass; typ 27 C: 3.76 pA, fast -40 C: 1.78 pA |
+| standby current, 125 C (VDD pin, PD = VCC) | 176 pA | 58.3 pA | 602 pA | limit 100 nA at every corner: pass; typ 27 C: 308 fA, fast -40 C: 8.14 fA |
 | wake-up time (PD falls -> output within 10 %) | 1.08 ns | 1.68 ns | 0.73 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 40.6 fF | 37.4 fF | 41.4 fF | charge over the PD edge |
 

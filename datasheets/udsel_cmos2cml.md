@@ -14,7 +14,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | switching energy from A, rise / fall | -3145.36 / 291.01 fJ | -4170.82 / 168.99 fJ | -2308.88 / 298.99 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A | 5.4 fF | 5.2 fF | 5.6 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | 0.6 GHz | 0.4 GHz | 0.8 GHz | sine on A, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 1.01 nA | 337 pA | 3.76 nA | limit 100 nA at every corner: pass; typ 27 C: 3.94 pA, fast -40 C: 2.52 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 1.01 nA | 335 pA | 3.75 nA | limit 100 nA at every corner: pass; typ 27 C: 2.42 pA, fast -40 C: 533 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.62 ns | 1.65 ns | 0.95 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 27.8 fF | 26.4 fF | 29.0 fF | charge over the PD edge |
 

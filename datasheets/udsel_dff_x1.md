@@ -14,12 +14,12 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | switching energy from CK, rise / fall | -0.10 / 1.56 fJ | 1.82 / 3.55 fJ | -1.30 / 0.36 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance D_P / D_N | 9.9 fF | 12.4 fF | 8.3 fF | charge over an edge |
 | input capacitance CK_P / CK_N | 19.1 fF | 24.6 fF | 15.6 fF | charge over an edge |
-| setup D -> CK rising, rise / fall | 2.0 / 3.7 ps | 2.8 / 4.6 ps | 1.7 / 3.4 ps | CK slew 0.04 ns, D slew 0.04 ns |
-| hold D -> CK rising, rise / fall | 1.7 / 2.5 ps | 5.2 / 6.6 ps | 1.1 / 0.8 ps | CK slew 0.04 ns, D slew 0.04 ns |
-| minimum CK pulse width (high) | 6.4 ps | 8.2 ps | 5.6 ps | CK slew 0.04 ns |
+| setup D -> CK rising, rise / fall | 2.0 / 3.7 ps | 2.8 / 4.6 ps | 1.7 / 3.4 ps | CK slew 0.04 ns, D slew 0.04 ns; rise: D rising (before the edge) |
+| hold D -> CK rising, rise / fall | 2.5 / 1.7 ps | 6.6 / 5.2 ps | 0.8 / 1.1 ps | CK slew 0.04 ns, D slew 0.04 ns; rise: D rising (after the edge) |
+| minimum CK pulse width (high) | 3.5 ps | 4.4 ps | 3.2 ps | CK slew 0.04 ns |
 | minimum CK pulse width (low) | 3.2 ps | 5.0 ps | 2.3 ps | CK slew 0.04 ns |
 | max toggle rate (swing -> 70 %) | - | - | - | not stated: a sine bench cannot tell clocked from run-through operation; setup/hold and pulse widths above |
-| standby current, 125 C (VCC pin, PD = VCC) | 2.59 nA | 1.6 nA | 6.59 nA | limit 100 nA at every corner: pass; typ 27 C: 38.8 pA, fast -40 C: 33.8 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 2.55 nA | 1.56 nA | 6.55 nA | limit 100 nA at every corner: pass; typ 27 C: 3.02 pA, fast -40 C: 629 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.53 ns | 1.32 ns | 0.65 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 22.3 fF | 21.2 fF | 23.4 fF | charge over the PD edge |
 

@@ -17,7 +17,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | input frequency range (CK sine, 180 mV per wire) | 1.35 .. 47.5 GHz | 1.61 .. 31.4 GHz | - | divides by two (below); not measured at fast |
 | self-oscillation (no input) | 21.42 GHz | 16.79 GHz | - | output frequency with CK_P = CK_N |
 | max toggle rate (swing -> 70 %) | - | - | - | not stated: see the input frequency range |
-| standby current, 125 C (VCC pin, PD = VCC) | 2.59 nA | 1.6 nA | 6.59 nA | limit 100 nA at every corner: pass; typ 27 C: 38.8 pA, fast -40 C: 34.4 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 2.55 nA | 1.56 nA | 6.56 nA | limit 100 nA at every corner: pass; typ 27 C: 3.05 pA, fast -40 C: 632 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.81 ns | 1.33 ns | 0.42 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 20.9 fF | 19.9 fF | 22.0 fF | charge over the PD edge |
 

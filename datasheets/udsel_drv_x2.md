@@ -7,16 +7,16 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | area | 664.07 um² | 664.07 um² | 664.07 um² | width x 7.56 um |
 | swing \|V(Z_P) - V(Z_N)\| | 0.198 V | 0.179 V | 0.211 V | line (term50), load 0.05 pF |
 | tail current (VSS pin) | 3.99 mA | 3.32 mA | 4.64 mA | active, DC operating point |
-| VCC pin current | 106 fA | 35.5 pA | 9.35 fA | active (drivers: line current comes from the termination) |
+| VCC pin current | 106 fA | 35.5 pA | 9.44 fA | active (drivers: line current comes from the termination) |
 | static power, active | 9.98 mW | 8.3 mW | 11.6 mW | the larger of the VCC- and VSS-pin currents x VCC (a driver's tail current enters through the line, from the termination) |
 | delay A -> Z, rise / fall | 9.9 / 9.9 ps | 11.2 / 11.2 ps | 8.7 / 8.7 ps | slew 0.04 ns, load 0.2 pF, positive unate |
 | output transition from A, rise / fall | 20.9 / 20.9 ps | 23.7 / 23.7 ps | 18.3 / 18.3 ps | 20-80 % |
 | switching energy from A, rise / fall | 0.03 / 0.01 fJ | -0.03 / -0.04 fJ | 0.01 / -0.00 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A_P / A_N | 17.2 fF | 22.6 fF | 14.1 fF | charge over an edge |
-| enable time (PD falls -> line at 50 %), Z -> 1 / Z -> 0 | 358.9 / 358.9 ps | 499.8 / 499.8 ps | 270.6 / 270.6 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
+| enable time (PD falls -> line at 50 %), Z -> 1 / Z -> 0 | 358.9 / 358.9 ps | 499.8 / 499.8 ps | 270.7 / 270.7 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
 | disable time (PD rises -> line at 50 %), 0 -> Z / 1 -> Z | 1880.0 / 1880.1 ps | 2711.8 / 2712.3 ps | 1375.8 / 1375.8 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
 | max toggle rate (swing -> 70 %) | 23.1 GHz | 20.4 GHz | 26.0 GHz | sine on A, load 0.2 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 260 pA | 98.5 pA | 829 pA | limit 100 nA at every corner: pass; typ 27 C: 288 fA, fast -40 C: 531 fA |
+| standby current, 125 C (VCC pin, PD = VCC) | 260 pA | 98.4 pA | 829 pA | limit 100 nA at every corner: pass; typ 27 C: 498 fA, fast -40 C: 555 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.95 ns | 1.42 ns | 0.77 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 20.9 fF | 19.8 fF | 22.1 fF | charge over the PD edge |
 

@@ -7,16 +7,16 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | area | 1193.88 um² | 1193.88 um² | 1193.88 um² | width x 7.56 um |
 | swing \|V(Z_P) - V(Z_N)\| | 0.197 V | 0.177 V | 0.211 V | line (term50), load 0.05 pF |
 | tail current (VSS pin) | 7.96 mA | 6.58 mA | 9.26 mA | active, DC operating point |
-| VCC pin current | 108 fA | 60.2 pA | 11.3 fA | active (drivers: line current comes from the termination) |
+| VCC pin current | 108 fA | 60.2 pA | 11.2 fA | active (drivers: line current comes from the termination) |
 | static power, active | 19.9 mW | 16.5 mW | 23.2 mW | the larger of the VCC- and VSS-pin currents x VCC (a driver's tail current enters through the line, from the termination) |
 | delay A -> Z, rise / fall | 6.1 / 6.1 ps | 7.0 / 7.0 ps | 5.3 / 5.3 ps | slew 0.04 ns, load 0.2 pF, positive unate |
 | output transition from A, rise / fall | 17.4 / 17.4 ps | 20.1 / 20.1 ps | 15.0 / 15.0 ps | 20-80 % |
 | switching energy from A, rise / fall | 0.13 / 0.13 fJ | 0.01 / 0.01 fJ | 0.09 / 0.09 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A_P / A_N | 33.4 fF | 44.0 fF | 27.2 fF | charge over an edge |
-| enable time (PD falls -> line at 50 %), Z -> 1 / Z -> 0 | 356.8 / 356.8 ps | 458.3 / 458.2 ps | 270.6 / 270.6 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
-| disable time (PD rises -> line at 50 %), 0 -> Z / 1 -> Z | 3651.0 / 3651.0 ps | 4861.0 / 4861.0 ps | 2653.6 / 2653.6 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
+| enable time (PD falls -> line at 50 %), Z -> 1 / Z -> 0 | 356.8 / 356.8 ps | 458.2 / 458.2 ps | 270.6 / 270.6 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
+| disable time (PD rises -> line at 50 %), 0 -> Z / 1 -> Z | 3651.0 / 3651.0 ps | 5303.6 / 5304.7 ps | 2653.6 / 2653.6 ps | PD slew 0.2 ns, load 0.2 pF, three-state arc |
 | max toggle rate (swing -> 70 %) | 44.7 GHz | 40.5 GHz | 50.0 GHz | sine on A, load 0.2 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 462 pA | 177 pA | 1.46 nA | limit 100 nA at every corner: pass; typ 27 C: 880 fA, fast -40 C: 955 fA |
+| standby current, 125 C (VCC pin, PD = VCC) | 462 pA | 177 pA | 1.46 nA | limit 100 nA at every corner: pass; typ 27 C: 880 fA, fast -40 C: 998 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.92 ns | 1.39 ns | 0.75 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 31.9 fF | 30.2 fF | 33.7 fF | charge over the PD edge |
 

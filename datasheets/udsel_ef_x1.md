@@ -14,7 +14,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | switching energy from A, rise / fall | -4.79 / 4.79 fJ | -4.73 / 4.72 fJ | -4.48 / 4.48 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A_P / A_N | 2.4 fF | 2.7 fF | 2.2 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | > 64 GHz | sine on A, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 2.08 nA | 809 pA | 7.24 nA | limit 100 nA at every corner: pass; typ 27 C: 13 pA, fast -40 C: 9.17 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 2.07 nA | 800 pA | 7.23 nA | limit 100 nA at every corner: pass; typ 27 C: 4.52 pA, fast -40 C: 709 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.26 ns | 0.37 ns | 0.19 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 20.7 fF | 19.6 fF | 21.8 fF | charge over the PD edge |
 

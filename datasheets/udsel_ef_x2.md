@@ -14,7 +14,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | switching energy from A, rise / fall | 1.62 / -1.61 fJ | 1.59 / -1.59 fJ | 1.53 / -1.52 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A_P / A_N | 4.3 fF | 4.9 fF | 3.9 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | > 64 GHz | sine on A, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 3.98 nA | 1.47 nA | 14.2 nA | limit 100 nA at every corner: pass; typ 27 C: 18.2 pA, fast -40 C: 9.85 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 3.97 nA | 1.46 nA | 14.1 nA | limit 100 nA at every corner: pass; typ 27 C: 8.93 pA, fast -40 C: 1.3 pA |
 | wake-up time (PD falls -> output within 10 %) | 0.26 ns | 0.37 ns | 0.19 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 29.9 fF | 27.9 fF | 31.7 fF | charge over the PD edge |
 

@@ -17,11 +17,11 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | switching energy from CK, rise / fall | 0.89 / 1.93 fJ | -0.77 / 2.74 fJ | 1.59 / 0.69 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance D_P / D_N | 9.8 fF | 12.3 fF | 8.2 fF | charge over an edge |
 | input capacitance CK_P / CK_N | 8.9 fF | 11.6 fF | 7.1 fF | charge over an edge |
-| setup D -> CK falling, rise / fall | 6.9 / 7.2 ps | 8.4 / 8.4 ps | 6.1 / 6.1 ps | CK slew 0.04 ns, D slew 0.04 ns |
-| hold D -> CK falling, rise / fall | 11.6 / 11.6 ps | 14.8 / 14.8 ps | 9.3 / 9.3 ps | CK slew 0.04 ns, D slew 0.04 ns |
+| setup D -> CK falling, rise / fall | 6.9 / 7.2 ps | 8.4 / 8.4 ps | 6.1 / 6.1 ps | CK slew 0.04 ns, D slew 0.04 ns; rise: D rising (before the edge) |
+| hold D -> CK falling, rise / fall | 11.6 / 11.6 ps | 14.8 / 14.8 ps | 9.3 / 9.3 ps | CK slew 0.04 ns, D slew 0.04 ns; rise: D rising (after the edge) |
 | minimum CK pulse width (high) | 7.3 ps | 8.5 ps | 6.7 ps | CK slew 0.04 ns |
 | max toggle rate (swing -> 70 %) | 30.7 GHz | 26.4 GHz | 35.5 GHz | sine on D, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 1.32 nA | 808 pA | 3.39 nA | limit 100 nA at every corner: pass; typ 27 C: 19.3 pA, fast -40 C: 16.7 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 1.3 nA | 789 pA | 3.37 nA | limit 100 nA at every corner: pass; typ 27 C: 1.55 pA, fast -40 C: 369 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.88 ns | 1.50 ns | 0.69 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 21.3 fF | 20.6 fF | 22.1 fF | charge over the PD edge |
 

@@ -17,11 +17,11 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | switching energy from CK, rise / fall | -14.57 / -0.44 fJ | -13.10 / -5.88 fJ | -14.69 / 2.30 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance D_P / D_N | 18.7 fF | 23.6 fF | 15.6 fF | charge over an edge |
 | input capacitance CK_P / CK_N | 16.8 fF | 22.2 fF | 13.3 fF | charge over an edge |
-| setup D -> CK falling, rise / fall | 5.2 / 4.9 ps | 6.1 / 5.8 ps | 4.6 / 4.3 ps | CK slew 0.04 ns, D slew 0.04 ns |
-| hold D -> CK falling, rise / fall | 12.2 / 12.5 ps | 15.7 / 15.7 ps | 9.9 / 10.2 ps | CK slew 0.04 ns, D slew 0.04 ns |
+| setup D -> CK falling, rise / fall | 5.2 / 4.9 ps | 6.1 / 5.8 ps | 4.6 / 4.3 ps | CK slew 0.04 ns, D slew 0.04 ns; rise: D rising (before the edge) |
+| hold D -> CK falling, rise / fall | 12.5 / 12.2 ps | 15.7 / 15.7 ps | 10.2 / 9.9 ps | CK slew 0.04 ns, D slew 0.04 ns; rise: D rising (after the edge) |
 | minimum CK pulse width (high) | 4.4 ps | 5.3 ps | 3.8 ps | CK slew 0.04 ns |
 | max toggle rate (swing -> 70 %) | 43.6 GHz | 37.6 GHz | 50.8 GHz | sine on D, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 2.35 nA | 1.36 nA | 6.35 nA | limit 100 nA at every corner: pass; typ 27 C: 20.6 pA, fast -40 C: 17.1 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 2.33 nA | 1.34 nA | 6.33 nA | limit 100 nA at every corner: pass; typ 27 C: 2.98 pA, fast -40 C: 625 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.87 ns | 1.36 ns | 0.43 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 20.9 fF | 19.9 fF | 22.0 fF | charge over the PD edge |
 

@@ -8,15 +8,15 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | swing V(Z) high - low | 2.500 V | 2.500 V | 2.500 V | outputs, load 0.005 pF, CMOS 0 .. VCC |
 | tail current (VSS pin) | 2 pA | 189 pA | 414 fA | active, DC operating point |
 | VCC pin current | 1.91 pA | 181 pA | 410 fA | active |
-| VDD pin current | 91.9 fA | 8.37 pA | 3.94 fA | active, DC operating point |
+| VDD pin current | 91.9 fA | 8.37 pA | 3.95 fA | active, DC operating point |
 | static power, active | 4.89 pW | 461 pW | 1.03 pW | VCC-pin current x VCC + VDD-pin current x VDD |
 | delay A -> Z, rise / fall | 325.7 / 1164.3 ps | 510.0 / 1839.1 ps | 229.8 / 780.1 ps | slew 0.2 ns, load 0.02 pF, positive unate |
 | output transition from A, rise / fall | 165.7 / 186.3 ps | 240.6 / 266.5 ps | 121.9 / 139.6 ps | 20-80 % |
 | switching energy from A, rise / fall | 476.77 / 448.22 fJ | 519.39 / 456.70 fJ | 477.92 / 454.24 fJ | per output edge beyond the static current (Liberty internal_power) |
 | input capacitance A | 64.4 fF | 47.2 fF | 67.9 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | 0.4 GHz | 1.0 GHz | 0.6 GHz | sine on A, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 912 pA | 228 pA | 3.87 nA | limit 100 nA at every corner: pass; typ 27 C: 2.07 pA, fast -40 C: 303 fA |
-| standby current, 125 C (VDD pin, PD = VCC) | 35.6 pA | 8.37 pA | 156 pA | limit 100 nA at every corner: pass; typ 27 C: 91.9 fA, fast -40 C: 3.95 fA |
+| standby current, 125 C (VCC pin, PD = VCC) | 912 pA | 228 pA | 3.87 nA | limit 100 nA at every corner: pass; typ 27 C: 2.25 pA, fast -40 C: 309 fA |
+| standby current, 125 C (VDD pin, PD = VCC) | 35.6 pA | 8.37 pA | 156 pA | limit 100 nA at every corner: pass; typ 27 C: 91.9 fA, fast -40 C: 3.94 fA |
 | wake-up time (PD falls -> output within 10 %) | 1.21 ns | 1.88 ns | 0.84 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 9.4 fF | 8.7 fF | 10.2 fF | charge over the PD edge |
 

@@ -22,7 +22,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | input capacitance D1_P / D1_N | 9.5 fF | 12.0 fF | 7.9 fF | charge over an edge |
 | input capacitance S_P / S_N | 9.5 fF | 12.0 fF | 7.8 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | 44.4 GHz | 40.5 GHz | 49.7 GHz | sine on D0, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 1.32 nA | 810 pA | 3.39 nA | limit 100 nA at every corner: pass; typ 27 C: 19.3 pA, fast -40 C: 16.1 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 1.3 nA | 789 pA | 3.38 nA | limit 100 nA at every corner: pass; typ 27 C: 1.55 pA, fast -40 C: 369 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.54 ns | 1.36 ns | 0.69 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 18.5 fF | 17.7 fF | 19.2 fF | charge over the PD edge |
 

@@ -22,7 +22,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | input capacitance D1_P / D1_N | 18.4 fF | 23.4 fF | 15.3 fF | charge over an edge |
 | input capacitance S_P / S_N | 18.1 fF | 23.1 fF | 14.8 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | > 64 GHz | sine on D0, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 2.35 nA | 1.36 nA | 6.36 nA | limit 100 nA at every corner: pass; typ 27 C: 20.6 pA, fast -40 C: 16.5 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 2.33 nA | 1.34 nA | 6.34 nA | limit 100 nA at every corner: pass; typ 27 C: 2.99 pA, fast -40 C: 624 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.84 ns | 1.33 ns | 0.57 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 22.3 fF | 21.2 fF | 23.4 fF | charge over the PD edge |
 

@@ -22,7 +22,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | input capacitance D1_P / D1_N | 36.4 fF | 46.1 fF | 30.3 fF | charge over an edge |
 | input capacitance S_P / S_N | 36.0 fF | 46.0 fF | 29.6 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | > 64 GHz | > 64 GHz | > 64 GHz | sine on D0, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 4.28 nA | 2.34 nA | 12.1 nA | limit 100 nA at every corner: pass; typ 27 C: 24.4 pA, fast -40 C: 17.2 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 4.26 nA | 2.32 nA | 12.1 nA | limit 100 nA at every corner: pass; typ 27 C: 5.85 pA, fast -40 C: 1.13 pA |
 | wake-up time (PD falls -> output within 10 %) | 0.83 ns | 1.30 ns | 0.52 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 30.5 fF | 28.8 fF | 32.1 fF | charge over the PD edge |
 

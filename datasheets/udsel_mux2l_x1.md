@@ -25,15 +25,15 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | input capacitance D1_P / D1_N | 10.0 fF | 12.5 fF | 8.4 fF | charge over an edge |
 | input capacitance S_P / S_N | 9.3 fF | 11.7 fF | 7.7 fF | charge over an edge |
 | input capacitance CK_P / CK_N | 8.6 fF | 11.3 fF | 6.9 fF | charge over an edge |
-| setup D0 -> CK falling, rise / fall | 14.8 / 13.4 ps | 16.9 / 14.6 ps | 13.4 / 12.5 ps | CK slew 0.04 ns, D0 slew 0.04 ns |
-| hold D0 -> CK falling, rise / fall | 6.3 / 9.6 ps | 8.4 / 12.2 ps | 4.9 / 7.5 ps | CK slew 0.04 ns, D0 slew 0.04 ns |
-| setup D1 -> CK falling, rise / fall | 15.1 / 13.4 ps | 16.9 / 14.6 ps | 13.4 / 12.5 ps | CK slew 0.04 ns, D1 slew 0.04 ns |
-| hold D1 -> CK falling, rise / fall | 6.3 / 9.3 ps | 8.4 / 11.6 ps | 4.9 / 7.5 ps | CK slew 0.04 ns, D1 slew 0.04 ns |
-| setup S -> CK falling, rise / fall | 17.8 / 15.4 ps | 21.0 / 17.5 ps | 15.4 / 14.0 ps | CK slew 0.04 ns, S slew 0.04 ns |
-| hold S -> CK falling, rise / fall | 3.4 / 6.1 ps | 5.5 / 7.2 ps | 2.2 / 4.9 ps | CK slew 0.04 ns, S slew 0.04 ns |
+| setup D0 -> CK falling, rise / fall | 14.8 / 13.4 ps | 16.9 / 14.6 ps | 13.4 / 12.5 ps | CK slew 0.04 ns, D0 slew 0.04 ns; rise: D0 rising (before the edge) |
+| hold D0 -> CK falling, rise / fall | 9.6 / 6.3 ps | 12.2 / 8.4 ps | 7.5 / 4.9 ps | CK slew 0.04 ns, D0 slew 0.04 ns; rise: D0 rising (after the edge) |
+| setup D1 -> CK falling, rise / fall | 15.1 / 13.4 ps | 16.9 / 14.6 ps | 13.4 / 12.5 ps | CK slew 0.04 ns, D1 slew 0.04 ns; rise: D1 rising (before the edge) |
+| hold D1 -> CK falling, rise / fall | 9.3 / 6.3 ps | 11.6 / 8.4 ps | 7.5 / 4.9 ps | CK slew 0.04 ns, D1 slew 0.04 ns; rise: D1 rising (after the edge) |
+| setup S -> CK falling, rise / fall | 17.8 / 15.4 ps | 21.0 / 17.5 ps | 15.4 / 14.0 ps | CK slew 0.04 ns, S slew 0.04 ns; rise: S rising (before the edge) |
+| hold S -> CK falling, rise / fall | 6.1 / 3.4 ps | 7.2 / 5.5 ps | 4.9 / 2.2 ps | CK slew 0.04 ns, S slew 0.04 ns; rise: S rising (after the edge) |
 | minimum CK pulse width (high) | 11.7 ps | 13.5 ps | 10.5 ps | CK slew 0.04 ns |
 | max toggle rate (swing -> 70 %) | 22.9 GHz | 19.5 GHz | 26.1 GHz | sine on D0, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 2.59 nA | 1.6 nA | 6.59 nA | limit 100 nA at every corner: pass; typ 27 C: 38.7 pA, fast -40 C: 33.2 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 2.55 nA | 1.56 nA | 6.55 nA | limit 100 nA at every corner: pass; typ 27 C: 3.02 pA, fast -40 C: 629 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.64 ns | 1.43 ns | 0.71 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 35.8 fF | 34.8 fF | 36.8 fF | charge over the PD edge |
 

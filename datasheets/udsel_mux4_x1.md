@@ -34,7 +34,7 @@ Measured with ngspice on the **extracted** layout (klayout-pex 2.5D, coupling ca
 | input capacitance S0_P / S0_N | 32.3 fF | 37.3 fF | 29.0 fF | charge over an edge |
 | input capacitance S1_P / S1_N | 9.5 fF | 11.9 fF | 7.9 fF | charge over an edge |
 | max toggle rate (swing -> 70 %) | 33.0 GHz | 27.2 GHz | 37.6 GHz | sine on D0, load 0.02 pF |
-| standby current, 125 C (VCC pin, PD = VCC) | 3.85 nA | 2.39 nA | 9.79 nA | limit 100 nA at every corner: pass; typ 27 C: 59.2 pA, fast -40 C: 49.1 pA |
+| standby current, 125 C (VCC pin, PD = VCC) | 3.79 nA | 2.33 nA | 9.73 nA | limit 100 nA at every corner: pass; typ 27 C: 4.46 pA, fast -40 C: 886 fA |
 | wake-up time (PD falls -> output within 10 %) | 0.85 ns | 1.32 ns | 0.52 ns | after 50 ns in PD, inputs static |
 | PD input capacitance | 27.9 fF | 26.3 fF | 29.3 fF | charge over the PD edge |
 

@@ -133,14 +133,26 @@ SIGSEGV in a worker thread inside sg13g2_maximal and gave no verdict):
 Before the re-routing, on two cores (`taskset -c 2,3`, as CI): total 270.2 s (DRC 253.3 s, LVS
 48.2 s). DRC is the whole cost; `--mp=2` on two cores gave 239.2 s, so the flow keeps mp=1.
 
-STA (`flow/block/sta.tcl`, OpenSTA, SPEF from OpenRCX, CK_P a 0.2 ns clock, selects/PD false
-paths, 0.1 pF on the line) with `lib/udsel_typ.lib` and `lib/udsel_slow.lib`, which hold
-every cell (no black boxes):
+STA (`flow/block/sta.tcl`, OpenSTA, SPEF from OpenRCX) with the values of
+docs/specification.md section 10.1, which the script takes from there and writes back into each
+report's SETTINGS line (CK_P a 0.2 ns clock, 0.02 ns input transitions, 0 ns I/O delays, 0.1 pF
+on the line, selects/BY/RT/PD/CK_N false paths, late derate 1.05, early 0.95), one run per
+corner with `lib/udsel_typ.lib`, `udsel_slow.lib` and `udsel_fast.lib` and the one SPEF.
+`PDK=ihp-sg13g2 pytest tests/test_block.py` on the library re-characterised on 2026-12-18
+(build/block/sta_*.rpt):
 
-| corner | WNS | TNS | constrained paths | D0_P -> LINE_P (unconstrained arrival) |
-|---|---|---|---|---|
-| typ | 0.0000 ns | 0.0000 ns | 10 | 0.1105 ns |
-| slow | -0.0048 ns | -0.0070 ns | 10 | 0.1370 ns |
+| corner | setup WNS | setup TNS | hold WNS | constrained paths | D0_P -> LINE_P (unconstrained arrival) | max_transition / max_capacitance violations |
+|---|---|---|---|---|---|---|
+| typ | 0.0000 ns | 0.0000 ns | 0.0040 ns | 12 | 0.1213 ns | 28 / 0 |
+| slow | -0.0100 ns | -0.0130 ns | 0.0039 ns | 12 | 0.1490 ns | 48 / 2 |
+| fast | 0.0000 ns | 0.0000 ns | 0.0044 ns | 12 | 0.1047 ns | 27 / 0 |
+
+A setup WNS of 0.0000 is the half-cycle latch path borrowing time. The slow corner misses the
+0.2 ns clock by 10.0 ps with the late derate (4.8 ps without it, below). The max_transition
+violations are udsel_cmos2cml's select edges (1.18 ns at slow against the CML pins' 0.16 ns)
+and, because a timer carries the worst transition over every arc into a pin, the data nets
+after the muxes; the two max_capacitance violations are u_pre/Z_N and u_latn/Q_N at slow.
+tests/test_block.py judges each term per corner; the misses are rows of docs/shortfalls.md.
 
 Measured on the kit-edge layouts, 2026-12-17 (`taskset -c 2,3 python -m udsel.flow.block` at
 0a69cde, the 27 cells' Liberty from `udsel characterise` on those layouts, 46 instances,
@@ -150,4 +162,4 @@ STA 0.2 s; total 229.5 s. STA: 12 constrained paths; typ WNS 0.0000 ns (D0_P -> 
 0.1155 ns); slow WNS -0.0048 ns, TNS -0.0048 ns (arrival 0.1419 ns): the slow corner still misses
 the 0.2 ns bench clock by 4.8 ps, as on the earlier layouts (the half-cycle path u_lat on the
 falling CK -> u_ml -> u_pre -> u_drv4 -> LINE_P).
-`test_sta_when_liberty_exists` checks that the paths are timed, not the slack.
+That run had typ and slow only, without derates.

@@ -1,4 +1,4 @@
-# Characterisation time (issue 11)
+# Characterisation time (specification §12.2)
 
 Where the time of `udsel characterise` and of the report steps of `make library` goes, and what
 was done about it. Every ngspice run can be logged: `UDSEL_SPICE_LOG=FILE` appends one JSON

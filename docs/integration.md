@@ -41,20 +41,20 @@ What the fragment sets:
 | `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_FAST_LIBS` | `lib/udsel_{typ,slow,fast}.lib` | the platform builds its corner lists from these; it ignores `ADDITIONAL_LIBS` |
 | `ADDITIONAL_GDS` | `$(UDSEL_GDS_DIR)/<every macro of the LEF>.gds` | the final merge; a missing GDS stops make, naming it |
 | `ADDITIONAL_SITES` | `UdselSite` | reaches `initialize_floorplan` |
-| `FILL_CELLS` | the platform's four, then `udsel_fill8 udsel_fill4 udsel_fill2 udsel_fill1` | the platform sets its list with `?=`; without a one-site Udsel filler: DPL-0002 "Could not fill gap of 35 sites" (issue 14) |
+| `FILL_CELLS` | the platform's four, then `udsel_fill8 udsel_fill4 udsel_fill2 udsel_fill1` | the platform sets its list with `?=`; without a one-site Udsel filler: DPL-0002 "Could not fill gap of 35 sites" (measured by an earlier session) |
 | `PWR_NETS_VOLTAGES` | `VCC` at the Liberty's `voltage_map` (2.5) | the platform names only VDD: PSM-0028 "Cannot find net VDD" at the final report of a Udsel-only block (measured) |
 | `UDSEL_GAP` | empty: one CoreSite row | space between Udsel and kit rows |
 
-The hooks (each script says the same at its top). "Issue 14" marks what an earlier session
-measured (issue 14 says so); the rest was measured for this document (2026-12-17):
+The hooks (each script says the same at its top). "Earlier session" marks what an earlier
+session measured and recorded; the rest was measured for this document (2026-12-17):
 
 | variable | script | stage | why (what happens without it) |
 |---|---|---|---|
 | `SYNTH_CANONICALIZE_TCL` | `scripts/synth_keep.tcl` | yosys | `keep` on every `udsel_*` instance: yosys's opt_clean drops the cells without outputs; `tests/test_orfs.py` synthesises udsel_mixed without it and finds its taps and guards gone |
-| `PRE_FLOORPLAN_TCL` | `scripts/dont_touch.tcl` | floorplan, before `eliminate_dead_logic` | dont_touch on every instance on UdselSite and every signal net on its pins: without it eliminate_dead_logic removed 43 of udsel_demo's 44 instances (`tests/test_orfs.py`); the resizer put 1.2 V kit buffers on CML and power-down nets (issue 14) |
-| `MAKE_TRACKS` | `scripts/make_tracks.tcl` | floorplan | the platform's tracks, but Metal3 and Metal5 on the cells' Metal3 grid (the offset read from the LEF's Metal3 pin centres: 0.21 um on the 0.42 um pitch): an off-track jog over udsel_replica made the kit's LVS fail in udsel_demo (issue 14); `tests/test_orfs.py` runs a floorplan without the hook and finds the platform's tracks (from 0, step 0.48 um) off the grid |
-| `TAPCELL_TCL` | `scripts/rows.tcl` | floorplan | every row replaced: Udsel rows on UdselSite apart from the kit's CoreSite rows (with both sites over the whole core a 7.56 um cell landed on two 3.78 um rows, its VCC rail on a kit VSS followpin, unreported: issue 14); the Udsel cells placed there, FIRM (DEF FIXED): taps left, guards right, the others spread at least one site apart, so that two cells' full-width Metal3 VB trunks never meet (two bias nets would short); global and detailed placement, mirroring and the resizer leave them alone (with movable Udsel cells: GPL-0304, DPL-0400/0008/0036, and optimize_mirroring chose MY though the LEF says SYMMETRY X: issue 14) |
-| `PDN_TCL` | `scripts/pdn.tcl` | floorplan, before `pdngen` | VCC on the Udsel rows (the platform's grid knows only VDD): Metal1 followpins twice as wide as the narrower cell rail at a row edge (read from the LEF: 0.78 um with the kit-edge template, VCC rail 2 x 0.39; was 0.80), VSS and VCC Metal2 straps in the guard column (the guard has no Metal2/Metal3; straps elsewhere gave M2.b/M3.b/M3.e beside the cells' Metal2/Metal3: issue 14); with kit rows, the kit's VDD domain (followpins as wide as the kit's rails, 0.44 um, Metal2 straps) and the Udsel rows a region of their own |
+| `PRE_FLOORPLAN_TCL` | `scripts/dont_touch.tcl` | floorplan, before `eliminate_dead_logic` | dont_touch on every instance on UdselSite and every signal net on its pins: without it eliminate_dead_logic removed 43 of udsel_demo's 44 instances (`tests/test_orfs.py`); the resizer put 1.2 V kit buffers on CML and power-down nets (earlier session) |
+| `MAKE_TRACKS` | `scripts/make_tracks.tcl` | floorplan | the platform's tracks, but Metal3 and Metal5 on the cells' Metal3 grid (the offset read from the LEF's Metal3 pin centres: 0.21 um on the 0.42 um pitch): an off-track jog over udsel_replica made the kit's LVS fail in udsel_demo (earlier session); `tests/test_orfs.py` runs a floorplan without the hook and finds the platform's tracks (from 0, step 0.48 um) off the grid |
+| `TAPCELL_TCL` | `scripts/rows.tcl` | floorplan | every row replaced: Udsel rows on UdselSite apart from the kit's CoreSite rows (with both sites over the whole core a 7.56 um cell landed on two 3.78 um rows, its VCC rail on a kit VSS followpin, unreported: earlier session); the Udsel cells placed there, FIRM (DEF FIXED): taps left, guards right, the others spread at least one site apart, so that two cells' full-width Metal3 VB trunks never meet (two bias nets would short); global and detailed placement, mirroring and the resizer leave them alone (with movable Udsel cells: GPL-0304, DPL-0400/0008/0036, and optimize_mirroring chose MY though the LEF says SYMMETRY X: earlier session) |
+| `PDN_TCL` | `scripts/pdn.tcl` | floorplan, before `pdngen` | VCC on the Udsel rows (the platform's grid knows only VDD): Metal1 followpins twice as wide as the narrower cell rail at a row edge (read from the LEF: 0.78 um with the kit-edge template, VCC rail 2 x 0.39; was 0.80), VSS and VCC Metal2 straps in the guard column (the guard has no Metal2/Metal3; straps elsewhere gave M2.b/M3.b/M3.e beside the cells' Metal2/Metal3: earlier session); with kit rows, the kit's VDD domain (followpins as wide as the kit's rails, 0.44 um, Metal2 straps) and the Udsel rows a region of their own |
 | `POST_PDN_TCL` | `scripts/vss_join.tcl` | floorplan, after `pdngen` | stops the flow if a VCC/VSS Metal2 strap over the Udsel rows left the guard column; a Metal1 VSS bar across the gap joins the Udsel rows' VSS with the kit rows' VSS; the VDD pin of every Udsel cell that has one (udsel_ls12, udsel_cml2cmos12: a Metal3 pin inside the cell, which neither grid reaches) gets a wire of net VDD: Via3 on the pin, Metal4 up to the nearest kit VDD followpin above, Via3/Via2/Via1 with Metal3/Metal2 pads of the layers' minimum area onto it (0.5 x 0.29 um; vias, widths and areas read from the tech LEF) (the Udsel cells draw nothing on Metal4); without it the converter's VDD is a net of its own and the kit's LVS fails (`tests/test_orfs.py` cuts the wire from the final GDS); the Udsel region is removed again (global placement with a region holding no movable cell diverged: GPL-0304) |
 
 Six hooks and seven settings; `tests/test_orfs.py` checks that the fragment's hook set is this

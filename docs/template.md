@@ -27,7 +27,7 @@ the rules (`Template.check()`; tests/test_kit_rows.py).
 
 ## The VSS edge shared with the kit's rows
 
-A Udsel row may sit directly on an sg13g2_stdcell row, the two sharing VSS (issue 14).
+A Udsel row may sit directly on an sg13g2_stdcell row, the two sharing VSS (specification §11.1).
 `udsel.technology.kit_edge` measures the kit cells' VSS edge on the kit's own GDS
 (libs.ref/sg13g2_stdcell/gds, every cell of the kit's 3.78 um row height, 84 cells; the worst
 case over all of them; the LEF gives CoreSite and the VSS pin's side). Nothing of a kit cell is

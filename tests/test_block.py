@@ -182,7 +182,7 @@ def _settings_faults(runs: dict) -> list[str]:
     a corner read with another corner's Liberty or another SPEF, a value not the stated one."""
     from udsel.specification import value
     bad = []
-    corners = value("demo.corners").split()
+    corners = value("block.corners").split()
     if sorted(runs) != sorted(corners):
         bad.append(f"corners {sorted(runs)}, stated {corners}")
     spefs = {run["settings"]["spef"] for run in runs.values()}

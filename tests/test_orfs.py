@@ -423,3 +423,46 @@ def test_design_sdc_is_the_specification():
     bad = dict(texts, udsel_mixed=re.sub(r"set_input_delay 1 ", "set_input_delay 2 ",
                                          texts["udsel_mixed"]))
     assert bad != texts and _sdc_faults(bad)
+
+
+# ---- udsel_mixed timed at every corner (specification section 10.1) ----
+
+def _corner_faults(runs: dict) -> list[str]:
+    """Each run's own SETTINGS against the specification: every stated corner, each with the
+    kit's and Udsel's Liberty of that corner, one SPEF, the stated derates."""
+    from udsel.specification import value
+    bad = []
+    corners = value("block.corners").split()
+    if sorted(runs) != sorted(corners):
+        bad.append(f"corners {sorted(runs)}, stated {corners}")
+    if len({r["settings"]["spef"] for r in runs.values()}) != 1:
+        bad.append("more than one SPEF")
+    for corner, r in runs.items():
+        st = r["settings"]
+        if st["corner"] != corner or st["udsel_lib"] != f"udsel_{corner}.lib" \
+                or f"_{corner}_" not in st["kit_lib"]:
+            bad.append(f"{corner}: run as {st['corner']} with {st['kit_lib']}, {st['udsel_lib']}")
+        for k in ("derate_late", "derate_early"):
+            if float(st[k]) != float(value(f"block.{k}")):
+                bad.append(f"{corner}: {k} {st[k]}, stated {value(f'block.{k}')}")
+    return bad
+
+
+def test_mixed_slack_at_every_corner(mixed):
+    """The final udsel_mixed (its ORFS netlist, SPEF and SDC) at typ, slow and fast: setup and
+    hold slack >= 0 at each; the runs' settings are the specification's, and copies with the
+    slow and fast Liberty swapped or the early derate one step (0.01) off are caught."""
+    import copy
+    runs = orfs.corner_sta("udsel_mixed")
+    assert _corner_faults(runs) == []
+    for corner, r in runs.items():
+        res = r["result"]
+        assert int(res["paths"]) > 0, (corner, res)
+        assert float(res["setup_wns"]) >= 0 and float(res["hold_wns"]) >= 0, (corner, res)
+    bad = copy.deepcopy(runs)
+    bad["slow"]["settings"]["udsel_lib"], bad["fast"]["settings"]["udsel_lib"] = \
+        "udsel_fast.lib", "udsel_slow.lib"
+    assert _corner_faults(bad)
+    bad = copy.deepcopy(runs)
+    bad["typ"]["settings"]["derate_early"] = f"{float(runs['typ']['settings']['derate_early']) + 0.01:g}"
+    assert _corner_faults(bad)

@@ -475,8 +475,8 @@ def route_times(log_text: str) -> dict[str, float]:
 
 STA_ENV = {"PERIOD": "demo.period", "INPUT_TRANSITION": "demo.input_transition",
            "INPUT_DELAY": "demo.input_delay", "OUTPUT_DELAY": "demo.output_delay",
-           "LINE_LOAD": "demo.line_load", "DERATE_LATE": "demo.derate_late",
-           "DERATE_EARLY": "demo.derate_early"}
+           "LINE_LOAD": "demo.line_load", "DERATE_LATE": "block.derate_late",
+           "DERATE_EARLY": "block.derate_early"}
 
 
 def sta_settings() -> dict[str, str]:
@@ -500,7 +500,7 @@ def run_sta(out: Path, log=print) -> dict:
     """OpenSTA at every corner of the specification, each with its own Liberty and the block's
     one SPEF; corner -> {"settings": ..., "result": ...} read back from each report."""
     from ..specification import value
-    corners = value("demo.corners").split()
+    corners = value("block.corners").split()
     libs = {c: LIB_DIR / f"udsel_{c}.lib" for c in corners}
     missing = [str(p.relative_to(ROOT)) for p in libs.values() if not p.exists()]
     if missing:

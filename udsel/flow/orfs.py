@@ -567,6 +567,46 @@ def lvs_layout(gds: Path, top: str, out: Path) -> tuple[Path, int]:
     return out, n
 
 
+# ----------------------------------------------------------------------------- corner sign-off
+STA_CORNERS_TCL = ROOT / "flow" / "orfs" / "sta" / "corners.tcl"
+
+
+def corner_sta(design: str, work: Path | None = None, log=print) -> dict:
+    """The block's final netlist, SPEF and SDC from ORFS timed by OpenSTA at every corner of
+    docs/specification.md section 10.1 (ORFS itself times one), each with the kit's and
+    Udsel's Liberty of that corner and the stated derates; corner -> {"settings", "result"}
+    read back from each report. A missing file or report line is an error."""
+    from ..characterisation.leakage import liberty_files
+    from ..specification import value
+    from .block import read_sta_report
+    from .characterise import LIB_DIR
+    res_dir = results_dir(design, work)
+    files = {k: res_dir / f"6_final.{k}" for k in ("v", "spef", "sdc")}
+    missing = [str(f) for f in files.values() if not f.exists()]
+    if missing:
+        raise OrfsError(f"{design}: no {', '.join(missing)} (run ORFS first)")
+    kit = liberty_files()
+    out = {}
+    for corner in value("block.corners").split():
+        rpt = res_dir.parent / f"sta_{corner}.rpt"
+        env = dict(os.environ, CORNER=corner, KIT_LIB=str(kit[corner]),
+                   UDSEL_LIB=str(LIB_DIR / f"udsel_{corner}.lib"), VERILOG=str(files["v"]),
+                   TOP=design, SPEF=str(files["spef"]), SDC=str(files["sdc"]), OUT=str(rpt),
+                   DERATE_LATE=value("block.derate_late"),
+                   DERATE_EARLY=value("block.derate_early"))
+        p = subprocess.run(["sta", "-exit", "-no_init", str(STA_CORNERS_TCL)],
+                           capture_output=True, text=True, env=env, cwd=ROOT)
+        text = p.stdout + p.stderr
+        (rpt.with_suffix(".log")).write_text(text)
+        if p.returncode != 0 or re.search(r"^Error|Creating black box", text, re.M):
+            raise OrfsError(f"{design}: STA at {corner} failed (exit {p.returncode}); see "
+                            f"{rpt.with_suffix('.log')}")
+        settings, result = read_sta_report(rpt.read_text())
+        out[corner] = {"settings": settings, "result": result}
+        log(f"  {design} {corner}: " + " ".join(f"{k}={v}" for k, v in result.items()))
+    return out
+
+
 # ----------------------------------------------------------------------------- the whole run
 def run_design(design: str, *, drc: bool = True, lvs: bool = True, jobs: int = 2, log=print) -> dict:
     """ORFS make, then DRC and LVS on 6_final.gds (side by side); summary.json in the work dir."""

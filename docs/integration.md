@@ -132,6 +132,32 @@ Before make, the driver checks that `lef/udsel.lef` is the abstract of the GDS i
 (udsel.flow.block.check_shipped_lef: a stale macro is refused, naming the cell), since the
 flow merges those GDS under that LEF.
 
+## Timing of the two blocks (specification §10)
+
+ORFS times each block at one corner, the platform's `LIB_FILES` (its typ libraries, with
+`lib/udsel_typ.lib` from `ADDITIONAL_TYP_LIBS`), with its own RC; its final report
+(`reports/ihp-sg13g2/<design>/base/6_finish.rpt`). Run: `PDK=ihp-sg13g2 python -m
+udsel.flow.orfs <design> --skip-drc --skip-lvs` at 1aa4396, 2026-12-18 (cores 2-5):
+
+| design | SDC (compared with the specification by tests/test_orfs.py) | corner | setup worst slack | hold worst slack | what is timed |
+|---|---|---|---|---|---|
+| udsel_mixed | clk 10 ns, input delay 1 ns on rst_n, en | typ | 6.05 ns | 0.28 ns | the kit counter, and its worst setup path runs through the Udsel cells: count[3] -> u_ls (udsel_ls12, 1.20 ns) -> u_cs (udsel_cmos2cml, 0.74 ns) -> u_mux S_N -> Z_P (0.03 ns) -> u_cc (udsel_cml2cmos12, 1.49 ns) -> Q, arriving at 3.91 ns; the mux's CML data inputs have no clock of their own here (docs/shortfalls.md) |
+| udsel_demo | virtual clock vclk 0.2 ns, no I/O constraints | typ | none (INF) | none | nothing: ORFS routes this block; its timing at typ, slow and fast with derates is the block flow's (docs/block.md: setup WNS 0.0000 / -0.0100 / 0.0000 ns, hold WNS 0.0040 / 0.0039 / 0.0044 ns) |
+
+ORFS takes one corner; udsel_mixed's final netlist, SPEF and SDC are then timed at every
+corner of the specification with the kit's and Udsel's Liberty of that corner and the derates
+1.05 / 0.95 (`udsel.flow.orfs.corner_sta`, flow/orfs/sta/corners.tcl; judged by
+tests/test_orfs.py::test_mixed_slack_at_every_corner, run 2026-12-18 on the ORFS run above):
+
+| corner | kit Liberty | setup WNS | hold WNS |
+|---|---|---|---|
+| typ | sg13g2_stdcell_typ_1p20V_25C | 5.8476 ns | 0.2608 ns |
+| slow | sg13g2_stdcell_slow_1p08V_125C | 3.4017 ns | 0.4162 ns |
+| fast | sg13g2_stdcell_fast_1p32V_m40C | 7.2835 ns | 0.1751 ns |
+
+Every corner meets the 10 ns kit clock, the Udsel converters taking 3.4 ns of its worst path
+at typ. udsel_demo's ORFS SDC constrains nothing (its timing is the block flow's).
+
 ## LibreLane
 
 Not installed on the development machine: the lines below are what the library offers

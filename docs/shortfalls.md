@@ -30,5 +30,5 @@ listed_miss); it fails if the row is missing, or if it passes while the row is s
 | CML inputs driven by udsel_cmos2cml | a net's transition within the max_transition of every pin on it (specification §9.4) | not met: udsel_cmos2cml's Z transitions 0.77 ns at typ and 1.14 ns at slow (lib/udsel_{typ,slow}.lib) into CML select inputs whose tables end at 0.16 ns (their max_transition). In udsel_demo (`pytest tests/test_block.py` on the re-characterised library, 2026-12-18 (build/block/sta_*.rpt)) the timer reports 28 (typ), 48 (slow) and 27 (fast) max_transition violations: the select pins (1.18 ns at slow) and, since a timer propagates the worst transition over every arc into a pin, the data nets after each mux (0.28 ns at typ), although the selects are static and false paths. Not done: a faster converter, or the static selects' arcs disabled in the block's constraints | lib/, flow/block/sta.tcl |
 | second measurement of every kind of figure | every kind of figure also measured by a bench written apart from the characterisation code (specification §9.9) | delay, transition, energy and capacitance entries are re-simulated by the characterisation's own benches (tests/test_liberty.py); the hold, pulse-width, transition, timing-sense, three-state and wake-up figures have no bench written apart in `make test`. A bench written apart and run once (outside the project, at 703112e) found the hold tables' rise and fall named the other way round, udsel_drv_x4's slow disable measured over a toggling input, and a PD leakage that moved with gmin: all three corrected and re-characterised on 2026-12-18, each with a test that fails on the old value (tests/test_constraints.py, tests/test_tristate.py, tests/test_liberty.py) | tests/test_liberty.py |
 | checks over the data transition | setup and hold valid at any transition of the constrained pin within its max_transition (specification §9.5) | measured at one transition of the constrained pin (0.04 ns) over the CK transition 0.01 .. 0.16 ns (1-D tables); their change with the data transition is not measured | lib/, udsel/characterisation/constraints.py |
-| CML path of udsel_mixed timed | the mixed block's CML path timed at its stated rate beside the kit logic at its clock (specification §10.2) | not built: flow/orfs/designs/udsel_mixed/constraint.sdc times the kit counter (clk 10 ns, input delay 1 ns: tests/test_orfs.py compares them with the specification); the CML mux and driver path has no clock there | flow/orfs/designs/udsel_mixed/constraint.sdc |
+| CML path of udsel_mixed timed | the mixed block's CML path timed at its stated rate beside the kit logic at its clock (specification §10.2) | not built: flow/orfs/designs/udsel_mixed/constraint.sdc times the kit counter at clk 10 ns (input delay 1 ns; tests/test_orfs.py compares them with the specification), and with it the select path through udsel_ls12, udsel_cmos2cml, the mux and udsel_cml2cmos12 (6.05 ns setup slack at typ, docs/integration.md); the mux's CML data inputs and the driver have no CML-rate clock there | flow/orfs/designs/udsel_mixed/constraint.sdc |
 | udsel_demo loads within max_capacitance | every output within its max_capacitance in the block (specification §9.4, §10.1) | not met at slow: u_pre/Z_N (udsel_mux2_x4) drives 0.0930 pF and u_latn/Q_N (udsel_latch_x2) 0.0848 pF against 0.08 pF (`pytest tests/test_block.py` on the re-characterised library, 2026-12-18 (build/block/sta_*.rpt); typ and fast none: the input pin capacitances they drive are larger at slow) | build/block/sta_slow.rpt, tests/test_block.py |

@@ -216,16 +216,18 @@ tests compare the report and the SDC files with the table.
 | demo.input_delay | 0 | ns on the data inputs, from CK |
 | demo.output_delay | 0 | ns on LINE_P, LINE_N, to CK |
 | demo.line_load | 0.1 | pF on LINE_P and LINE_N beside the routed line |
-| demo.derate_late | 1.05 | cell and net delays of the late (setup) paths |
-| demo.derate_early | 0.95 | cell and net delays of the early (hold) paths |
-| demo.corners | typ slow fast | each with its Liberty and the same SPEF |
+| block.derate_late | 1.05 | cell and net delays of the late (setup) paths, both blocks |
+| block.derate_early | 0.95 | cell and net delays of the early (hold) paths, both blocks |
+| block.corners | typ slow fast | each with its Liberty (the kit's and Udsel's of that corner) and the block's one SPEF |
 | orfs_demo.period | 0.2 | ns: virtual clock vclk of the ORFS udsel_demo |
 | mixed.period | 10 | ns: clk of the kit counter in the ORFS udsel_mixed |
 | mixed.input_delay | 1 | ns on rst_n and en |
 
 Selects, BY, RT, PD and CK_N are false paths (static controls; CK_N is CK's complement).
-Verdict: setup slack >= 0 at typ and slow, hold slack >= 0 at every corner, and no
-max_transition or max_capacitance violation (§9.4) at any corner.
+Verdict for udsel_demo: setup slack >= 0 at typ and slow, hold slack >= 0 at every corner,
+and no max_transition or max_capacitance violation (§9.4) at any corner. For udsel_mixed,
+its final netlist and parasitics from ORFS with its SDC, at every corner with the derates
+above (flow/orfs/sta/corners.tcl): setup and hold slack >= 0 at every corner.
 
 10.2 udsel_mixed (kit counter beside Udsel cells, docs/integration.md): the kit logic is
 timed at its clock above; its CML path is not timed yet (docs/shortfalls.md).

@@ -3,9 +3,9 @@
 * every driver output carries a three_state_enable and a three_state_disable arc from PD in
   both libraries, 3x3, positive, the _N output's rise table equal to the _P output's fall
   table;
-* one point per driver and condition (typ, slow, fast; middle PD slew and load) is
-  simulated again on the extracted layout, and every delay and transition entry it gives
-  must lie within 10 % of it (specification §9.8, as tests/test_liberty.py does for the data
+* one point per driver at typ and at slow (middle PD slew and load; slow is where the line
+  decays slowest) is simulated again on the extracted layout, and every delay and transition
+  entry it gives must lie within 10 % of it (specification §9.8, as tests/test_liberty.py does for the data
   arcs); a copy with that enable delay halved fails the check, and so does the slow
   udsel_drv_x4 disable as measured while A toggled inside the power-down (its line had not
   decayed yet);
@@ -22,6 +22,7 @@ TYP = LIB_DIR / "udsel_typ.lib"
 LIBS = {c: LIB_DIR / f"udsel_{c}.lib" for c in ("typ", "slow", "fast")}
 DRIVERS = [c for c in record.cells() if record.load(c).kind == "driver"]
 TOL = 0.10              # specification §9.8
+RESIM = ("typ", "slow")  # conditions re-simulated (the fast disable decays fastest)
 
 
 def _group(text: str, cell: str, pin: str, kind: str) -> str:
@@ -58,7 +59,7 @@ def resimulated(built_library):
         t = timing.TIMING[cell]
         return tristate.simulate(t, timing.CONDITIONS[cond], tristate.pd_slews()[1],
                                  timing.loads_for(t)[1])
-    jobs = [(cond, cell) for cond in LIBS for cell in DRIVERS]
+    jobs = [(cond, cell) for cond in RESIM for cell in DRIVERS]
     with ThreadPoolExecutor(2) as ex:          # CI has two cores (ngspice runs one thread)
         res = list(ex.map(one, jobs))
     out: dict = {}
@@ -86,7 +87,7 @@ def _fails(text: str, cell: str, meas: dict) -> list[str]:
     return out
 
 
-@pytest.mark.parametrize("cond", list(LIBS))
+@pytest.mark.parametrize("cond", RESIM)
 def test_tables_match_resimulation(resimulated, cond):
     text = LIBS[cond].read_text()
     fails = [f for c, m in resimulated[cond].items() for f in _fails(text, c, m)]

@@ -60,6 +60,13 @@ run over every cell's context 934 s, the regeneration of the fixed Liberty group
 (typ), 217 s (fast) and 179 s (slow), tests/test_new_cell.py's new cell 382 s, the ORFS
 blocks 244 s and 176 s.
 
+The same on bd79297 (the specification, the re-characterised Liberty and their tests), a clean
+clone on cores 4,5, 2026-12-18 02:49 to 03:48: 3492 s (58.2 min), 691 passed, green; 6708 s of
+CPU. Over the 50 min the specification sets (docs/shortfalls.md). Tests that did not change ran
+25-35 % longer than in the 9ba29d0 run (tests/test_functional.py's setup 549 -> 714 s,
+tests/test_block.py's 181 -> 304 s), so this machine's speed moved between the two runs; the
+tests added account for about 6 min of CPU (hold and three-state re-simulations, LVS damage).
+
 A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2` and the tools KLayout, ngspice, Icarus Verilog, Verilator, OpenROAD on PATH.
 The Makefile installs uv into `.venv/.uv` and with it 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0'

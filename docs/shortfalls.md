@@ -32,3 +32,4 @@ listed_miss); it fails if the row is missing, or if it passes while the row is s
 | checks over the data transition | setup and hold valid at any transition of the constrained pin within its max_transition (specification §9.5) | measured at one transition of the constrained pin (0.04 ns) over the CK transition 0.01 .. 0.16 ns (1-D tables); their change with the data transition is not measured | lib/, udsel/characterisation/constraints.py |
 | CML path of udsel_mixed timed | the mixed block's CML path timed at its stated rate beside the kit logic at its clock (specification §10.2) | not built: flow/orfs/designs/udsel_mixed/constraint.sdc times the kit counter at clk 10 ns (input delay 1 ns; tests/test_orfs.py compares them with the specification), and with it the select path through udsel_ls12, udsel_cmos2cml, the mux and udsel_cml2cmos12 (6.05 ns setup slack at typ, docs/integration.md); the mux's CML data inputs and the driver have no CML-rate clock there | flow/orfs/designs/udsel_mixed/constraint.sdc |
 | udsel_demo loads within max_capacitance | every output within its max_capacitance in the block (specification §9.4, §10.1) | not met at slow: u_pre/Z_N (udsel_mux2_x4) drives 0.0930 pF and u_latn/Q_N (udsel_latch_x2) 0.0848 pF against 0.08 pF (`pytest tests/test_block.py` on the re-characterised library, 2026-12-18 (build/block/sta_*.rpt); typ and fast none: the input pin capacitances they drive are larger at slow) | build/block/sta_slow.rpt, tests/test_block.py |
+| `make test` time | within 50 min on 2 cores on a clean clone (specification §12.1) | not met in the last run: `.ci/run` on a clean clone of bd79297 pinned to 2 cores (taskset -c 4,5, 2026-12-18) 3492 s, 691 passed; at 9ba29d0 it took 2643 s (672 passed), and the unchanged tests ran 25-35 % slower in the later run (README). Not done: cutting CPU (the slowest stages: the batch kit DRC 934-1214 s, the functional check's extraction and simulation 549-714 s, the fixed-list regeneration 850-900 s) | README |

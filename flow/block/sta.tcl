@@ -16,13 +16,7 @@
 # clock of its own. Selects, BY, RT and PD are static (false paths). The report starts with a
 # SETTINGS line holding every value applied, which tests compare with the specification.
 
-proc must_env {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    puts stderr "sta.tcl: environment variable $name is not set"
-    exit 2
-  }
-  return $::env($name)
-}
+source [file join [file dirname [info script]] ../sta_env.tcl]
 
 set lib     [must_env LIBERTY]
 set corner  [must_env CORNER]

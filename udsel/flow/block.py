@@ -496,6 +496,24 @@ def read_sta_report(text: str) -> tuple[dict[str, str], dict[str, str]]:
     return out[0], out[1]
 
 
+def run_sta_script(script: Path, env: dict, rpt: Path, what: str) -> dict:
+    """One OpenSTA run of a script that writes ``rpt`` (its log beside it, .log): a failed run,
+    an error line or a black box (a cell no Liberty holds) is an error; {"settings",
+    "result"} read back from the report."""
+    p = subprocess.run(["sta", "-exit", "-no_init", str(script)], capture_output=True,
+                       text=True, env=env, cwd=ROOT)
+    text = p.stdout + p.stderr
+    log_path = rpt.with_suffix(".log")
+    log_path.write_text(text)
+    boxes = sorted(set(re.findall(r"module (\S+) not found\. Creating black box", text)))
+    if boxes:
+        raise BlockError(f"STA of {what}: no Liberty holds {', '.join(boxes)}")
+    if p.returncode != 0 or re.search(r"^Error", text, re.M):
+        raise BlockError(f"STA of {what} failed (exit {p.returncode}); see {log_path}")
+    settings, result = read_sta_report(rpt.read_text())
+    return {"settings": settings, "result": result}
+
+
 def run_sta(out: Path, log=print) -> dict:
     """OpenSTA at every corner of the specification, each with its own Liberty and the block's
     one SPEF; corner -> {"settings": ..., "result": ...} read back from each report."""
@@ -511,17 +529,8 @@ def run_sta(out: Path, log=print) -> dict:
         rpt = out / f"sta_{corner}.rpt"
         env = dict(os.environ, LIBERTY=str(lib), CORNER=corner, VERILOG=str(VERILOG), TOP=TOP,
                    SPEF=str(out / "or" / f"{TOP}.spef"), OUT=str(rpt), **settings)
-        p = subprocess.run(["sta", "-exit", "-no_init", str(FLOW_DIR / "sta.tcl")],
-                           capture_output=True, text=True, env=env, cwd=ROOT)
-        (out / f"sta_{corner}.log").write_text(p.stdout + p.stderr)
-        boxes = sorted(set(re.findall(r"module (\S+) not found\. Creating black box", p.stdout + p.stderr)))
-        if boxes:
-            raise BlockError(f"STA at {corner}: {lib.name} has no cell {', '.join(boxes)}")
-        if p.returncode != 0 or re.search(r"^Error", p.stdout + p.stderr, re.M):
-            raise BlockError(f"STA at {corner} failed (exit {p.returncode}); see {out / f'sta_{corner}.log'}")
-        s, r = read_sta_report(rpt.read_text())
-        res[corner] = {"settings": s, "result": r}
-        log(f"    {corner}: " + " ".join(f"{k}={v}" for k, v in r.items()))
+        res[corner] = run_sta_script(FLOW_DIR / "sta.tcl", env, rpt, f"udsel_demo at {corner}")
+        log(f"    {corner}: " + " ".join(f"{k}={v}" for k, v in res[corner]["result"].items()))
     return res
 
 
@@ -529,7 +538,6 @@ def run_block(*, jobs: int = 2, rebuild: bool = False, drc: bool = True, lvs: bo
               sta: bool = True, util: float = 0.45, drc_mp: int = 1, log=print) -> dict:
     """The whole flow; returns the summary (also written to build/block/summary.json)."""
     use_kit()
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     OUT.mkdir(parents=True, exist_ok=True)
     summary: dict = {"top": TOP, "stages": {}}
     t_all = time.perf_counter()

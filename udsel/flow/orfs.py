@@ -578,7 +578,7 @@ def corner_sta(design: str, work: Path | None = None, log=print) -> dict:
     read back from each report. A missing file or report line is an error."""
     from ..characterisation.leakage import liberty_files
     from ..specification import value
-    from .block import read_sta_report
+    from .block import run_sta_script
     from .characterise import LIB_DIR
     res_dir = results_dir(design, work)
     files = {k: res_dir / f"6_final.{k}" for k in ("v", "spef", "sdc")}
@@ -594,16 +594,8 @@ def corner_sta(design: str, work: Path | None = None, log=print) -> dict:
                    TOP=design, SPEF=str(files["spef"]), SDC=str(files["sdc"]), OUT=str(rpt),
                    DERATE_LATE=value("block.derate_late"),
                    DERATE_EARLY=value("block.derate_early"))
-        p = subprocess.run(["sta", "-exit", "-no_init", str(STA_CORNERS_TCL)],
-                           capture_output=True, text=True, env=env, cwd=ROOT)
-        text = p.stdout + p.stderr
-        (rpt.with_suffix(".log")).write_text(text)
-        if p.returncode != 0 or re.search(r"^Error|Creating black box", text, re.M):
-            raise OrfsError(f"{design}: STA at {corner} failed (exit {p.returncode}); see "
-                            f"{rpt.with_suffix('.log')}")
-        settings, result = read_sta_report(rpt.read_text())
-        out[corner] = {"settings": settings, "result": result}
-        log(f"  {design} {corner}: " + " ".join(f"{k}={v}" for k, v in result.items()))
+        out[corner] = run_sta_script(STA_CORNERS_TCL, env, rpt, f"{design} at {corner}")
+        log(f"  {design} {corner}: " + " ".join(f"{k}={v}" for k, v in out[corner]["result"].items()))
     return out
 
 
@@ -611,7 +603,6 @@ def corner_sta(design: str, work: Path | None = None, log=print) -> dict:
 def run_design(design: str, *, drc: bool = True, lvs: bool = True, jobs: int = 2, log=print) -> dict:
     """ORFS make, then DRC and LVS on 6_final.gds (side by side); summary.json in the work dir."""
     use_kit()
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     work = OUT / design
     summary: dict = {"design": design, "stages": {}}
     t_all = time.perf_counter()

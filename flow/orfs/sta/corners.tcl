@@ -6,13 +6,7 @@
 # Environment: CORNER, KIT_LIB, UDSEL_LIB, VERILOG, TOP, SPEF, SDC, DERATE_LATE, DERATE_EARLY,
 # OUT. None has a default: a run without one stops. The report's SETTINGS line holds what was
 # applied, its RESULT line the verdict's numbers.
-proc must_env {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    puts stderr "corners.tcl: environment variable $name is not set"
-    exit 2
-  }
-  return $::env($name)
-}
+source [file join [file dirname [info script]] ../../sta_env.tcl]
 set corner [must_env CORNER]
 set out    [must_env OUT]
 read_liberty [must_env KIT_LIB]

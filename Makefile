@@ -18,7 +18,7 @@ $(VENV)/.done: pyproject.toml
 	$(PY312) -m venv $(VENV)/.uv && $(VENV)/.uv/bin/pip install -q uv
 	$(UV) pip install --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf
 	$(UV) pip install --python $(PY) --no-deps ihp-gdsfactory==2.0.1
-	$(UV) pip install --python $(PY) ortools z3-solver klayout klayout-pex pytest pytest-xdist
+	$(UV) pip install --python $(PY) ortools z3-solver klayout klayout-pex numpy scipy pytest pytest-xdist
 	$(UV) pip install --python $(PY) --no-deps -e .
 	touch $@
 
@@ -28,7 +28,9 @@ $(VENV)/.done: pyproject.toml
 # docs/balance.md (P/N balance of the differential wiring, extracted), docs/eye.md (PRBS7 eye
 # of udsel_mux2_x1 before and after layout), docs/wires.md (RC extraction against CC: wire
 # resistance per net, delay, swing and eye), docs/supply.md (SOA, standby, swing and levels at
-# nominal VCC, then over the supply range 2.25 .. 2.75 V and -40 .. 125 C; pre-layout)
+# nominal VCC, then over the supply range 2.25 .. 2.75 V and -40 .. 125 C; pre-layout),
+# lib/currents (every terminal's DC current at the worst active condition, pre-layout) and
+# docs/em.md (`udsel em` of every cell: current in every wire and cut against the limits)
 JOBS ?= 2
 library: venv
 	$(VENV)/bin/udsel build --all --views -j $(JOBS)
@@ -41,6 +43,8 @@ library: venv
 	$(PY) -m udsel.characterisation.leakage --jobs $(JOBS)
 	$(PY) -m udsel.characterisation.soa --jobs $(JOBS)
 	$(PY) -m udsel.characterisation.supply_range --jobs $(JOBS)
+	$(PY) -m udsel.characterisation.currents --jobs $(JOBS)
+	$(PY) -m udsel.flow.em --doc
 
 # two workers (CI has 2 cores); each test file runs whole on one worker, so module fixtures
 # (a built library) are shared inside it; --durations prints the time of each stage

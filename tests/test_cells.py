@@ -15,6 +15,8 @@ from udsel.cells import library
 from udsel.cells.spec import load_spec
 from udsel.flow.build import BUILD, GDS_DIR, build_cells
 from udsel.flow.checks import attribute, drc_cells, lvs_cell
+from udsel.flow.em import em_cell, quiet_reason
+from conftest import listed_miss
 from udsel.verification.symmetry import check_symmetry
 
 CML = library.CML
@@ -78,6 +80,34 @@ def test_items_go_to_their_contexts():
 @pytest.mark.parametrize("cell", library.ALL)
 def test_lvs(built, cell):
     assert lvs_cell(cell)
+
+
+EM = [c for c in library.ALL if not quiet_reason(c)]
+
+
+def test_cells_without_current_are_physical():
+    """Only the physical cells (taps, guard, fillers, decap: no DC path by design) go
+    unchecked for electromigration."""
+    from udsel.cells import record
+    quiet = {c: quiet_reason(c) for c in library.ALL if quiet_reason(c)}
+    print(quiet)
+    assert quiet and all(record.load(c).kind == "physical" for c in quiet), quiet
+    assert len(EM) + len(quiet) == len(library.ALL)
+
+
+@pytest.mark.parametrize("cell", EM)
+def test_electromigration(built, cell):
+    """`udsel em` on the built cell (after its LVS above, whose database names the nets):
+    every wire cross-section and cut within the process specification's limits
+    (specification §7.1); a cell over them is a listed miss with its nets and ratios."""
+    rep = em_cell(cell)
+    assert rep.nets and rep.states >= 1
+    worst: dict[str, float] = {}
+    for f in rep.failing:
+        worst[f.net] = max(worst.get(f.net, 0.0), f.ratio)
+    value = (f"worst ratio {rep.ratio:.2f}; over: " +
+             ", ".join(f"{n} {r:.1f}" for n, r in sorted(worst.items(), key=lambda x: -x[1])))
+    listed_miss(f"electromigration of {cell}", rep.ok, value if worst else "met")
 
 
 def _groups(cell):

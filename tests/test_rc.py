@@ -12,6 +12,11 @@
   narrowed to an eighth of its width raises that side's resistance and fails the P/N comparison; the one Via1 joining a Metal2
   of udsel_mux2_x1's Z_P to the Metal1 below removed cuts a device off the net, which the
   device comparison and the resistor network both report.
+* the DC point of every tail-biased cell (its Liberty bench held before the first edge) on
+  kpex's resistor network (mode R: the RC netlist's DC point, compared on udsel_mux2_x1)
+  against CC at typ: tail current and swing within 5 %, and each termination's wire from
+  line pin to resistor within 2 % of it (specification §7.2; listed misses); the judges on
+  points drawn here, one cell just past a bound among cells inside it, each side and term.
 Nothing here skips: a missing kpex, ngspice or kit file is an error.
 """
 from __future__ import annotations
@@ -22,7 +27,7 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import layout_nets
+from conftest import layout_nets, listed_miss
 from udsel.characterisation.balance import TARGET_REL, pairs_of
 from udsel.extraction import rc
 from udsel.extraction.pex import compare_to_cdl, extract, kpex_lvs_differences, net_names, parse_pex
@@ -209,3 +214,69 @@ def test_characterise_refuses_rc(monkeypatch):
     monkeypatch.setenv("UDSEL_EXTRACTION", "RC")
     with pytest.raises(characterise.CharacteriseError, match="UDSEL_EXTRACTION=RC"):
         characterise.run(["udsel_mux2_x1"], jobs=1)
+
+
+# --------------------------------------------------------------------------
+# the DC point on wire resistance (specification §7.2)
+
+def test_dc_point_on_r_equals_rc(built_library, tools_ngspice):
+    """No capacitor carries DC: the resistor network alone (kpex --mode R) gives the RC
+    netlist's DC swing and supply current."""
+    from udsel.characterisation.wires import dc_point
+    r, rc_ = dc_point("udsel_mux2_x1", "typ", "R"), dc_point("udsel_mux2_x1", "typ", "RC")
+    print(r, rc_)
+    assert r.current == pytest.approx(rc_.current, rel=1e-5)
+    assert r.swing == pytest.approx(rc_.swing, rel=1e-5)
+
+
+def _pt(cell, current, swing, mode="R"):
+    from udsel.characterisation.wires import DcPoint
+    return DcPoint(cell, "typ", mode, swing, current)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tail_judge_one_cell_past_among_inside(order):
+    """Three cells: one 4.9 % off (inside), one exactly on CC, one just past 5 % in one term;
+    for each side and term in turn, and with the cells in either order."""
+    from udsel.characterisation.wires import tail_misses
+    cc = [_pt("a", 2e-3, 0.36, "CC"), _pt("b", 2e-3, 0.36, "CC"), _pt("c", 2e-3, 0.36, "CC")]
+    for term, sign in (("current", 1), ("current", -1), ("swing", 1), ("swing", -1)):
+        past = 1 + sign * 0.0501
+        c = _pt("c", 2e-3 * (past if term == "current" else 1),
+                0.36 * (past if term == "swing" else 1))
+        rc_ = [_pt("a", 2e-3 * 1.049, 0.36 * 0.951), _pt("b", 2e-3, 0.36), c]
+        if order:
+            rc_ = rc_[::-1]
+        got = tail_misses(cc, rc_)
+        assert len(got) == 1 and got[0].startswith(f"c {term} {'+' if sign > 0 else '-'}5.0"), got
+    assert tail_misses(cc, [_pt("a", 2e-3 * 1.0499, 0.36 * 0.9501)]) == []
+
+
+def test_termination_judge():
+    from udsel.characterisation.wires import TermRow, termination_misses
+    rows = [TermRow("t", "Z_P", "R1", 100.0, 2.0), TermRow("t", "Z_N", "R2", 100.0, 2.01),
+            TermRow("t", "Z_N", "R3", 100.0, 1.99)]
+    assert termination_misses(rows) == ["t Z_N-R2 2.0 ohm (2.0 %)"]
+    assert termination_misses(rows[::-1]) == ["t Z_N-R2 2.0 ohm (2.0 %)"]
+
+
+def test_tail_current_on_wire_resistance(built_library, tools_ngspice):
+    from udsel.characterisation.wires import dc_point, tail_cells, tail_misses
+    cells = tail_cells()
+    assert len(cells) >= 15, cells
+    cc = [dc_point(c, "typ", "CC") for c in cells]
+    r = [dc_point(c, "typ", "R") for c in cells]
+    for a, b in zip(cc, r):
+        print(f"{a.cell}: current {a.current * 1e3:.3f} -> {b.current * 1e3:.3f} mA, "
+              f"swing {a.swing * 1e3:.1f} -> {b.swing * 1e3:.1f} mV")
+    missed = tail_misses(cc, r)
+    listed_miss("tail current with wire resistance", not missed, "; ".join(missed) or "met")
+
+
+def test_termination_wire_resistance(built_library):
+    from udsel.characterisation.wires import termination_misses, termination_rows
+    rows = termination_rows("R")
+    assert {r.cell for r in rows} == {"udsel_term50", "udsel_term100"}
+    assert len(rows) == 8
+    missed = termination_misses(rows)
+    listed_miss("termination wire resistance", not missed, "; ".join(missed) or "met")

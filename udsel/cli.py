@@ -5,6 +5,7 @@
                                                      Liberty and datasheets (extracted cells)
   udsel drc CELL        kit DRC (--no_density) between taps and in an abutment array
   udsel lvs CELL        kit LVS against netlists/<cell>.cdl
+  udsel em CELL         DC current in every wire and cut against the process specification
   udsel rules [--rules FILE]   the rule table in use, name -> um, as JSON
   udsel list
 """
@@ -55,6 +56,8 @@ def main(argv=None) -> int:
     d.add_argument("cell")
     lv = sub.add_parser("lvs", help="kit LVS of a cell")
     lv.add_argument("cell")
+    e = sub.add_parser("em", help="electromigration check of a built cell (build/em/CELL.txt)")
+    e.add_argument("cell")
     r = sub.add_parser("rules", help="print the rule table in use")
     r.add_argument("--rules")
     sub.add_parser("list", help="list the library's cells")
@@ -70,6 +73,8 @@ def main(argv=None) -> int:
     from .routing import RoutingError
     from .technology.kit import KitError
     from .technology.rules import RuleError
+    from .characterisation.currents import CurrentsError
+    from .verification.em import EmError
 
     try:
         if a.cmd == "list":
@@ -116,7 +121,12 @@ def main(argv=None) -> int:
             from .flow.checks import lvs_cell
 
             return 0 if lvs_cell(a.cell) else 1
-    except (CellError, SpecError, RecordError, CharacteriseError, DeviceError, PlacementError, RoutingError, KitError, RuleError) as e:
+        if a.cmd == "em":
+            from .flow.em import em_cell
+
+            return 0 if em_cell(a.cell).ok else 1
+    except (CellError, SpecError, RecordError, CharacteriseError, DeviceError, PlacementError, RoutingError, KitError, RuleError,
+            CurrentsError, EmError) as e:
         print(f"udsel: error: {e}", file=sys.stderr)
         return 2
     return 0

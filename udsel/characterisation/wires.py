@@ -179,6 +179,73 @@ def point(cell: str, cond: str, mode: str, subs: dict[str, str]) -> Point:
                  _at(w, "ivss", w["_events"][0][0] - 0.01), secs)
 
 
+# --------------------------------------------------------------------------
+# the DC point on wire resistance (specification §7.2), for `make test`
+
+TAIL_REL = 0.05       # tail current and swing on RC within 5 % of CC (specification §7.2)
+TERM_REL = 0.02       # a termination's wire from line pin to resistor <= 2 % of it (§7.2)
+
+
+@dataclass
+class DcPoint:
+    cell: str
+    cond: str
+    mode: str
+    swing: float          # V, |V(out_P) - V(out_N)| (a CMOS output: |2 V(Z) - supply|)
+    current: float        # A, the cell's supply current (a driver: its VSS pin, the tail)
+
+
+def tail_cells() -> list[str]:
+    """The cells with a tail current source (*.tail in the netlist) and a Liberty bench."""
+    from ..cells.netlist import load_cell
+    from .timing import TIMING
+    return [c for c in record.cells() if load_cell(c).tails and c in TIMING]
+
+
+def dc_point(cell: str, cond: str, mode: str) -> DcPoint:
+    """The Liberty bench of the cell (extracted in `mode`, its bias cell too) held in its first
+    state until just before the first input edge: the settled DC swing and supply current.
+    A DC quantity: kpex's resistor network alone (mode R) gives the RC netlist's value."""
+    from ..extraction.pex import extraction_mode
+    from .spice import kit_vdd, run_deck
+    from .timing import (CONDITIONS, FRACTION, TIMING, _subckts, deck, input_sources, loads_for,
+                         schedule, slews_for, supply_vector)
+    t = TIMING[cell]
+    with extraction_mode(mode):
+        subs = _subckts(t)
+    slew = slews_for(t, t.arcs[0])[1]
+    ramps = {b: slew / FRACTION for b in t.inputs}
+    sch = schedule(t, max(ramps.values()))
+    t_end = sch.events[0][0] - 0.05
+    c = CONDITIONS[cond]
+    d = deck(t, c, loads_for(t)[1], input_sources(t, sch, ramps, vdd=kit_vdd(c.corner)),
+             t_end, 2.0, analysis=f"tran 2p {t_end:g}n 0 2p")
+    tables: dict = {}
+    run_deck(d, subs, collect=("wave.txt",), tables=tables, timeout=600)
+    w = tables["wave.txt"]
+    return DcPoint(cell, cond, mode, abs(w["dout"][-1]), w[supply_vector(t)][-1])
+
+
+def tail_misses(cc: list[DcPoint], rc: list[DcPoint]) -> list[str]:
+    """Each cell whose current or swing on wire resistance moved more than TAIL_REL from CC,
+    as 'cell current -16.2 %' / 'cell swing +8.9 %' (points paired by cell)."""
+    base = {p.cell: p for p in cc}
+    out = []
+    for p in rc:
+        a = base[p.cell]
+        for what, x, y in (("current", a.current, p.current), ("swing", a.swing, p.swing)):
+            rel = (y - x) / x
+            if abs(rel) > TAIL_REL:
+                out.append(f"{p.cell} {what} {rel * 100:+.1f} %")
+    return out
+
+
+def termination_misses(rows: list[TermRow]) -> list[str]:
+    """Each termination unit whose wire from line pin to resistor exceeds TERM_REL of it."""
+    return [f"{r.cell} {r.pin}-{r.rppd} {r.wire:.1f} ohm ({r.wire / r.drawn * 100:.1f} %)"
+            for r in rows if r.wire > TERM_REL * r.drawn]
+
+
 def ideal_rails(subs: dict[str, str], cell: str, factor: float = 1e-3) -> dict[str, str]:
     """A copy of the bench's netlists with the resistors of the DUT's VCC and VSS networks
     divided by 1000: in a placed row the rails are fed along their length (taps, straps),
@@ -235,7 +302,7 @@ class TermRow:
     wire: float           # ohm, pin to the rppd's terminal (effective, RC extraction)
 
 
-def termination_rows() -> list[TermRow]:
+def termination_rows(mode: str = "RC") -> list[TermRow]:
     from ..extraction import rc
     from ..extraction.pex import extract, net_names, parse_pex
     from .rppd import RES_CORNERS, load_model
@@ -246,7 +313,7 @@ def termination_rows() -> list[TermRow]:
                                 d.p("b", 0.0), d.p("m", 1.0))
     out = []
     for cell in termination_cells():
-        ext = parse_pex(extract(cell, mode="RC").spice)
+        ext = parse_pex(extract(cell, mode=mode).spice)
         w = rc.wires(cell, ext, net_names(cell, ext))
         for pin in ("Z_P", "Z_N"):
             nw = w[pin]

@@ -6,7 +6,10 @@
 tech info of udsel.extraction.kpex_rc, which knows the npn13G2 emitter window) into
 ``build/pex_rc/CELL/``; the same kpex run also writes the network reduced by TICER
 (``--reduce ticer``: the nodes whose time constant is at most 0.1 ps eliminated), which
-``mode="RC-TICER"`` reads. The mode defaults to ``$UDSEL_EXTRACTION`` (CC when unset), so a
+``mode="RC-TICER"`` reads. ``mode="R"`` extracts the resistor network alone (kpex --mode R,
+into ``build/pex_r/CELL/``): no capacitor carries DC current, so a DC operating point on it is
+the RC netlist's (tests/test_rc.py compares the two), at less than half the RC extraction's
+time. The mode defaults to ``$UDSEL_EXTRACTION`` (CC when unset), so a
 bench run can be switched to RC-extracted cells as a whole.  kpex exits 0 even when its LVS step reports "Netlists don't
 match", so the verdict is read from its log and returned (``PexResult.lvs_match``).
 Note that the LVS run inside kpex keeps every MOS finger as its own device, so a
@@ -45,11 +48,12 @@ ROOT = Path(__file__).resolve().parents[2]
 GDS_DIR = ROOT / "build" / "gds"
 PEX_DIR = ROOT / "build" / "pex"
 PEX_RC_DIR = ROOT / "build" / "pex_rc"
+PEX_R_DIR = ROOT / "build" / "pex_r"
 NETLIST_DIR = ROOT / "netlists"
 KPEX = ROOT / ".venv" / "bin" / "kpex"
 PDK = "ihp-sg13g2"
 STAMP_VERSION = 1
-MODES = ("CC", "RC", "RC-TICER")
+MODES = ("CC", "RC", "RC-TICER", "R")
 TICER_TAU = "0.1p"     # kpex's default: nodes with a time constant up to 0.1 ps eliminated
 MODE_ENV = "UDSEL_EXTRACTION"
 
@@ -169,8 +173,9 @@ def extract(cell: str, gds: Path | None = None, cdl: Path | None = None,
         raise ExtractionError(f"{cell}: extraction mode {mode!r} is not one of {', '.join(MODES)}")
     gds = Path(gds) if gds else ensure_built(cell)
     cdl = Path(cdl) if cdl else NETLIST_DIR / f"{cell}.cdl"
-    out = Path(out_dir) if out_dir else (PEX_DIR if mode == "CC" else PEX_RC_DIR) / cell
-    kpex_mode = "CC" if mode == "CC" else "RC"
+    out = Path(out_dir) if out_dir else \
+        {"CC": PEX_DIR, "R": PEX_R_DIR}.get(mode, PEX_RC_DIR) / cell
+    kpex_mode = mode if mode in ("CC", "R") else "RC"
     out.mkdir(parents=True, exist_ok=True)
     with open(out / ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
@@ -188,10 +193,11 @@ def _extract(cell: str, gds: Path, cdl: Path, out: Path, force: bool, threads: i
              timeout: float, mode: str = "CC") -> PexResult:
     stamp = out / "stamp.json"
     tech = None
-    if mode == "RC":
+    if mode in ("RC", "R"):
         from .kpex_rc import tech_info
         tech = tech_info()
-    digest = _digest(gds, cdl) if mode == "CC" else _digest(gds, cdl, tech) + "-RC-TICER"
+    digest = (_digest(gds, cdl) if mode == "CC" else _digest(gds, cdl, tech) +
+              ("-RC-TICER" if mode == "RC" else "-R"))
     run_dir = out / f"{cell}__{cell}"
     spice = run_dir / f"{cell}_k25d_pex_netlist.spice"
     log = out / "kpex.out"
@@ -204,7 +210,7 @@ def _extract(cell: str, gds: Path, cdl: Path, out: Path, force: bool, threads: i
         spice.unlink()
     launcher = [str(KPEX)] if mode == "CC" else \
         [str(KPEX.parent / "python"), "-m", "udsel.extraction.kpex_rc", str(tech)]
-    reduce = [] if mode == "CC" else ["--reduce", "ticer", "--reduce-tau", TICER_TAU]
+    reduce = ["--reduce", "ticer", "--reduce-tau", TICER_TAU] if mode == "RC" else []
     cmd = launcher + ["extract", "--pdk", PDK, "--2.5D", "--mode", mode, *reduce,
            "--gds", str(gds.resolve()), "--schematic", str(cdl.resolve()), "--cell", cell,
            "--out-dir", str(out.resolve()), "--threads", str(threads)]
@@ -339,7 +345,7 @@ def to_ngspice(ext: Extracted, parasitics: bool = True, junctions: bool = True,
     order = pins or ext.pins
     if sorted(order) != sorted(ext.pins):
         raise ExtractionError(f"{ext.name}: pin sets differ: {order} vs {ext.pins}")
-    kind = "RC" if ext.res else "CC"
+    kind = ("RC" if ext.caps else "R") if ext.res else "CC"
     what = "parasitic resistors and capacitors" if ext.res else "parasitic capacitors"
     if not parasitics and ext.res:
         ext = collapse(ext)

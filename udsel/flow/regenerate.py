@@ -14,10 +14,10 @@ from __future__ import annotations
 import argparse
 import datetime
 import shutil
-import subprocess
 import time
 from pathlib import Path
 
+from ..fileio import commit as checkout_commit
 from .build import ROOT, atomic_write
 
 
@@ -43,14 +43,6 @@ def compare(committed_dir: Path, fresh_dir: Path, names: list[str]) -> dict[str,
             continue
         out[n] = differences(a.read_text(), b.read_text())
     return out
-
-
-def _commit() -> str:
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def report(result: dict[str, dict[str, list[str]]], command: str, commit: str, date: str,
@@ -80,7 +72,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", type=Path, default=ROOT / "build" / "regenerate")
     ap.add_argument("--report", type=Path, default=ROOT / "docs" / "regeneration.md")
     a = ap.parse_args(argv)
-    commit = _commit()
+    commit = checkout_commit()
     date = datetime.date.today().isoformat()
     shutil.rmtree(a.out, ignore_errors=True)
     t0 = time.monotonic()

@@ -20,7 +20,10 @@ make test      # the test suite (the CI gate, .ci/run, calls this)
 cell with klayout-pex and writes `lib/udsel_{typ,slow,fast}.lib` (typ 27 C, slow 125 C, fast
 -40 C; VCC 2.5 V) and `datasheets/` from ngspice on the extracted netlists, then the reports
 docs/rppd.md, docs/balance.md, docs/eye.md, docs/wires.md, docs/leakage.md and docs/supply.md
-(the supply range 2.25 .. 2.75 V, -40 .. 125 C, pre-layout). Results are cached in
+(the supply range 2.25 .. 2.75 V, -40 .. 125 C, pre-layout), then `lib/currents/` (every
+device terminal's DC current at the worst active condition, every data state) and docs/em.md
+(`udsel em` of every cell: the current in every wire and cut against the SG13G2 Process
+Specification, section 2.15). Results are cached in
 `build/char/` and `build/spice_cache/`, so a second run only rewrites the files. Where the
 characterisation time goes and what was done about it: docs/char_time.md
 (`UDSEL_SPICE_LOG=FILE` logs every ngspice run); the checks' bisections, toggle-rate and eye
@@ -83,6 +86,9 @@ udsel characterise [CELL ...] [--jobs N]   # Liberty + datasheets; named cells o
 udsel drc CELL      # kit DRC, --no_density, between tap cells, flipped rows and kit rows
 udsel lvs CELL      # kit LVS against netlists/<cell>.cdl (verdict read from the log);
                     # a cell without devices (a filler) abutted to the tap cell
+udsel em CELL       # electromigration: DC current of every wire cross-section and cut of
+                    # the built cell against the process specification's limits, from
+                    # lib/currents/CELL.csv; report in build/em/CELL.txt, exit 1 over a limit
 udsel rules         # the rule table in use, name -> um, as JSON (from the kit's DRC deck)
 udsel list
 ```
@@ -119,7 +125,7 @@ The Verilog model (`verilog/udsel.v`) is written by hand and checked against the
 | `udsel/views` | writers: LEF, Liberty, datasheets, docs/cells.md, SPICE, xschem symbols (data in, text out) |
 | `udsel/extraction` | klayout-pex runs (CC, RC), the extracted netlist, the wire resistance per net |
 | `udsel/characterisation` | ngspice benches, corners, SOA, post-layout timing, functional match |
-| `udsel/verification` | kit DRC/LVS harness, contexts, measured symmetry |
+| `udsel/verification` | kit DRC/LVS harness, contexts, measured symmetry, electromigration (current-flow solve on the GDS) |
 | `udsel/flow` | build, characterise (cache, process pool), checks, block, ORFS runs (orfs.py) |
 | `flow/orfs` | the ORFS fragment (udsel.mk), its hooks, a config.mk template, two designs |
 | `netlists/` | per cell: hand-written netlist `CELL.cdl` (never extracted) and record `CELL.toml` |
@@ -149,7 +155,12 @@ fingers it keeps apart (tests/test_extraction.py); the RC extraction (wire resis
 of an npn13G2 cell (udsel_mux2_x1) and a resistor cell (udsel_term50) keeps their devices, has
 resistors on each differential net with the P and N sides within 5 %, simulates in ngspice as
 docs/wires.md states, and a narrowed wire or a removed Via1 in a damaged copy is caught
-(tests/test_rc.py); ngspice on every extracted logic cell
+(tests/test_rc.py); the DC point of every tail-biased cell on kpex's resistor network (mode R,
+equal to the RC netlist's at DC) is compared with CC, and each termination's wire from line
+pin to resistor with the resistor (specification §7.2: listed misses, tests/test_rc.py);
+`udsel em` runs on every cell after its LVS (tests/test_cells.py; 19 cells over their limits,
+listed in docs/shortfalls.md), and catches a wire one grid step too narrow and a removed cut
+on geometry drawn in tests/test_em.py; ngspice on every extracted logic cell
 agrees bit for bit with `verilog/udsel.v` at typ, slow and fast, Z in power-down included
 (tests/test_functional.py); one arc of each cell re-simulates within 10 % of each library in
 `lib/`, which OpenSTA reads without a warning, and so does its internal power (the energy of

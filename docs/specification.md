@@ -113,8 +113,12 @@ VCC; the design aims at 1.5 V.
 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C): Metal1
 0.36 mA up to 0.36 um width, then 1 mA per um; Metal2 to Metal5 0.6 mA up to 0.3 um, then
 2 mA per um; Contact 0.3 mA per cut; Via1 to Via4 0.4 mA per cut. The current is the
-cell's largest DC current over §2 and §3 and every data state. The electromigration check
-of every cell is not built yet (docs/shortfalls.md).
+cell's largest DC current over §2 and §3 and every data state (a termination's: the bench's
+line current, 4 mA into one side of udsel_term50, 2 mA through udsel_term100). A contact or
+via drawn longer than the rule square counts as the squares that fit in it at the rule pitch.
+The current a rail carries along a row is the block power grid's, not the cell's:
+the cell's pins are where the block connects. `udsel em CELL` checks a cell; docs/em.md
+holds every cell's result.
 
 7.2 On RC extraction (wire resistance, §3.2) each tail-biased cell keeps its tail current and
 swing within 5 % of the CC values, and each termination's wire from line pin to resistor

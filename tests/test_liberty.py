@@ -285,7 +285,7 @@ def test_opensta_times_kit_logic_through_the_converters(cond, tmp_path):
     """The kit's own Liberty of the corner (its sg13g2_inv_1) and Udsel's in one design:
     kit inverter -> udsel_ls12 -> udsel_cmos2cml, and udsel_cml2cmos12 -> kit inverter; both
     paths are timed, through every cell, without an error."""
-    from udsel.characterisation.leakage import liberty_files
+    from udsel.technology.kit_models import liberty_files
     from udsel.views.liberty import cell_groups
     kit = liberty_files()[cond]
     out = _sta_converters(kit, LIBS[cond], tmp_path)

@@ -47,6 +47,7 @@ from pathlib import Path
 from ..fileio import atomic_write
 from ..cells import record
 from ..cells.netlist import load_cell, to_ngspice
+from ..technology.kit_models import liberty_attr as _attr, liberty_files
 from .spice import CORNERS, PDK, PDK_ROOT, TEMPS, VCC, SpiceError, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -158,13 +159,6 @@ class Liberty:
     cells: dict[str, LibCell] = field(default_factory=dict)
 
 
-def _attr(text: str, key: str) -> str:
-    m = re.search(rf"^\s*{key}\s*:\s*\"?([^\";\n]+)\"?\s*;", text, re.M)
-    if not m:
-        raise LeakageError(f"no {key}")
-    return m.group(1).strip()
-
-
 def _groups(body: str) -> list[tuple[str, str, str]]:
     """Top-level groups ``name (args) { body }`` of a Liberty group body."""
     out, i, n = [], 0, len(body)
@@ -262,24 +256,6 @@ def when_true(expr: str, assign: dict[str, int]) -> bool:
 
 def _bad(expr: str, tok: str) -> str:
     raise LeakageError(f"cannot read Liberty expression {expr!r} at {tok!r}")
-
-
-def liberty_files(lib_dir: str | Path = KIT_LIB_DIR) -> dict[str, Path]:
-    """project corner -> the kit Liberty file of that corner with the lowest nom_voltage."""
-    out: dict[str, tuple[float, Path]] = {}
-    for p in sorted(Path(lib_dir).glob("*.lib")):
-        words = [c for c in CORNERS if re.search(rf"_{c}_", p.name)]
-        if len(words) != 1:
-            continue
-        with p.open(errors="replace") as f:
-            head = f.read(20000)
-        v = float(_attr(head, "nom_voltage"))
-        if words[0] not in out or v < out[words[0]][0]:
-            out[words[0]] = (v, p)
-    missing = [c for c in CORNERS if c not in out]
-    if missing:
-        raise LeakageError(f"no Liberty file in {lib_dir} for corner(s) {missing}")
-    return {c: out[c][1] for c in CORNERS}
 
 
 def load_liberties(lib_dir: str | Path = KIT_LIB_DIR,

@@ -16,11 +16,10 @@ import subprocess
 import tempfile
 import threading
 import time
-from dataclasses import dataclass
-from functools import lru_cache
 from pathlib import Path
 
 from ..cells.netlist import Subckt, load_cell, to_ngspice
+from ..technology.kit_models import CORNERS, Corner, kit_vdd  # noqa: F401 (the benches' names)
 
 BENCH_DIR = Path(__file__).resolve().parent / "benches"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -28,36 +27,7 @@ PDK = "ihp-sg13g2"          # always the SG13G2 kit, whatever the environment sa
 VCC = 2.5
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    hbt: str
-    mos: str
-    res: str
-
-    def libs(self) -> str:
-        return (f".lib cornerHBT.lib {self.hbt}\n"
-                f".lib cornerMOShv.lib {self.mos}\n"
-                f".lib cornerRES.lib {self.res}\n")
-
-
-CORNERS = {
-    "typ": Corner("typ", "hbt_typ", "mos_tt", "res_typ"),
-    "slow": Corner("slow", "hbt_wcs", "mos_ss", "res_wcs"),
-    "fast": Corner("fast", "hbt_bcs", "mos_ff", "res_bcs"),
-}
 TEMPS = (27.0, 125.0)
-
-
-@lru_cache(maxsize=None)
-def kit_vdd(corner: str) -> float:
-    """The kit's 1.2 V core supply at a corner (VDD of udsel_ls12 and udsel_cml2cmos12): the
-    nom_voltage of the kit's standard-cell Liberty of that corner, the core-voltage family
-    (typ 1.20, slow 1.08, fast 1.32 V in the installed kit), read as udsel.characterisation
-    .leakage reads it for the kit's cells."""
-    from .leakage import _attr, liberty_files
-    with liberty_files()[corner].open(errors="replace") as f:
-        return float(_attr(f.read(20000), "nom_voltage"))
 
 
 def spiceinit_path() -> Path:
@@ -131,10 +101,10 @@ def run_deck(deck: str, subckts: dict[str, str] | None = None, timeout: float = 
         for fname, text in (subckts or {}).items():
             (tdir / fname).write_text(text)
         (tdir / "bench.sp").write_text(deck)
-        t0 = time.monotonic()
+        t0, cpu0 = time.monotonic(), _child_cpu()
         proc = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tdir, env=ngspice_env(),
                               capture_output=True, text=True, timeout=timeout)
-        _profile(deck, time.monotonic() - t0, tdir)
+        _profile(deck, time.monotonic() - t0, tdir, _child_cpu() - cpu0)
         log = proc.stdout + "\n" + proc.stderr
         (tdir / "bench.log").write_text(log)
         if keep is not None:
@@ -154,9 +124,17 @@ def run_deck(deck: str, subckts: dict[str, str] | None = None, timeout: float = 
 PROFILE_ENV = "UDSEL_SPICE_LOG"
 
 
-def _profile(deck: str, seconds: float, tdir: Path) -> None:
+def _child_cpu() -> float:
+    """CPU seconds of this process's finished children: around one run, that run's CPU time
+    when the process runs one ngspice at a time (a characterisation worker does)."""
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def _profile(deck: str, seconds: float, tdir: Path, cpu: float = 0.0) -> None:
     """With $UDSEL_SPICE_LOG set, append one JSON line per ngspice run there (title, analysis,
-    wall time, rows written): the data of docs/char_time.md."""
+    wall time, CPU time, rows written): the data of docs/char_time.md."""
     path = os.environ.get(PROFILE_ENV)
     if not path:
         return
@@ -164,7 +142,8 @@ def _profile(deck: str, seconds: float, tdir: Path) -> None:
           if re.match(r"\s*(tran|dc|op|ac)\b", ln, re.I)]
     rows = {f.name: max(0, sum(1 for _ in f.open()) - 1) for f in tdir.glob("*.txt")}
     rec = {"tag": os.environ.get(PROFILE_ENV + "_TAG", ""), "title": deck.splitlines()[0][:120], "analysis": an[:4], "n_analysis": len(an),
-           "seconds": round(seconds, 3), "rows": rows, "pid": os.getpid(),
+           "seconds": round(seconds, 3), "cpu": round(cpu, 3), "rows": rows,
+           "pid": os.getpid(),
            "t": round(time.time(), 1)}
     with open(path, "a") as f:
         f.write(json.dumps(rec) + "\n")

@@ -53,6 +53,29 @@ FRACTION = 0.6                     # 20-80 %
 
 
 @dataclass(frozen=True)
+class StepPolicy:
+    """How a table deck steps and is read. REFERENCE: the internal step forced to the print
+    step (0.2 .. 2 ps), crossings interpolated linearly, energy and input charge summed over
+    the printed points. TABLES: error-controlled steps up to `tmax_ps` with tighter
+    tolerances, crossings on a monotone cubic through the points around them, and energy
+    and input charge integrated by the simulator itself (a 1 fF capacitor charged by the
+    supply's or input's current beyond its value at the operating point), which the
+    sparse points then only sample. The Liberty is written with REFERENCE: TABLES was
+    measured 3 to 4 times faster on udsel_mux2_x1, udsel_drv_x2 and udsel_latch_x1 but moved
+    the drivers' near-zero energies by up to 1.4e-4 pJ and one 4.4 ps transition by 0.21 ps
+    (docs/char_time.md), past the bound a change of benches must keep."""
+    name: str
+    tmax_ps: float | None           # None: the print step
+    options: str
+    integrate: bool                 # energy and input charge from the simulator's integrators
+    cubic: bool                     # crossings on a monotone cubic
+
+
+REFERENCE = StepPolicy("reference", None, "method=gear", False, False)
+TABLES = StepPolicy("tables", 20.0, "method=gear trtol=1 reltol=1e-5", True, True)
+
+
+@dataclass(frozen=True)
 class Condition:
     name: str                      # typ, slow, fast
     corner: str                    # key of CORNERS
@@ -308,7 +331,7 @@ def state_ic(t: CellTiming, q0: int | None) -> list[str]:
 def deck(t: CellTiming, cond: Condition, load: float, sources: list[str], tstop: float,
          tstep: float, extra_ctrl: str = "", analysis: str | None = None,
          q0: int | None = None, saves: tuple[str, ...] = (),
-         options: str = "method=gear") -> str:
+         options: str = "method=gear", policy: StepPolicy | None = None) -> str:
     """The bench around the extracted cell; ``q0`` overrides an edge-triggered cell's state
     at t = 0 (default ``t.q0``); ``options``: its ``.option`` line (``LEAKAGE_OPTIONS`` for
     the standby continuation). ngspice keeps only the vectors the bench reads (``save``;
@@ -357,11 +380,36 @@ def deck(t: CellTiming, cond: Condition, load: float, sources: list[str], tstop:
         lets.append(f"let ii_{base} = i({src})")
         vecs.append(f"ii_{base}")
         save += [f"din_{base}", f"i({src})"]
-    an = analysis or f"tran {tstep}p {tstop}n 0 {tstep}p"
+    pre = []
+    if policy is not None:
+        options = policy.options
+        tmax = f"{policy.tmax_ps:g}" if policy.tmax_ps else f"{tstep}"
+        an = analysis or f"tran {tstep}p {tstop}n 0 {tmax}p"
+        if policy.integrate:
+            # q_X: 1 fF charged by current X beyond its operating-point value (volts = fC)
+            flows = {"sup": _SUPPLY_EXPR[supply_vector(t)](vdd)}
+            for base, kind in t.inputs.items():
+                flows[base] = f"i({f'vm_{base}' if kind in CMOS else f'vm_{base}_p'})"
+            for k, e in flows.items():
+                lines += [f"Vq0_{k} q0_{k} 0 0", f"Bq_{k} 0 q_{k} I={e}-v(q0_{k})",
+                          f"Cq_{k} q_{k} 0 1f", f"Rq_{k} q_{k} 0 1e12"]
+                pre += [f"let i0_{k} = {e}", f"alter vq0_{k} dc = $&i0_{k}"]
+                save.append(f"q_{k}")
+                lets.append(f"let q_{k} = v(q_{k})")
+                vecs.append(f"q_{k}")
+            pre = ["op", *pre, *(f"echo RESULT i0_{k} $&i0_{k}" for k in flows)]
+    else:
+        an = analysis or f"tran {tstep}p {tstop}n 0 {tstep}p"
     lines += [f".option {options}", ".control", "set noaskquit", "set wr_singlescale",
-              "set wr_vecnames", f"save {' '.join(save + list(saves))}", an, *lets, f"wrdata wave.txt {' '.join(vecs)}",
-              extra_ctrl, "echo RESULT done 1", ".endc", ".end"]
+              "set wr_vecnames", f"save {' '.join(save + list(saves))}", *pre, an, *lets,
+              f"wrdata wave.txt {' '.join(vecs)}", extra_ctrl, "echo RESULT done 1", ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
+
+
+# the supply current of supply_vector(t) as an ngspice expression (vdd: the VDD supply)
+_SUPPLY_EXPR = {"ivss": lambda vdd: "i(vssd)", "ivcc": lambda vdd: "-i(vccd)",
+                "isup": lambda vdd: f"-i(vccd)-i(vddd)*{vdd / VCC:.6g}"}
 
 
 def _subckts(t: CellTiming) -> dict[str, str]:
@@ -371,7 +419,8 @@ def _subckts(t: CellTiming) -> dict[str, str]:
 
 def simulate(t: CellTiming, cond: Condition, slew: float, load: float,
              subckts: dict[str, str] | None = None,
-             cmos_slew: float | None = None) -> dict[str, np.ndarray]:
+             cmos_slew: float | None = None,
+             policy: StepPolicy = REFERENCE) -> dict[str, np.ndarray]:
     """One transient over the cell's toggle sequence; returns the waveforms."""
     ramps = {}
     for base, kind in t.inputs.items():
@@ -380,10 +429,14 @@ def simulate(t: CellTiming, cond: Condition, slew: float, load: float,
     sch = schedule(t, max(ramps.values()))
     step = max(0.2, min(2.0, 1000 * min(ramps.values()) / 20))
     vdd = kit_vdd(cond.corner)
-    d = deck(t, cond, load, input_sources(t, sch, ramps, vdd=vdd), sch.tstop, step)
+    d = deck(t, cond, load, input_sources(t, sch, ramps, vdd=vdd), sch.tstop, step,
+             policy=policy)
     tables: dict = {}
-    run_deck(d, subckts or _subckts(t), collect=("wave.txt",), tables=tables, timeout=1200)
+    res = run_deck(d, subckts or _subckts(t), collect=("wave.txt",), tables=tables,
+                   timeout=1200)
     w = {k: np.asarray(v) for k, v in tables["wave.txt"].items()}
+    w["_policy"] = policy
+    w["_i0"] = {k[3:]: v for k, v in res.items() if k.startswith("i0_")}
     w["_events"] = sch.events
     w["_slot"] = sch.slot
     w["_ramps"] = ramps
@@ -407,15 +460,36 @@ def _at(w, name: str, tns: float) -> float:
 
 
 def _cross(w, name: str, level: float, t0: float, t1: float, rising: bool) -> float:
-    """First crossing of ``level`` in [t0, t1] ns, linear interpolation; nan if none."""
+    """First crossing of ``level`` in [t0, t1] ns; nan if none. Linear between the two points
+    around it, or (waveforms of the TABLES policy, whose points are sparse) on a monotone
+    cubic through the three points either side of it."""
     tt, v = w["time"], w[name]
     i0, i1 = np.searchsorted(tt, t0 * 1e-9), np.searchsorted(tt, t1 * 1e-9)
-    seg_t, seg_v = tt[max(i0 - 1, 0):i1 + 1], v[max(i0 - 1, 0):i1 + 1] - level
+    lo = max(i0 - 1, 0)
+    seg_t, seg_v = tt[lo:i1 + 1], v[lo:i1 + 1] - level
     for k in range(len(seg_v) - 1):
         a, b = seg_v[k], seg_v[k + 1]
         if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            return float((seg_t[k] + (seg_t[k + 1] - seg_t[k]) * (-a) / (b - a)) * 1e9)
+            if not w.get("_policy", REFERENCE).cubic:
+                return float((seg_t[k] + (seg_t[k + 1] - seg_t[k]) * (-a) / (b - a)) * 1e9)
+            return _cubic_root(tt, v - level, lo + k, rising) * 1e9
     return float("nan")
+
+
+def _cubic_root(tt: np.ndarray, y: np.ndarray, k: int, rising: bool) -> float:
+    """The root of y between points k and k + 1 (s) on a PCHIP through points k-2 .. k+3
+    (monotone between the two, so one root; bisected to the float)."""
+    from scipy.interpolate import PchipInterpolator
+    j0, j1 = max(k - 2, 0), min(k + 4, len(tt))
+    f = PchipInterpolator(tt[j0:j1], y[j0:j1])
+    a, b = float(tt[k]), float(tt[k + 1])
+    for _ in range(60):
+        m = 0.5 * (a + b)
+        if (float(f(m)) < 0) == rising:
+            a = m
+        else:
+            b = m
+    return 0.5 * (a + b)
 
 
 @dataclass
@@ -459,6 +533,11 @@ def switching_energy(w, vec: str, t_a: float, t_x: float, t_b: float) -> float:
     """pJ: VCC x the charge through the supply pin over [t_a, t_b] ns beyond the static
     current, which is the value at t_a until the output crossing t_x and the value at t_b
     after it (a cell's static current may differ between its two states)."""
+    if w.get("_policy", REFERENCE).integrate:
+        i0 = w["_i0"]["sup"]
+        dq = (_at(w, "q_sup", t_b) - _at(w, "q_sup", t_a)) * 1e-15
+        base = ((_at(w, vec, t_a) - i0) * (t_x - t_a) + (_at(w, vec, t_b) - i0) * (t_b - t_x))
+        return (dq - base * 1e-9) * VCC * 1e12
     tt, ii = w["time"], w[vec]
     m = (tt >= t_a * 1e-9) & (tt <= t_b * 1e-9)
     base = np.where(tt[m] < t_x * 1e-9, _at(w, vec, t_a), _at(w, vec, t_b))
@@ -473,12 +552,19 @@ def input_cap(w, base: str, kind: str) -> float:
             continue
         r = w["_ramps"][base]
         t_a, t_b = t0 - 0.002, t0 + r + 0.2
-        tt, ii = w["time"], w[f"ii_{base}"]
-        m = (tt >= t_a * 1e-9) & (tt <= t_b * 1e-9)
         i0 = _at(w, f"ii_{base}", t_a)
         i1 = _at(w, f"ii_{base}", t_b)
-        base_line = i0 + (i1 - i0) * (tt[m] - t_a * 1e-9) / ((t_b - t_a) * 1e-9)
-        q = abs(float(np.trapezoid(ii[m] - base_line, tt[m])))
+        if w.get("_policy", REFERENCE).integrate:
+            # the simulator's charge beyond the operating point's current, less the base line's
+            # (its current at either end, linear between them) beyond that same current
+            ref = w["_i0"][base]
+            dq = (_at(w, f"q_{base}", t_b) - _at(w, f"q_{base}", t_a)) * 1e-15
+            q = abs(dq - ((i0 + i1) / 2 - ref) * (t_b - t_a) * 1e-9)
+        else:
+            tt, ii = w["time"], w[f"ii_{base}"]
+            m = (tt >= t_a * 1e-9) & (tt <= t_b * 1e-9)
+            base_line = i0 + (i1 - i0) * (tt[m] - t_a * 1e-9) / ((t_b - t_a) * 1e-9)
+            q = abs(float(np.trapezoid(ii[m] - base_line, tt[m])))
         dv = VCC if kind == "cmos" else (w["_vdd"] if kind == "cmos12" else SWING)
         return q / dv * 1e12
     return float("nan")
@@ -525,7 +611,8 @@ def _sense(edges: list[Edge]) -> str:
 
 def characterise(t: CellTiming, cond: Condition, log=print,
                  slews: dict[str, tuple[float, ...]] | None = None,
-                 loads: tuple[float, ...] | None = None) -> CellResult:
+                 loads: tuple[float, ...] | None = None,
+                 policy: StepPolicy = REFERENCE) -> CellResult:
     """3x3 (slew x load) tables of every arc of the cell at one condition."""
     import time
     t_start = time.monotonic()
@@ -542,7 +629,8 @@ def characterise(t: CellTiming, cond: Condition, log=print,
     for i, s in enumerate(idx):
         for j, c in enumerate(loads):
             cs = cmos_slews[i]
-            w = simulate(t, cond, cml_slews[i] if not only_cmos else cs, c, subs, cmos_slew=cs)
+            w = simulate(t, cond, cml_slews[i] if not only_cmos else cs, c, subs, cmos_slew=cs,
+                         policy=policy)
             grid[i, j] = measure_edges(w)
             if i == 1 and j == 0:
                 for base, kind in t.inputs.items():

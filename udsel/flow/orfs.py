@@ -576,7 +576,7 @@ def corner_sta(design: str, work: Path | None = None, log=print) -> dict:
     docs/specification.md section 10.1 (ORFS itself times one), each with the kit's and
     Udsel's Liberty of that corner and the stated derates; corner -> {"settings", "result"}
     read back from each report. A missing file or report line is an error."""
-    from ..characterisation.leakage import liberty_files
+    from ..technology.kit_models import liberty_files
     from ..specification import value
     from .block import run_sta_script
     from .characterise import LIB_DIR

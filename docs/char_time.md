@@ -145,3 +145,43 @@ Most ngspice time per cell: udsel_drv_x4 2246 s, udsel_dff_x1 2154 s, udsel_mux2
 udsel_latch_x2 1440 s, udsel_div2_x1 1428 s. `make regenerate JOBS=6` afterwards, with every
 hint equal to the committed value, took 40 min wall and reproduced every file
 (docs/regeneration.md).
+
+## Error-controlled table benches: measured, not adopted (2026-12-18)
+
+Reference: `UDSEL_SPICE_LOG=... udsel characterise udsel_mux2_x1 udsel_drv_x2 udsel_latch_x1
+--conds typ,slow,fast --out DIR --cache EMPTY --jobs 3` at dcd9715 (the log now
+holds each run's CPU seconds, read from the worker's finished children), on 3 of the 8 cores
+beside a `.ci/run` and other runs: 1434 s wall, 309 ngspice runs, 4078 s of ngspice CPU; the
+three libraries came out byte-identical to the committed ones. CPU per cell and bench:
+
+| cell | bench | runs | CPU s | s per run |
+|---|---|---|---|---|
+| udsel_mux2_x1 | delay/transition/energy tables (and the swing run) | 33 | 560 | 17.0 |
+| udsel_mux2_x1 | standby DC and the 81 ns wake-up | 8 | 85 | - |
+| udsel_drv_x2 | delay/transition/energy tables | 33 | 318 | 9.6 |
+| udsel_drv_x2 | three-state tables | 30 | 2092 | 69.7 |
+| udsel_latch_x1 | delay/transition/energy tables | 33 | 387 | 11.7 |
+| udsel_latch_x1 | setup, hold and pulse-width checks | 144 | 540 | 3.8 |
+| udsel_latch_x1 | standby DC and the wake-up | 8 | 80 | - |
+
+Candidate (udsel.characterisation.timing.TABLES; REFERENCE is the deck as committed, tested
+byte-equal by tests/test_step_policy.py): steps up to 20 ps under error control (trtol 1,
+reltol 1e-5; `.options klu` was tried and gained nothing steady: 2.1 against 2.8 s on one
+error-controlled mux point, 3.3 against 3.4 s on another, 27.0 against 24.7 s on the fixed-step
+deck), crossings on a monotone cubic through the points around them,
+energy and input charge from integrators in the deck (a 1 fF capacitor charged by the current
+beyond its operating-point value), which sparse points only sample. Every table of the three
+cells at typ, slow and fast, both policies in one process per cell and condition (3 at a time):
+the tables 3.0 to 3.9x faster (udsel_mux2_x1 183 -> 61 s, udsel_drv_x2 85 -> 22 s, udsel_latch_x1
+115 -> 47 s at typ); input capacitances within 0.31 %; swing and tail current equal. Past the
+bound (0.2 ps or 1 % for times, 1e-4 pJ or 1 % for energies):
+
+* udsel_latch_x1's CK arc (the latch regenerating): delay -1.389 -> -0.938 ps at fast,
+  transitions 0.35 to 0.42 ps shorter at every condition;
+* udsel_mux2_x1's S arc at fast: transition 4.449 -> 4.240 ps (0.21 ps);
+* udsel_drv_x2's energies, which are near zero (the tail current only moves between the two
+  outputs): up to 1.4e-4 pJ apart, the integrators' values above the summed ones.
+
+A finer fixed-step reference was not run, so which of the two stands nearer the exact values is
+not known. Not adopted: the Liberty stays on REFERENCE. The three-state tables (70 s a run
+here) and the checks were not tried with the candidate.

@@ -153,16 +153,29 @@ def test_garbled_table_fails(tmp_path, damage):
         currents.read("udsel_mux2_x1", p)
 
 
-def test_garbled_table_stops_udsel_em(built_library, tmp_path):
+@pytest.fixture(scope="module")
+def mux_lvsdb(built_library, tmp_path_factory):
+    """The kit's LVS database of udsel_mux2_x1 in a folder of this module's own (the LVS of
+    tests/test_cells.py may run on another worker at the same time)."""
+    from udsel.flow.build import GDS_DIR
+    from udsel.cells.spec import NETLIST_DIR
+    from udsel.verification.lvs import run_lvs
+    res = run_lvs(GDS_DIR / "udsel_mux2_x1.gds", "udsel_mux2_x1",
+                  NETLIST_DIR / "udsel_mux2_x1.cdl", tmp_path_factory.mktemp("lvs"), timeout=600)
+    assert res.match and res.lvsdb_path
+    return res.lvsdb_path
+
+
+def test_garbled_table_stops_udsel_em(mux_lvsdb, tmp_path):
     """The check itself does not run past a broken table: `udsel em` gets the error."""
     from udsel.flow.em import em_cell
     p = tmp_path / "t.csv"
     text = currents.path_of("udsel_mux2_x1").read_text()
     p.write_text(text.replace("e-03", "e-0x", 1))
     with pytest.raises(CurrentsError):
-        em_cell("udsel_mux2_x1", table=p)
+        em_cell("udsel_mux2_x1", table=p, lvsdb=mux_lvsdb)
     shutil.copy(currents.path_of("udsel_mux2_x1"), p)
-    assert em_cell("udsel_mux2_x1", table=p).cell == "udsel_mux2_x1"
+    assert em_cell("udsel_mux2_x1", table=p, lvsdb=mux_lvsdb).cell == "udsel_mux2_x1"
 
 
 def test_every_cell_with_current_has_a_table():
@@ -220,10 +233,10 @@ def test_table_agrees_with_the_bench_supply_current(tools_ngspice):
     assert from_table == pytest.approx(r.iactive, rel=0.01)
 
 
-def test_doc_rows_equal_a_fresh_check(built_library):
+def test_doc_rows_equal_a_fresh_check(mux_lvsdb):
     from udsel.flow.em import DOC, em_cell
     from udsel.views.em import rows
-    rep = em_cell("udsel_mux2_x1")
+    rep = em_cell("udsel_mux2_x1", lvsdb=mux_lvsdb)
     doc = DOC.read_text()
     for row in rows(rep):
         assert row in doc, row

@@ -117,7 +117,7 @@ The Verilog model (`verilog/udsel.v`) is written by hand and checked against the
 
 | folder | concern |
 |---|---|
-| `udsel/technology` | the kit's files, rule table, layers, the 7.56 um template |
+| `udsel/technology` | the kit's files, rule table, layers, model corners and Liberty supplies, electromigration limits, the 7.56 um template |
 | `udsel/devices` | npn13G2, rppd, HV MOS, taps, corrected |
 | `udsel/placement` | CP-SAT device placement |
 | `udsel/routing` | z3 Metal2/Metal3 routing |

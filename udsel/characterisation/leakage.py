@@ -47,7 +47,8 @@ from pathlib import Path
 from ..fileio import atomic_write
 from ..cells import record
 from ..cells.netlist import load_cell, to_ngspice
-from ..technology.kit_models import liberty_attr as _attr, liberty_files
+from ..technology.kit import KitError
+from ..technology.kit_models import liberty_attr, liberty_files
 from .spice import CORNERS, PDK, PDK_ROOT, TEMPS, VCC, SpiceError, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -157,6 +158,14 @@ class Liberty:
     temperature: float          # nom_temperature, C
     unit: float                 # leakage_power_unit in W
     cells: dict[str, LibCell] = field(default_factory=dict)
+
+
+def _attr(text: str, key: str) -> str:
+    """A Liberty attribute; a missing one is this module's error (its readers test for some)."""
+    try:
+        return liberty_attr(text, key)
+    except KitError as e:
+        raise LeakageError(str(e)) from None
 
 
 def _groups(body: str) -> list[tuple[str, str, str]]:

@@ -70,6 +70,8 @@ CPU. Over the 50 min the specification sets (docs/shortfalls.md). Tests that did
 tests/test_block.py's 181 -> 304 s), so this machine's speed moved between the two runs; the
 tests added account for about 6 min of CPU (hold and three-state re-simulations, LVS damage).
 
+This session's runs (electromigration check, R-mode DC points, step policies), same command, 2026-12-18: dcd9715 green, 742 passed, 6549 s with the other six cores busy with characterisation measurements the whole run (unchanged stages about twice as long as above); at 4e92585 (the other cores idle) 6757 s, 4 of tests/test_leakage.py failing (the kit Liberty reader moved to udsel.technology.kit_models raised KitError where the leakage reader tests for a missing attribute; fixed in the next commit, those 4 tests passed after it; the full run was not repeated), the rest passed; its unchanged stages also ran about twice as long as at bd79297 (batch kit DRC setup 2041 s, functional setup 1288 s), so this machine ran at about half its earlier speed that day. The landing CI of 1a36eb4 passed in 2509 s. docs/shortfalls.md holds the row.
+
 A fresh machine needs only Python 3.12 (found under pyenv or on PATH), the IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2` and the tools KLayout, ngspice, Icarus Verilog, Verilator, OpenROAD on PATH.
 The Makefile installs uv into `.venv/.uv` and with it 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0'

@@ -12,8 +12,8 @@ listed_miss); it fails if the row is missing, or if it passes while the row is s
 | corners over the supply range | Liberty at the supply ends, named by corner and supply as the kit names its own (slow 2.25 V 125 C, fast 2.75 V -40 C; specification §3.4) | lib/udsel_typ.lib (27 C), udsel_slow.lib (125 C) and udsel_fast.lib (-40 C), all at VCC 2.5 V (tests/test_liberty.py); at 2.25 V the swing falls below its limit (row below), so a 2.25 V slow library would describe cells out of their specification | lib/, udsel/characterisation/timing.py CONDITIONS |
 | swing over the supply range | active swing 80 .. 130 % of the stated swing at VCC 2.25 to 2.75 V, -40 to 125 C (specification §4.2) | 69 to 74 % at VCC 2.25 V (lowest at slow -40 C) in every tail-biased cell: udsel_bias sets the tail current from VCC through R1, so the swing follows VCC (88 % at 2.50 V, up to 126 % at 2.75 V). Tried pre-layout, 2026-12-16: MP1 three times wider (its drop at slow 125 C 2.25 V was 0.45 V) narrows the spread at 2.50 V to 110 .. 124 %, but the current still follows VCC - VB - Vsd (17 % per 0.25 V), so re-centred at typ it leaves udsel_mux2_x1 at 74 % at slow 125 C 2.25 V; and at -40 C 2.25 V the three-level cells are headroom-bound (mux2_x1 tail Vce 0.21 V; its swing goes from 69 % to 72 % only with R1 of udsel_bias 17 % smaller). Needs a reference that does not follow VCC. Over the same range Vce stays <= 1.58 V (BVceo 1.6 V) and standby <= 17.4 nA at 125 C: met | docs/supply.md (Supply range), tests/test_supply_range.py |
 | wire resistance | datasheets and Liberty from RC extraction (specification §3.2) | not met: lib/ and datasheets/ come from klayout-pex 2.5D CC (capacitance only). RC extraction runs on every cell (kpex --mode RC with a tech info that knows the npn13G2 emitter window; devices equal the CDL, kpex's LVS verdict as in CC) and docs/wires.md states the change (kit-edge layouts, `make library`'s report steps at 0a69cde, 2026-12-17): udsel_mux2_x1 D0 delay rise 5.8 -> 9.2 ps, fall 5.8 -> 5.8 ps at typ, its 100 Gb/s eye 77.2 -> 65.3 %. Cost, measured on the earlier layouts (2026-12-17, docs/rc_cost.md): one bench on the RC netlist takes 13.3 x the CC time, on kpex's TICER-reduced RC netlist 4.0 x (delays within 0.45 % of the full network); extracting the library 541 s RC against 285 s CC; at 4.0 x the stages of `make test` that run benches on extracted cells (1843 s of worker time then) would add about 46 min on 2 workers, over CI's time. So Liberty and datasheets stay CC (`udsel characterise` refuses UDSEL_EXTRACTION=RC) | docs/wires.md, docs/rc_cost.md, tests/test_rc.py |
-| tail current with wire resistance | each tail-biased cell's supply (tail) current and swing on wire resistance within 5 % of CC (specification §7.2) | not met in any of the 15 cells: the DC point of each cell's Liberty bench at typ (held before the first edge; its udsel_bias extracted alike) on kpex's resistor network (mode R, whose DC point equals the RC netlist's: udsel_mux2_x1 within 1e-5) against CC, `pytest tests/test_rc.py -k tail_current`, 2026-12-18: current udsel_mux2_x1 1.988 -> 1.667 mA (-16.2 %, swing +8.9 %), udsel_mux2_x2 -36.8 %, udsel_mux2_x4 7.915 -> 2.753 mA (-65.2 %, swing -29.7 %), udsel_mux2l_x1 -56.0 % (swing -44.8 %), udsel_mux4_x1 -58.3 % (swing -29.2 %), udsel_latch_x1 -20.6 %, udsel_latch_x2 -42.4 % (swing -7.3 %), udsel_dff_x1 -40.8 % (swing -26.1 %), udsel_div2_x1 -42.6 % (swing -7.5 %), udsel_ef_x1 -34.4 %, udsel_ef_x2 -59.3 %, udsel_cmos2cml -20.4 %, udsel_cml2cmos12 -24.8 %, udsel_drv_x2 3.993 -> 2.525 mA (-36.8 %, swing +12.0 %), udsel_drv_x4 7.960 -> 3.015 mA (-62.1 %, swing -32.9 %). The tail paths are single cuts and 0.20 um Metal2/Metal3 (the same wiring as the electromigration rows): wider tail-path wiring in the cells, not done | tests/test_rc.py, docs/wires.md |
-| termination wire resistance | each termination's wire from line pin to resistor at most 2 % of the resistor (specification §7.2) | not met: on kpex's resistor network (`pytest tests/test_rc.py -k termination_wire`, 2026-12-18) each 100 ohm unit of udsel_term50 sits 19.8 ohm (19.9 %) from its line pin, each 60 ohm unit of udsel_term100 20.9 and 21.5 ohm (34.9 and 35.9 %); most of it in the resistor heads' contacts and single Via1/Via2 cuts | tests/test_rc.py, docs/wires.md |
+| tail current with wire resistance | each tail-biased cell's supply (tail) current and swing on wire resistance within 5 % of CC (specification §7.2) | not met in any of the 15 cells: the DC point of each cell's Liberty bench at typ (held before the first edge; its udsel_bias extracted alike) on kpex's resistor network (mode R, whose DC point equals the RC netlist's: udsel_mux2_x1 within 1e-5) against CC, `pytest tests/test_rc.py -k tail_current` on the code of d9d137a, 2026-12-18: current udsel_mux2_x1 1.988 -> 1.667 mA (-16.2 %, swing +8.9 %), udsel_mux2_x2 -36.8 %, udsel_mux2_x4 7.915 -> 2.753 mA (-65.2 %, swing -29.7 %), udsel_mux2l_x1 -56.0 % (swing -44.8 %), udsel_mux4_x1 -58.3 % (swing -29.2 %), udsel_latch_x1 -20.6 %, udsel_latch_x2 -42.4 % (swing -7.3 %), udsel_dff_x1 -40.8 % (swing -26.1 %), udsel_div2_x1 -42.6 % (swing -7.5 %), udsel_ef_x1 -34.4 %, udsel_ef_x2 -59.3 %, udsel_cmos2cml -20.4 %, udsel_cml2cmos12 -24.8 %, udsel_drv_x2 3.993 -> 2.525 mA (-36.8 %, swing +12.0 %), udsel_drv_x4 7.960 -> 3.015 mA (-62.1 %, swing -32.9 %). The tail paths are single cuts and 0.20 um Metal2/Metal3 (the same wiring as the electromigration rows): wider tail-path wiring in the cells, not done | tests/test_rc.py, docs/wires.md |
+| termination wire resistance | each termination's wire from line pin to resistor at most 2 % of the resistor (specification §7.2) | not met: on kpex's resistor network (`pytest tests/test_rc.py -k termination_wire` on the code of d9d137a, 2026-12-18) each 100 ohm unit of udsel_term50 sits 19.8 ohm (19.9 %) from its line pin, each 60 ohm unit of udsel_term100 20.9 and 21.5 ohm (34.9 and 35.9 %); most of it in the resistor heads' contacts and single Via1/Via2 cuts | tests/test_rc.py, docs/wires.md |
 | P/N balance of the wire resistance | each side's wire resistances within 5 % of the other's (specification §8.2) | 43 of 54 pairs (kit-edge layouts, `make library`'s report steps at 0a69cde, 2026-12-17); worst udsel_div2_x1 CK 17.2 %, udsel_dff_x1 CK 15.3 %, udsel_dff_x1 Q 10.1 % and M 9.5 %, udsel_div2_x1 Q 8.4 %, udsel_dff_x1 D 7.1 %, udsel_mux4_x1 Z 7.0 %; udsel_ef_x2 G, udsel_latch_x2 Q 5.5 %, udsel_mux4_x1 YB 5.8 %, udsel_div2_x1 M 6.4 % | docs/wires.md, tests/test_rc.py (udsel_mux2_x1, udsel_term50) |
 | in-cell Metal3 | Metal3 only on the VB track (specification §11.2) | 20 of 27 cells draw Metal3 tracks beside the VB track: up to 15 in udsel_mux2l_x1 and udsel_mux4_x1; udsel_div2_x1 13, udsel_dff_x1 12, udsel_mux2_x4 and udsel_replica 11, udsel_cml2cmos12 10 (horizontal Metal3 centre lines other than track 1, counted on the built GDS by tests/test_lef.py::test_in_cell_metal3_beside_vb, a listed miss; kit-edge layouts, 2026-12-17), so lef/udsel.lef has Metal3 OBS beyond the VB track and a block router has Metal4 and up over those rows | tests/test_lef.py |
 | layout cost of udsel_mux2_x1 | >= 120 Gb/s at typ and >= 100 Gb/s at slow on the extracted layout, layout cost at most 15 % (specification §8.1) | PRBS7, eye >= 70 %: 133.8 Gb/s pre-layout, 116.0 Gb/s extracted at typ 27 C (0.87); 108.7 / 97.1 Gb/s at slow 125 C (0.89). Was 77.9 (0.58): the placer's wirelength phase had never run (an invalid solution hint, fixed 2026-12-17); a pair-distance term on top (mirrored halves close to each other and the axis) was measured at weight 1 and 4 and lowered the rate (113.2 and 107.5 Gb/s typ), so it is not used | docs/eye.md, tests/test_eye.py |
@@ -51,4 +51,4 @@ listed_miss); it fails if the row is missing, or if it passes while the row is s
 | checks over the data transition | setup and hold valid at any transition of the constrained pin within its max_transition (specification §9.5) | measured at one transition of the constrained pin (0.04 ns) over the CK transition 0.01 .. 0.16 ns (1-D tables); their change with the data transition is not measured | lib/, udsel/characterisation/constraints.py |
 | CML path of udsel_mixed timed | the mixed block's CML path timed at its stated rate beside the kit logic at its clock (specification §10.2) | not built: flow/orfs/designs/udsel_mixed/constraint.sdc times the kit counter at clk 10 ns (input delay 1 ns; tests/test_orfs.py compares them with the specification), and with it the select path through udsel_ls12, udsel_cmos2cml, the mux and udsel_cml2cmos12 (6.05 ns setup slack at typ, docs/integration.md); the mux's CML data inputs and the driver have no CML-rate clock there | flow/orfs/designs/udsel_mixed/constraint.sdc |
 | udsel_demo loads within max_capacitance | every output within its max_capacitance in the block (specification §9.4, §10.1) | not met at slow: u_pre/Z_N (udsel_mux2_x4) drives 0.0930 pF and u_latn/Q_N (udsel_latch_x2) 0.0848 pF against 0.08 pF (`pytest tests/test_block.py` on the re-characterised library, 2026-12-18 (build/block/sta_*.rpt); typ and fast none: the input pin capacitances they drive are larger at slow) | build/block/sta_slow.rpt, tests/test_block.py |
-| `make test` time | within 50 min on 2 cores on a clean clone (specification §12.1) | not met in the last run: `.ci/run` on a clean clone of bd79297 pinned to 2 cores (taskset -c 4,5, 2026-12-18) 3492 s, 691 passed; at 9ba29d0 it took 2643 s (672 passed), and the unchanged tests ran 25-35 % slower in the later run (README). Not done: cutting CPU (the slowest stages: the batch kit DRC 934-1214 s, the functional check's extraction and simulation 549-714 s, the fixed-list regeneration 850-900 s) | README |
+| `make test` time | within 50 min on 2 cores on a clean clone (specification §12.1) | not met on this machine: `.ci/run` on a clean clone pinned to 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, 2026-12-18): at dcd9715 6549 s, 742 passed, with the other six cores busy (batch kit DRC setup 2119 s, functional setup 1310 s); at 4e92585 (the other cores idle) 6757 s, 4 of tests/test_leakage.py failing (the kit Liberty reader moved to udsel.technology.kit_models raised KitError where the leakage reader tests for a missing attribute; fixed in the next commit, those 4 tests passed after it; the full run was not repeated), the rest passed; its unchanged stages also ran about twice as long as at bd79297 (batch kit DRC setup 2041 s, functional setup 1288 s), so this machine ran at about half its earlier speed that day. The landing CI of 1a36eb4 (stop 38) passed in 2509 s; earlier here: 9ba29d0 2643 s, bd79297 3492 s. This change adds about 10 min of CPU (the 15 kpex --mode R extractions and DC points of tests/test_rc.py 419 s, `udsel em` of every cell, tests/test_em.py, tests/test_step_policy.py). Not done: cutting CPU (the batch kit DRC, the functional check's extraction and simulation, the fixed-list regeneration 1650 s in the dcd9715 run; error-controlled table benches, which would shorten the regeneration, are past their bound: docs/char_time.md) | README |

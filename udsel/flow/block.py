@@ -5,7 +5,7 @@ every module instantiated there is built (if its GDS is missing or older than it
 checked against the library's LEF as shipped (lef/udsel.lef, which OpenROAD then reads
 unchanged), merged into the GDS and included in the LVS reference netlist.
 
-    python -m udsel.flow.block [--jobs N] [--rebuild] [--skip-drc] [--skip-lvs]
+    python -m udsel.flow.block [--jobs N] [--rebuild]
 
 Every stage prints its wall time; the summary is written to build/block/summary.json.
 """
@@ -627,13 +627,9 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=2, help="cell builds at once, OpenROAD threads")
     ap.add_argument("--rebuild", action="store_true", help="rebuild every cell of the block")
     ap.add_argument("--util", type=float, default=0.45)
-    ap.add_argument("--skip-drc", action="store_true")
-    ap.add_argument("--skip-lvs", action="store_true")
-    ap.add_argument("--skip-sta", action="store_true")
     a = ap.parse_args(argv)
     try:
-        s = run_block(jobs=a.jobs, rebuild=a.rebuild, util=a.util, drc=not a.skip_drc,
-                      lvs=not a.skip_lvs, sta=not a.skip_sta)
+        s = run_block(jobs=a.jobs, rebuild=a.rebuild, util=a.util)
     except BlockError as exc:
         print(f"udsel block: {exc}", file=sys.stderr)
         return 1

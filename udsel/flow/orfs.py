@@ -10,7 +10,7 @@ that has devices but no Verilog instance (the kit's decap fillers); the Udsel ce
 netlists/ (tap/guard in their block view, udsel.flow.block.substrate_view), the kit's cells from
 the kit's stdcell CDL, all inlined in one file.
 
-    python -m udsel.flow.orfs DESIGN [--skip-drc] [--skip-lvs]
+    python -m udsel.flow.orfs DESIGN
 
 Every stage prints its wall time; the summary goes to build/orfs/<design>/summary.json.
 """
@@ -673,12 +673,10 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m udsel.flow.orfs", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("design", choices=sorted(p.name for p in DESIGNS.iterdir() if p.is_dir()))
-    ap.add_argument("--skip-drc", action="store_true")
-    ap.add_argument("--skip-lvs", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     try:
-        s = run_design(a.design, drc=not a.skip_drc, lvs=not a.skip_lvs, jobs=a.jobs)
+        s = run_design(a.design, jobs=a.jobs)
     except BlockError as exc:
         print(f"udsel orfs: {exc}", file=sys.stderr)
         return 1

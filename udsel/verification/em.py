@@ -215,6 +215,7 @@ def solve_net(g: NetGeometry, injections: np.ndarray, terms: list[str], dbu: flo
     rows, cols, vals = [], [], []
 
     def add(a, b, gval):
+        """Conductance(s) gval between node(s) a and b (scalars or arrays of edges)."""
         rows.extend((a, b, a, b))
         cols.extend((a, b, b, a))
         vals.extend((gval, gval, -gval, -gval))
@@ -229,17 +230,13 @@ def solve_net(g: NetGeometry, injections: np.ndarray, terms: list[str], dbu: flo
         ii, jj = np.nonzero(both)
         gx = dy[jj] / rs / ((dx[ii] + dx[ii + 1]) / 2)
         a, b = lay.ids[ii, jj], lay.ids[ii + 1, jj]
-        rows += [a, b, a, b]
-        cols += [a, b, b, a]
-        vals += [gx, gx, -gx, -gx]
+        add(a, b, gx)
         edges.append((m, 0, ii, jj, a, b, gx))
         both = lay.mask[:, :-1] & lay.mask[:, 1:]
         ii, jj = np.nonzero(both)
         gy = dx[ii] / rs / ((dy[jj] + dy[jj + 1]) / 2)
         a, b = lay.ids[ii, jj], lay.ids[ii, jj + 1]
-        rows += [a, b, a, b]
-        cols += [a, b, b, a]
-        vals += [gy, gy, -gy, -gy]
+        add(a, b, gy)
         edges.append((m, 1, ii, jj, a, b, gy))
     cut_links = []     # (via layer, box, node below, node above, conductance)
     for k, v in enumerate(VIAS):
@@ -559,6 +556,7 @@ def check_cell(cell: str, gds: Path, lvsdb: Path, table) -> CellReport:
             raise EmError(f"{cell}: the sites of {c} lie on {len(ids)} layout nets")
         for i in ids:
             by_net.setdefault(i, []).append(c)
+    pin_regions = {m: db.Region(top.begin_shapes_rec(li[PIN_LAYERS[m]])) for m in METALS}
     reports: list[NetReport] = []
     failing: list[Finding] = []
     for cid, terms in by_net.items():
@@ -577,9 +575,8 @@ def check_cell(cell: str, gds: Path, lvsdb: Path, table) -> CellReport:
             g.cuts[v] = [(b.left, b.bottom, b.right, b.top)
                          for b in (p.bbox() for p in l2n.shapes_of_net(net, lay[v], True).each())]
         for m in METALS:
-            pins = db.Region(top.begin_shapes_rec(li[PIN_LAYERS[m]]))
             metal = l2n.shapes_of_net(net, lay[m], True)
-            g.pins[m] = _boxes(pins & metal) if label else []
+            g.pins[m] = _boxes(pin_regions[m] & metal) if label else []
         g.sites = {c: sites[c] for c in terms}
         found, largest = solve_net(g, inj[:, [col_of[c] for c in terms]], terms, dbu,
                                    table.states)

@@ -137,7 +137,8 @@ flow merges those GDS under that LEF.
 ORFS times each block at one corner, the platform's `LIB_FILES` (its typ libraries, with
 `lib/udsel_typ.lib` from `ADDITIONAL_TYP_LIBS`), with its own RC; its final report
 (`reports/ihp-sg13g2/<design>/base/6_finish.rpt`). Run: `PDK=ihp-sg13g2 python -m
-udsel.flow.orfs <design> --skip-drc --skip-lvs` at 1aa4396, 2026-12-18 (cores 2-5):
+udsel.flow.orfs <design> --skip-drc --skip-lvs` at 1aa4396, 2026-12-18 (cores 2-5; DRC and LVS
+left out of that run, and both switches removed since: a skipped check read as a pass there):
 
 | design | SDC (compared with the specification by tests/test_orfs.py) | corner | setup worst slack | hold worst slack | what is timed |
 |---|---|---|---|---|---|
